@@ -1,0 +1,68 @@
+# GURPA: build, check and sign off the residue stages. `make` sets up and builds; `make test` is what CI runs.
+# Run from the project root. Tools on the machine: klayout (with the kit's PCells), ngspice, signoff.
+
+PYTHON     ?= python3
+KLAYOUT    ?= klayout
+KLAYOUT_PATH_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DESIGN     ?= designs/stage1.toml
+BUILD      := build
+
+SPICE := $(BUILD)/spice/cfcs_caparray.spice
+GDS   := $(BUILD)/gds/cfcs_caparray.gds
+PY_SRC := $(wildcard gurpa/*.py gurpa/*/*.py)
+
+.PHONY: all install tools spice layout check-layout test pytest signoff signoff-cfcs_stage1 lock clean
+
+all: install spice layout
+
+# Python dependencies (numpy, klayout) and pytest, into the running python3; the EDA tools must be on PATH.
+install: tools
+	@$(PYTHON) -c "import gurpa, numpy, klayout.db, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet -e ".[test]"
+
+tools:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it must name the folder of the process kits"; exit 1; }
+	@for t in $(KLAYOUT) ngspice signoff rsync patch; do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README.md)"; exit 1; }; done
+	@test -d $(KLAYOUT_PATH_KIT) || { echo "missing kit: $(KLAYOUT_PATH_KIT)"; exit 1; }
+
+spice: $(SPICE)
+$(SPICE): $(DESIGN) $(PY_SRC)
+	$(PYTHON) -m gurpa build $(DESIGN) --spice-dir $(BUILD)/spice
+
+layout: $(GDS)
+$(GDS): $(DESIGN) $(PY_SRC)
+	KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) $(KLAYOUT) -zz -rd design=$(DESIGN) -rd out=$(BUILD)/gds \
+	  -r gurpa/layout/build.py
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+# The project's own layout checks; both run, and any failure fails the target.
+check-layout: $(GDS)
+	@rc=0; \
+	$(PYTHON) -m gurpa.checks.guard_ring $(GDS) || rc=1; \
+	$(PYTHON) -m gurpa.checks.common_centroid $(GDS) || rc=1; \
+	exit $$rc
+
+pytest: install
+	$(PYTHON) -m pytest -q
+
+signoff-cfcs_stage1: spice layout
+	signoff run signoff/cfcs_stage1.toml
+
+signoff: signoff-cfcs_stage1
+
+# What .ci/run runs: unit tests, every build from source, the own checks, signoff, and the open items.
+test: install
+	$(PYTHON) -m pytest -q
+	$(MAKE) all
+	$(MAKE) check-layout
+	$(MAKE) signoff
+	@echo "== signoff/pending: open items =="
+	@cat signoff/pending
+
+# Copy the locked corners and rows from the shared lock (never edited here).
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf $(BUILD)

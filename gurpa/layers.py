@@ -1,0 +1,38 @@
+"""GDS layer numbers of IHP SG13G2 used by GURPA's generators and checks.
+
+Numbers from the kit's layer map, $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map.
+Each entry is (layer, datatype).
+"""
+
+ACTIV = (1, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+NWELL = (31, 0)
+MIM = (36, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+METAL5_PIN = (67, 2)
+METAL5_TEXT = (67, 25)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL1_PIN = (126, 2)
+TOPMETAL1_TEXT = (126, 25)
+VMIM = (129, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+TOPMETAL2_PIN = (134, 2)
+TOPMETAL2_TEXT = (134, 25)
+PR_BOUNDARY = (189, 4)

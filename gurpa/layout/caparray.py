@@ -1,0 +1,246 @@
+"""Layout generator for cfcs_caparray (klayout.db with the kit's PCell library SG13_dev).
+
+Run under `klayout -zz -r gurpa/layout/build.py` with KLAYOUT_PATH set to the kit's klayout folder: the cmim,
+ptap1 and via_stack PCells exist only there. A pure function of the design: the same design gives the same
+GDS (timestamps are not written).
+
+Floorplan (row 0 at the bottom, unit origin at the lower-left corner of its MIM plate):
+- units on a px x py grid; the active grid rows 0..R-1, columns 0..C-1; one dummy ring round it;
+- bottom plates on Metal5; under each active column run two Metal4 wires, the C1 wire and the C2 wire of its
+  side, placed symmetrically about the column's centre line (C1 left in the left half, mirrored in the right
+  half); a Via4 array drops each plate onto its wire; the wires run down to four Metal3 buses under the
+  array: C1BP C2BP C1BN C2BN. The plates above shield the wires from the top plates, and the two wires of a
+  column see the same top-plate strap through the row gaps, so C1 and C2 gain the same wiring capacitance
+  to their summing node;
+- top plates: a TopMetal1 strap over each active column; the P columns rise through a TopVia2 stack to the
+  TOPP bus (TopMetal2, over the top dummy row), the N columns fall to the TOPN bus (over the bottom dummy row);
+- dummies: a closed TopMetal1 ring over the dummy units joins their top plates; each dummy plate reaches out
+  of the array with a Metal5 extension and a TopVia1 row under that ring, so both plates are VSS; four via
+  stacks take the ring down to the Metal1 of the guard ring;
+- a closed p+ guard ring (four ptap1 strips and a closed Metal1 ring) round everything, labelled VSS.
+"""
+
+from __future__ import annotations
+
+import klayout.db as db
+
+from gurpa import layers as L
+from gurpa.design import StageDesign
+from gurpa.layout.placement import NETS, column_side, placement
+
+CELL = "cfcs_caparray"
+LIB = "SG13_dev"
+
+# Rules and choices, in dbu (1 nm). Rule names from the kit's DRC manual.
+PLATE = 600      # Metal5 enclosure of MIM (MIM.c 0.6 um): the cmim PCell's bottom plate margin
+COL_GAP = 600    # Metal5 space between plates of adjacent columns (M5.e 0.24 um; MIM.b 0.6 um is met)
+ROW_GAP = 600    # Metal5 space between plates of adjacent rows
+WIRE = 1000      # bottom-plate wire width, Metal4 under the plates
+WIRE_SPACE = 300  # space between the two wires of a column, centred on its centre line
+EXT = 1300       # dummy plate extension out of the array, carries the TopVia1 row
+TV1 = 420        # TopVia1 size (TV1.a), space 0.42 um (TV1.b)
+TV1_IN = 430     # TopVia1 enclosure used (TV1.c 0.10 um by Metal5, TV1.d 0.42 um by TopMetal1)
+TM1_SPACE = 1640  # TopMetal1 space (TM1.b)
+BUS_W = 1000     # Metal3 bus width
+BUS_SPACE = 500  # Metal3 bus space
+BUS_GAP = 800    # from the bottom dummy extension to the first bus
+VIA = 190        # Via3 and Via4 size (V3.a, V4.a), space 0.22 um (V3.b, V4.b)
+VIA_PITCH = 410
+VIA_IN = 200     # via enclosure used (V3.c, V4.c 0.005 um; M4.c1, M5.c1 endcap 0.05 um)
+TM2_W = 2000     # TopMetal2 width (TM2.a 2.0 um)
+M1_INSET = 140   # Metal1 inset in a ptap1 strip, as the PCell draws it
+BUS_ORDER = ("C1BP", "C2BP", "C1BN", "C2BN")
+
+
+def _um(dbu: int) -> str:
+    return f"{dbu / 1000:g}u"
+
+
+def _box(cell: db.Cell, layout: db.Layout, layer: tuple[int, int], x1: int, y1: int, x2: int, y2: int) -> None:
+    cell.shapes(layout.layer(*layer)).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def _label(cell: db.Cell, layout: db.Layout, pin: tuple[int, int], text: tuple[int, int], name: str,
+           box: db.Box) -> None:
+    cell.shapes(layout.layer(*pin)).insert(box)
+    c = box.center()
+    for lay in (pin, text):
+        cell.shapes(layout.layer(*lay)).insert(db.Text(name, db.Trans(c.x, c.y)))
+
+
+def _pcell(layout: db.Layout, name: str, params: dict) -> db.Cell:
+    cell = layout.create_cell(name, LIB, params)
+    if cell is None:
+        raise RuntimeError(f"PCell {LIB}.{name} is not available: run under klayout with KLAYOUT_PATH set to "
+                           f"the kit's klayout folder")
+    return cell
+
+
+def _bbox(cell: db.Cell, layout: db.Layout, layer: tuple[int, int]) -> db.Box:
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).bbox()
+
+
+def draw_caparray(layout: db.Layout, design: StageDesign) -> db.Cell:
+    c = design.caparray
+    R, C = c.rows, c.cols
+    w = round(c.unit_w * 1e9)
+    h = round(c.unit_l * 1e9)
+    top = layout.create_cell(CELL)
+    box = lambda layer, *xy: _box(top, layout, layer, *xy)  # noqa: E731
+
+    unit = _pcell(layout, "cmim", {"w": _um(w), "l": _um(h)})
+    tm1 = _bbox(unit, layout, L.TOPMETAL1)          # the PCell's top-plate TopMetal1, inside the MIM
+    tx1, ty1, tx2, ty2 = tm1.left, tm1.bottom, tm1.right, tm1.top
+
+    px = w + 2 * PLATE + COL_GAP
+    py = max(h + 2 * PLATE + ROW_GAP, (ty2 - ty1) + TM1_SPACE)
+    px, py = 10 * -(-px // 10), 10 * -(-py // 10)   # on a 10 nm step so that centres stay on the 5 nm grid
+    if 2 * WIRE + WIRE_SPACE > w + 2 * PLATE - 2 * VIA_IN:
+        raise ValueError(f"unit width {w / 1000} um leaves no room for two {WIRE / 1000} um wires under a plate")
+    X = lambda j: j * px  # noqa: E731
+    Y = lambda r: r * py  # noqa: E731
+
+    grid = placement(c)
+    for (r, j) in sorted(grid):
+        top.insert(db.CellInstArray(unit.cell_index(), db.Trans(X(j), Y(r))))
+
+    def vias(layer: tuple[int, int], x1: int, y1: int, x2: int, y2: int) -> None:
+        """An array of square vias centred in the box, VIA_IN inside its edges."""
+        nx = (x2 - x1 - 2 * VIA_IN + VIA_PITCH - VIA) // VIA_PITCH
+        ny = (y2 - y1 - 2 * VIA_IN + VIA_PITCH - VIA) // VIA_PITCH
+        x0 = (x1 + x2) // 2 - (nx * VIA_PITCH - (VIA_PITCH - VIA)) // 2
+        y0 = (y1 + y2) // 2 - (ny * VIA_PITCH - (VIA_PITCH - VIA)) // 2
+        for i in range(nx):
+            for k in range(ny):
+                box(layer, x0 + i * VIA_PITCH, y0 + k * VIA_PITCH, x0 + i * VIA_PITCH + VIA,
+                    y0 + k * VIA_PITCH + VIA)
+
+    # --- bottom plates: wires under the columns, Via4 drops, Metal3 buses --------------------------------
+    half = C // 2
+    y_ext_bot = Y(-1) - PLATE - EXT
+    bus_y = {}
+    for k, net in enumerate(BUS_ORDER):
+        yt = y_ext_bot - BUS_GAP - k * (BUS_W + BUS_SPACE)
+        bus_y[net] = (yt - BUS_W, yt)
+    x_min = X(-1) - PLATE - EXT
+    x_max = X(C) + w + PLATE + EXT
+    for net, (yb, yt) in bus_y.items():
+        box(L.METAL3, x_min, yb, x_max, yt)
+        _label(top, layout, L.METAL3_PIN, L.METAL3_TEXT, net, db.Box(x_min, yb, x_min + BUS_W, yt))
+
+    for j in range(C):
+        side = column_side(c, j)
+        cx = X(j) + w // 2
+        left = (cx - WIRE_SPACE // 2 - WIRE, cx - WIRE_SPACE // 2)
+        right = (cx + WIRE_SPACE // 2, cx + WIRE_SPACE // 2 + WIRE)
+        wires = {("C1" if j < half else "C2") + side: left, ("C2" if j < half else "C1") + side: right}
+        for cap, (xa, xb) in wires.items():
+            yb, yt = bus_y[NETS[cap][1]]
+            box(L.METAL4, xa, yb, xb, Y(R - 1) + h // 2 + 3 * VIA_PITCH)
+            vias(L.VIA3, xa, yb, xb, yt)
+        for r in range(R):
+            xa, xb = wires[grid[(r, j)]]
+            yc = Y(r) + h // 2
+            vias(L.VIA4, xa, yc - 3 * VIA_PITCH, xb, yc + 3 * VIA_PITCH)
+
+    # --- top plates: column straps, TopVia2 stacks, TOPP and TOPN buses -----------------------------------
+    stack = _pcell(layout, "via_stack", {"b_layer": "TopMetal1", "t_layer": "TopMetal2",
+                                          "vn_columns": 1, "vn_rows": 1, "vt2_columns": 1, "vt2_rows": 1})
+    s_tm1 = _bbox(stack, layout, L.TOPMETAL1)
+    bus_top = {"P": (Y(R) + h // 2 - TM2_W // 2, Y(R) + h // 2 + TM2_W // 2),
+               "N": (Y(-1) + h // 2 - TM2_W // 2, Y(-1) + h // 2 + TM2_W // 2)}
+    for side, (yb, yt) in bus_top.items():
+        box(L.TOPMETAL2, X(0), yb, X(C - 1) + w, yt)
+        net = "TOPP" if side == "P" else "TOPN"
+        _label(top, layout, L.TOPMETAL2_PIN, L.TOPMETAL2_TEXT, net, db.Box(X(0), yb, X(0) + TM2_W, yt))
+    for j in range(C):
+        box(L.TOPMETAL1, X(j) + tx1, Y(0) + ty1, X(j) + tx2, Y(R - 1) + ty2)
+        cx = X(j) + (tx1 + tx2) // 2
+        if column_side(c, j) == "P":
+            cy = Y(R - 1) + ty2 - s_tm1.top          # stack's TopMetal1 flush with the strap's top
+            yb, yt = bus_top["P"]
+            box(L.TOPMETAL2, cx - TM2_W // 2, cy, cx + TM2_W // 2, yt)
+        else:
+            cy = Y(0) + ty1 - s_tm1.bottom
+            yb, yt = bus_top["N"]
+            box(L.TOPMETAL2, cx - TM2_W // 2, yb, cx + TM2_W // 2, cy)
+        top.insert(db.CellInstArray(stack.cell_index(), db.Trans(cx, cy)))
+
+    # --- dummies: TopMetal1 ring, plate extensions with TopVia1 -----------------------------------------
+    y_max = Y(R) + h + PLATE + EXT
+    box(L.TOPMETAL1, X(-1) + tx1, Y(R) + ty1, X(C) + tx2, y_max)          # top
+    box(L.TOPMETAL1, X(-1) + tx1, y_ext_bot, X(C) + tx2, Y(-1) + ty2)     # bottom
+    box(L.TOPMETAL1, x_min, Y(-1) + ty1, X(-1) + tx2, Y(R) + ty2)         # left
+    box(L.TOPMETAL1, X(C) + tx1, Y(-1) + ty1, x_max, Y(R) + ty2)          # right
+
+    def tv1_row_x(x1: int, x2: int, y1: int) -> None:
+        n = (x2 - x1 + TV1) // (2 * TV1)
+        x0 = (x1 + x2) // 2 - (n * 2 * TV1 - TV1) // 2
+        for i in range(n):
+            box(L.TOPVIA1, x0 + 2 * i * TV1, y1, x0 + 2 * i * TV1 + TV1, y1 + TV1)
+
+    def tv1_col_y(y1: int, y2: int, x1: int) -> None:
+        n = (y2 - y1 + TV1) // (2 * TV1)
+        y0 = (y1 + y2) // 2 - (n * 2 * TV1 - TV1) // 2
+        for i in range(n):
+            box(L.TOPVIA1, x1, y0 + 2 * i * TV1, x1 + TV1, y0 + 2 * i * TV1 + TV1)
+
+    for j in range(-1, C + 1):
+        xa, xb = X(j) - PLATE, X(j) + w + PLATE
+        box(L.METAL5, xa, Y(R) + h + PLATE - 100, xb, y_max)                 # top row, upward
+        tv1_row_x(X(j) + tx1 + TV1_IN, X(j) + tx2 - TV1_IN, y_max - TV1_IN - TV1)
+        box(L.METAL5, xa, y_ext_bot, xb, Y(-1) - PLATE + 100)                # bottom row, downward
+        tv1_row_x(X(j) + tx1 + TV1_IN, X(j) + tx2 - TV1_IN, y_ext_bot + TV1_IN)
+    for r in range(R):
+        ya, yb = Y(r) - PLATE, Y(r) + h + PLATE
+        box(L.METAL5, x_min, ya, X(-1) - PLATE + 100, yb)                    # left column, leftward
+        tv1_col_y(Y(r) + ty1 + TV1_IN, Y(r) + ty2 - TV1_IN, x_min + TV1_IN)
+        box(L.METAL5, X(C) + w + PLATE - 100, ya, x_max, yb)                 # right column, rightward
+        tv1_col_y(Y(r) + ty1 + TV1_IN, Y(r) + ty2 - TV1_IN, x_max - TV1_IN - TV1)
+
+    # --- guard ring ---------------------------------------------------------------------------------------
+    gs = round(c.guard_space * 1e9)
+    gw = round(c.guard_w * 1e9)
+    y_min = bus_y[BUS_ORDER[-1]][0]
+    ix1, iy1, ix2, iy2 = x_min - gs, y_min - gs, x_max + gs, y_max + gs      # inner edge of the ring
+    ox1, oy1, ox2, oy2 = ix1 - gw, iy1 - gw, ix2 + gw, iy2 + gw              # outer edge
+    horiz = _pcell(layout, "ptap1", {"w": _um(gw), "l": _um(ox2 - ox1)})
+    vert = _pcell(layout, "ptap1", {"w": _um(gw), "l": _um(iy2 - iy1)})
+    # a ptap1 strip lies at x 0..w, y 0..l; turned by 90 degrees it lies at x -l..0, y 0..w
+    top.insert(db.CellInstArray(horiz.cell_index(), db.Trans(db.Trans.R90, ox2, oy1)))
+    top.insert(db.CellInstArray(horiz.cell_index(), db.Trans(db.Trans.R90, ox2, iy2)))
+    top.insert(db.CellInstArray(vert.cell_index(), db.Trans(ox1, iy1)))
+    top.insert(db.CellInstArray(vert.cell_index(), db.Trans(ix2, iy1)))
+    m = M1_INSET
+    for (x1, y1, x2, y2) in ((ox1 + m, oy1 + m, ox2 - m, iy1 - m), (ox1 + m, iy2 + m, ox2 - m, oy2 - m),
+                             (ox1 + m, oy1 + m, ix1 - m, oy2 - m), (ix2 + m, oy1 + m, ox2 - m, oy2 - m)):
+        box(L.METAL1, x1, y1, x2, y2)
+    yc_top = (iy2 + oy2) // 2
+    _label(top, layout, L.METAL1_PIN, L.METAL1_TEXT, "VSS",
+           db.Box((ix1 + ix2) // 2 - 1000, yc_top - (gw - 2 * m) // 2, (ix1 + ix2) // 2 + 1000,
+                  yc_top + (gw - 2 * m) // 2))
+
+    # four stacks from the Metal1 ring up to the TopMetal1 ring, at the dummy corner columns
+    vstack = _pcell(layout, "via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 2,
+                                           "vn_rows": 2, "vt1_columns": 1, "vt1_rows": 1})
+    v_tm1 = _bbox(vstack, layout, L.TOPMETAL1)
+    yc_bot = (oy1 + iy1) // 2
+    for j in (-1, C):
+        cx = X(j) + (tx1 + tx2) // 2
+        for yc, ring_edge in ((yc_top, y_max), (yc_bot, y_ext_bot)):
+            top.insert(db.CellInstArray(vstack.cell_index(), db.Trans(cx, yc)))
+            box(L.TOPMETAL1, cx + v_tm1.left, ring_edge, cx + v_tm1.right, yc)
+
+    box(L.PR_BOUNDARY, ox1, oy1, ox2, oy2)
+    return top
+
+
+def write_caparray_gds(design: StageDesign, out: str) -> None:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    draw_caparray(layout, design)
+    opts = db.SaveLayoutOptions()
+    opts.format = "GDS2"
+    opts.gds2_write_timestamps = False
+    layout.write(out, opts)

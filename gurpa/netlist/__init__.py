@@ -1,0 +1,1 @@
+"""SPICE writers, one function per cell."""

@@ -1,0 +1,77 @@
+"""Tests of gurpa.checks.guard_ring on synthetic arrays (tests/cases/layouts.py)."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE), str(HERE.parent)]
+
+from cases import layouts  # noqa: E402
+from gurpa.checks.guard_ring import check  # noqa: E402
+
+FAIL = "guard_ring: FAIL: "
+
+
+def test_closed_ring_passes(tmp_path):
+    res = check(layouts.array(tmp_path / "a.gds"))
+    assert res.ok, res.lines
+    assert res.lines == [
+        "guard_ring: PASS: cfcs_caparray: closed p+ ring, width 0.780 um, 916 contacts, "
+        "Metal1 closed, tied to VSS, encloses MIM box (16.500, 16.500) to (114.400, 67.500) um"]
+
+
+@pytest.mark.parametrize("ring, msg", [
+    ("none", "no closed p+ substrate ring encloses the array"),
+    ("gap", "no closed p+ substrate ring encloses the array"),
+    ("no_vss", "guard ring is not tied to VSS (its net is SUB)"),
+    ("no_contacts_top", "guard ring has no contacts on its top side"),
+])
+def test_ring_faults_fail(tmp_path, ring, msg):
+    res = check(layouts.array(tmp_path / "a.gds", ring=ring))
+    assert not res.ok
+    assert res.lines == [FAIL + msg]
+
+
+def test_no_mim_fails(tmp_path):
+    res = check(layouts.no_mim(tmp_path / "a.gds"))
+    assert res.lines == [FAIL + "no capacitor array (MIM) in cfcs_caparray"]
+
+
+@pytest.mark.parametrize("kind, reason", [
+    ("missing", "no such file"),
+    ("garbled", "Stream has unknown format"),
+    ("empty", "no cells"),
+])
+def test_unreadable_file_fails(tmp_path, kind, reason):
+    path = tmp_path / f"{kind}.gds"
+    if kind != "missing":
+        getattr(layouts, kind)(path)
+    res = check(str(path))
+    assert not res.ok and len(res.lines) == 1
+    assert res.lines[0].startswith(f"{FAIL}cannot read GDS {path}: {reason}")
+
+
+def test_cell_choice(tmp_path):
+    path = layouts.array(tmp_path / "a.gds", second_top=True)
+    assert check(path).lines == [
+        FAIL + f"cannot read GDS {path}: 2 top cells (cfcs_caparray, other_top); "
+        "name one with --cell"]
+    assert check(path, cell="cfcs_caparray").ok
+    assert check(path, cell="nope").lines == [FAIL + f"cannot read GDS {path}: no cell nope"]
+
+
+@pytest.mark.parametrize("ring, args, code", [
+    ("closed", [], 0), ("gap", [], 1), ("closed", ["--cell", "nope"], 1),
+    ("closed", ["--bogus"], 2),
+])
+def test_cli_exit_codes(tmp_path, ring, args, code):
+    path = layouts.array(tmp_path / "a.gds", ring=ring)
+    run = subprocess.run([sys.executable, "-m", "gurpa.checks.guard_ring", path, *args],
+                         cwd=HERE.parent, capture_output=True, text=True)
+    assert run.returncode == code, run.stdout + run.stderr
+    if code < 2:
+        assert run.stdout.startswith("guard_ring: " + ("PASS" if code == 0 else "FAIL"))
+        assert "Traceback" not in run.stderr
