@@ -49,12 +49,16 @@ not built or not met yet, with its reason; there is no release while it holds a 
 | `gurpa/netlist/` | SPICE writers, one function per cell |
 | `gurpa/layout/` | klayout.db generators (`build.py` is the entry under `klayout -zz -r`) |
 | `gurpa/checks/` | the project's own layout checks: guard ring, common centroid |
+| `gurpa/measure/` | measurements that benches run (the ratio bench of the array) |
 | `designs/` | designs; `stage1.toml` is hand-chosen until the sizer writes it |
 | `signoff/` | `NAME.toml`, the locked `NAME.limits.toml` copies, `pending` |
 | `tests/` | pytest; `cases/` inputs the project writes, `faults/` deliberate test-bug patches |
+| `benches/probes/` | short probe simulations of the plan's cases (issue 5), run with `make -C benches/probes` |
 | `docs/review.md` | the project's review table: each design-review finding, the test or run that covers it, its result |
 
 ## Status
 
 Built: the capacitor array `cfcs_caparray` of the first stage (typed design, SPICE, layout, guard-ring and
-common-centroid checks); signoff passes its drc, lvs and pex. Everything else is on `signoff/pending`.
+common-centroid checks, the ratio bench); signoff passes its drc, lvs, pex, the project's row array_ratio and
+the fault no_guard_ring. Everything else is on `signoff/pending`; `signoff run signoff/cfcs_stage1.toml` ends
+SIGNOFF OPEN.
