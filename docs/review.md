@@ -50,3 +50,4 @@ pending row and is listed here.
 | id | finding | test or run that covers it | last result |
 |---|---|---|---|
 | F1 | The first array routing (Metal5 wires in channels between the columns) coupled the C1 and C2 bottom plates of side P unequally to their summing node: C(C1BP, TOPP) = 6.713 fF, C(C2BP, TOPP) = 6.985 fF (pex-1), a systematic C2/C1 error of 0.046 %, against 0.051 % for the whole settle row at Vin = +0.02 Vref. The wires now run on Metal4 under the plates, symmetric about each column's centre line; the area fell from 6900.6 um2 to 6134.0 um2. | the project's row array_ratio in signoff/cfcs_stage1.toml: the ratio bench (gurpa/measure/caparray_ratio.py) on the extracted array at every corner, at most 0.005 %; its hand check in tests/test_caparray_ratio.py | pex-2: C(C1BP, TOPP) = 5.974 fF, C(C2BP, TOPP) = 5.982 fF; C(C1BN, TOPN) = C(C2BN, TOPN) = 6.294 fF. so-1: array_ratio 0.00122 % to 0.00147 % (worst ff_cold), pass |
+| F2 | The summing nodes carry unequal wiring to VSS: C(TOPP, VSS) = 18.19 fF, C(TOPN, VSS) = 13.46 fF, and C(TOPP, TOPN) = 7.93 fF (pex-2); the P columns include the two next to the dummy columns. With C1 + C2 = 1.2 pF per side the feedback factors differ by 0.4 %, which moves the finite-gain error 1/(A beta) (0.036 % at 75 dB, beta = 0.49) by 0.4 % of itself. Noted; no row is affected. | signoff pex of cfcs_caparray | pex-2 figures above |
