@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gurpa.measure.caparray_ratio import MeasureError, figures, parse, run
+from gurpa.measure.caparray_ratio import MeasureError, check_log, figures, parse, run
 
 CASES = Path(__file__).resolve().parent / "cases"
 GOOD = "cap_c1p = 6.0e-13\ncap_c2p = 6.006e-13\ncap_c1n = 6.0e-13\ncap_c2n = 5.997e-13\n"
@@ -57,3 +57,18 @@ def test_hand_check_with_ngspice(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing input"):
         run(tmp_path / "header.spice", tmp_path / "nokit.spice", tmp_path / "run")
+
+
+@pytest.mark.parametrize("log", ["Error: unknown subckt: xdut\n", "Error on line 3 :\n", "  error: no such vector\n"])
+def test_error_lines_void_the_run(log):
+    with pytest.raises(MeasureError, match="ngspice reported"):
+        check_log("Circuit: x\n" + log + GOOD)
+
+
+def test_clean_log_passes():
+    check_log("Circuit: x\nNote: No compatibility mode selected!\n" + GOOD)
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing input"):
+        run(tmp_path / "nokit.spice", CASES / "caparray_ratio_case.spice", tmp_path / "run")

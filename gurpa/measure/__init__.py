@@ -1,1 +1,1 @@
-"""Measurements that the project's benches run (each prints figures as 'bench.name = number')."""
+"""Measurements that the project's benches run; each prints its figures as 'name = number'."""

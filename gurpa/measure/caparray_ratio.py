@@ -7,8 +7,9 @@ ngspice AC at 1 MHz with TOPP and TOPN held at 0 V: one bottom plate at a time i
 current into its side's summing-node source gives C = |Im(I)| / (2 pi f). This counts the cap_cmim units at the
 corner's capacitance and every extracted wiring capacitance between the plate's net and the summing node.
 
-Figures (printed as `name = number`; signoff names them ratio.NAME): c1p_ff, c2p_ff, c1n_ff, c2n_ff; ratio.delta_p_pct = 100 (C2P/C1P - 1), delta_n_pct; and
-ratio.sys_delta_pct, the larger of |delta_p_pct| and |delta_n_pct|. With nominal units (no random mismatch in
+Figures, printed as `name = number` (signoff names them ratio.NAME): c1p_ff, c2p_ff, c1n_ff, c2n_ff;
+delta_p_pct = 100 (C2P/C1P - 1), delta_n_pct likewise; sys_delta_pct, the larger of |delta_p_pct| and
+|delta_n_pct|. With nominal units (no random mismatch in
 the extracted netlist), delta is the systematic ratio error of the drawn array.
 """
 
@@ -25,6 +26,7 @@ FREQ_HZ = 1e6
 # (figure, driven source, summing-node source)
 DRIVES = (("c1p", "vc1p", "vtp"), ("c2p", "vc2p", "vtp"), ("c1n", "vc1n", "vtn"), ("c2n", "vc2n", "vtn"))
 _LINE = re.compile(r"^cap_(c[12][pn])\s*=\s*(\S+)\s*$")
+_ERROR = re.compile(r"^\s*error\b.*$", re.I | re.M)
 
 
 class MeasureError(RuntimeError):
@@ -81,6 +83,13 @@ def parse(log: str) -> dict[str, float]:
     return found
 
 
+def check_log(log: str) -> None:
+    """An ngspice log with an error line voids the run ('Error:' or 'Error on line ...')."""
+    m = _ERROR.search(log)
+    if m:
+        raise MeasureError(f"ngspice reported: {m.group(0).strip()}")
+
+
 def figures(caps: dict[str, float]) -> dict[str, float]:
     dp = 100.0 * (caps["c2p"] / caps["c1p"] - 1.0)
     dn = 100.0 * (caps["c2n"] / caps["c1n"] - 1.0)
@@ -108,8 +117,7 @@ def run(header: Path, netlist: Path, workdir: Path) -> dict[str, float]:
     (workdir / "ratio.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0:
         raise MeasureError(f"ngspice exited {r.returncode}; see {workdir / 'ratio.log'}")
-    if re.search(r"^\s*(Error|error):", r.stdout + r.stderr, re.M):
-        raise MeasureError(f"ngspice reported an error; see {workdir / 'ratio.log'}")
+    check_log(r.stdout + r.stderr)
     return figures(parse(r.stdout))
 
 
