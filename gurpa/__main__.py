@@ -9,7 +9,7 @@ from gurpa.design import DesignError, load_design
 
 
 def _build(args: argparse.Namespace) -> int:
-    from gurpa.netlist.caparray import write_caparray
+    from gurpa.netlist.caparray_spice import write_caparray
 
     design = load_design(args.design)
     out = write_caparray(design, args.spice_dir)

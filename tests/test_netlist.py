@@ -4,7 +4,7 @@ from collections import Counter
 from pathlib import Path
 
 from gurpa.design import load_design
-from gurpa.netlist.caparray import caparray_spice, write_caparray
+from gurpa.netlist.caparray_spice import caparray_spice, write_caparray
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -10,7 +10,8 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from gurpa.design import load_design  # noqa: E402
-from gurpa.layout.caparray import CELL, write_caparray_gds  # noqa: E402
+from gurpa.layout.caparray_gds import write_caparray_gds  # noqa: E402
+from gurpa.placement import CELL  # noqa: E402
 
 _design = globals().get("design", "designs/stage1.toml")
 _out = globals().get("out", "build/gds")

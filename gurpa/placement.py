@@ -1,5 +1,6 @@
-"""Unit placement of the CFCS capacitor array. Pure Python: the SPICE writer, the layout generator and the
-tests share it.
+"""The CFCS capacitor array as the design defines it: cell name, port order, the net table of each capacitor and
+the unit placement. Pure Python, in the design layer: the SPICE writer, the layout generator, the layout checks,
+the ratio bench and the tests take these from here and write none of them again.
 
 Positions are (row, col) with row 0 at the bottom. Active units fill rows 0..R-1 and columns 0..C-1; the
 dummy ring takes row -1, row R, column -1 and column C. Columns carry one side each, P N N P repeated over the
@@ -10,6 +11,10 @@ C-1-c) through the array centre and holds the same capacitor, so each capacitor'
 from __future__ import annotations
 
 from gurpa.design import CapArray
+
+CELL = "cfcs_caparray"
+# Port order of the cell: top plate (summing node) first, then the two bottom plates of that side.
+PORTS = ("TOPP", "C1BP", "C2BP", "TOPN", "C1BN", "C2BN", "VSS")
 
 CAPS = ("C1P", "C2P", "C1N", "C2N")
 DUMMY = "D"

@@ -1,6 +1,6 @@
-"""SPICE writer for cfcs_caparray.
+"""SPICE writer for cfcs_caparray (the GDS writer is gurpa/layout/caparray_gds.py).
 
-Ports: TOPP C1BP C2BP TOPN C1BN C2BN VSS. The top plates of C1 and C2 of one side share that side's summing
+Ports (gurpa.placement.PORTS): TOPP C1BP C2BP TOPN C1BN C2BN VSS. The top plates of C1 and C2 of one side share that side's summing
 node (TOPP, TOPN); the bottom plates are the switched, driven nodes (bottom-plate sampling). A cap_cmim's top
 plate is its first terminal. Dummies have both plates on VSS. One instance per drawn unit, named by its
 position in the array (row, column; row 0 at the bottom, the dummy ring at -1 and R, C).
@@ -11,10 +11,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from gurpa.design import StageDesign
-from gurpa.layout.placement import CAPS, DUMMY, NETS, counts, placement
-
-CELL = "cfcs_caparray"
-PORTS = ("TOPP", "C1BP", "C2BP", "TOPN", "C1BN", "C2BN", "VSS")
+from gurpa.placement import CAPS, CELL, DUMMY, NETS, PORTS, counts, placement
 
 
 def _si(value_m: float) -> str:

@@ -1,4 +1,5 @@
-"""Layout generator for cfcs_caparray (klayout.db with the kit's PCell library SG13_dev).
+"""Layout generator (GDS writer) for cfcs_caparray (klayout.db with the kit's PCell library SG13_dev); the SPICE
+writer is gurpa/netlist/caparray_spice.py.
 
 Run under `klayout -zz -r gurpa/layout/build.py` with KLAYOUT_PATH set to the kit's klayout folder: the cmim,
 ptap1 and via_stack PCells exist only there. A pure function of the design: the same design gives the same
@@ -26,9 +27,8 @@ import klayout.db as db
 
 from gurpa import layers as L
 from gurpa.design import StageDesign
-from gurpa.layout.placement import NETS, column_side, placement
+from gurpa.placement import CELL, NETS, column_side, placement
 
-CELL = "cfcs_caparray"
 LIB = "SG13_dev"
 
 # Rules and choices, in dbu (1 nm). Rule names from the kit's DRC manual.
