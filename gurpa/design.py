@@ -16,6 +16,10 @@ GRID_M = 5e-9  # manufacturing grid of SG13G2, 5 nm
 # cap_cmim limits of the kit: MIM.a min width 1.14 um, MIM.g max area 5625 um2 per device.
 CMIM_MIN_SIDE_M = 1.14e-6
 CMIM_MAX_AREA_M2 = 5625e-12
+# The array's bottom-plate wiring (gurpa/layout/caparray_gds.py) runs two 1.0 um Metal4 wires, 0.3 um apart, under
+# each plate, with their via drops 0.2 um inside the plate's Metal5, which reaches 0.6 um beyond the MIM on each
+# side: unit_w >= 2 x 1.0 + 0.3 + 2 x 0.2 - 2 x 0.6 = 1.5 um. tests/test_layout.py holds the generator to it.
+UNIT_MIN_W_M = 1.5e-6
 
 
 class DesignError(ValueError):
