@@ -1,4 +1,8 @@
-"""python -m gurpa {build} ...: the command line under the Makefile."""
+"""python -m gurpa {build} ...: the command line under the Makefile.
+
+`gurpa build` writes the SPICE netlists only. The GDS needs the kit's PCells, which load only inside the klayout
+binary: `make layout` writes it with gurpa/layout/build.py under `klayout -zz -r`.
+"""
 
 from __future__ import annotations
 
@@ -20,7 +24,7 @@ def _build(args: argparse.Namespace) -> int:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="gurpa")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    b = sub.add_parser("build", help="write the SPICE netlists of a design")
+    b = sub.add_parser("build", help="write the SPICE netlists of a design (SPICE only; make layout writes the GDS)")
     b.add_argument("design", help="designs/NAME.toml")
     b.add_argument("--spice-dir", default="build/spice")
     b.set_defaults(func=_build)

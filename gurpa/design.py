@@ -7,6 +7,7 @@ DesignError that names the file, the key and the reason. Nothing downstream re-c
 from __future__ import annotations
 
 import dataclasses
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -89,6 +90,8 @@ def _check_value(path: Path, key: str, value: object, typ: type, kind: str) -> N
     if isinstance(value, bool) or not isinstance(value, typ):
         raise DesignError(path, key, f"must be {'an SI float' if typ is float else 'an integer'}, "
                                      f"got {type(value).__name__} {value!r}")
+    if typ is float and not math.isfinite(value):
+        raise DesignError(path, key, f"must be a finite SI float, got {value!r}")
     if value <= 0:
         raise DesignError(path, key, f"must be positive, got {value!r}")
     if kind == "length" and not _on_grid(value):
@@ -100,6 +103,9 @@ def _check_caparray(path: Path, c: CapArray) -> None:
     for key in ("unit_w", "unit_l"):
         if getattr(c, key) < CMIM_MIN_SIDE_M:
             raise DesignError(path, p + key, f"{getattr(c, key) * 1e6:.3f} um is under the cmim minimum of 1.14 um")
+    if c.unit_w < UNIT_MIN_W_M * (1 - 1e-9):
+        raise DesignError(path, p + "unit_w", f"{c.unit_w * 1e6:.3f} um is under the 1.5 um that the two "
+                                              f"bottom-plate wires under each plate need")
     if c.unit_w * c.unit_l > CMIM_MAX_AREA_M2 * (1 + 1e-9):
         raise DesignError(path, p + "unit_w", f"unit area {c.unit_area_um2:.1f} um2 is over the cmim maximum "
                                               f"of 5625 um2")

@@ -92,6 +92,18 @@ def test_off_grid(tmp_path):
     load_design(write(tmp_path, {"unit_w": "7.005e-6"}))          # one grid step: on the grid
 
 
+@pytest.mark.parametrize("key", ["unit_w", "guard_space"])
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_non_finite_length(tmp_path, key, value):
+    fails(write(tmp_path, {key: value}), f"caparray.{key}", "must be a finite SI float")
+
+
+def test_unit_width_minimum_of_the_wiring_just_past(tmp_path):
+    fails(write(tmp_path, {"unit_w": "1.495e-6"}), "caparray.unit_w", "under the 1.5 um that the two bottom-plate wires")
+    fails(write(tmp_path, {"unit_w": "1.2e-6"}), "caparray.unit_w", "under the 1.5 um")   # over the cmim minimum
+    load_design(write(tmp_path, {"unit_w": "1.5e-6"}))
+
+
 def test_cmim_minimum_side_just_past(tmp_path):
     fails(write(tmp_path, {"unit_l": "1.135e-6"}), "caparray.unit_l", "under the cmim minimum")
     load_design(write(tmp_path, {"unit_l": "1.14e-6"}))

@@ -32,4 +32,6 @@ def test_units_top_plate_first_and_counts():
 
 def test_write(tmp_path):
     out = write_caparray(load_design(ROOT / "designs" / "stage1.toml"), tmp_path / "spice")
-    assert out.name == "cfcs_caparray.spice" and out.read_text().count("cap_cmim") == 61
+    assert out.name == "cfcs_caparray.spice"
+    # instance lines only: the header comment names cap_cmim too and does not count
+    assert [u[3] for u in units(out.read_text())] == ["cap_cmim"] * 60

@@ -5,7 +5,9 @@ node in the extracted array, and the C2/C1 ratio error that wiring adds on each 
 
 ngspice AC at 1 MHz with TOPP and TOPN held at 0 V: one bottom plate at a time is driven with 1 V, and the
 current into its side's summing-node source gives C = |Im(I)| / (2 pi f). This counts the cap_cmim units at the
-corner's capacitance and every extracted wiring capacitance between the plate's net and the summing node.
+corner's capacitance and every extracted wiring capacitance between the plate's net and the summing node. The
+deck connects the extracted cell by port name, in the order that its .subckt line gives; ports other than
+gurpa.placement.PORTS fail the run.
 
 Figures, printed as `name = number` (signoff names them ratio.NAME): c1p_ff, c2p_ff, c1n_ff, c2n_ff;
 delta_p_pct = 100 (C2P/C1P - 1), delta_n_pct likewise; sys_delta_pct, the larger of |delta_p_pct| and
@@ -22,6 +24,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from gurpa.placement import CELL, PORTS
+
 FREQ_HZ = 1e6
 # (figure, driven source, summing-node source)
 DRIVES = (("c1p", "vc1p", "vtp"), ("c2p", "vc2p", "vtp"), ("c1n", "vc1n", "vtn"), ("c2n", "vc2n", "vtn"))
@@ -33,12 +37,36 @@ class MeasureError(RuntimeError):
     pass
 
 
-def deck(header: str, netlist: str) -> str:
+def subckt_ports(netlist: str) -> tuple[str, ...]:
+    """Port order of cfcs_caparray as its one .subckt line in the netlist gives it (continuation lines joined).
+
+    The ports must be those of gurpa.placement.PORTS, each once, in any order; anything else fails.
+    """
+    lines: list[str] = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    heads = [ln.split() for ln in lines if ln.split()[:2] and ln.split()[0].lower() == ".subckt"
+             and ln.split()[1].lower() == CELL]
+    if len(heads) != 1:
+        raise MeasureError(f"the netlist holds {len(heads)} .subckt {CELL} lines, not one")
+    ports = tuple(t for t in heads[0][2:] if "=" not in t)
+    if sorted(p.upper() for p in ports) != sorted(PORTS):
+        raise MeasureError(f".subckt {CELL} has ports {' '.join(ports) or '(none)'}; the bench needs "
+                           f"{' '.join(PORTS)}, each once")
+    return ports
+
+
+def deck(header: str, netlist: str, ports: tuple[str, ...] = PORTS) -> str:
+    """The bench deck; XDUT's nodes follow the netlist's port order (VSS on node 0)."""
+    nodes = " ".join("0" if p.upper() == "VSS" else p.upper() for p in ports)
     lines = [
         "* ratio bench of cfcs_caparray: bottom plate to summing node, one plate at a time",
         f".include {header}",
         f".include {netlist}",
-        "XDUT TOPP C1BP C2BP TOPN C1BN C2BN 0 cfcs_caparray",
+        f"XDUT {nodes} {CELL}",
         "VTP TOPP 0 dc 0",
         "VTN TOPN 0 dc 0",
         "VC1P C1BP 0 dc 0 ac 0",
@@ -102,6 +130,7 @@ def run(header: Path, netlist: Path, workdir: Path) -> dict[str, float]:
     for p in (header, netlist):
         if not p.is_file():
             raise MeasureError(f"missing input {p}")
+    ports = subckt_ports(netlist.read_text(errors="replace"))
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise MeasureError("ngspice is not on PATH")
@@ -110,7 +139,7 @@ def run(header: Path, netlist: Path, workdir: Path) -> dict[str, float]:
         raise MeasureError("PDK_ROOT is not set")
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(kit) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", workdir / ".spiceinit")
-    (workdir / "ratio.sp").write_text(deck(str(header), str(netlist)))
+    (workdir / "ratio.sp").write_text(deck(str(header), str(netlist), ports))
     env = dict(os.environ, PDK="ihp-sg13g2")
     r = subprocess.run([ngspice, "-b", "ratio.sp"], cwd=workdir, env=env, capture_output=True, text=True,
                        timeout=600)
