@@ -9,7 +9,7 @@ Runs named below:
 | run | what | when |
 |---|---|---|
 | ci-3 | `.ci/run` on a clean clone of main, commit "Design header: capacitance from the model and the ratio bench; review row F2", 8 cores, empty HOME | 2026-12-20 |
-| pex-1 | `signoff run signoff/cfcs_stage1.toml --only drc,lvs,pex` on the first array routing (Metal5 wires in channels between columns) | 2026-12-20 |
+| pex-1 | `signoff run signoff/cfcs_stage1.toml --only drc,lvs,pex` on the first array routing (Metal5 wires in channels between columns), in a working tree that was never committed | 2026-12-20 |
 | pex-2 | the same on the present routing (Metal4 wires under the plates) | 2026-12-20 |
 | so-1 | `signoff run signoff/cfcs_stage1.toml` with the ratio bench at the four corners | 2026-12-20 |
 | probe-A | `make -C benches/probes caparray-mismatch`: C2/C1 of `cfcs_caparray`, tt 27 C, cap_typ_mismatch, 30 seeds | 2026-12-20 |
@@ -22,7 +22,7 @@ Runs named below:
 | R1 | settle tested only small residues; the sizer must budget the static error \|r\|/(A*beta) | settle bench with full-scale residues; fault half_input_pair must fail spec:settle | not built: settle bench, sizer and fault are pending |
 | R2 | the settle row must read where the next stage samples (38.0 ns) | a bench test that the read instant equals the next stage's PHI1E fall | not built: settle bench pending |
 | R3 | the opamp ran open loop in PHI1; output reset and settle_mc | mc bench prints settle_error_pct per sample | not built: mc bench pending; see S1, S2 |
-| R4 | no corner had slow devices with large capacitors | every row at the four locked corners (tt, ss_hot, ff_cold, tt_hot) | the lock check passes in ci-3 (the corners are the locked ones); no row is simulated yet |
+| R4 | no corner had slow devices with large capacitors | every row at the four locked corners (tt, ss_hot, ff_cold, tt_hot) | the lock check passes (the corners are the locked ones); one row is simulated so far, the project's array_ratio, at all four corners (so-1; see F1); every specification row is still pending |
 | R5 | the straddle row failed on numerical resolution | mc bench; a test of the straddle rule just past the resolution on both sides | not built: mc bench pending |
 | R6 | one probe in a fully differential loop measures neither loop | loop bench with probes in both outputs; a test on a two-pole model | not built: loop bench pending |
 | R7 | opamp noise did not bound the Miller capacitor | sizer test at one point against the hand formula | not built: opamp sizer pending (issue 3) |
@@ -49,5 +49,5 @@ pending row and is listed here.
 
 | id | finding | test or run that covers it | last result |
 |---|---|---|---|
-| F1 | The first array routing (Metal5 wires in channels between the columns) coupled the C1 and C2 bottom plates of side P unequally to their summing node: C(C1BP, TOPP) = 6.713 fF, C(C2BP, TOPP) = 6.985 fF (pex-1), a systematic C2/C1 error of 0.046 %, against 0.051 % for the whole settle row at Vin = +0.02 Vref. The wires now run on Metal4 under the plates, symmetric about each column's centre line; the area fell from 6900.6 um2 to 6134.0 um2. | the project's row array_ratio in signoff/cfcs_stage1.toml: the ratio bench (gurpa/measure/caparray_ratio.py) on the extracted array at every corner, at most 0.005 %; its hand check in tests/test_caparray_ratio.py | pex-2: C(C1BP, TOPP) = 5.974 fF, C(C2BP, TOPP) = 5.982 fF; C(C1BN, TOPN) = C(C2BN, TOPN) = 6.294 fF. so-1: array_ratio 0.00122 % to 0.00147 % (worst ff_cold), pass |
+| F1 | The first array routing (Metal5 wires in channels between the columns) coupled the C1 and C2 bottom plates of side P unequally to their summing node: C(C1BP, TOPP) = 6.713 fF, C(C2BP, TOPP) = 6.985 fF (pex-1), a systematic C2/C1 error of 0.045 % by the ratio bench's definition (100 (C2P/C1P - 1) with the units' 596.96 fF: 603.945 / 603.673 fF), against 0.051 % for the whole settle row at Vin = +0.02 Vref. That routing was never committed: pex-1 ran on a working tree that no commit holds (the first commit, 21f058c, already has the Metal4 wires), so its figures cannot be rerun from the history. The wires now run on Metal4 under the plates, symmetric about each column's centre line; the area fell from 6900.6 um2 to 6134.0 um2. | the project's row array_ratio in signoff/cfcs_stage1.toml: the ratio bench (gurpa/measure/caparray_ratio.py) on the extracted array at every corner, at most 0.005 %; its hand check in tests/test_caparray_ratio.py | pex-2: C(C1BP, TOPP) = 5.974 fF, C(C2BP, TOPP) = 5.982 fF; C(C1BN, TOPN) = C(C2BN, TOPN) = 6.294 fF. so-1: array_ratio 0.00122 % to 0.00147 % (worst ff_cold), pass |
 | F2 | The summing nodes carry unequal wiring to VSS: C(TOPP, VSS) = 18.19 fF, C(TOPN, VSS) = 13.46 fF, and C(TOPP, TOPN) = 7.93 fF (pex-2); the P columns include the two next to the dummy columns. At the plan's beta = 0.45 (about 1.3 pF on each summing node) the two feedback factors differ by about 0.4 %, which moves the finite-gain error 1/(A beta) (0.040 % at 75 dB) by about 0.4 % of itself. Noted; no row is affected. | signoff pex of cfcs_caparray | pex-2 figures above |
