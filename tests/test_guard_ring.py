@@ -19,7 +19,7 @@ def test_closed_ring_passes(tmp_path):
     res = check(layouts.array(tmp_path / "a.gds"))
     assert res.ok, res.lines
     assert res.lines == [
-        "guard_ring: PASS: cfcs_caparray: closed p+ ring, width 0.780 um, 916 contacts, "
+        "guard_ring: PASS: cfcs_caparray: closed p+ ring, width 0.780 um, 944 contacts, "
         "Metal1 closed, tied to VSS, encloses MIM box (16.500, 16.500) to (114.400, 67.500) um"]
 
 
@@ -28,10 +28,30 @@ def test_closed_ring_passes(tmp_path):
     ("gap", "no closed p+ substrate ring encloses the array"),
     ("no_vss", "guard ring is not tied to VSS (its net is SUB)"),
     ("no_contacts_top", "guard ring has no contacts on its top side"),
+    ("m1_gap", "guard ring has no closed Metal1"),       # p+ ring and Cont closed, Metal1 cut
 ])
 def test_ring_faults_fail(tmp_path, ring, msg):
     res = check(layouts.array(tmp_path / "a.gds", ring=ring))
     assert not res.ok
+    assert res.lines == [FAIL + msg]
+
+
+def test_ring_shorted_to_topp_fails(tmp_path):
+    # the ring labelled VSS and TOPP: TOPP is also the label of the TopMetal2 bus
+    res = check(layouts.array(tmp_path / "a.gds", ring="vss_topp"))
+    assert res.lines == [FAIL + "label TOPP sits on 2 unconnected pieces",
+                         FAIL + "labels TOPP and VSS are on one net: a short",
+                         FAIL + "guard ring carries VSS and TOPP and must carry VSS alone"]
+
+
+@pytest.mark.parametrize("kw, msg", [
+    ({"loose": {(2, 1): "C1BP"}}, "label C1BP sits on 2 unconnected pieces"),
+    ({"labels": [("METAL4_TEXT", "C1BP", 0, 0)]}, "label C1BP on Metal4 at (0.000, 0.000) um touches no Metal4"),
+    ({"short": True}, "labels C1BP and C2BP are on one net: a short"),
+], ids=["one_label_two_pieces", "label_on_no_shape", "short"])
+def test_label_faults_fail(tmp_path, kw, msg):
+    # one_label_two_pieces: the C1P plate at (2, 1), off its wire, carries a second label C1BP
+    res = check(layouts.array(tmp_path / "a.gds", **kw))
     assert res.lines == [FAIL + msg]
 
 

@@ -6,10 +6,19 @@ Connectivity (IHP SG13G2):
   MIM -Vmim- TopMetal1.
 MIM is not connected to Metal5: the Metal5 under a MIM is the bottom plate.
 
-Net names come from texts on the pin (n/2) and text (n/25) datatypes of each
-metal. A net's name is its sorted label texts joined by ","; separate pieces
-with the same label text therefore compare equal. An unlabelled net is named
-"<unlabelled #ID>".
+Nets are the connected clusters of the extraction. Labels are the texts on the
+pin (n/2) and text (n/25) datatypes of each metal; a label names the net of the
+shape under it. A net's name is its label text; an unlabelled net is named
+"<unlabelled #ID>". Nets.problems lists the label faults, each a FAIL line of
+both checks:
+
+| Fault | Line |
+|-------|------|
+| label on no shape of its layer | label T on LAYER at (x, y) um touches no LAYER |
+| one text on unconnected nets | label T sits on N unconnected pieces |
+| one net, several texts (a short) | labels A and B are on one net: a short |
+
+A shorted net is named by its texts joined by ",".
 """
 
 import os
@@ -93,8 +102,14 @@ def inner_point(poly):
     return db.Point(sum(p.x for p in pts) // len(pts), sum(p.y for p in pts) // len(pts))
 
 
+def and_list(names):
+    """'A', 'A and B', 'A, B and C'."""
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 class Nets:
-    """Net extraction of a flat cell with klayout.db.LayoutToNetlist."""
+    """Net extraction of a flat cell with klayout.db.LayoutToNetlist; label faults in .problems."""
 
     def __init__(self, ly, cell):
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
@@ -114,7 +129,9 @@ class Nets:
             l2n.connect(cut, self.layers[upper])
         l2n.extract_netlist()
 
-        self.labels = defaultdict(set)
+        self.labels = defaultdict(set)       # cluster id -> label texts
+        pieces = defaultdict(set)            # label text -> cluster ids
+        stray = set()                        # (text, layer, x, y) of labels on no shape
         for name, lp in METALS:
             for dt in LABEL_DATATYPES:
                 li = ly.find_layer(lp[0], dt)
@@ -123,8 +140,17 @@ class Nets:
                 for sh in cell.shapes(li).each(db.Shapes.STexts):
                     t = sh.text
                     net = l2n.probe_net(self.layers[name], db.Point(t.x, t.y))
-                    if net is not None:
-                        self.labels[net.cluster_id].add(t.string)
+                    if net is None:
+                        stray.add((t.string, name, t.x, t.y))
+                        continue
+                    self.labels[net.cluster_id].add(t.string)
+                    pieces[t.string].add(net.cluster_id)
+        self.problems = [f"label {s} on {n} at ({x * ly.dbu:.3f}, {y * ly.dbu:.3f}) um touches no {n}"
+                         for s, n, x, y in sorted(stray)]
+        self.problems += [f"label {s} sits on {len(ids)} unconnected pieces"
+                          for s, ids in sorted(pieces.items()) if len(ids) > 1]
+        self.problems += [f"labels {and_list(texts)} are on one net: a short"
+                          for texts in sorted(sorted(v) for v in self.labels.values() if len(v) > 1)]
 
     def net(self, layer, point):
         """Name of the net on layer at point (dbu), or None if no shape is there."""

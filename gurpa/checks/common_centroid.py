@@ -14,6 +14,9 @@ design's net table, which the writers use too.
 | C2N       | TOPN    | C2BN       |
 | dummy     | VSS     | VSS        |
 
+Label faults of gurpa.checks._gds.Nets (a label on no shape, one text on
+unconnected nets, a short) are FAIL lines.
+
 Array centre: centre of the bounding box of all units. Each capacitor's centroid
 (mean of its unit centres) lies within tol of the array centre; the distance is
 computed in integer dbu and fractions.Fraction, so 0.010 um passes at tol 0.010 um.
@@ -101,6 +104,9 @@ def check(path, cell=None, tol_um=0.01):
         nonlocal ok
         ok = ok and good
         lines.append(f"{NAME}: {'PASS' if good else 'FAIL'}: {msg}")
+
+    for msg in nets.problems:
+        out(False, msg)
 
     units, unknown = [], 0                            # (x2, y2, w, h, kind), 2x dbu centre
     for p in mim.each():

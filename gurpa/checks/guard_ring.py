@@ -10,7 +10,8 @@ p+ substrate diffusion: (Activ AND pSD) NOT NWell, merged.
 | ring | a merged p+ polygon whose outer contour contains the box and which does not overlap the box |
 | Cont | at least one Cont inside the ring on each side (left, right, top, bottom of the box) |
 | Metal1 | Metal1 AND ring, merged, forms a closed ring by the same test |
-| VSS  | the ring's net (Cont, Metal1 and all vias above) carries the label VSS |
+| VSS  | the ring's net (Cont, Metal1 and all vias above) carries the label VSS and no other label |
+| labels | no label fault of gurpa.checks._gds.Nets (label on no shape, one text on unconnected nets, a short) |
 
 Exit code: 0 PASS, 1 FAIL, 2 bad arguments.
 """
@@ -20,7 +21,7 @@ import sys
 import klayout.db as db
 
 from gurpa import layers as L
-from gurpa.checks._gds import Nets, ReadError, Result, encloses, inner_point, load, region
+from gurpa.checks._gds import Nets, ReadError, Result, and_list, encloses, inner_point, load, region
 
 NAME = "guard_ring"
 SIDES = ("left", "right", "top", "bottom")
@@ -81,9 +82,15 @@ def check(path, cell=None):
     if not any(encloses(p, box) for p in m1.each()):
         fails.append("guard ring has no closed Metal1")
 
-    net = Nets(ly, top).net("pTap", inner_point(ring))
-    if net is None or "VSS" not in net.split(","):
+    nets = Nets(ly, top)
+    fails += nets.problems
+    net = nets.net("pTap", inner_point(ring))
+    texts = net.split(",") if net else []
+    if "VSS" not in texts:
         fails.append(f"guard ring is not tied to VSS (its net is {net})")
+    elif len(texts) > 1:
+        others = [t for t in texts if t != "VSS"]
+        fails.append(f"guard ring carries {and_list(['VSS'] + others)} and must carry VSS alone")
 
     if fails:
         return _fail(*fails)
