@@ -1,4 +1,5 @@
-"""The layout generator under KLayout with the kit's PCells: deterministic, and clean in the own checks.
+"""The layout generator under KLayout with the kit's PCells: deterministic, clean in the own checks, inside its
+PR boundary, and equal to the SPICE writer unit by unit.
 
 These tests run the klayout binary with KLAYOUT_PATH set to the kit's klayout folder. A missing klayout or
 kit fails them: nothing is skipped.
@@ -7,12 +8,19 @@ kit fails them: nothing is skipped.
 import os
 import shutil
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 from gurpa import layers as L
 from gurpa.checks import common_centroid, guard_ring
+from gurpa.checks._gds import Nets, load, region
+from gurpa.design import UNIT_MIN_W_M, load_design
+from gurpa.layout import caparray_gds as G
+from gurpa.netlist.caparray_spice import caparray_spice
+from gurpa.placement import NETS
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -58,3 +66,44 @@ def test_another_size_builds_clean(tmp_path):
     for check in (guard_ring, common_centroid):
         r = check.check(str(gds))
         assert r.ok, r.lines
+
+
+def test_unit_min_width_is_the_generators():
+    # two WIRE wires WIRE_SPACE apart under a plate's Metal5 (PLATE beyond the MIM each side), VIA_IN inside it
+    assert 2 * G.WIRE + G.WIRE_SPACE + 2 * G.VIA_IN - 2 * G.PLATE == round(UNIT_MIN_W_M * 1e9)
+
+
+def test_boundary_encloses_every_shape(tmp_path):
+    ly, top = load(str(build(ROOT / "designs" / "stage1.toml", tmp_path)))
+    assert region(ly, top, L.PR_BOUNDARY).bbox() == top.bbox()
+    ring = region(ly, top, L.ACTIV).bbox()                    # the guard ring's outer edge
+    for li in ly.layer_indexes():
+        if (ly.get_info(li).layer, ly.get_info(li).datatype) not in (L.PSD, L.PR_BOUNDARY):
+            assert ring + top.bbox(li) == ring, ly.get_info(li)
+
+
+def _nm(value: str) -> int:
+    assert value.endswith("u"), value
+    return round(float(value[:-1]) * 1000)
+
+
+@pytest.mark.parametrize("design", [ROOT / "designs" / "stage1.toml", CASES / "caparray_4_12.toml"])
+def test_netlist_units_equal_drawn_units(design, tmp_path):
+    # (top net, bottom net, w nm, l nm) per unit: the netlist's cap_cmim lines against the GDS's MIM boxes,
+    # w along x and l along y as the cmim PCell draws them
+    spice = Counter()
+    for line in caparray_spice(load_design(design)).splitlines():
+        if line.startswith("X"):
+            _, t, b, model, *par = line.split()
+            p = dict(kv.split("=") for kv in par)
+            assert model == "cap_cmim" and set(p) == {"w", "l"}, line
+            spice[(t, b, _nm(p["w"]), _nm(p["l"]))] += 1
+    ly, top = load(str(build(design, tmp_path)))
+    nets = Nets(ly, top)
+    drawn = Counter()
+    for mim in region(ly, top, L.MIM).each():
+        assert mim.is_box(), mim
+        bb = mim.bbox()
+        drawn[(nets.net("MIM", bb.center()), nets.net("Metal5", bb.center()), bb.width(), bb.height())] += 1
+    assert {(t, b) for t, b, _, _ in drawn} == set(NETS.values())
+    assert drawn == spice, f"drawn only: {dict(drawn - spice)}; netlist only: {dict(spice - drawn)}"

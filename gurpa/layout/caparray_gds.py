@@ -16,9 +16,12 @@ Floorplan (row 0 at the bottom, unit origin at the lower-left corner of its MIM 
 - top plates: a TopMetal1 strap over each active column; the P columns rise through a TopVia2 stack to the
   TOPP bus (TopMetal2, over the top dummy row), the N columns fall to the TOPN bus (over the bottom dummy row);
 - dummies: a closed TopMetal1 ring over the dummy units joins their top plates; each dummy plate reaches out
-  of the array with a Metal5 extension and a TopVia1 row under that ring, so both plates are VSS; four via
-  stacks take the ring down to the Metal1 of the guard ring;
-- a closed p+ guard ring (four ptap1 strips and a closed Metal1 ring) round everything, labelled VSS.
+  of the array with a Metal5 extension and a TopVia1 row under that ring, so both plates are VSS; in the
+  top and bottom extensions of the two dummy corner columns a Metal1-Metal5 via stack (2 x 2 vias) and a
+  Metal1 wire join them to the guard ring's Metal1;
+- a closed p+ guard ring (four ptap1 strips and a closed Metal1 ring) round everything, labelled VSS;
+- the PR boundary (189/4) is the bounding box of every shape: the ptap1 strips' pSD, 0.03 um beyond their
+  Activ, sets it; every other shape lies inside the ring's outer edge.
 """
 
 from __future__ import annotations
@@ -95,8 +98,6 @@ def draw_caparray(layout: db.Layout, design: StageDesign) -> db.Cell:
     px = w + 2 * PLATE + COL_GAP
     py = max(h + 2 * PLATE + ROW_GAP, (ty2 - ty1) + TM1_SPACE)
     px, py = 10 * -(-px // 10), 10 * -(-py // 10)   # on a 10 nm step so that centres stay on the 5 nm grid
-    if 2 * WIRE + WIRE_SPACE > w + 2 * PLATE - 2 * VIA_IN:
-        raise ValueError(f"unit width {w / 1000} um leaves no room for two {WIRE / 1000} um wires under a plate")
     X = lambda j: j * px  # noqa: E731
     Y = lambda r: r * py  # noqa: E731
 
@@ -220,18 +221,20 @@ def draw_caparray(layout: db.Layout, design: StageDesign) -> db.Cell:
            db.Box((ix1 + ix2) // 2 - 1000, yc_top - (gw - 2 * m) // 2, (ix1 + ix2) // 2 + 1000,
                   yc_top + (gw - 2 * m) // 2))
 
-    # four stacks from the Metal1 ring up to the TopMetal1 ring, at the dummy corner columns
-    vstack = _pcell(layout, "via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 2,
-                                           "vn_rows": 2, "vt1_columns": 1, "vt1_rows": 1})
-    v_tm1 = _bbox(vstack, layout, L.TOPMETAL1)
+    # four Metal1-Metal5 stacks, centred in the dummy corner columns' Metal5 extensions beyond the plates (VSS
+    # through the TopVia1 rows), where the array has no Metal1 to Metal4; each has a Metal1 wire to the ring's
+    # Metal1 (the two bottom wires pass under the four Metal3 buses)
+    vstack = _pcell(layout, "via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2,
+                                           "vn_rows": 2})
+    v_m1 = _bbox(vstack, layout, L.METAL1)
     yc_bot = (oy1 + iy1) // 2
     for j in (-1, C):
-        cx = X(j) + (tx1 + tx2) // 2
-        for yc, ring_edge in ((yc_top, y_max), (yc_bot, y_ext_bot)):
+        cx = X(j) + w // 2
+        for yc, ring_yc in ((y_max - EXT // 2, yc_top), (y_ext_bot + EXT // 2, yc_bot)):
             top.insert(db.CellInstArray(vstack.cell_index(), db.Trans(cx, yc)))
-            box(L.TOPMETAL1, cx + v_tm1.left, ring_edge, cx + v_tm1.right, yc)
+            box(L.METAL1, cx + v_m1.left, yc, cx + v_m1.right, ring_yc)
 
-    box(L.PR_BOUNDARY, ox1, oy1, ox2, oy2)
+    top.shapes(layout.layer(*L.PR_BOUNDARY)).insert(top.bbox())     # every shape, the pSD margin included
     return top
 
 
