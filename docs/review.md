@@ -1,7 +1,7 @@
 # Review table
 
 One row per finding of the plan's design review (R1-R12, 2026-12-20), then the cases of the second review of
-the plan (issue 5, S1-S5), then the project's own findings (F1 on). Each row names the test or run that covers
+the plan (issue 5, S1-S5), then the project's own findings (F1 on), then the review of the capacitor array (issue 7). Each row names the test or run that covers
 it and its last result. A part that is not built says so; its pending row is in `signoff/pending`.
 
 Runs named below:
@@ -12,6 +12,8 @@ Runs named below:
 | pex-1 | `signoff run signoff/cfcs_stage1.toml --only drc,lvs,pex` on the first array routing (Metal5 wires in channels between columns), in a working tree that was never committed | 2026-12-20 |
 | pex-2 | the same on the present routing (Metal4 wires under the plates) | 2026-12-20 |
 | so-1 | `signoff run signoff/cfcs_stage1.toml` with the ratio bench at the four corners | 2026-12-20 |
+| so-2 | `signoff run signoff/cfcs_stage1.toml` on a clean clone of commit d0a5b19 (the array with the Metal1-Metal5 stacks inside the ring and the boundary round every shape), 8 cores | 2026-12-20 |
+| fault-c2p | signoff's faults check on the planted `tests/faults/c2p_wire_3um.patch` (`signoff run signoff/cfcs_stage1.toml --only faults`), and the same plant at other lengths in a copy of d0a5b19 that was not kept (`signoff run ... --only drc,lvs,pex,spec`) | 2026-12-20 |
 | probe-A | `make -C benches/probes caparray-mismatch`: C2/C1 of `cfcs_caparray`, tt 27 C, cap_typ_mismatch, 30 seeds | 2026-12-20 |
 | probe-B | `make -C benches/probes hv-nmos-offset`: sg13_hv_nmos pair offset, tt 27 C, mos_tt_mismatch, 30 seeds | 2026-12-20 |
 
@@ -39,8 +41,8 @@ pending row and is listed here.
 
 | id | case | check | result | rule for the part | status |
 |---|---|---|---|---|---|
-| S1 | uncancelled opamp offset makes settle_mc unreachable | probe-B: sigma(Vos) of an sg13_hv_nmos pair is 5.46 mV at 10u/0.45u and 1.69 mV at 40u/1u (A_VT 10.7 to 11.6 mV um); Vos/beta at beta = 0.45 exceeds 0.5 mV in 27 of 30 samples for both sizes; 3 sigma under 0.5 mV needs 75 uV, 20 400 um2 of gate per device (about 95 pF) | the case holds | cfcs_opamp and cfcs_network cancel the opamp offset (auto-zero in PHI1, for example); its noise, loop stability and residual offset are budgeted against the rows | not built: in the rows gurpa:cells:cfcs_opamp and cfcs_stage1:spec:settle_mc |
-| S2 | capacitors sized by kT/C fail settle_mc through mismatch alone | probe-A on the present array (8 + 8 units of 7 um x 7 um per side): sigma(C2/C1 - 1) = 0.0748 % (P), 0.0756 % (N), hand figure 0.0714 %; at Vin = +0.02 Vref, d = 1 the error -0.98 V * delta exceeds 0.5 mV in 13 (P) and 15 (N) of 30 samples | the case holds: \|delta\| < 0.051 % is 0.71 sigma; 3 sigma needs sigma(delta) <= 0.017 %, about 6 900 um2 of MIM per capacitor, 570 units of 49 um2 in all, about 44 000 um2 of array at the present 8.8 um pitch, over the 40 000 um2 area row | the capacitor sizer takes settle_mc as a third constraint beside kT/C and matching, leaving room for gain and settling errors, and reports when it cannot be met in the area (then trimming or calibration is a plan change) | still open: settle_mc and area conflict for untrimmed capacitors; rows gurpa:sizing:capacitors and cfcs_stage1:spec:settle_mc |
+| S1 | uncancelled opamp offset makes settle_mc unreachable | probe-B: sigma(Vos) of an sg13_hv_nmos pair is 5.46 mV at 10u/0.45u and 1.69 mV at 40u/1u (A_VT 10.7 to 11.6 mV um); Vos/beta at beta = 0.45 exceeds 0.5 mV in 27 of 30 samples for both sizes; 3 sigma under 0.5 mV needs 75 uV, 20 400 um2 of gate per device (about 95 pF) | the case holds | as the plan decided after this review (architecture, section 7; design review S1, T1, T5): the base design keeps open-loop sampling, with the PHI1 reset of both opamp stages' outputs; the offset is a residue shift that the later stages' range takes; it counts in settle_mc and cancels in straddle; auto-zero in PHI1 is settle_mc attempts 2 and 3 | not built: rows gurpa:cells:cfcs_opamp, cfcs_stage1:spec:settle_mc, settle_offset |
+| S2 | capacitors sized by kT/C fail settle_mc through mismatch alone | probe-A on the present array (8 + 8 units of 7 um x 7 um per side): sigma(C2/C1 - 1) = 0.0748 % (P), 0.0756 % (N), hand figure 0.0714 %; at Vin = +0.02 Vref, d = 1 the error -0.98 V * delta exceeds 0.5 mV in 13 (P) and 15 (N) of 30 samples | the case holds: \|delta\| < 0.051 % is 0.71 sigma; 3 sigma needs sigma(delta) <= 0.017 %, about 6 900 um2 of MIM per capacitor, 570 units of 49 um2 in all, about 44 000 um2 of array at the present 8.8 um pitch, over the 40 000 um2 area row | as the plan decided after this review (architecture, section 6; design review S2, T5): the sizer sizes by kT/C and CFCS matching, does not size for settle_mc, prints the capacitance, area and current that settle_mc would need and predicts settle_mc with both terms; three attempts are recorded in docs/settle-mc-attempts.md and the row stays printed unmet with its best figure; the project's row settle_dyn gates the settling part under mismatch | not built: rows gurpa:sizing:capacitors, cfcs_stage1:spec:settle_mc, settle_dyn |
 | S3 | resetting VS in the gap leaves the old charge on C1 and C2, so the boosted switch is overstressed | reading of the plan's clocking: at the end of PHI2 the bottom plates hold the stage output (C1) and a reference (C2), each within CM +/- 0.5 V per side; at the PHI1 edge they pull VS to that level, as the case says, though through the residue and reference rather than the old sample | the case holds | the boot bench loads VS with the extracted cfcs_network clocked through full cycles; the boost is bounded for a 1 V difference between the gate's input side and VS, or the bottom plates are reset before the gate rises | not built: bootstrap_switch:* |
 | S4 | sampling linearity is never measured through the stage's own PHI1 switches | reading of the plan: boot.sfdr_db loads the switch with capacitance only | the case holds for the plan | boot.sfdr_db is measured on the charge held by C1 and C2 behind the extracted PHI1 switches, at every corner; the PHI1 switches are boosted if 74 dB needs it | not built: bootstrap_switch:* and gurpa:sizing:switches |
 | S5 | with a fixed load, the PHI1 reset removes the worst step from the settle bench | reading of the plan: the next stage's capacitors return at PHI2 holding its previous residue and reference, not the reset level | the case holds | settle and mc connect the load through switches clocked as the next stage's PHI1 and PHI1E, and keep the previous charge on those capacitors until they reconnect | not built: cfcs_stage1:spec:settle, settle_mc |
@@ -49,5 +51,30 @@ pending row and is listed here.
 
 | id | finding | test or run that covers it | last result |
 |---|---|---|---|
-| F1 | The first array routing (Metal5 wires in channels between the columns) coupled the C1 and C2 bottom plates of side P unequally to their summing node: C(C1BP, TOPP) = 6.713 fF, C(C2BP, TOPP) = 6.985 fF (pex-1), a systematic C2/C1 error of 0.045 % by the ratio bench's definition (100 (C2P/C1P - 1) with the units' 596.96 fF: 603.945 / 603.673 fF), against 0.051 % for the whole settle row at Vin = +0.02 Vref. That routing was never committed: pex-1 ran on a working tree that no commit holds (the first commit, 21f058c, already has the Metal4 wires), so its figures cannot be rerun from the history. The wires now run on Metal4 under the plates, symmetric about each column's centre line; the area fell from 6900.6 um2 to 6134.0 um2. | the project's row array_ratio in signoff/cfcs_stage1.toml: the ratio bench (gurpa/measure/caparray_ratio.py) on the extracted array at every corner, at most 0.005 %; its hand check in tests/test_caparray_ratio.py | pex-2: C(C1BP, TOPP) = 5.974 fF, C(C2BP, TOPP) = 5.982 fF; C(C1BN, TOPN) = C(C2BN, TOPN) = 6.294 fF. so-1: array_ratio 0.00122 % to 0.00147 % (worst ff_cold), pass |
-| F2 | The summing nodes carry unequal wiring to VSS: C(TOPP, VSS) = 18.19 fF, C(TOPN, VSS) = 13.46 fF, and C(TOPP, TOPN) = 7.93 fF (pex-2); the P columns include the two next to the dummy columns. At the plan's beta = 0.45 (about 1.3 pF on each summing node) the two feedback factors differ by about 0.4 %, which moves the finite-gain error 1/(A beta) (0.040 % at 75 dB) by about 0.4 % of itself. Noted; no row is affected. | signoff pex of cfcs_caparray | pex-2 figures above |
+| F1 | The first array routing (Metal5 wires in channels between the columns) coupled the C1 and C2 bottom plates of side P unequally to their summing node: C(C1BP, TOPP) = 6.713 fF, C(C2BP, TOPP) = 6.985 fF (pex-1), a systematic C2/C1 error of 0.045 % by the ratio bench's definition (100 (C2P/C1P - 1) with the units' 596.96 fF: 603.945 / 603.673 fF), against 0.051 % for the whole settle row at Vin = +0.02 Vref. That routing was never committed: pex-1 ran on a working tree that no commit holds (the first commit, 21f058c, already has the Metal4 wires), so its figures cannot be rerun from the history. The wires now run on Metal4 under the plates, symmetric about each column's centre line; the area fell from 6900.6 um2 to 6134.0 um2 (so-1), and to 6059.1 um2 once every shape lies inside the boundary (so-2, issue 7). | the project's row array_ratio in signoff/cfcs_stage1.toml: the ratio bench (gurpa/measure/caparray_ratio.py) on the extracted array at every corner, at most 0.005 %; its hand check in tests/test_caparray_ratio.py | pex-2: C(C1BP, TOPP) = 5.974 fF, C(C2BP, TOPP) = 5.982 fF; C(C1BN, TOPN) = C(C2BN, TOPN) = 6.294 fF. so-1 and so-2: array_ratio 0.00122 % (ss_hot) to 0.00147 % (ff_cold), pass |
+| F2 | The summing nodes carry unequal wiring to VSS: C(TOPP, VSS) = 18.19 fF, C(TOPN, VSS) = 13.46 fF, and C(TOPP, TOPN) = 7.93 fF (pex-2); the P columns include the two next to the dummy columns. At the plan's beta = 0.45 (about 1.3 pF on each summing node) the two feedback factors differ by about 0.4 %, which moves the finite-gain error 1/(A beta) (0.040 % at 75 dB) by about 0.4 % of itself. Noted; no row is affected. | signoff pex of cfcs_caparray | pex-2 figures above; the same to 0.01 fF in so-2 |
+| F3 | A fault draw on the array (issue 7) wrote one netlist unit 7.5 um wide against 7 um drawn. signoff passed it: lvs compares sizes within 1 % after merging parallel devices, and the C1P total moved by 0.89 %. | tests/test_layout.py::test_netlist_units_equal_drawn_units: for designs/stage1.toml and tests/cases/caparray_4_12.toml, the netlist's cap_cmim lines and the GDS's MIM boxes agree unit by unit in (top net, bottom net, w, l), exact in nm (the 5 um x 6 um case catches a swapped w and l); pytest in CI | fails on a writer that gives one unit w=7.5u (both designs) and on one that swaps w and l (caparray_4_12); passes on the product |
+| F4 | The same draw made one C2P Metal4 wire 3 um longer at its top end than its mirror. array_ratio moved from 0.00133 % to 0.00327 % at tt, inside its 0.005 % row. No own check compares wire lengths. | fault c2p_wire_3um (tests/faults/c2p_wire_3um.patch) in signoff/cfcs_stage1.toml, expected to fail spec:array_ratio; listed as a miss (gurpa:misses:c2p_wire_3um, cfcs_stage1:faults:c2p_wire_3um) | fault-c2p: not caught; array_ratio 0.00327 % (tt), 0.00298 % (ss_hot), 0.00362 % (ff_cold), 0.00362 % (tt_hot), against 0.00133, 0.00122, 0.00147, 0.00147 % clean. In copies that were not kept, the same plant at 3.47 um read 0.00498 % and at 3.52 um 0.00506 % (ff_cold): the row catches the wire from about 3.5 um. The figure is not linear in the length: it rises where the wire end crosses the 0.6 um row gap, and stays at 0.00612 % from 4.9 to 6.0 um. |
+
+## Review of the capacitor array (issue 7)
+
+A review of the landed array (a clean-clone CI run, a read of every test and check, a draw of five planted layout
+faults) gave the findings below. Each mend has a test that fails when the mend is taken out again (a mutation run
+in the working tree, restored after it); the last column names it.
+
+| finding | mend | test that fails without the mend |
+|---|---|---|
+| the ratio bench's missing-netlist case lacked the header too, so the header check failed first | one defect per case: header present and netlist missing; netlist present and header missing | tests/test_caparray_ratio.py::test_missing_netlist_fails (netlist check deleted: FileNotFoundError, no MeasureError); ::test_missing_header_fails (header check deleted) |
+| no test reached the guard ring's Metal1 rule | fixture ring "m1_gap": p+ ring and contacts closed, Metal1 cut | tests/test_guard_ring.py::test_ring_faults_fail[m1_gap] (Metal1 rule deleted) |
+| a ring labelled VSS and TOPP passed | the ring's net must carry VSS alone | tests/test_guard_ring.py::test_ring_shorted_to_topp_fails (rule deleted) |
+| common_centroid's not-a-rectangle and unknown-net branches and nets through vias were untested; test_assignment tested its own fixture | the fixture draws the product's placement and net table (gurpa.placement), with every net joined through Via4, Via3, TopVia2 and one label per net; test_assignment replaced | tests/test_common_centroid.py::test_unit_not_a_rectangle_fails, ::test_unit_of_unknown_net_fails, ::test_nets_reach_the_plates_through_vias (each line deleted in turn; Via4 or TopVia2 taken out of the connectivity: 16 tests fail); ::test_fixture_draws_the_product_pattern (the fixture's old pattern back: 11 tests fail) |
+| a label on no shape was dropped with no message | a FAIL line in both checks, with the label, layer and place | test_label_faults_fail[label_on_no_shape] in tests/test_guard_ring.py and tests/test_common_centroid.py |
+| tests/test_netlist.py counted the header comment with the units | it counts instance lines only | tests/test_netlist.py::test_write (a writer that drops one unit and names cap_cmim on one more comment line) |
+| a length of nan or inf raised ValueError or OverflowError | DesignError naming file, key and 'must be a finite SI float' | tests/test_design.py::test_non_finite_length, 6 cases (the rule deleted) |
+| the unit-width minimum of the wiring was checked in the layout generator | the loader refuses unit_w under 1.5 um (gurpa.design.UNIT_MIN_W_M); the generator's check is gone; a test holds the generator's constants to that figure | tests/test_design.py::test_unit_width_minimum_of_the_wiring_just_past (1.495 um fails, 1.5 um loads); tests/test_layout.py::test_unit_min_width_is_the_generators (WIRE_SPACE = 400 nm: 1900 != 1500) |
+| the ratio bench assumed XDUT's port order | it reads the order from the extracted .subckt line (continuation lines joined) and fails on ports other than gurpa.placement.PORTS | tests/test_caparray_ratio.py::test_hand_check_with_ngspice[caparray_ratio_case_ports.spice] and ::test_ports_read_from_the_subckt_line (fixed order back); ::test_port_mismatch_fails (7 cases), ::test_port_mismatch_fails_the_run |
+| the checks named nets by label text: two unconnected pieces with one label counted as one net | nets are the extraction's connected clusters; one label on two or more unconnected pieces fails, and so does a net with two texts (a short) | test_label_faults_fail[one_label_two_pieces] and [short] in tests/test_guard_ring.py and tests/test_common_centroid.py |
+| four Metal1-TopMetal1 stacks put TopMetal1 outside the ring and the boundary; signoff read 6134.0 um2 against 6049.6 um2 inside it | Metal1-Metal5 stacks inside the dummy corner columns' Metal5 extensions, a Metal1 wire to the ring; the boundary is the bounding box of every shape (the ptap1's pSD, 0.03 um beyond its Activ, sets it) | tests/test_layout.py::test_boundary_encloses_every_shape (the previous generator: boundary (-12.48, -18.78; 81.08, 45.88) um, shapes to (-12.51, -19.21; 81.11, 46.31) um). so-2: area 6059.1 um2; drc, lvs, pex, no_guard_ring pass |
+| stale or untraceable records | signoff/pending's area row (so-2); R4; R9 (ci-6, on a named commit); F1 (never committed; 0.045 %); designs/stage1.toml names C1P 602.93 fF and C1N 603.25 fF; the README states what is built and what is not; the pending rows of cfcs_opamp, the capacitor sizer and settle_mc follow the plan's second round; the project's own rows settle_dyn, settle_offset and vgs_stage are written in signoff/cfcs_stage1.toml and stand open | records; no test |
+| placement in the layout package, the net table written three times, the port order twice, two modules named caparray.py, gurpa build writing SPICE only | gurpa/placement.py holds the cell name, port order, net table and placement; the writers are gurpa/netlist/caparray_spice.py and gurpa/layout/caparray_gds.py; the checks, the fixture and the ratio bench take the table and ports from gurpa.placement; `gurpa build` says that it writes SPICE only and that `make layout` writes the GDS | structure; the suite passes on it |
+| survivors of the fault draw | F3 and F4 above | F3: test_netlist_units_equal_drawn_units; F4: a listed miss |
