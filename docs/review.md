@@ -8,7 +8,7 @@ Runs named below:
 
 | run | what | when |
 |---|---|---|
-| ci-3 | `.ci/run` on a clean clone of main, commit "Design header: capacitance from the model and the ratio bench; review row F2", 8 cores, empty HOME | 2026-12-20 |
+| ci-6 | `.ci/run` on a clean clone of main at commit 71fd3c6 ("Records: pending follows the array's area ..."), beside ../shared, 8 cores, empty HOME | 2026-12-20 |
 | pex-1 | `signoff run signoff/cfcs_stage1.toml --only drc,lvs,pex` on the first array routing (Metal5 wires in channels between columns), in a working tree that was never committed | 2026-12-20 |
 | pex-2 | the same on the present routing (Metal4 wires under the plates) | 2026-12-20 |
 | so-1 | `signoff run signoff/cfcs_stage1.toml` with the ratio bench at the four corners | 2026-12-20 |
@@ -24,12 +24,12 @@ Runs named below:
 | R1 | settle tested only small residues; the sizer must budget the static error \|r\|/(A*beta) | settle bench with full-scale residues; fault half_input_pair must fail spec:settle | not built: settle bench, sizer and fault are pending |
 | R2 | the settle row must read where the next stage samples (38.0 ns) | a bench test that the read instant equals the next stage's PHI1E fall | not built: settle bench pending |
 | R3 | the opamp ran open loop in PHI1; output reset and settle_mc | mc bench prints settle_error_pct per sample | not built: mc bench pending; see S1, S2 |
-| R4 | no corner had slow devices with large capacitors | every row at the four locked corners (tt, ss_hot, ff_cold, tt_hot) | the lock check passes (the corners are the locked ones); one row is simulated so far, the project's array_ratio, at all four corners (so-1; see F1); every specification row is still pending |
+| R4 | no corner had slow devices with large capacitors | every row at the four locked corners (tt, ss_hot, ff_cold, tt_hot) | the lock check passes in ci-6 (the corners are the locked ones); one row is simulated so far, the project's array_ratio, at all four corners (so-1; see F1); every specification row is still pending |
 | R5 | the straddle row failed on numerical resolution | mc bench; a test of the straddle rule just past the resolution on both sides | not built: mc bench pending |
 | R6 | one probe in a fully differential loop measures neither loop | loop bench with probes in both outputs; a test on a two-pole model | not built: loop bench pending |
 | R7 | opamp noise did not bound the Miller capacitor | sizer test at one point against the hand formula | not built: opamp sizer pending (issue 3) |
 | R8 | the noise figure scattered and partly checked GURPA against itself | noise bench from the extracted sampling capacitance, >= 200 samples, 95 % half-width | not built: noise bench pending |
-| R9 | the CI budget did not fit a 2-core machine | CI wall time and CPU-minutes in each closing note | ci-3: 31.2 s wall, 45.0 CPU-s (0.75 CPU-min) for `make test` on 8 cores, against 100 CPU-min |
+| R9 | the CI budget did not fit a 2-core machine | CI wall time and CPU-minutes in each closing note | ci-6: `make test` 62.4 s wall, 83.0 s user + 7.7 s sys = 1.51 CPU-min on 8 cores, against 100 CPU-min; pytest 116 passed; SIGNOFF OPEN with drc, lvs, pex, lock passing, spec and faults open (c2p_wire_3um, a listed miss) |
 | R10 | the switch's device-limit row failed by construction | boot bench at four corners, worst edge of a full-scale step | not built: bootstrap_switch pending; see S3 |
 | R11 | PSRR referred to the input could not be measured as written | psrr bench, amplifying phase | not built: psrr bench pending |
 | R12 | behavioural SNDR from extracted weights had no random mismatch | behav bench with the kit's random draw added | not built: behav bench pending |
