@@ -84,6 +84,7 @@ def test_ports_read_from_the_subckt_line():
     (ORDERED.replace("cfcs_caparray", "cfcs_array"), "holds 0 .subckt cfcs_caparray lines"),
     (ORDERED + ORDERED, "holds 2 .subckt cfcs_caparray lines"),
     ("\x00\x13garbled", "holds 0 .subckt"),
+    (".subckt\n", "holds 0 .subckt"),                          # a .subckt line with no name
 ])
 def test_port_mismatch_fails(netlist, reason):
     with pytest.raises(MeasureError, match=reason):

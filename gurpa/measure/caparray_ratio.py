@@ -48,8 +48,8 @@ def subckt_ports(netlist: str) -> tuple[str, ...]:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    heads = [ln.split() for ln in lines if ln.split()[:2] and ln.split()[0].lower() == ".subckt"
-             and ln.split()[1].lower() == CELL]
+    heads = [t for t in (ln.split() for ln in lines)
+             if len(t) >= 2 and t[0].lower() == ".subckt" and t[1].lower() == CELL]
     if len(heads) != 1:
         raise MeasureError(f"the netlist holds {len(heads)} .subckt {CELL} lines, not one")
     ports = tuple(t for t in heads[0][2:] if "=" not in t)
