@@ -72,7 +72,7 @@ in the working tree, restored after it); the last column names it.
 | tests/test_netlist.py counted the header comment with the units | it counts instance lines only | tests/test_netlist.py::test_write (a writer that drops one unit and names cap_cmim on one more comment line) |
 | a length of nan or inf raised ValueError or OverflowError | DesignError naming file, key and 'must be a finite SI float' | tests/test_design.py::test_non_finite_length, 6 cases (the rule deleted) |
 | the unit-width minimum of the wiring was checked in the layout generator | the loader refuses unit_w under 1.5 um (gurpa.design.UNIT_MIN_W_M); the generator's check is gone; a test holds the generator's constants to that figure | tests/test_design.py::test_unit_width_minimum_of_the_wiring_just_past (1.495 um fails, 1.5 um loads); tests/test_layout.py::test_unit_min_width_is_the_generators (WIRE_SPACE = 400 nm: 1900 != 1500) |
-| the ratio bench assumed XDUT's port order | it reads the order from the extracted .subckt line (continuation lines joined) and fails on ports other than gurpa.placement.PORTS | tests/test_caparray_ratio.py::test_hand_check_with_ngspice[caparray_ratio_case_ports.spice] and ::test_ports_read_from_the_subckt_line (fixed order back); ::test_port_mismatch_fails (7 cases), ::test_port_mismatch_fails_the_run |
+| the ratio bench assumed XDUT's port order | it reads the order from the extracted .subckt line (continuation lines joined) and fails on ports other than gurpa.placement.PORTS | tests/test_caparray_ratio.py::test_hand_check_with_ngspice[caparray_ratio_case_ports.spice] and ::test_ports_read_from_the_subckt_line (fixed order back); ::test_port_mismatch_fails (8 cases, one of them a .subckt line with no name, which raised IndexError before commit 6eea16a), ::test_port_mismatch_fails_the_run |
 | the checks named nets by label text: two unconnected pieces with one label counted as one net | nets are the extraction's connected clusters; one label on two or more unconnected pieces fails, and so does a net with two texts (a short) | test_label_faults_fail[one_label_two_pieces] and [short] in tests/test_guard_ring.py and tests/test_common_centroid.py |
 | four Metal1-TopMetal1 stacks put TopMetal1 outside the ring and the boundary; signoff read 6134.0 um2 against 6049.6 um2 inside it | Metal1-Metal5 stacks inside the dummy corner columns' Metal5 extensions, a Metal1 wire to the ring; the boundary is the bounding box of every shape (the ptap1's pSD, 0.03 um beyond its Activ, sets it) | tests/test_layout.py::test_boundary_encloses_every_shape (the previous generator: boundary (-12.48, -18.78; 81.08, 45.88) um, shapes to (-12.51, -19.21; 81.11, 46.31) um). so-2: area 6059.1 um2; drc, lvs, pex, no_guard_ring pass |
 | stale or untraceable records | signoff/pending's area row (so-2); R4; R9 (ci-6, on a named commit); F1 (never committed; 0.045 %); designs/stage1.toml names C1P 602.93 fF and C1N 603.25 fF; the README states what is built and what is not; the pending rows of cfcs_opamp, the capacitor sizer and settle_mc follow the plan's second round; the project's own rows settle_dyn, settle_offset and vgs_stage are written in signoff/cfcs_stage1.toml and stand open | records; no test |
