@@ -4,16 +4,19 @@
 PYTHON     ?= python3
 KLAYOUT    ?= klayout
 KLAYOUT_PATH_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SPEC       ?= specs/stage1.toml
 DESIGN     ?= designs/stage1.toml
 BUILD      := build
+PREDICT    := $(BUILD)/predict/stage1.csv
 
 SPICE := $(BUILD)/spice/cfcs_caparray.spice
 GDS   := $(BUILD)/gds/cfcs_caparray.gds
 PY_SRC := $(wildcard gurpa/*.py gurpa/*/*.py)
 
-.PHONY: all install tools spice layout check-layout test pytest signoff signoff-cfcs_stage1 lock clean
+.PHONY: all install tools tables design predict check-design spice layout check-layout test pytest signoff \
+        signoff-cfcs_stage1 lock clean
 
-all: install spice layout
+all: install tables design predict spice layout
 
 # Python dependencies (numpy, klayout) and pytest, into the running python3; the EDA tools must be on PATH.
 install: tools
@@ -25,6 +28,29 @@ tools:
 	@for t in $(KLAYOUT) ngspice signoff rsync patch; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README.md)"; exit 1; }; done
 	@test -d $(KLAYOUT_PATH_KIT) || { echo "missing kit: $(KLAYOUT_PATH_KIT)"; exit 1; }
+
+# Device tables (gurpa/tables.py): 108 ngspice decks, one run folder and one thread each, in parallel on the cores.
+# The stamp is written only when the build succeeds; a failed build removes it first.
+tables: $(BUILD)/tables/.done
+$(BUILD)/tables/.done: gurpa/tables.py
+	@rm -f $@
+	$(PYTHON) -m gurpa.tables build --out $(BUILD)/tables
+	@touch $@
+
+# The sizer (gurpa/sizing/): designs/stage1.toml is generated from the specification and the tables, and committed.
+SIZE_SRC := $(wildcard gurpa/sizing/*.py) gurpa/spec.py gurpa/design.py gurpa/tables.py
+design: $(DESIGN)
+$(DESIGN): $(SPEC) $(BUILD)/tables/.done $(SIZE_SRC)
+	$(PYTHON) -m gurpa size $(SPEC) --tables $(BUILD)/tables --out $@
+
+# Per-corner predictions of the sized design, before any layout.
+predict: $(PREDICT)
+$(PREDICT): $(DESIGN) $(SPEC) $(BUILD)/tables/.done $(SIZE_SRC)
+	$(PYTHON) -m gurpa predict $(DESIGN) --spec $(SPEC) --tables $(BUILD)/tables --out $@
+
+# The committed design must be what the sizer writes from the committed specification.
+check-design: design
+	@git diff --exit-code -- $(DESIGN) || { echo "check-design: $(DESIGN) differs from what gurpa size writes"; exit 1; }
 
 spice: $(SPICE)
 $(SPICE): $(DESIGN) $(PY_SRC)
@@ -43,7 +69,7 @@ check-layout: $(GDS)
 	$(PYTHON) -m gurpa.checks.common_centroid $(GDS) || rc=1; \
 	exit $$rc
 
-pytest: install
+pytest: install tables
 	$(PYTHON) -m pytest -q
 
 signoff-cfcs_stage1: spice layout
@@ -52,9 +78,10 @@ signoff-cfcs_stage1: spice layout
 signoff: signoff-cfcs_stage1
 
 # What .ci/run runs: unit tests, every build from source, the own checks, signoff, and the open items.
-test: install
+test: install tables
 	$(PYTHON) -m pytest -q
 	$(MAKE) all
+	$(MAKE) check-design
 	$(MAKE) check-layout
 	$(MAKE) signoff
 	@echo "== signoff/pending: open items =="

@@ -55,11 +55,68 @@ class CapArray:
         return self.unit_w * self.unit_l * 1e12
 
 
+# Device roles of the two-stage opamp (architecture, section 6): NMOS-input telescopic first stage, PMOS common-source
+# second stage with an NMOS current sink, Miller capacitor with a nulling resistor. Each paired device is one of
+# the two sides; m_tail is the one tail device. role -> model the role must use.
+OPAMP_DEVICES: dict[str, str] = {
+    "m_in": "sg13_hv_nmos",     # input pair
+    "m_ncas": "sg13_hv_nmos",   # NMOS cascode over the input pair
+    "m_pcas": "sg13_hv_pmos",   # PMOS cascode under the load
+    "m_load": "sg13_hv_pmos",   # PMOS current-source load of the first stage (gate from its CMFB)
+    "m_tail": "sg13_hv_nmos",   # tail current source, 2 x i1
+    "m_cs": "sg13_hv_pmos",     # second-stage common-source device
+    "m_sink": "sg13_hv_nmos",   # second-stage current sink (gate from its CMFB)
+}
+MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim")
+# L range of the kit's hv models (architecture, section 4); W per finger 0.30..10 um (the model's range).
+L_RANGE_M = {"sg13_hv_nmos": (0.45e-6, 10e-6), "sg13_hv_pmos": (0.40e-6, 10e-6)}
+W_FINGER_RANGE_M = (0.30e-6, 10e-6)
+
+
+@dataclass(frozen=True)
+class Device:
+    """One MOS device as drawn: model, total width w, length l, fingers nf, multiplier m."""
+
+    model: str
+    w: float  # m, total width of one instance (all fingers)
+    l: float  # m
+    nf: int   # fingers
+    m: int    # multiplier (parallel instances)
+
+    @property
+    def area_um2(self) -> float:
+        """Gate area W*L*m in um2."""
+        return self.w * self.l * self.m * 1e12
+
+
+@dataclass(frozen=True)
+class Opamp:
+    """The stage's opamp as sized: devices by role, branch currents, Miller capacitor and nulling resistor."""
+
+    devices: dict  # role -> Device, the roles of OPAMP_DEVICES
+    i1: float      # A, first-stage branch current per side (the tail carries 2 x i1)
+    i2: float      # A, second-stage current per side
+    cc_w: float    # m, width of the Miller cap_cmim, one per side
+    cc_l: float    # m, length of the Miller cap_cmim
+    rz: float      # ohm, nulling resistor in series with each Miller capacitor
+
+    @property
+    def cc_f(self) -> float:
+        """Nominal Miller capacitance from the cap_cmim model (1.5 fF/um2, 40 aF/um of perimeter), F."""
+        return cmim_f(self.cc_w, self.cc_l)
+
+
+def cmim_f(w: float, l: float) -> float:
+    """Nominal cap_cmim capacitance (capacitors_mod.lib: CJ = 1.5 fF/um2, CJSW = 40 aF/um of perimeter), F."""
+    return 1.5e-3 * w * l + 40e-12 * 2 * (w + l)
+
+
 @dataclass(frozen=True)
 class StageDesign:
-    """A stage's design. Parts are added as they are built (opamp, switches, logic, bootstrap)."""
+    """A stage's design. Parts are added as they are built (switches, logic, bootstrap)."""
 
     caparray: CapArray
+    opamp: Opamp
     source: str = ""
 
 
@@ -77,7 +134,22 @@ _CAPARRAY_KEYS: dict[str, tuple[type, str]] = {
 }
 assert list(_CAPARRAY_KEYS) == [f.name for f in dataclasses.fields(CapArray)]
 
-_TOP_TABLES = {"caparray"}
+_TOP_TABLES = {"caparray", "opamp"}
+
+_DEVICE_KEYS: dict[str, tuple[type, str]] = {
+    "model": (str, "model"),
+    "w": (float, "length"),
+    "l": (float, "length"),
+    "nf": (int, "count"),
+    "m": (int, "count"),
+}
+_OPAMP_KEYS: dict[str, tuple[type, str]] = {
+    "i1": (float, "current"),
+    "i2": (float, "current"),
+    "cc_w": (float, "length"),
+    "cc_l": (float, "length"),
+    "rz": (float, "resistance"),
+}
 
 
 def _on_grid(value: float) -> bool:
@@ -87,6 +159,12 @@ def _on_grid(value: float) -> bool:
 
 def _check_value(path: Path, key: str, value: object, typ: type, kind: str) -> None:
     # bool is a subclass of int in Python: refuse it explicitly
+    if typ is str:
+        if not isinstance(value, str):
+            raise DesignError(path, key, f"must be a string, got {type(value).__name__} {value!r}")
+        if kind == "model" and value not in MODELS:
+            raise DesignError(path, key, f"unknown model {value!r}: the design uses {', '.join(MODELS)}")
+        return
     if isinstance(value, bool) or not isinstance(value, typ):
         raise DesignError(path, key, f"must be {'an SI float' if typ is float else 'an integer'}, "
                                      f"got {type(value).__name__} {value!r}")
@@ -125,6 +203,64 @@ def _check_caparray(path: Path, c: CapArray) -> None:
                                             f"{2 * (c.c1_units + c.c2_units)} active units exactly")
 
 
+def _check_device(path: Path, role: str, d: Device) -> None:
+    p = f"opamp.{role}."
+    want = OPAMP_DEVICES[role]
+    if d.model != want:
+        raise DesignError(path, p + "model", f"{d.model} cannot serve as {role}: the role takes {want}")
+    lo, hi = L_RANGE_M[d.model]
+    if not lo * (1 - 1e-9) <= d.l <= hi * (1 + 1e-9):
+        raise DesignError(path, p + "l", f"{d.l * 1e6:.3f} um is outside the {d.model} range "
+                                         f"{lo * 1e6:.2f}..{hi * 1e6:.0f} um")
+    wf = d.w / d.nf
+    if not W_FINGER_RANGE_M[0] * (1 - 1e-9) <= wf <= W_FINGER_RANGE_M[1] * (1 + 1e-9):
+        raise DesignError(path, p + "w", f"{wf * 1e6:.3f} um per finger is outside the model's 0.30..10 um")
+    if not _on_grid(wf):
+        raise DesignError(path, p + "w", f"{wf!r} m per finger ({d.nf} fingers) is off the 5 nm grid")
+
+
+def _check_opamp(path: Path, o: Opamp) -> None:
+    for key in ("cc_w", "cc_l"):
+        if getattr(o, key) < CMIM_MIN_SIDE_M:
+            raise DesignError(path, f"opamp.{key}", f"{getattr(o, key) * 1e6:.3f} um is under the cmim minimum "
+                                                    f"of 1.14 um")
+    if o.cc_w * o.cc_l > CMIM_MAX_AREA_M2 * (1 + 1e-9):
+        raise DesignError(path, "opamp.cc_w", f"Miller cmim area {o.cc_w * o.cc_l * 1e12:.1f} um2 is over the "
+                                              f"cmim maximum of 5625 um2")
+
+
+def _load_table(path: Path, raw: dict, prefix: str, keys: dict[str, tuple[type, str]]) -> dict:
+    for key in raw:
+        if key not in keys:
+            raise DesignError(path, f"{prefix}.{key}", "unknown key")
+    values = {}
+    for key, (typ, kind) in keys.items():
+        if key not in raw:
+            raise DesignError(path, f"{prefix}.{key}", "missing key")
+        _check_value(path, f"{prefix}.{key}", raw[key], typ, kind)
+        values[key] = raw[key]
+    return values
+
+
+def _load_opamp(path: Path, raw: dict) -> Opamp:
+    scalars = {k: v for k, v in raw.items() if not isinstance(v, dict)}
+    tables = {k: v for k, v in raw.items() if isinstance(v, dict)}
+    for key in tables:
+        if key not in OPAMP_DEVICES:
+            raise DesignError(path, f"opamp.{key}", "unknown key")
+    values = _load_table(path, scalars, "opamp", _OPAMP_KEYS)
+    devices = {}
+    for role in OPAMP_DEVICES:
+        if role not in tables:
+            raise DesignError(path, f"opamp.{role}", "missing table")
+        dev = Device(**_load_table(path, tables[role], f"opamp.{role}", _DEVICE_KEYS))
+        _check_device(path, role, dev)
+        devices[role] = dev
+    opamp = Opamp(devices=devices, **values)
+    _check_opamp(path, opamp)
+    return opamp
+
+
 def load_design(path: str | Path) -> StageDesign:
     """Load and check a design file; raise DesignError naming the file, key and reason."""
     path = Path(path)
@@ -146,16 +282,7 @@ def load_design(path: str | Path) -> StageDesign:
         if not isinstance(data[key], dict):
             raise DesignError(path, key, "must be a table")
 
-    raw = data["caparray"]
-    for key in raw:
-        if key not in _CAPARRAY_KEYS:
-            raise DesignError(path, f"caparray.{key}", "unknown key")
-    values = {}
-    for key, (typ, kind) in _CAPARRAY_KEYS.items():
-        if key not in raw:
-            raise DesignError(path, f"caparray.{key}", "missing key")
-        _check_value(path, f"caparray.{key}", raw[key], typ, kind)
-        values[key] = raw[key]
-    caparray = CapArray(**values)
+    caparray = CapArray(**_load_table(path, data["caparray"], "caparray", _CAPARRAY_KEYS))
     _check_caparray(path, caparray)
-    return StageDesign(caparray=caparray, source=str(path))
+    opamp = _load_opamp(path, data["opamp"])
+    return StageDesign(caparray=caparray, opamp=opamp, source=str(path))

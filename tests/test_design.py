@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gurpa.design import DesignError, load_design
+from gurpa.design import OPAMP_DEVICES, DesignError, cmim_f, load_design
 
 ROOT = Path(__file__).resolve().parent.parent
 GOOD = {
@@ -14,11 +14,83 @@ GOOD = {
 }
 
 
-def write(tmp_path, values=None, drop=(), extra="", top=""):
+# A complete [opamp] table (values of the shape the sizer writes); `opamp` edits replace lines of it.
+OPAMP = """
+[opamp]
+i1 = 2.0e-4
+i2 = 4.0e-4
+cc_w = 25.0e-6
+cc_l = 25.0e-6
+rz = 800.0
+[opamp.m_in]
+model = "sg13_hv_nmos"
+w = 40.0e-6
+l = 0.5e-6
+nf = 4
+m = 1
+[opamp.m_ncas]
+model = "sg13_hv_nmos"
+w = 20.0e-6
+l = 0.45e-6
+nf = 2
+m = 1
+[opamp.m_pcas]
+model = "sg13_hv_pmos"
+w = 40.0e-6
+l = 0.4e-6
+nf = 4
+m = 1
+[opamp.m_load]
+model = "sg13_hv_pmos"
+w = 20.0e-6
+l = 1.0e-6
+nf = 2
+m = 1
+[opamp.m_tail]
+model = "sg13_hv_nmos"
+w = 20.0e-6
+l = 1.0e-6
+nf = 2
+m = 1
+[opamp.m_cs]
+model = "sg13_hv_pmos"
+w = 80.0e-6
+l = 0.4e-6
+nf = 8
+m = 1
+[opamp.m_sink]
+model = "sg13_hv_nmos"
+w = 20.0e-6
+l = 1.0e-6
+nf = 2
+m = 1
+"""
+
+
+def opamp_text(edits=None, drop=()):
+    """The OPAMP block with `edits` {("m_in", "l"): "0.4e-6", (None, "i1"): "..."} and `drop` {(table, key)}."""
+    out, table = [], None
+    edits = edits or {}
+    for line in OPAMP.splitlines():
+        if line.startswith("[opamp."):
+            table = line[7:-1]
+        elif line.startswith("[opamp]"):
+            table = None
+        elif "=" in line:
+            key = line.split("=")[0].strip()
+            if (table, key) in drop:
+                continue
+            if (table, key) in edits:
+                line = f"{key} = {edits[(table, key)]}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def write(tmp_path, values=None, drop=(), extra="", top="", opamp=None):
     v = dict(GOOD, **(values or {}))
     body = "".join(f"{k} = {val}\n" for k, val in v.items() if k not in drop)
     p = tmp_path / "d.toml"
-    p.write_text(f"{top}[caparray]\n{body}{extra}")
+    p.write_text(f"{top}[caparray]\n{body}{extra}" + (OPAMP if opamp is None else opamp))
     return p
 
 
@@ -33,8 +105,9 @@ def fails(path, key, reason):
 def test_stage1_design_loads():
     d = load_design(ROOT / "designs" / "stage1.toml")
     c = d.caparray
-    assert (c.c1_units, c.c2_units, c.rows, c.cols) == (8, 8, 4, 8)
-    assert c.unit_area_um2 == pytest.approx(49.0)
+    assert c.c1_units == c.c2_units and c.c1_units >= 4
+    assert 2 * (c.c1_units + c.c2_units) == c.rows * c.cols
+    assert set(d.opamp.devices) == set(OPAMP_DEVICES)
 
 
 def test_good_file_loads(tmp_path):
@@ -55,8 +128,9 @@ def test_unknown_table(tmp_path):
 
 def test_missing_table(tmp_path):
     p = tmp_path / "d.toml"
-    p.write_text("# nothing\n")
+    p.write_text("# nothing\n" + OPAMP)
     fails(p, "caparray", "missing table")
+    fails(write(tmp_path, opamp=""), "opamp", "missing table")
 
 
 def test_garbled_file(tmp_path):
@@ -122,3 +196,66 @@ def test_cmim_maximum_area_just_past(tmp_path):
 ])
 def test_counts_that_cannot_make_a_common_centroid(tmp_path, values, key, reason):
     fails(write(tmp_path, values), key, reason)
+
+
+# --- the [opamp] table ------------------------------------------------------------------------------------------
+
+def test_opamp_loads(tmp_path):
+    o = load_design(write(tmp_path)).opamp
+    assert o.devices["m_in"].w == 40.0e-6 and o.devices["m_cs"].nf == 8
+    assert o.cc_f == pytest.approx(1.5e-15 * 625 + 40e-18 * 100)      # 941.5 fF
+    assert cmim_f(7e-6, 7e-6) == pytest.approx(74.62e-15)              # the array's unit: 596.96 fF / 8
+
+
+@pytest.mark.parametrize("table,key", [(None, "i1"), (None, "rz"), ("m_in", "model"), ("m_sink", "l"), ("m_cs", "nf")])
+def test_opamp_missing_key(tmp_path, table, key):
+    fails(write(tmp_path, opamp=opamp_text(drop={(table, key)})), f"opamp.{table + '.' if table else ''}{key}",
+          "missing key")
+
+
+def test_opamp_missing_device(tmp_path):
+    text = OPAMP.split("[opamp.m_sink]")[0]
+    fails(write(tmp_path, opamp=text), "opamp.m_sink", "missing table")
+
+
+def test_opamp_unknown_keys(tmp_path):
+    fails(write(tmp_path, opamp=OPAMP + "[opamp.m_extra]\nmodel = \"sg13_hv_nmos\"\n"), "opamp.m_extra", "unknown key")
+    fails(write(tmp_path, opamp=OPAMP.replace("rz = 800.0", "rz = 800.0\ncc = 1e-12")), "opamp.cc", "unknown key")
+    fails(write(tmp_path, opamp=OPAMP.replace("nf = 4\nm = 1\n[opamp.m_ncas]", "nf = 4\nm = 1\nng = 4\n[opamp.m_ncas]")),
+          "opamp.m_in.ng", "unknown key")
+
+
+@pytest.mark.parametrize("table,key,value,reason", [
+    (None, "i1", '"200u"', "must be an SI float, got str"),
+    (None, "i2", "nan", "must be a finite SI float"),
+    (None, "rz", "-800.0", "must be positive"),
+    ("m_in", "w", "true", "must be an SI float, got bool"),
+    ("m_in", "nf", "4.0", "must be an integer, got float"),
+    ("m_in", "model", "3", "must be a string"),
+    ("m_in", "model", '"nokit_nmos"', "unknown model"),
+    ("m_in", "model", '"sg13_hv_pmos"', "cannot serve as m_in"),
+    ("m_in", "l", "0.445e-6", "outside the sg13_hv_nmos range"),
+    ("m_in", "l", "10.005e-6", "outside the sg13_hv_nmos range"),
+    ("m_pcas", "l", "0.395e-6", "outside the sg13_hv_pmos range"),
+    ("m_in", "w", "40.0025e-6", "off the 5 nm grid"),
+    ("m_in", "w", "20.01e-6", "per finger .* off the 5 nm grid"),      # 5.0025 um on each of 4 fingers
+    ("m_ncas", "w", "0.59e-6", "outside the model's 0.30..10 um"),      # 0.295 um per finger
+    (None, "cc_w", "1.135e-6", "under the cmim minimum"),
+    (None, "cc_w", "75.005e-6", None),
+])
+def test_opamp_garbled_values(tmp_path, table, key, value, reason):
+    edits = {(table, key): value}
+    if key == "cc_w" and value == "75.005e-6":
+        edits[(None, "cc_l")] = "75.0e-6"
+        reason = "over the cmim maximum"
+    fails(write(tmp_path, opamp=opamp_text(edits)), f"opamp.{table + '.' if table else ''}{key}", reason)
+
+
+def test_opamp_finger_too_wide(tmp_path):
+    fails(write(tmp_path, opamp=opamp_text({("m_in", "nf"): "1"})), "opamp.m_in.w",
+          "40.000 um per finger is outside the model's 0.30..10 um")
+
+
+def test_opamp_limits_just_inside(tmp_path):
+    load_design(write(tmp_path, opamp=opamp_text({("m_in", "l"): "0.45e-6", ("m_pcas", "l"): "0.4e-6",
+                                                   ("m_ncas", "w"): "0.6e-6", ("m_in", "nf"): "4"})))

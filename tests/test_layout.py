@@ -52,9 +52,11 @@ def test_stage1_layout_units_and_checks(tmp_path):
     ly.read(str(gds))
     top = ly.top_cell()
     assert top.name == "cfcs_caparray"
+    c = load_design(ROOT / "designs" / "stage1.toml").caparray
     mim = db.Region(top.begin_shapes_rec(ly.layer(*L.MIM))).merged()
-    assert mim.count() == 60                                   # 32 active units and 28 dummies
-    assert {(b.width(), b.height()) for b in (p.bbox() for p in mim.each())} == {(7000, 7000)}
+    assert mim.count() == (c.rows + 2) * (c.cols + 2)          # active units and the dummy ring
+    assert {(b.width(), b.height()) for b in (p.bbox() for p in mim.each())} == \
+        {(round(c.unit_w * 1e9), round(c.unit_l * 1e9))}
     for check in (guard_ring, common_centroid):
         r = check.check(str(gds))
         assert r.ok, r.lines
@@ -107,3 +109,14 @@ def test_netlist_units_equal_drawn_units(design, tmp_path):
         drawn[(nets.net("MIM", bb.center()), nets.net("Metal5", bb.center()), bb.width(), bb.height())] += 1
     assert {(t, b) for t, b, _, _ in drawn} == set(NETS.values())
     assert drawn == spice, f"drawn only: {dict(drawn - spice)}; netlist only: {dict(spice - drawn)}"
+
+
+@pytest.mark.parametrize("design", [ROOT / "designs" / "stage1.toml", CASES / "caparray_4_12.toml"])
+def test_area_model_is_the_drawn_boundary(design, tmp_path):
+    # the sizer's area model (gurpa/sizing/area.py) against the PR boundary that the generator draws
+    from gurpa.sizing.area import array_extent_m
+    c = load_design(design).caparray
+    ly, top = load(str(build(design, tmp_path)))
+    bb = region(ly, top, L.PR_BOUNDARY).bbox()
+    wx, hy = array_extent_m(c.unit_w, c.unit_l, c.rows, c.cols, c.guard_w, c.guard_space)
+    assert (round(wx * 1e9), round(hy * 1e9)) == (bb.width(), bb.height())

@@ -21,17 +21,23 @@ def test_ports_and_header():
 
 
 def test_units_top_plate_first_and_counts():
-    text = caparray_spice(load_design(ROOT / "designs" / "stage1.toml"))
+    d = load_design(ROOT / "designs" / "stage1.toml")
+    c = d.caparray
+    text = caparray_spice(d)
     pairs = Counter((u[1], u[2]) for u in units(text))
+    n1, n2 = c.c1_units, c.c2_units
+    dummies = (c.rows + 2) * (c.cols + 2) - c.rows * c.cols
     # first terminal: the top plate (summing node or VSS); second: the driven bottom plate
-    assert pairs == Counter({("TOPP", "C1BP"): 8, ("TOPP", "C2BP"): 8, ("TOPN", "C1BN"): 8,
-                             ("TOPN", "C2BN"): 8, ("VSS", "VSS"): 28})
-    assert all(u[3] == "cap_cmim" and u[4:] == ["w=7u", "l=7u"] for u in units(text))
-    assert len({u[0] for u in units(text)}) == 60
+    assert pairs == Counter({("TOPP", "C1BP"): n1, ("TOPP", "C2BP"): n2, ("TOPN", "C1BN"): n1,
+                             ("TOPN", "C2BN"): n2, ("VSS", "VSS"): dummies})
+    w, l = f"w={c.unit_w * 1e6:g}u", f"l={c.unit_l * 1e6:g}u"
+    assert all(u[3] == "cap_cmim" and u[4:] == [w, l] for u in units(text))
+    assert len({u[0] for u in units(text)}) == (c.rows + 2) * (c.cols + 2)
 
 
 def test_write(tmp_path):
-    out = write_caparray(load_design(ROOT / "designs" / "stage1.toml"), tmp_path / "spice")
+    d = load_design(ROOT / "designs" / "stage1.toml")
+    out = write_caparray(d, tmp_path / "spice")
     assert out.name == "cfcs_caparray.spice"
     # instance lines only: the header comment names cap_cmim too and does not count
-    assert [u[3] for u in units(out.read_text())] == ["cap_cmim"] * 60
+    assert [u[3] for u in units(out.read_text())] == ["cap_cmim"] * ((d.caparray.rows + 2) * (d.caparray.cols + 2))

@@ -1,0 +1,218 @@
+"""gurpa size: from the typed specification to designs/NAME.toml (architecture, section 6).
+
+Steps: targets from the rows (opamp.targets); the smallest capacitor that matching allows (CFCS tolerance, caps.py);
+every set of device choices that meets gain and headroom (opamp.choice_sets); a first pass over all sets on a few
+arrays keeps the best sets, a second pass runs those sets on every array; the smallest drawn area wins. The
+design file says, per block, what binds and with what margin; the report adds what the 0.1 % habit and the
+settle_mc row would need (design review S2, T5).
+"""
+
+from __future__ import annotations
+
+import math
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from gurpa.design import OPAMP_DEVICES, Device, Opamp
+from gurpa.sizing import area as AREA
+from gurpa.sizing import caps as CAPS
+from gurpa.sizing import opamp as OP
+from gurpa.sizing.area import cmim_side_for, grid_up
+
+PHASE_A_ARRAYS = 2      # arrays of the first pass, spread over the candidates' capacitance
+PHASE_A_KEEP = 3        # sets kept for the second pass
+CS_STEP = 0.03          # the second pass takes arrays at least 3 % apart in Cs
+FINGER_MAX_M = OP.FINGER_MAX_M
+W_FINGER_MIN_M = 0.30e-6
+
+
+@dataclass
+class Result:
+    point: OP.Point
+    opamp: Opamp
+    tg: OP.Targets
+    sigma_max: float          # CFCS tolerance, sigma(Delta)
+    match_area_um2: float     # plate area per capacitor that matching needs
+    n_sets: int
+    n_arrays: int
+    seconds: float
+
+
+def _draw(role: str, choice, i: float, model: str) -> Device:
+    """W from the current and the chosen ID/W; fingers of at most 5 um, even count for paired devices."""
+    w = i / choice.id_w
+    nf = max(1, math.ceil(w / FINGER_MAX_M - 1e-9))
+    if role != "m_tail" and nf > 1 and nf % 2:
+        nf += 1
+    wf = grid_up(w / nf)
+    if wf < W_FINGER_MIN_M:
+        nf, wf = 1, max(grid_up(w), W_FINGER_MIN_M)
+    return Device(model=model, w=round(nf * wf, 12), l=round(choice.l_um * 1e-6, 12), nf=nf, m=1)
+
+
+def draw_opamp(pt: OP.Point) -> Opamp:
+    devs = {}
+    for role, model in OPAMP_DEVICES.items():
+        i = 2 * pt.i1 if role == "m_tail" else (pt.i1 if role in ("m_in", "m_ncas", "m_pcas", "m_load") else pt.i2)
+        devs[role] = _draw(role, pt.choices[role], i, model)
+    side = cmim_side_for(pt.cc)
+    return Opamp(devices=devs, i1=pt.i1, i2=pt.i2, cc_w=side, cc_l=side, rz=round(pt.rz, 1))
+
+
+def size(spec, tables_root: str) -> Result:
+    t0 = time.process_time()
+    tg = OP.targets(spec)
+    lim = spec.limits
+    sigma_max = CAPS.cfcs_sigma_delta_max(lim.sndr_shaped_min, lim.noise_max, spec.full_scale, spec.osr)
+    match_area = CAPS.area_for_sigma_delta(sigma_max)
+    arrays = CAPS.candidates(match_area)
+    # kT/C alone must leave the opamp some noise at every corner
+    worst_kelvin_cap = [(c.kelvin, c.cap_factor) for c in spec.corners]
+    arrays = [a for a in arrays
+              if max(CAPS.ktc_in_v2(k, a.cs * f, a.cp * f, spec.gain_before) for k, f in worst_kelvin_cap)
+              < tg.noise_v ** 2]
+    if not arrays:
+        raise OP.SizingError(f"noise: no array up to 60 um units meets {tg.noise_v * 1e6:.1f} uVrms by kT/C alone")
+    arrays = pareto(arrays)
+    sets, why = OP.choice_sets(spec, tables_root, tg)
+    if not sets:
+        raise OP.SizingError("opamp_gain or headroom: no set of device choices meets them at every corner; "
+                             + "; ".join(f"{v}" for v in list(why.values())[:3]))
+    cases = OP.corner_cases(spec)
+    # first pass: every set on a few arrays spread over the capacitance
+    by_cs = sorted(arrays, key=lambda a: a.cs)
+    probe = [by_cs[int(round(q * (len(by_cs) - 1)))] for q in np.linspace(0.0, 0.6, PHASE_A_ARRAYS)]
+    scored = []
+    last_miss = ""
+    for k, ch in enumerate(sets):
+        best = math.inf
+        for a in probe:
+            pt, miss = OP.solve(spec, tg, a, ch, cases)
+            if pt is not None:
+                best = min(best, pt.area)
+            else:
+                last_miss = miss
+        scored.append((best, k))
+    scored.sort()
+    keep = [sets[k] for s, k in scored[:PHASE_A_KEEP] if math.isfinite(s)] or [sets[k] for _, k in scored[:PHASE_A_KEEP]]
+    # second pass: kept sets on every array, smallest array first; stop once an array alone exceeds the best total
+    best_pt, misses = None, []
+    for a in arrays:
+        if best_pt is not None and a.area >= best_pt.area:
+            break
+        for ch in keep:
+            pt, miss = OP.solve(spec, tg, a, ch, cases)
+            if pt is None:
+                misses.append(miss)
+                continue
+            if best_pt is None or (pt.area, pt.current) < (best_pt.area, best_pt.current):
+                best_pt = pt
+    if best_pt is None:
+        raise OP.SizingError(_infeasible(misses or [last_miss]))
+    return Result(point=best_pt, opamp=draw_opamp(best_pt), tg=tg, sigma_max=sigma_max, match_area_um2=match_area,
+                  n_sets=len(sets), n_arrays=len(arrays), seconds=time.process_time() - t0)
+
+
+def pareto(arrays: list[CAPS.ArrayChoice]) -> list[CAPS.ArrayChoice]:
+    """The arrays that no smaller array beats on capacitance, CS_STEP apart: sorted by area, each kept only if its
+    Cs exceeds that of every array of less area by CS_STEP (a larger Cs lowers kT/C; the parasitic per unit moves
+    it little)."""
+    out, cs_max = [], 0.0
+    for a in sorted(arrays, key=lambda a: (a.area, -a.cs)):
+        if a.cs > cs_max * (1 + CS_STEP):
+            out.append(a)
+            cs_max = a.cs
+    return out
+
+
+def worst_corner(corners: dict[str, dict], key: str, largest: bool = True) -> tuple[str, float]:
+    """(corner, value) of the largest (or least) figure `key` over the corners; the first corner wins a tie."""
+    if not corners:
+        raise ValueError("no corners to pick a worst from")
+    best = None
+    for name, figs in corners.items():
+        v = figs[key]
+        if not math.isfinite(v):
+            raise ValueError(f"{key} at {name} is {v!r}")
+        if best is None or (v > best[1] if largest else v < best[1]):
+            best = (name, v)
+    return best
+
+
+def _infeasible(misses: list[str]) -> str:
+    """The row that cannot be met and the best value reached, from the solver's messages."""
+    rows = {}
+    for m in misses:
+        row = m.split(":")[0]
+        rows.setdefault(row, []).append(m)
+    for row in ("noise", "phase margin", "settle"):
+        if row in rows:
+            best = rows[row]
+            if row == "settle":
+                best = sorted(best, key=lambda s: float(s.split("best ")[1].split(" %")[0]))
+            return best[0]
+    return misses[0]
+
+
+def _f(x: float, unit: str = "") -> str:
+    return f"{x:.6g}"
+
+
+def _len(x: float) -> str:
+    return f"{x * 1e6:.3f}e-6"
+
+
+def design_text(spec_path: str, spec, res: Result) -> str:
+    """designs/NAME.toml as gurpa size writes it."""
+    pt, o, tg = res.point, res.opamp, res.tg
+    a = pt.array
+    n_c, n_v = worst_corner(pt.corners, "noise_v")
+    s_c, s_v = worst_corner(pt.corners, "settle_frac")
+    p_c, p_v = worst_corner(pt.corners, "pm_deg", largest=False)
+    lines = [
+        f"# Design of {spec.name}: generated by gurpa size from {spec_path}; do not edit.",
+        "# Lengths are SI floats in metres on the 5 nm grid; currents in A; resistance in ohm.",
+        f"# Targets: noise {tg.noise_v * 1e6:.1f} uVrms (the {spec.limits.noise_max * 1e6:.0f} uVrms row less the noise "
+        f"bench's 95 % half-width, {100 * tg.noise_margin:.1f} %); settling {100 * tg.settle_frac:.4f} % (half the "
+        f"{100 * spec.limits.settle_error_max:.3f} % row);",
+        f"# DC gain {tg.gain_db:.0f} dB; phase margin {tg.pm_deg:.0f} deg; supply {spec.limits.supply_current_max * 1e3:.1f} mA "
+        f"at tt with {100 * OP.BIAS_SHARE:.0f} % for bias and CMFB.",
+        "",
+        "[caparray]",
+        f"# Binds: noise at {n_c} (kT/C with the opamp's share), {n_v * 1e6:.1f} uVrms against the {tg.noise_v * 1e6:.1f} "
+        f"uVrms target.",
+        f"# C1 = C2 = {a.n} x {a.cu * 1e15:.2f} fF = {a.c1 * 1e15:.1f} fF per side at typical; matching alone needs "
+        f"{res.match_area_um2:.0f} um2 per capacitor",
+        f"# (sigma(Delta) {100 * res.sigma_max:.3f} %, CFCS first order), the array has {a.cap_area_um2:.0f} um2: "
+        f"matching margin {a.cap_area_um2 / res.match_area_um2:.2f}x in area.",
+        f"unit_w = {_len(a.unit)}",
+        f"unit_l = {_len(a.unit)}",
+        f"c1_units = {a.n}",
+        f"c2_units = {a.n}",
+        f"rows = {a.rows}",
+        f"cols = {a.cols}",
+        "dummy_rings = 1",
+        f"guard_w = {_len(CAPS.GUARD_W_M)}",
+        f"guard_space = {_len(CAPS.GUARD_SPACE_M)}",
+        "",
+        "[opamp]",
+        f"# Cc binds on noise at {n_c} (design review R7): {pt.cc * 1e15:.1f} fF per side; drawn {o.cc_f * 1e15:.1f} fF.",
+        f"# i1, i2: settling binds at {s_c}, {100 * s_v:.4f} % against {100 * tg.settle_frac:.4f} % "
+        f"(margin {100 * (1 - s_v / tg.settle_frac):.0f} %); phase margin {p_v:.1f} deg at {p_c};",
+        f"# supply {pt.current * 1e3:.3f} mA at tt against {spec.limits.supply_current_max * 1e3:.1f} mA.",
+        f"i1 = {pt.i1:.4e}",
+        f"i2 = {pt.i2:.4e}",
+        f"cc_w = {_len(o.cc_w)}",
+        f"cc_l = {_len(o.cc_l)}",
+        f"rz = {o.rz:.1f}",
+    ]
+    for role, dev in o.devices.items():
+        ch = pt.choices[role]
+        lines += ["", f"[opamp.{role}]",
+                  f"# gm/ID {ch.gm_id_tt:g} /V at tt; L from the choice set (gain and area)",
+                  f'model = "{dev.model}"', f"w = {_len(dev.w)}", f"l = {_len(dev.l)}", f"nf = {dev.nf}",
+                  f"m = {dev.m}"]
+    return "\n".join(lines) + "\n"
