@@ -25,7 +25,7 @@ install: tools
 
 tools:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it must name the folder of the process kits"; exit 1; }
-	@for t in $(KLAYOUT) ngspice signoff rsync patch; do \
+	@for t in $(KLAYOUT) ngspice signoff rsync patch git; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README.md)"; exit 1; }; done
 	@test -d $(KLAYOUT_PATH_KIT) || { echo "missing kit: $(KLAYOUT_PATH_KIT)"; exit 1; }
 

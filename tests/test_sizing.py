@@ -148,3 +148,22 @@ def test_arrangement_rows_are_even_or_none():
         rows, cols = CAPS.arrangement(n, 8e-6)
         assert rows % 2 == 0 and cols % 4 == 0 and rows * cols == 4 * n
     assert CAPS.arrangement(1, 8e-6) is None        # 4 units: 1 x 4 only, an odd row count
+
+
+def test_infeasible_names_the_nearest_row_and_its_best_value_in_both_orders():
+    from gurpa.sizing.opamp import Miss
+    from gurpa.sizing.size import infeasible
+    noise = Miss("noise", 140e-6, "noise: kT/C alone is 140.0 uVrms")
+    s1, s2 = Miss("settle", 3e-4, "settle: best 0.0300 %"), Miss("settle", 2e-4, "settle: best 0.0200 %")
+    p1, p2 = Miss("phase margin", 45.0, "phase margin: best 45.0 deg"), Miss("phase margin", 50.0, "phase margin: best 50.0 deg")
+    for order in ([noise, s1, s2, p1], [p1, s2, s1, noise]):
+        assert infeasible(order) == "settle: best 0.0200 %"
+    for order in ([noise, p1, p2], [p2, p1, noise]):
+        assert infeasible(order) == "phase margin: best 50.0 deg"
+    n2 = Miss("noise", 120e-6, "noise: kT/C alone is 120.0 uVrms")
+    for order in ([noise, n2], [n2, noise]):
+        assert infeasible(order) == str(n2)
+    with pytest.raises(ValueError):
+        infeasible([])
+    with pytest.raises(ValueError, match="unknown rows"):
+        infeasible([Miss("nokit", 1.0, "x")])

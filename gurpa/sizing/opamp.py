@@ -57,6 +57,18 @@ class SizingError(RuntimeError):
     """An infeasible specification: the row that cannot be met and the best value reached."""
 
 
+@dataclass(frozen=True)
+class Miss:
+    """Why one array and one set of choices have no feasible point: the row, the best value reached, the text."""
+
+    row: str        # "noise", "settle" or "phase margin"
+    value: float    # best value: V rms of kT/C (noise), fraction (settle), deg (phase margin)
+    text: str
+
+    def __str__(self) -> str:
+        return self.text
+
+
 @dataclass
 class Targets:
     noise_v: float
@@ -123,12 +135,15 @@ def _gain_headroom_ok(spec, tg: Targets, ch: dict) -> tuple[bool, str]:
     return True, ""
 
 
-def solve(spec, tg: Targets, arr: CAPS.ArrayChoice, ch: dict, cases=None, current_scale: float = 1.0):
+def solve(spec, tg: Targets, arr: CAPS.ArrayChoice, ch: dict, cases=None, current_scale: float = 1.0,
+          stride: int = 1):
     """Best point of one array and one set of choices; (Point or None, best violation text).
 
-    current_scale multiplies the current grids (the report's settle_mc case runs them 10 times higher)."""
+    current_scale multiplies the current grids (the report's settle_mc case runs them 10 times higher); stride
+    takes every stride-th point of each current grid (the sizer's first pass ranks the sets on a coarser grid)."""
     cases = cases or corner_cases(spec)
-    i1, i2, kz = np.meshgrid(I1_GRID * current_scale, I2_GRID * current_scale, RZ_FACTORS, indexing="ij")
+    i1, i2, kz = np.meshgrid(I1_GRID[::stride] * current_scale, I2_GRID[::stride] * current_scale, RZ_FACTORS,
+                             indexing="ij")
     g_cs_min = min(op.gm_id for op in ch["m_cs"].ops)
     rz = kz / (g_cs_min * i2)             # kz = 1: zero at infinity at the slowest corner; kz > 1: left half-plane
     kw = dict(cs=arr.cs, cp_arr=arr.cp, next_scale=spec.next_scale, vref=spec.vref, gain_before=spec.gain_before,
@@ -174,21 +189,21 @@ def solve(spec, tg: Targets, arr: CAPS.ArrayChoice, ch: dict, cases=None, curren
         & (current <= tg.supply_a)
     within = f"within {tg.supply_a * 1e3:.2f} mA" if math.isfinite(tg.supply_a) else "with no supply limit"
     if not feas.any():
-        # the best violation: the point nearest the settling share among those that meet the others
-        msgs = []
+        # the best violation of the row that this array and set miss: settling among the points that meet the
+        # others, else the phase margin among those within the supply, else noise
         if not ok.any():
-            msgs.append(f"noise: no Miller capacitor meets {tg.noise_v * 1e6:.1f} uVrms; kT/C alone is "
-                        f"{max(float(np.min(r['noise_ktc_v'])) for r in per_corner) * 1e6:.1f} uVrms")
-        else:
-            m = ok & (pm_w >= tg.pm_deg) & (current <= tg.supply_a)
-            if m.any():
-                msgs.append(f"settle: best {100 * float(np.min(settle_w[m])):.4f} % against the share "
-                            f"{100 * tg.settle_frac:.4f} % {within}")
-            else:
-                m2 = ok & (current <= tg.supply_a)
-                best_pm = float(np.max(pm_w[m2])) if m2.any() else float("nan")
-                msgs.append(f"phase margin: best {best_pm:.1f} deg against {tg.pm_deg:.0f} deg {within}")
-        return None, msgs[0]
+            ktc = max(float(np.min(r["noise_ktc_v"])) for r in per_corner)
+            return None, Miss("noise", ktc, f"noise: no Miller capacitor meets {tg.noise_v * 1e6:.1f} uVrms; "
+                                            f"kT/C alone is {ktc * 1e6:.1f} uVrms")
+        m = ok & (pm_w >= tg.pm_deg) & (current <= tg.supply_a)
+        if m.any():
+            best = float(np.min(settle_w[m]))
+            return None, Miss("settle", best, f"settle: best {100 * best:.4f} % against the share "
+                                              f"{100 * tg.settle_frac:.4f} % {within}")
+        m2 = ok & (current <= tg.supply_a)
+        best = float(np.max(pm_w[m2])) if m2.any() else -math.inf
+        return None, Miss("phase margin", best, f"phase margin: best {best:.1f} deg against {tg.pm_deg:.0f} deg "
+                                                f"{within}")
     cc_area = 2 * AREA.cmim_area_m2(*(2 * [np.sqrt(np.where(ok, cc, 1e-12) / 1.5e-3)]))
     dev = sum(device_area(ch[r], i1, 2) for r in ("m_in", "m_ncas", "m_pcas", "m_load")) \
         + device_area(ch["m_tail"], 2 * i1, 1) + sum(device_area(ch[r], i2, 2) for r in ("m_cs", "m_sink"))

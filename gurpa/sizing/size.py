@@ -23,7 +23,8 @@ from gurpa.sizing import opamp as OP
 from gurpa.sizing.area import cmim_side_for, grid_up
 
 PHASE_A_ARRAYS = 2      # arrays of the first pass, spread over the candidates' capacitance
-PHASE_A_KEEP = 3        # sets kept for the second pass
+PHASE_A_KEEP = 2        # sets kept for the second pass
+PHASE_A_STRIDE = 2      # the first pass runs every other point of each current grid
 CS_STEP = 0.03          # the second pass takes arrays at least 3 % apart in Cs
 FINGER_MAX_M = OP.FINGER_MAX_M
 W_FINGER_MIN_M = 0.30e-6
@@ -86,15 +87,15 @@ def size(spec, tables_root: str) -> Result:
     by_cs = sorted(arrays, key=lambda a: a.cs)
     probe = [by_cs[int(round(q * (len(by_cs) - 1)))] for q in np.linspace(0.0, 0.6, PHASE_A_ARRAYS)]
     scored = []
-    last_miss = ""
+    first_misses = []
     for k, ch in enumerate(sets):
         best = math.inf
         for a in probe:
-            pt, miss = OP.solve(spec, tg, a, ch, cases)
+            pt, miss = OP.solve(spec, tg, a, ch, cases, stride=PHASE_A_STRIDE)
             if pt is not None:
                 best = min(best, pt.area)
             else:
-                last_miss = miss
+                first_misses.append(miss)
         scored.append((best, k))
     scored.sort()
     keep = [sets[k] for s, k in scored[:PHASE_A_KEEP] if math.isfinite(s)] or [sets[k] for _, k in scored[:PHASE_A_KEEP]]
@@ -111,7 +112,7 @@ def size(spec, tables_root: str) -> Result:
             if best_pt is None or (pt.area, pt.current) < (best_pt.area, best_pt.current):
                 best_pt = pt
     if best_pt is None:
-        raise OP.SizingError(_infeasible(misses or [last_miss]))
+        raise OP.SizingError(infeasible(misses + first_misses))
     return Result(point=best_pt, opamp=draw_opamp(best_pt), tg=tg, sigma_max=sigma_max, match_area_um2=match_area,
                   n_sets=len(sets), n_arrays=len(arrays), seconds=time.process_time() - t0)
 
@@ -142,19 +143,23 @@ def worst_corner(corners: dict[str, dict], key: str, largest: bool = True) -> tu
     return best
 
 
-def _infeasible(misses: list[str]) -> str:
-    """The row that cannot be met and the best value reached, from the solver's messages."""
-    rows = {}
-    for m in misses:
-        row = m.split(":")[0]
-        rows.setdefault(row, []).append(m)
-    for row in ("noise", "phase margin", "settle"):
-        if row in rows:
-            best = rows[row]
-            if row == "settle":
-                best = sorted(best, key=lambda s: float(s.split("best ")[1].split(" %")[0]))
-            return best[0]
-    return misses[0]
+# A search that misses names the row nearest to being met: an array that met noise missed settling or the phase
+# margin, so those rank above noise; settling ranks above the phase margin (it is judged among the points that
+# meet the margin).
+_MISS_ORDER = ("settle", "phase margin", "noise")
+
+
+def infeasible(misses: list) -> str:
+    """The row that cannot be met and the best value reached over every array and set tried."""
+    if not misses:
+        raise ValueError("no misses to report")
+    for row in _MISS_ORDER:
+        of_row = [m for m in misses if m.row == row]
+        if of_row:
+            # settle and noise: the least is the best; phase margin: the largest
+            pick = max if row == "phase margin" else min
+            return str(pick(of_row, key=lambda m: m.value))
+    raise ValueError(f"misses of unknown rows: {sorted({m.row for m in misses})}")
 
 
 def _f(x: float, unit: str = "") -> str:
