@@ -8,9 +8,10 @@ from __future__ import annotations
 
 import dataclasses
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from gurpa.tomlfile import InputError, read_toml
 
 GRID_M = 5e-9  # manufacturing grid of SG13G2, 5 nm
 
@@ -23,12 +24,8 @@ CMIM_MAX_AREA_M2 = 5625e-12
 UNIT_MIN_W_M = 1.5e-6
 
 
-class DesignError(ValueError):
+class DesignError(InputError):
     """A design file that cannot be used: file, key and reason."""
-
-    def __init__(self, path: str | Path, key: str, reason: str):
-        self.path, self.key, self.reason = str(path), key, reason
-        super().__init__(f"{path}: {key}: {reason}")
 
 
 @dataclass(frozen=True)
@@ -264,14 +261,7 @@ def _load_opamp(path: Path, raw: dict) -> Opamp:
 def load_design(path: str | Path) -> StageDesign:
     """Load and check a design file; raise DesignError naming the file, key and reason."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as exc:
-        raise DesignError(path, "(file)", f"cannot read: {exc.strerror or exc}") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as exc:
-        raise DesignError(path, "(file)", f"not valid TOML: {exc}") from None
+    data = read_toml(path, DesignError)
 
     for key in data:
         if key not in _TOP_TABLES:

@@ -13,9 +13,10 @@ from __future__ import annotations
 import dataclasses
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from gurpa.tomlfile import InputError, read_toml
 
 VDD_MAX_V = 3.3  # V, supply limit of the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos)
 TEMP_MIN_C = -55.0  # C, lowest corner temperature accepted
@@ -32,12 +33,8 @@ CAP_FACTORS = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 _NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
-class SpecError(ValueError):
+class SpecError(InputError):
     """A specification file that cannot be used: file, key and reason."""
-
-    def __init__(self, path: str | Path, key: str, reason: str):
-        self.path, self.key, self.reason = str(path), key, reason
-        super().__init__(f"{path}: {key}: {reason}")
 
 
 @dataclass(frozen=True)
@@ -214,16 +211,7 @@ def _check_corner(path: Path, p: str, v: dict) -> None:
 def load_spec(path: str | Path) -> StageSpec:
     """Load and check a specification file; raise SpecError naming the file, key and reason."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as exc:
-        raise SpecError(path, "(file)", f"cannot read: {exc.strerror or exc}") from None
-    except UnicodeDecodeError as exc:
-        raise SpecError(path, "(file)", f"not valid TOML: not UTF-8 text ({exc.reason})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as exc:
-        raise SpecError(path, "(file)", f"not valid TOML: {exc}") from None
+    data = read_toml(path, SpecError)
 
     for key in data:
         if key not in _TOP:

@@ -259,3 +259,9 @@ def test_opamp_finger_too_wide(tmp_path):
 def test_opamp_limits_just_inside(tmp_path):
     load_design(write(tmp_path, opamp=opamp_text({("m_in", "l"): "0.45e-6", ("m_pcas", "l"): "0.4e-6",
                                                    ("m_ncas", "w"): "0.6e-6", ("m_in", "nf"): "4"})))
+
+
+def test_not_utf8_file(tmp_path):
+    p = tmp_path / "d.toml"
+    p.write_bytes(b"[caparray]\nunit_w = \xff\n")
+    fails(p, "(file)", "not valid TOML: not UTF-8")

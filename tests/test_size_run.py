@@ -7,7 +7,6 @@ one choice set, or fails before the search.
 """
 
 import dataclasses
-import math
 import subprocess
 import sys
 from pathlib import Path

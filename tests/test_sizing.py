@@ -167,3 +167,23 @@ def test_infeasible_names_the_nearest_row_and_its_best_value_in_both_orders():
         infeasible([])
     with pytest.raises(ValueError, match="unknown rows"):
         infeasible([Miss("nokit", 1.0, "x")])
+
+
+def test_headroom_just_past_each_margin():
+    from gurpa.sizing.model import HEADROOM_V, headroom
+    base = {"m_in": op(vgs=0.90, vdsat=0.20), "m_tail": op(vdsat=0.20), "m_ncas": op(vdsat=0.20),
+            "m_pcas": op(vdsat=0.20), "m_load": op(vdsat=0.20), "m_cs": op(vgs=0.90, vdsat=0.20),
+            "m_sink": op(vdsat=0.20)}
+    # VCMI 1.2 V puts V_t = 0.30 V on the tail's vdsat 0.20 V + 0.10 V: 1 mV above passes, 1 mV below fails
+    assert headroom(base, 3.0, 1.201, 1.5, 0.55) == []
+    bad = headroom(base, 3.0, 1.199, 1.5, 0.55)
+    assert len(bad) == 1 and bad[0].startswith("tail"), bad
+    # PMOS load and cascode share VSG_cs = 0.90 V: vdsat 0.35 V each plus 2 x 0.10 V is the edge
+    tight = dict(base, m_pcas=op(vdsat=0.349), m_load=op(vdsat=0.35))
+    assert headroom(tight, 3.0, 1.201, 1.5, 0.55) == []
+    tight = dict(base, m_pcas=op(vdsat=0.351), m_load=op(vdsat=0.35))
+    assert any(b.startswith("PMOS load and cascode") for b in headroom(tight, 3.0, 1.201, 1.5, 0.55))
+    # output swing: VCMO - 0.55 V against the sink's vdsat 0.20 V + 0.10 V, VCMO 0.85 V the edge
+    assert headroom(base, 3.0, 1.201, 0.851, 0.55) == []
+    assert any(b.startswith("m_sink") for b in headroom(base, 3.0, 1.201, 0.849, 0.55))
+    assert HEADROOM_V == 0.1

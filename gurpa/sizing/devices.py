@@ -92,7 +92,8 @@ class Choice:
 
 def choose(root: str, role: str, gm_id_tt: float, l_um: float, corners, bias: dict[str, tuple[float, float]],
            tt_index: int = 0) -> Choice:
-    """Look a choice up at every corner. bias: role -> (VDS, VSB), or per corner via a callable is not used."""
+    """Look a choice up at every corner: gm/ID at the tt corner (tt_index) sets VGS and ID/W there; every corner
+    then looks up that ID/W. bias: role -> (VDS, VSB)."""
     dev = ROLE_DEVICE[role]
     vds, vsb = bias[role]
     c_tt = corners[tt_index]

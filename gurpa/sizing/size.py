@@ -12,12 +12,10 @@ from __future__ import annotations
 import math
 import time
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from gurpa.design import OPAMP_DEVICES, Device, Opamp
-from gurpa.sizing import area as AREA
 from gurpa.sizing import caps as CAPS
 from gurpa.sizing import opamp as OP
 from gurpa.sizing.area import cmim_side_for, grid_up
@@ -160,10 +158,6 @@ def infeasible(misses: list) -> str:
             pick = max if row == "phase margin" else min
             return str(pick(of_row, key=lambda m: m.value))
     raise ValueError(f"misses of unknown rows: {sorted({m.row for m in misses})}")
-
-
-def _f(x: float, unit: str = "") -> str:
-    return f"{x:.6g}"
 
 
 def _len(x: float) -> str:

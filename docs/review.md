@@ -65,6 +65,7 @@ pending row and is listed here.
 
 | F5 | The sizer's first array, 10 + 10 units of 8 um in 5 rows x 8 columns, missed array_ratio: 0.0107 % to 0.0130 % against the 0.005 % row (so-3). An odd row count puts unequal numbers of C1 and C2 units in a column. | gurpa/sizing/caps.py arrangement: rows even, so each column alternates C1 and C2; tests/test_sizing.py::test_arrangement_rows_are_even_or_none | so-4, the sized 10 x 4 array: array_ratio 0.00272 % (tt), 0.00250 % (ss_hot), 0.00300 % (ff_cold), 0.00300 % (tt_hot), pass; drc, lvs, pex pass |
 | F6 | The plan's risk figure (architecture, section 15: hv NMOS fT 3.3 GHz at L 0.45 um, mos_ss, 125 C, gm/ID 12) matches the intrinsic-only cgg. With the total Cgg of the tables, fT is 1.72 GHz there: at L 0.45 um the overlaps are about as large as the intrinsic part (8.3 fF intrinsic, 7.6 fF overlap, 16.0 fF total in one run). | the tables store the total Cgg from an AC gate current (gurpa/tables.py); tests/test_tables.py compares cgg_gm with a separate AC deck within 5 % | tables-1; the sizer uses the tables' figure; the plan's text is not changed here |
+| F7 | An infeasible specification was reported by the first row that missed in a fixed order, noise first: with the supply row at 0.2 mA the sizer said "noise: no Miller capacitor meets 136.6 uVrms; kT/C alone is 136.1 uVrms", the smallest arrays' miss, although every array from Cs 1.29 pF up meets noise and misses settling. | gurpa/sizing/size.py infeasible: the row nearest to being met (settle, then phase margin, then noise) and its best value over every array and set tried; tests/test_size_run.py::test_supply_0p2ma_names_settle_or_phase_margin (written first as a strict expected failure on the old ranking); tests/test_sizing.py::test_infeasible_names_the_nearest_row_and_its_best_value_in_both_orders | at 0.2 mA: "settle: best 3.3875 % against the share 0.0125 % within 0.20 mA" |
 
 ## Review of the capacitor array (issue 7)
 
