@@ -80,8 +80,12 @@ def hand():
     p = 1 / (1 / p2 + 1 / p_rz + 1 / p_nc + 1 / p_pc + inv_z)
     wn, zeta = math.sqrt(w0 * p), 0.5 * math.sqrt(p / w0)
     t = 18e-9 - t_slew
-    assert zeta < 1, "the hand steps below are written for an underdamped loop"
-    dyn = v_lin * math.exp(-zeta * wn * t) / math.sqrt(1 - zeta ** 2)
+    if zeta < 1:        # underdamped: the envelope of the ringing
+        dyn = v_lin * math.exp(-zeta * wn * t) / math.sqrt(1 - zeta ** 2)
+    else:               # overdamped: two real poles s1 (slow) and s2 (fast)
+        r = math.sqrt(zeta ** 2 - 1)
+        s1, s2 = -wn * (zeta - r), -wn * (zeta + r)
+        dyn = v_lin * abs((s2 * math.exp(s1 * t) - s1 * math.exp(s2 * t)) / (s2 - s1))
     static = 1.1 / (1 + a * beta)
     pm = 90 - sum(math.degrees(math.atan(wc / p)) for p in (p2, p_rz, p_nc, p_pc)) - math.degrees(math.atan(wc * inv_z))
     return {"pm_deg": pm, "dc_gain_db": 20 * math.log10(a), "noise_uvrms": 1e6 * noise, "noise_ktc_uvrms": 1e6 * math.sqrt(ktc),

@@ -63,25 +63,19 @@ def _g(op, i):
     return op.gm_id * i
 
 
-def evaluate(ops: dict, corner: CornerCase, *, cs: float, cp_arr: float, next_scale: float, vref: float,
-             gain_before: float, window: float, i1, i2, cc, rz):
-    """The model at one corner. ops: role -> OpPoint at this corner. cs, cp_arr, cc at typical (F).
-
-    Returns a dict of arrays: gain_db, beta, fc_hz, pm_deg, t_slew, err_dyn, err_static, settle_frac, noise_v,
-    noise_ktc_v, noise_op_v, cin, cl, cx.
-    """
+def prepare(ops: dict, corner: CornerCase, *, cs: float, cp_arr: float, next_scale: float, vref: float,
+            gain_before: float, window: float, i1, i2, rz) -> dict:
+    """The parts of the model at one corner that do not depend on Cc. ops: role -> OpPoint at this corner;
+    cs and cp_arr at typical (F); i1, i2, rz numbers or arrays of one shape."""
     f = corner.cap_factor
-    kt = K_B * corner.kelvin
     o = ops
     i1 = np.asarray(i1, dtype=float)
     i2 = np.asarray(i2, dtype=float)
-    cc_k = np.asarray(cc, dtype=float) * f
     gm_in, gm_nc, gm_pc, gm_ld = (_g(o[r], i1) for r in ("m_in", "m_ncas", "m_pcas", "m_load"))
     gm_cs, gm_sk = _g(o["m_cs"], i2), _g(o["m_sink"], i2)
     gds = lambda r, gm: gm / o[r].gm_gds  # noqa: E731
     a1 = gm_in / (gds("m_in", gm_in) * gds("m_ncas", gm_nc) / gm_nc + gds("m_pcas", gm_pc) * gds("m_load", gm_ld) / gm_pc)
     a2 = gm_cs / (gds("m_cs", gm_cs) + gds("m_sink", gm_sk))
-    a = a1 * a2
     cgg = lambda r, gm: o[r].cgg_gm * gm  # noqa: E731
     cin = cgg("m_in", gm_in)
     cs_k, cp_k = cs * f, cp_arr * f + cin
@@ -91,23 +85,49 @@ def evaluate(ops: dict, corner: CornerCase, *, cs: float, cp_arr: float, next_sc
     c_out = cd("m_cs", i2) + cd("m_sink", i2)
     cl = next_scale * cs_k + c_out + c1 * (1 - beta)
     cx = cgg("m_cs", gm_cs) + cd("m_ncas", i1) + cd("m_pcas", i1)
+    kt = K_B * corner.kelvin
+    o_in, o_ld, o_cs, o_sk = o["m_in"], o["m_load"], o["m_cs"], o["m_sink"]
+    gain = cs_k / c1
+    return {"f": f, "kt": kt, "i1": i1, "i2": i2, "rz": rz, "gm_in": gm_in, "gm_cs": gm_cs, "a1": a1, "a2": a2,
+            "a": a1 * a2, "cin": cin, "beta": beta, "cl": cl, "cx": cx, "p_rz": 1.0 / (rz * cx),
+            "p_nc": gm_nc / (cgg("m_ncas", gm_nc) + cd("m_in", i1)),
+            "p_pc": gm_pc / (cgg("m_pcas", gm_pc) + cd("m_load", i1)),
+            "n_ktc": 2 * kt * (cs_k + cp_k) / cs_k ** 2,
+            "g1": o_in.gamma + o_ld.gamma * gm_ld / gm_in,
+            "g2": o_cs.gamma + o_sk.gamma * gm_sk / gm_cs + gm_cs * rz,
+            "gain": gain, "gain_before": gain_before, "vref": vref, "window": window}
+
+
+def complete(pr: dict, cc, noise_only: bool = False) -> dict:
+    """The model at one corner for the Miller capacitor cc (typical, F) on a prepare() result. noise_only leaves
+    out the gain, phase margin and settling (the Miller-capacitor passes of the search need the noise alone)."""
+    cc_k = np.asarray(cc, dtype=float) * pr["f"]
+    gm_cs, cx, cl, rz = pr["gm_cs"], pr["cx"], pr["cl"], pr["rz"]
     p2 = gm_cs * cc_k / (cx * cc_k + cx * cl + cc_k * cl)
-    p_rz = 1.0 / (rz * cx)
-    p_nc = gm_nc / (cgg("m_ncas", gm_nc) + cd("m_in", i1))
-    p_pc = gm_pc / (cgg("m_pcas", gm_pc) + cd("m_load", i1))
     inv_z = cc_k * (1.0 / gm_cs - rz)           # 1/z: > 0 right half-plane, < 0 left half-plane
-    poles = (p2, p_rz, p_nc, p_pc)
-    wc0 = beta * gm_in / cc_k
-    wc = wc0.copy() if isinstance(wc0, np.ndarray) else wc0
+    poles = (p2, pr["p_rz"], pr["p_nc"], pr["p_pc"])
+    wc0 = pr["beta"] * pr["gm_in"] / cc_k
+    wc = wc0
     for _ in range(6):
         mag = np.sqrt(1 + (wc * inv_z) ** 2)
         for p in poles:
             mag = mag / np.sqrt(1 + (wc / p) ** 2)
         wc = wc0 * mag
+    # noise, referred to the converter input
+    kt, gain, gb2 = pr["kt"], pr["gain"], pr["gain_before"] ** 2
+    n1 = 2 * kt * pr["g1"] / (pr["beta"] * cc_k)
+    n2 = 2 * kt * pr["g2"] / cl * p2 / (wc + p2)
+    n_ktc = pr["n_ktc"]
+    n_op = (n1 + n2) / gain ** 2
+    out = {"noise_v": np.sqrt(n_ktc + n_op) / pr["gain_before"], "noise_ktc_v": np.sqrt(n_ktc) / pr["gain_before"],
+           "noise_op_v": np.sqrt(n_op) / pr["gain_before"], "n_ktc_v2": n_ktc / gb2, "n1_v2": n1 / gain ** 2 / gb2,
+           "n2_v2": n2 / gain ** 2 / gb2}
+    if noise_only:
+        return out
     phase = 90.0 - sum(np.degrees(np.arctan(wc / p)) for p in poles)
-    phase = phase - np.degrees(np.arctan(wc * inv_z))          # RHP zero lags, LHP zero leads
-    pm = phase
+    pm = phase - np.degrees(np.arctan(wc * inv_z))          # RHP zero lags, LHP zero leads
     # settling
+    i1, i2, beta, a, vref = pr["i1"], pr["i2"], pr["beta"], pr["a"], pr["vref"]
     sr = 2 * np.minimum(i1 / cc_k, i2 / (cl + cc_k))
     v_lin = np.minimum(SLEW_STEP_V, sr / wc0)
     t_slew = (SLEW_STEP_V - v_lin) / sr
@@ -116,26 +136,28 @@ def evaluate(ops: dict, corner: CornerCase, *, cs: float, cp_arr: float, next_sc
     p_eff = 1.0 / tau_np
     wn = np.sqrt(wc0 * p_eff)
     zeta = 0.5 * np.sqrt(p_eff / wc0)
-    t = np.maximum(window - t_slew, 0.0)
-    env = _envelope(wn, zeta, t)
-    err_dyn = v_lin * env
+    t = np.maximum(pr["window"] - t_slew, 0.0)
+    err_dyn = v_lin * _envelope(wn, zeta, t)
     err_static = RESIDUE_MAX * vref / (1 + a * beta)
-    settle = (err_dyn + err_static) / (gain_before * 2.0 * vref)
-    # noise, referred to the converter input
-    n_ktc = 2 * kt * (cs_k + cp_k) / cs_k ** 2
-    o_in, o_ld, o_cs, o_sk = o["m_in"], o["m_load"], o["m_cs"], o["m_sink"]
-    n1 = 2 * kt * (o_in.gamma + o_ld.gamma * gm_ld / gm_in) / (beta * cc_k)
-    n2 = 2 * kt * (o_cs.gamma + o_sk.gamma * gm_sk / gm_cs + gm_cs * rz) / cl * p2 / (wc + p2)
-    gain = cs_k / c1
-    gb2 = gain_before ** 2
-    n_op = (n1 + n2) / gain ** 2
-    noise = np.sqrt(n_ktc + n_op) / gain_before
-    return {"gain_db": 20 * np.log10(a), "a1_db": 20 * np.log10(a1), "a2_db": 20 * np.log10(a2), "beta": beta,
-            "fc_hz": wc / (2 * math.pi), "pm_deg": pm, "t_slew": t_slew, "err_dyn": err_dyn,
-            "err_static": err_static, "settle_frac": settle, "noise_v": noise,
-            "noise_ktc_v": np.sqrt(n_ktc) / gain_before, "noise_op_v": np.sqrt(n_op) / gain_before,
-            "n_ktc_v2": n_ktc / gb2, "n1_v2": n1 / gain ** 2 / gb2, "n2_v2": n2 / gain ** 2 / gb2,
-            "cin": cin, "cl": cl, "cx": cx, "p2_hz": p2 / (2 * math.pi), "zeta": zeta}
+    settle = (err_dyn + err_static) / (pr["gain_before"] * 2.0 * vref)
+    out.update({"gain_db": 20 * np.log10(a), "a1_db": 20 * np.log10(pr["a1"]), "a2_db": 20 * np.log10(pr["a2"]),
+                "beta": beta, "fc_hz": wc / (2 * math.pi), "pm_deg": pm, "t_slew": t_slew, "err_dyn": err_dyn,
+                "err_static": err_static, "settle_frac": settle, "cin": pr["cin"], "cl": cl, "cx": cx,
+                "p2_hz": p2 / (2 * math.pi), "zeta": zeta})
+    return out
+
+
+def evaluate(ops: dict, corner: CornerCase, *, cs: float, cp_arr: float, next_scale: float, vref: float,
+             gain_before: float, window: float, i1, i2, cc, rz):
+    """The model at one corner (prepare, then complete). ops: role -> OpPoint at this corner. cs, cp_arr, cc at
+    typical (F).
+
+    Returns a dict of arrays: gain_db, beta, fc_hz, pm_deg, t_slew, err_dyn, err_static, settle_frac, noise_v,
+    noise_ktc_v, noise_op_v, the noise powers n_ktc_v2, n1_v2, n2_v2, cin, cl, cx, p2_hz, zeta.
+    """
+    pr = prepare(ops, corner, cs=cs, cp_arr=cp_arr, next_scale=next_scale, vref=vref, gain_before=gain_before,
+                 window=window, i1=i1, i2=i2, rz=rz)
+    return complete(pr, cc)
 
 
 def _envelope(wn, zeta, t):

@@ -25,7 +25,7 @@ import numpy as np
 from gurpa.sizing import area as AREA
 from gurpa.sizing import caps as CAPS
 from gurpa.sizing.devices import Choice, choose
-from gurpa.sizing.model import BIAS, RESIDUE_MAX, CornerCase, dc_gain_db, evaluate, headroom
+from gurpa.sizing.model import BIAS, RESIDUE_MAX, CornerCase, complete, dc_gain_db, headroom, prepare
 from gurpa.tables import TableError
 
 SETTLE_SHARE = 0.5
@@ -148,38 +148,57 @@ def solve(spec, tg: Targets, arr: CAPS.ArrayChoice, ch: dict, cases=None, curren
     rz = kz / (g_cs_min * i2)             # kz = 1: zero at infinity at the slowest corner; kz > 1: left half-plane
     kw = dict(cs=arr.cs, cp_arr=arr.cp, next_scale=spec.next_scale, vref=spec.vref, gain_before=spec.gain_before,
               window=spec.settle_window, i1=i1, i2=i2, rz=rz)
+    preps = [prepare({r: ch[r].ops[k] for r in ch}, case, **kw) for k, case in enumerate(cases)]
     # Miller capacitor: the noise bound at every corner (design review R7). The first stage's part of the noise
-    # scales as 1/Cc exactly; the second stage's part moves a little with Cc: passes until Cc moves by under
-    # 0.1 %, at most CC_PASSES; a point that has not settled by then is left out.
-    cc = np.full(i1.shape, 1e-12)
+    # scales as 1/Cc exactly; the second stage's part moves a little with Cc. g(cc) is the Cc that meets the
+    # target with the second stage's part taken at cc; the bound is the fixed point cc = g(cc), found by secant
+    # steps on g(cc) - cc after one plain pass, at most CC_PASSES; a point that has not moved under 0.1 % by then
+    # is left out.
     t2 = tg.noise_v ** 2
-    for _ in range(CC_PASSES):
-        prev = cc
+
+    def g(cc):
         cc_eval = np.where(np.isfinite(cc), cc, 1e-12)
         need = np.zeros(i1.shape)
-        for k, case in enumerate(cases):
-            ops = {r: ch[r].ops[k] for r in ch}
-            r = evaluate(ops, case, cc=cc_eval, **kw)
+        for pr in preps:
+            r = complete(pr, cc_eval, noise_only=True)
             room = t2 - r["n_ktc_v2"] - r["n2_v2"]
             with np.errstate(divide="ignore", invalid="ignore"):
                 need = np.maximum(need, np.where(room > 0, cc_eval * r["n1_v2"] / room, np.inf))
-        cc = np.where(np.isfinite(need), np.maximum(need, 50e-15), np.inf)
+        return np.where(np.isfinite(need), np.maximum(need, 50e-15), np.inf)
+
+    x0 = np.full(i1.shape, 1e-12)
+    h0 = g(x0) - x0
+    x1 = x0 + h0
+    prev, cc = x0, x1
+    for _ in range(CC_PASSES - 1):
+        with np.errstate(invalid="ignore"):
+            h1 = g(x1) - x1
+        with np.errstate(divide="ignore", invalid="ignore"):
+            x2 = x1 - h1 * (x1 - x0) / (h1 - h0)
+        with np.errstate(invalid="ignore"):
+            plain = x1 + h1
+        x2 = np.where(np.isfinite(x2) & (x2 > 0), x2, plain)            # secant where it is defined, else plain
+        x2 = np.where(np.isfinite(plain), x2, np.inf)
+        prev, cc = x1, x2
         with np.errstate(invalid="ignore"):
             moved = np.abs(cc / prev - 1)
         if not np.any(np.isfinite(cc) & (moved > 1e-3)):
             break
+        x0, h0, x1 = x1, h1, x2
     with np.errstate(invalid="ignore"):
         settled = np.isfinite(cc) & (np.abs(cc / prev - 1) <= 1e-3)
-    cc = np.where(settled, cc * (1 + 2e-3), np.inf)      # the last pass's step, and a little, above the bound
+    cc = np.where(settled, cc * (1 + 2e-3), np.inf)      # the last step's size, and a little, above the bound
+    # Cc stays at the bound: a point whose settling or phase margin needs a larger Cc is not searched (a listed
+    # miss, gurpa:misses:solve_cc_at_bound)
+    shape = i1.shape
     ok = np.isfinite(cc)
     cc_safe = np.where(ok, cc, 1e-12)
-    settle_w = np.zeros(i1.shape)
-    pm_w = np.full(i1.shape, 1e9)
-    noise_w = np.zeros(i1.shape)
+    settle_w = np.zeros(shape)
+    pm_w = np.full(shape, 1e9)
+    noise_w = np.zeros(shape)
     per_corner = []
-    for k, case in enumerate(cases):
-        ops = {r: ch[r].ops[k] for r in ch}
-        r = evaluate(ops, case, cc=cc_safe, **kw)
+    for pr in preps:
+        r = complete(pr, cc_safe)
         per_corner.append(r)
         settle_w = np.maximum(settle_w, r["settle_frac"])
         pm_w = np.minimum(pm_w, r["pm_deg"])
@@ -215,8 +234,7 @@ def solve(spec, tg: Targets, arr: CAPS.ArrayChoice, ch: dict, cases=None, curren
                                                  "devices": float(dev[j])},
                current=float(current[j]))
     for k, case in enumerate(cases):
-        pt.corners[case.name] = {key: float(np.asarray(v)[j]) if np.ndim(v) else float(v)
-                                 for key, v in per_corner[k].items()}
+        pt.corners[case.name] = {key: float(np.broadcast_to(v, shape)[j]) for key, v in per_corner[k].items()}
     return pt, ""
 
 

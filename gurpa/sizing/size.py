@@ -1,8 +1,10 @@
 """gurpa size: from the typed specification to designs/NAME.toml (architecture, section 6).
 
 Steps: targets from the rows (opamp.targets); the smallest capacitor that matching allows (CFCS tolerance, caps.py);
-every set of device choices that meets gain and headroom (opamp.choice_sets); a first pass over all sets on a few
-arrays keeps the best sets, a second pass runs those sets on every array; the smallest drawn area wins. The
+every set of device choices that meets gain and headroom (opamp.choice_sets); a ranking of all sets on two arrays
+(those whose kT/C takes a third and a half of the noise power) keeps the best sets, a sweep runs them on every
+array; the ranking is run again on the best array and its neighbours, and new leaders sweep the arrays again (at
+most REFINE_PASSES times); the smallest drawn area wins. The
 design file says, per block, what binds and with what margin; the report adds what the 0.1 % habit and the
 settle_mc row would need (design review S2, T5).
 """
@@ -20,10 +22,11 @@ from gurpa.sizing import caps as CAPS
 from gurpa.sizing import opamp as OP
 from gurpa.sizing.area import cmim_side_for, grid_up
 
-PHASE_A_ARRAYS = 2      # arrays of the first pass, spread over the candidates' capacitance
-PHASE_A_KEEP = 2        # sets kept for the second pass
-PHASE_A_STRIDE = 2      # the first pass runs every other point of each current grid
-CS_STEP = 0.03          # the second pass takes arrays at least 3 % apart in Cs
+PROBE_KTC_SHARES = (1 / 3, 1 / 2)   # the first pass's arrays: kT/C takes these shares of the noise power
+PHASE_A_KEEP = 2        # sets kept from each ranking
+PHASE_A_STRIDE = 2      # rankings run every other point of each current grid
+REFINE_PASSES = 2       # re-rankings of every set on the best array and its neighbours
+CS_STEP = 0.03          # the sweeps take arrays at least 3 % apart in Cs
 FINGER_MAX_M = OP.FINGER_MAX_M
 W_FINGER_MIN_M = 0.30e-6
 
@@ -81,38 +84,68 @@ def size(spec, tables_root: str) -> Result:
         raise OP.SizingError("opamp_gain or headroom: no set of device choices meets them at every corner; "
                              + "; ".join(f"{v}" for v in list(why.values())[:3]))
     cases = OP.corner_cases(spec)
-    # first pass: every set on a few arrays spread over the capacitance
-    by_cs = sorted(arrays, key=lambda a: a.cs)
-    probe = [by_cs[int(round(q * (len(by_cs) - 1)))] for q in np.linspace(0.0, 0.6, PHASE_A_ARRAYS)]
-    scored = []
-    first_misses = []
-    for k, ch in enumerate(sets):
-        best = math.inf
-        for a in probe:
-            pt, miss = OP.solve(spec, tg, a, ch, cases, stride=PHASE_A_STRIDE)
-            if pt is not None:
-                best = min(best, pt.area)
-            else:
-                first_misses.append(miss)
-        scored.append((best, k))
-    scored.sort()
-    keep = [sets[k] for s, k in scored[:PHASE_A_KEEP] if math.isfinite(s)] or [sets[k] for _, k in scored[:PHASE_A_KEEP]]
-    # second pass: kept sets on every array, smallest array first; stop once an array alone exceeds the best total
-    best_pt, misses = None, []
-    for a in arrays:
-        if best_pt is not None and a.area >= best_pt.area:
+    misses: list = []
+
+    def rank(probes) -> list[int]:
+        """Indices of the PHASE_A_KEEP sets of least area on the probe arrays (coarse current grid)."""
+        scored = []
+        for k, ch in enumerate(sets):
+            best = math.inf
+            for a in probes:
+                pt, miss = OP.solve(spec, tg, a, ch, cases, stride=PHASE_A_STRIDE)
+                if pt is not None:
+                    best = min(best, pt.area)
+                else:
+                    misses.append(miss)
+            scored.append((best, k))
+        scored.sort()
+        return [k for s_, k in scored[:PHASE_A_KEEP] if math.isfinite(s_)]
+
+    def sweep(keep: list[int], best_pt):
+        """The kept sets on every array, smallest array first, until an array alone exceeds the best total."""
+        for a in arrays:
+            if best_pt is not None and a.area >= best_pt.area:
+                break
+            for k in keep:
+                pt, miss = OP.solve(spec, tg, a, sets[k], cases)
+                if pt is None:
+                    misses.append(miss)
+                elif best_pt is None or (pt.area, pt.current) < (best_pt.area, best_pt.current):
+                    best_pt = pt
+        return best_pt
+
+    # first pass: every set on the arrays whose kT/C takes about a third and a half of the noise target
+    probes = _probes(arrays, spec, tg)
+    keep = rank(probes)
+    tried = set(keep)
+    best_pt = sweep(keep, None)
+    # refinement: every set again on the best array and its neighbours; new leaders sweep the arrays
+    for _ in range(REFINE_PASSES):
+        if best_pt is None:
             break
-        for ch in keep:
-            pt, miss = OP.solve(spec, tg, a, ch, cases)
-            if pt is None:
-                misses.append(miss)
-                continue
-            if best_pt is None or (pt.area, pt.current) < (best_pt.area, best_pt.current):
-                best_pt = pt
+        i = arrays.index(best_pt.array)
+        new = [k for k in rank(arrays[max(0, i - 1):i + 2]) if k not in tried]
+        if not new:
+            break
+        tried.update(new)
+        best_pt = sweep(new, best_pt)
     if best_pt is None:
-        raise OP.SizingError(infeasible(misses + first_misses))
+        raise OP.SizingError(infeasible(misses))
     return Result(point=best_pt, opamp=draw_opamp(best_pt), tg=tg, sigma_max=sigma_max, match_area_um2=match_area,
                   n_sets=len(sets), n_arrays=len(arrays), seconds=time.process_time() - t0)
+
+
+def _probes(arrays: list[CAPS.ArrayChoice], spec, tg: OP.Targets) -> list[CAPS.ArrayChoice]:
+    """The arrays whose kT/C at the noisiest corner is nearest PROBE_KTC_SHARES of the noise target's power."""
+    def share(a):
+        return max(CAPS.ktc_in_v2(c.kelvin, a.cs * c.cap_factor, a.cp * c.cap_factor, spec.gain_before)
+                   for c in spec.corners) / tg.noise_v ** 2
+    out = []
+    for q in PROBE_KTC_SHARES:
+        a = min(arrays, key=lambda a: abs(share(a) - q))
+        if a not in out:
+            out.append(a)
+    return out
 
 
 def pareto(arrays: list[CAPS.ArrayChoice]) -> list[CAPS.ArrayChoice]:

@@ -23,18 +23,21 @@ Runs named below:
 | so-4 | the same on the sized array of 10 rows x 4 columns, the working tree that became commit cd0c33b, 8 cores: 22.9 s wall | 2026-12-20 |
 | size-1 | `python3 -m gurpa size specs/stage1.toml` at commit cd0c33b on the tables of tables-1 (the design file of that commit) | 2026-12-20 |
 | predict-1 | `python3 -m gurpa predict designs/stage1.toml` at commit cd0c33b (build/predict/stage1.csv) | 2026-12-20 |
+| size-2 | `python3 -m gurpa size specs/stage1.toml` after the search's refinement (a ranking of every set on the best array and its neighbours): 16 + 16 units of 6.5 um, 12101 um2 of estimated area against 13183 um2 in size-1; 8.3 s CPU alone on this machine; the design file of the commit that adds this row | 2026-12-21 |
+| predict-2 | `python3 -m gurpa predict designs/stage1.toml` on the design of size-2 | 2026-12-21 |
+| so-5 | `signoff run signoff/cfcs_stage1.toml` on the array of size-2 (8 rows x 8 columns), 8 cores: drc, lvs, pex pass; array_ratio 0.00211 % (tt), 0.00192 % (ss_hot), 0.00233 % (ff_cold), 0.00232 % (tt_hot); area 8411.8 um2 | 2026-12-21 |
 
 ## Design review of the plan (R1-R12)
 
 | id | finding | test or run that covers it | last result |
 |---|---|---|---|
-| R1 | settle tested only small residues; the sizer must budget the static error \|r\|/(A*beta) | sizing side: the model's settling error adds the static error 1.1 Vref/(1 + A beta) of the comparator-error residue to the slewing and linear error of a 2 V step at every corner (gurpa/sizing/model.py), tested at one point in tests/test_sizing.py::test_static_error_is_the_largest_residue_over_one_plus_a_beta. Bench side: settle bench with full-scale residues; fault half_input_pair must fail spec:settle | sizing side, predict-1: at ss_hot 144 uV static and 64 uV dynamic, 0.0104 % against the sizer's 0.0125 % target; at tt the static error is 96 of 97 uV. Settle bench and fault: not built, pending |
+| R1 | settle tested only small residues; the sizer must budget the static error \|r\|/(A*beta) | sizing side: the model's settling error adds the static error 1.1 Vref/(1 + A beta) of the comparator-error residue to the slewing and linear error of a 2 V step at every corner (gurpa/sizing/model.py), tested at one point in tests/test_sizing.py::test_static_error_is_the_largest_residue_over_one_plus_a_beta. Bench side: settle bench with full-scale residues; fault half_input_pair must fail spec:settle | sizing side, predict-2: 0.01215 % at ss_hot against the sizer's 0.0125 % target; at tt the static error is 59 of 70 uV (docs/sizing-stage1.md). Settle bench and fault: not built, pending |
 | R2 | the settle row must read where the next stage samples (38.0 ns) | a bench test that the read instant equals the next stage's PHI1E fall | not built: settle bench pending |
 | R3 | the opamp ran open loop in PHI1; output reset and settle_mc | mc bench prints settle_error_pct per sample | not built: mc bench pending; see S1, S2 |
-| R4 | no corner had slow devices with large capacitors | every row at the four locked corners (tt, ss_hot, ff_cold, tt_hot); the sizer evaluates each corner of specs/stage1.toml with that corner's tables and capacitor factor (cap_wcs 1.1 at ss_hot) and keeps the worst; tests/test_spec.py holds the spec's corners equal to the lock; tests/test_size_run.py checks the worst-corner picks in both orders | the lock check passes; the sizer's settling binds at ss_hot (0.0104 %, predict-1) and its noise at tt_hot (136.57 uVrms); array_ratio at all four corners (so-4); the specification rows are still pending |
+| R4 | no corner had slow devices with large capacitors | every row at the four locked corners (tt, ss_hot, ff_cold, tt_hot); the sizer evaluates each corner of specs/stage1.toml with that corner's tables and capacitor factor (cap_wcs 1.1 at ss_hot) and keeps the worst; tests/test_spec.py holds the spec's corners equal to the lock; tests/test_size_run.py checks the worst-corner picks in both orders | the lock check passes; the sizer's settling binds at ss_hot (0.01215 %, predict-2) and its noise at tt_hot (136.57 uVrms); array_ratio at all four corners (so-5); the specification rows are still pending |
 | R5 | the straddle row failed on numerical resolution | mc bench; a test of the straddle rule just past the resolution on both sides | not built: mc bench pending |
 | R6 | one probe in a fully differential loop measures neither loop | loop bench with probes in both outputs; a test on a two-pole model | not built: loop bench pending |
-| R7 | opamp noise did not bound the Miller capacitor | the sizer sets Cc to the noise bound at every corner before the currents are chosen (gurpa/sizing/opamp.py, solve); tests/test_sizing.py::test_opamp_noise_is_the_thesis_eq_3_4 holds the first-stage term to the thesis's (1/beta) 8kT/(3 Cc) at one point; the model counts the loads, the second stage and Rz | size-1: Cc = 1586 fF, bound by noise at tt_hot (136.57 uVrms predicted against the 136.6 uVrms target, the opamp's part 109.47 uVrms); docs/sizing-stage1.md gives the hand calculation at tt (112.0 uVrms, the sizer 111.986) |
+| R7 | opamp noise did not bound the Miller capacitor | the sizer sets Cc to the noise bound at every corner before the currents are chosen (gurpa/sizing/opamp.py, solve); tests/test_sizing.py::test_opamp_noise_is_the_thesis_eq_3_4 holds the first-stage term to the thesis's (1/beta) 8kT/(3 Cc) at one point; the model counts the loads, the second stage and Rz | size-2: Cc = 1217.4 fF, bound by noise at tt_hot (136.57 uVrms predicted against the 136.6 uVrms target, the opamp's part 110.62 uVrms); docs/sizing-stage1.md gives the hand calculation at tt (112.17 uVrms, predict 112.173), and tests/test_predict_hand.py holds predict to it |
 | R8 | the noise figure scattered and partly checked GURPA against itself | noise bench from the extracted sampling capacitance, >= 200 samples, 95 % half-width | not built: noise bench pending |
 | R9 | the CI budget did not fit a 2-core machine | CI wall time and CPU-minutes in each closing note | ci-6: `make test` 62.4 s wall, 83.0 s user + 7.7 s sys = 1.51 CPU-min on 8 cores, against 100 CPU-min; pytest 116 passed; SIGNOFF OPEN with drc, lvs, pex, lock passing, spec and faults open (c2p_wire_3um, a listed miss) |
 | R10 | the switch's device-limit row failed by construction | boot bench at four corners, worst edge of a full-scale step | not built: bootstrap_switch pending; see S3 |
@@ -63,9 +66,10 @@ pending row and is listed here.
 | F3 | A fault draw on the array (issue 7) wrote one netlist unit 7.5 um wide against 7 um drawn. signoff passed it: lvs compares sizes within 1 % after merging parallel devices, and the C1P total moved by 0.89 %. | tests/test_layout.py::test_netlist_units_equal_drawn_units: for designs/stage1.toml and tests/cases/caparray_4_12.toml, the netlist's cap_cmim lines and the GDS's MIM boxes agree unit by unit in (top net, bottom net, w, l), exact in nm (the 5 um x 6 um case catches a swapped w and l); pytest in CI | fails on a writer that gives one unit w=7.5u (both designs) and on one that swaps w and l (caparray_4_12); passes on the product |
 | F4 | The same draw made one C2P Metal4 wire 3 um longer at its top end than its mirror. array_ratio moved from 0.00133 % to 0.00327 % at tt, inside its 0.005 % row. No own check compares wire lengths. | fault c2p_wire_3um (tests/faults/c2p_wire_3um.patch) in signoff/cfcs_stage1.toml, expected to fail spec:array_ratio; listed as a miss (gurpa:misses:c2p_wire_3um, cfcs_stage1:faults:c2p_wire_3um) | fault-c2p: not caught; array_ratio 0.00327 % (tt), 0.00298 % (ss_hot), 0.00362 % (ff_cold), 0.00362 % (tt_hot), against 0.00133, 0.00122, 0.00147, 0.00147 % clean. In copies that were not kept, the same plant at 3.47 um read 0.00498 % and at 3.52 um 0.00506 % (ff_cold): the row catches the wire from about 3.5 um. The figure is not linear in the length: it rises where the wire end crosses the 0.6 um row gap, and stays at 0.00612 % from 4.9 to 6.0 um. |
 
-| F5 | The sizer's first array, 10 + 10 units of 8 um in 5 rows x 8 columns, missed array_ratio: 0.0107 % to 0.0130 % against the 0.005 % row (so-3). An odd row count puts unequal numbers of C1 and C2 units in a column. | gurpa/sizing/caps.py arrangement: rows even, so each column alternates C1 and C2; tests/test_sizing.py::test_arrangement_rows_are_even_or_none | so-4, the sized 10 x 4 array: array_ratio 0.00272 % (tt), 0.00250 % (ss_hot), 0.00300 % (ff_cold), 0.00300 % (tt_hot), pass; drc, lvs, pex pass |
+| F5 | The sizer's first array, 10 + 10 units of 8 um in 5 rows x 8 columns, missed array_ratio: 0.0107 % to 0.0130 % against the 0.005 % row (so-3). An odd row count puts unequal numbers of C1 and C2 units in a column. | gurpa/sizing/caps.py arrangement: rows even, so each column alternates C1 and C2; tests/test_sizing.py::test_arrangement_rows_are_even_or_none | so-4, the 10 x 4 array of size-1: array_ratio 0.00272 % (tt), 0.00250 % (ss_hot), 0.00300 % (ff_cold), 0.00300 % (tt_hot), pass; so-5, the 8 x 8 array of size-2: 0.00211 % to 0.00233 %, pass; drc, lvs, pex pass in both |
 | F6 | The plan's risk figure (architecture, section 15: hv NMOS fT 3.3 GHz at L 0.45 um, mos_ss, 125 C, gm/ID 12) matches the intrinsic-only cgg. With the total Cgg of the tables, fT is 1.72 GHz there: at L 0.45 um the overlaps are about as large as the intrinsic part (8.3 fF intrinsic, 7.6 fF overlap, 16.0 fF total in one run). | the tables store the total Cgg from an AC gate current (gurpa/tables.py); tests/test_tables.py compares cgg_gm with a separate AC deck within 5 % | tables-1; the sizer uses the tables' figure; the plan's text is not changed here |
 | F7 | An infeasible specification was reported by the first row that missed in a fixed order, noise first: with the supply row at 0.2 mA the sizer said "noise: no Miller capacitor meets 136.6 uVrms; kT/C alone is 136.1 uVrms", the smallest arrays' miss, although every array from Cs 1.29 pF up meets noise and misses settling. | gurpa/sizing/size.py infeasible: the row nearest to being met (settle, then phase margin, then noise) and its best value over every array and set tried; tests/test_size_run.py::test_supply_0p2ma_names_settle_or_phase_margin (written first as a strict expected failure on the old ranking); tests/test_sizing.py::test_infeasible_names_the_nearest_row_and_its_best_value_in_both_orders | at 0.2 mA: "settle: best 3.3875 % against the share 0.0125 % within 0.20 mA" |
+| F8 | The solver holds the Miller capacitor at its noise bound. Its result is then not monotone in the noise row: on the sized array and choice set, the 150 uVrms point (i1 154.6 uA, i2 306.1 uA, Cc 1217.4 fF, 12100.8 um2) settles in time only because its bound is large enough; at 151 uVrms the bound there, 1199.7 fF, gives 0.01327 % at ss_hot against the 0.0125 % share (the model's envelope of the ringing: zeta 0.915 against 0.940; the phase margin stays 72.6 deg), and the solver moves to i2 350.9 uA, 12156.6 um2. A Cc ladder above the bound (1.0, 1.15, 1.3 of it) cost 40 % more time and missed the window (1217 fF lies between 1.0 and 1.15 of 1199.7 fF); it was taken out. | tests/test_size_run.py::test_noise_151_cheap_path_lowers_cc, a strict expected failure; listed as gurpa:misses:solve_cc_at_bound; the full search (test_noise_151_gives_no_larger_area) gives 151 uVrms no larger an area | open, a listed miss |
 
 ## Review of the capacitor array (issue 7)
 
