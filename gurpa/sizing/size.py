@@ -3,8 +3,8 @@
 Steps: targets from the rows (opamp.targets); the smallest capacitor that matching allows (CFCS tolerance, caps.py);
 every set of device choices that meets gain and headroom (opamp.choice_sets); a ranking of all sets on two arrays
 (those whose kT/C takes a third and a half of the noise power) keeps the best sets, a sweep runs them on every
-array; the ranking is run again on the best array and its neighbours, and new leaders sweep the arrays again (at
-most REFINE_PASSES times); the smallest drawn area wins. The
+array; the ranking is run again on the best array, and new leaders sweep the arrays again (at most REFINE_PASSES
+times); the smallest drawn area wins. The
 design file says, per block, what binds and with what margin; the report adds what the 0.1 % habit and the
 settle_mc row would need (design review S2, T5).
 """
@@ -25,7 +25,7 @@ from gurpa.sizing.area import cmim_side_for, grid_up
 PROBE_KTC_SHARES = (1 / 3, 1 / 2)   # the first pass's arrays: kT/C takes these shares of the noise power
 PHASE_A_KEEP = 2        # sets kept from each ranking
 PHASE_A_STRIDE = 2      # rankings run every other point of each current grid
-REFINE_PASSES = 2       # re-rankings of every set on the best array and its neighbours
+REFINE_PASSES = 2       # re-rankings of every set on the best array
 CS_STEP = 0.03          # the sweeps take arrays at least 3 % apart in Cs
 FINGER_MAX_M = OP.FINGER_MAX_M
 W_FINGER_MIN_M = 0.30e-6
@@ -119,12 +119,11 @@ def size(spec, tables_root: str) -> Result:
     keep = rank(probes)
     tried = set(keep)
     best_pt = sweep(keep, None)
-    # refinement: every set again on the best array and its neighbours; new leaders sweep the arrays
+    # refinement: every set again on the best array; new leaders sweep the arrays
     for _ in range(REFINE_PASSES):
         if best_pt is None:
             break
-        i = arrays.index(best_pt.array)
-        new = [k for k in rank(arrays[max(0, i - 1):i + 2]) if k not in tried]
+        new = [k for k in rank([best_pt.array]) if k not in tried]
         if not new:
             break
         tried.update(new)

@@ -23,7 +23,8 @@ Runs named below:
 | so-4 | the same on the sized array of 10 rows x 4 columns, the working tree that became commit cd0c33b, 8 cores: 22.9 s wall | 2026-12-20 |
 | size-1 | `python3 -m gurpa size specs/stage1.toml` at commit cd0c33b on the tables of tables-1 (the design file of that commit) | 2026-12-20 |
 | predict-1 | `python3 -m gurpa predict designs/stage1.toml` at commit cd0c33b (build/predict/stage1.csv) | 2026-12-20 |
-| size-2 | `python3 -m gurpa size specs/stage1.toml` after the search's refinement (a ranking of every set on the best array and its neighbours): 16 + 16 units of 6.5 um, 12101 um2 of estimated area against 13183 um2 in size-1; 8.3 s CPU alone on this machine; the design file of the commit that adds this row | 2026-12-21 |
+| size-2 | `python3 -m gurpa size specs/stage1.toml` after the search's refinement (every set ranked again on the best array): 16 + 16 units of 6.5 um, 12101 um2 of estimated area against 13183 um2 in size-1; 5.7 s CPU alone on this machine. Commit f37c06c ranked the best array's two neighbours too and gave the same design file in 8.3 s | 2026-12-21 |
+| ci-10 | `.ci/run` on a clean clone of main at commit f37c06c, beside ../shared, 8 cores, empty HOME: 354 passed, 1 expected failure (the listed miss of F8); check-design passes; SIGNOFF OPEN; 163.7 s wall, 6.41 CPU-min | 2026-12-21 |
 | predict-2 | `python3 -m gurpa predict designs/stage1.toml` on the design of size-2 | 2026-12-21 |
 | so-5 | `signoff run signoff/cfcs_stage1.toml` on the array of size-2 (8 rows x 8 columns), 8 cores: drc, lvs, pex pass; array_ratio 0.00211 % (tt), 0.00192 % (ss_hot), 0.00233 % (ff_cold), 0.00232 % (tt_hot); area 8411.8 um2 | 2026-12-21 |
 
