@@ -4,9 +4,8 @@ Steps: targets from the rows (opamp.targets); the smallest capacitor that matchi
 every set of device choices that meets gain and headroom (opamp.choice_sets); a ranking of all sets on two arrays
 (those whose kT/C takes a third and a half of the noise power) keeps the best sets, a sweep runs them on every
 array; the ranking is run again on the best array, and new leaders sweep the arrays again (at most REFINE_PASSES
-times); the smallest drawn area wins. The
-design file says, per block, what binds and with what margin; the report adds what the 0.1 % habit and the
-settle_mc row would need (design review S2, T5).
+times); the smallest drawn area wins. The design file says, per block, what binds and with what margin; the
+report adds what the 0.1 % habit and the settle_mc row would need (design review S2, T5).
 """
 
 from __future__ import annotations
@@ -14,8 +13,6 @@ from __future__ import annotations
 import math
 import time
 from dataclasses import dataclass
-
-import numpy as np
 
 from gurpa.design import OPAMP_DEVICES, Device, Opamp
 from gurpa.sizing import caps as CAPS
