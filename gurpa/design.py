@@ -64,7 +64,15 @@ OPAMP_DEVICES: dict[str, str] = {
     "m_cs": "sg13_hv_pmos",     # second-stage common-source device
     "m_sink": "sg13_hv_nmos",   # second-stage current sink (gate from its CMFB)
 }
+FIRST_STAGE = ("m_in", "m_ncas", "m_pcas", "m_load")   # carry i1 each; m_tail carries 2 i1; m_cs, m_sink i2
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim")
+
+
+def branch_current(role: str, i1: float, i2: float) -> float:
+    """Drain current (A) of one device of that role: the tail carries both first-stage branches."""
+    if role not in OPAMP_DEVICES:
+        raise KeyError(f"no opamp role {role!r}")
+    return 2 * i1 if role == "m_tail" else (i1 if role in FIRST_STAGE else i2)
 # L range of the kit's hv models (architecture, section 4); W per finger 0.30..10 um (the model's range).
 L_RANGE_M = {"sg13_hv_nmos": (0.45e-6, 10e-6), "sg13_hv_pmos": (0.40e-6, 10e-6)}
 W_FINGER_RANGE_M = (0.30e-6, 10e-6)

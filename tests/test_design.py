@@ -265,3 +265,13 @@ def test_not_utf8_file(tmp_path):
     p = tmp_path / "d.toml"
     p.write_bytes(b"[caparray]\nunit_w = \xff\n")
     fails(p, "(file)", "not valid TOML: not UTF-8")
+
+
+def test_branch_current_per_role():
+    from gurpa.design import branch_current
+    assert branch_current("m_tail", 1e-4, 3e-4) == 2e-4
+    assert {r: branch_current(r, 1e-4, 3e-4) for r in ("m_in", "m_ncas", "m_pcas", "m_load")} == dict.fromkeys(
+        ("m_in", "m_ncas", "m_pcas", "m_load"), 1e-4)
+    assert branch_current("m_cs", 1e-4, 3e-4) == branch_current("m_sink", 1e-4, 3e-4) == 3e-4
+    with pytest.raises(KeyError):
+        branch_current("nokit", 1e-4, 3e-4)

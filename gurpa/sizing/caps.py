@@ -25,8 +25,9 @@ from dataclasses import dataclass
 
 from gurpa.design import cmim_f
 from gurpa.sizing.area import array_area_m2
+from gurpa.tables import K_BOLTZMANN
 
-K_B = 1.380649e-23  # J/K
+K_B = K_BOLTZMANN  # J/K, as the tables' gamma uses it
 
 # kit: cap_cmim mismatch, 1 % um at one sigma (capacitors_mod_mismatch.lib, cap_carea_mm = agauss(1, 0.01, 1))
 CMIM_MISMATCH_UM = 0.01

@@ -15,14 +15,13 @@ from functools import lru_cache
 
 import numpy as np
 
+from gurpa.design import OPAMP_DEVICES
 from gurpa.tables import TableError, load_table
 
 # role -> (device, VDS, VSB) used for the look-ups (magnitudes; source-referred for the PMOS). The stage's bias
 # plan (model.headroom checks it per corner): tail, input pair, PMOS load and cascode at a few hundred mV; the
 # NMOS cascode between the cascode node and X; the second stage at the output common mode.
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
-ROLE_DEVICE = {"m_in": NMOS, "m_ncas": NMOS, "m_pcas": PMOS, "m_load": PMOS, "m_tail": NMOS, "m_cs": PMOS,
-               "m_sink": NMOS}
 QTY = ("id_w", "gm_id", "gm_gds", "cgg_gm", "vdsat", "gamma")
 
 
@@ -94,7 +93,7 @@ def choose(root: str, role: str, gm_id_tt: float, l_um: float, corners, bias: di
            tt_index: int = 0) -> Choice:
     """Look a choice up at every corner: gm/ID at the tt corner (tt_index) sets VGS and ID/W there; every corner
     then looks up that ID/W. bias: role -> (VDS, VSB)."""
-    dev = ROLE_DEVICE[role]
+    dev = OPAMP_DEVICES[role]
     vds, vsb = bias[role]
     c_tt = corners[tt_index]
     s_tt = slice_of(root, dev, c_tt.mos_lib, c_tt.temp, l_um, vds, vsb)

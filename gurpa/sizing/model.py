@@ -33,14 +33,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from gurpa.design import OPAMP_DEVICES
 from gurpa.sizing.caps import K_B
 
 # Drain capacitance per metre of width at VDS = 1 V, gate at 0.85 V, tt 27 C, from the AC drain current of one
 # 10 um device (docs/review.md, probe-C): 6.77 fF (nmos) and 4.45 fF (pmos) at L 0.45 um, within 3 % at L 1 and
 # 2 um. The tables hold no drain capacitance; this figure stands for it at every corner.
 C_DRAIN_PER_W = {"sg13_hv_nmos": 0.66e-9, "sg13_hv_pmos": 0.44e-9}   # F/m
-ROLE_MODEL = {"m_in": "sg13_hv_nmos", "m_ncas": "sg13_hv_nmos", "m_pcas": "sg13_hv_pmos", "m_load": "sg13_hv_pmos",
-              "m_tail": "sg13_hv_nmos", "m_cs": "sg13_hv_pmos", "m_sink": "sg13_hv_nmos"}
 SLEW_STEP_V = 2.0          # V, differential step of the settle row's largest conversions (issue 3, design review S5)
 RESIDUE_MAX = 1.1          # |r| / Vref of the comparator-error conversion
 HEADROOM_V = 0.1           # V, kept above vdsat for every device at every corner
@@ -81,7 +80,7 @@ def prepare(ops: dict, corner: CornerCase, *, cs: float, cp_arr: float, next_sca
     cs_k, cp_k = cs * f, cp_arr * f + cin
     c1 = cs_k / 2
     beta = c1 / (cs_k + cp_k)
-    cd = lambda r, i: C_DRAIN_PER_W[ROLE_MODEL[r]] * i / o[r].id_w  # noqa: E731
+    cd = lambda r, i: C_DRAIN_PER_W[OPAMP_DEVICES[r]] * i / o[r].id_w  # noqa: E731
     c_out = cd("m_cs", i2) + cd("m_sink", i2)
     cl = next_scale * cs_k + c_out + c1 * (1 - beta)
     cx = cgg("m_cs", gm_cs) + cd("m_ncas", i1) + cd("m_pcas", i1)

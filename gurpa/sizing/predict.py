@@ -15,9 +15,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from gurpa.design import StageDesign, cmim_f
+from gurpa.design import OPAMP_DEVICES, StageDesign, branch_current, cmim_f
 from gurpa.sizing import caps as CAPS
-from gurpa.sizing.devices import ROLE_DEVICE, slice_of
+from gurpa.sizing.devices import slice_of
+from gurpa.sizing.opamp import BIAS_SHARE, tt_index
 from gurpa.sizing.model import BIAS, CornerCase, evaluate
 
 COLUMNS = ("corner", "dc_gain_db", "settle_error_pct", "noise_uvrms", "noise_ktc_uvrms", "noise_opamp_uvrms",
@@ -26,7 +27,6 @@ COLUMNS = ("corner", "dc_gain_db", "settle_error_pct", "noise_uvrms", "noise_ktc
 MC_SIGMAS = 2.5
 # the settle row's conversion that mismatch hurts most: Vin = +/-0.02 Vref, the error (1 - 0.02) Vref Delta
 MC_RESIDUE = 0.98
-BIAS_SHARE_DEFAULT = 0.2
 
 
 class PredictError(RuntimeError):
@@ -48,14 +48,14 @@ def ops_at(design: StageDesign, tables_root: str, corner) -> dict:
     o = design.opamp
     ops = {}
     for role, dev in o.devices.items():
-        i = 2 * o.i1 if role == "m_tail" else (o.i1 if role in ("m_in", "m_ncas", "m_pcas", "m_load") else o.i2)
+        i = branch_current(role, o.i1, o.i2)
         vds, vsb = BIAS[role]
-        s = slice_of(tables_root, ROLE_DEVICE[role], corner.mos_lib, corner.temp, round(dev.l * 1e6, 4), vds, vsb)
+        s = slice_of(tables_root, OPAMP_DEVICES[role], corner.mos_lib, corner.temp, round(dev.l * 1e6, 4), vds, vsb)
         ops[role] = s.at_vgs(s.vgs_for_id_w(i / (dev.w * dev.m)))
     return ops
 
 
-def predict(design: StageDesign, spec, tables_root: str, bias_share: float = BIAS_SHARE_DEFAULT) -> list[dict]:
+def predict(design: StageDesign, spec, tables_root: str) -> list[dict]:
     arr = array_of(design)
     o = design.opamp
     rows = []
@@ -68,7 +68,7 @@ def predict(design: StageDesign, spec, tables_root: str, bias_share: float = BIA
                      "noise_uvrms": 1e6 * float(r["noise_v"]), "noise_ktc_uvrms": 1e6 * float(r["noise_ktc_v"]),
                      "noise_opamp_uvrms": 1e6 * float(r["noise_op_v"]), "pm_deg": float(r["pm_deg"]),
                      "fc_mhz": 1e-6 * float(r["fc_hz"]), "slew_ns": 1e9 * float(r["t_slew"]),
-                     "beta": float(r["beta"]), "supply_ma": 1e3 * (2 * o.i1 + 2 * o.i2) * (1 + bias_share),
+                     "beta": float(r["beta"]), "supply_ma": 1e3 * (2 * o.i1 + 2 * o.i2) * (1 + BIAS_SHARE),
                      "_err_out_v": float(r["err_dyn"] + r["err_static"])})
     return rows
 
@@ -141,7 +141,7 @@ class McPrediction:
 def predict_mc(design: StageDesign, spec, tables_root: str, rows: list[dict], pdk_root: str | None = None
                ) -> McPrediction:
     arr = array_of(design)
-    c_tt = next(c for c in spec.corners if c.process == "tt" and abs(c.temp - 27.0) < 1e-9)
+    c_tt = spec.corners[tt_index(spec)]
     ops = ops_at(design, tables_root, c_tt)
     row = next(r for r in rows if r["corner"] == c_tt.name)
     sd = CAPS.sigma_delta(arr.cap_area_um2)

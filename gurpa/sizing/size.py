@@ -14,7 +14,7 @@ import math
 import time
 from dataclasses import dataclass
 
-from gurpa.design import OPAMP_DEVICES, Device, Opamp
+from gurpa.design import OPAMP_DEVICES, Device, Opamp, branch_current
 from gurpa.sizing import caps as CAPS
 from gurpa.sizing import opamp as OP
 from gurpa.sizing.area import cmim_side_for, grid_up
@@ -55,8 +55,7 @@ def _draw(role: str, choice, i: float, model: str) -> Device:
 def draw_opamp(pt: OP.Point) -> Opamp:
     devs = {}
     for role, model in OPAMP_DEVICES.items():
-        i = 2 * pt.i1 if role == "m_tail" else (pt.i1 if role in ("m_in", "m_ncas", "m_pcas", "m_load") else pt.i2)
-        devs[role] = _draw(role, pt.choices[role], i, model)
+        devs[role] = _draw(role, pt.choices[role], branch_current(role, pt.i1, pt.i2), model)
     side = cmim_side_for(pt.cc)
     return Opamp(devices=devs, i1=pt.i1, i2=pt.i2, cc_w=side, cc_l=side, rz=round(pt.rz, 1))
 
