@@ -1,10 +1,12 @@
-# Mismatch probes for GURPA (see README.md in this folder).
+# Probes for GURPA (see README.md in this folder).
 #
 #   make -C benches/probes caparray-mismatch [RUN=build/probes]
 #   make -C benches/probes hv-nmos-offset    [RUN=build/probes]
+#   make -C benches/probes settle-probe      [RUN=build/probes]
 #
 # RUN is taken relative to the project root. Each probe runs in its own folder
-# $(RUN)/<probe>/ that holds the deck, the kit's .spiceinit and the log.
+# $(RUN)/<probe>/ that holds the deck, the kit's .spiceinit and the log; the settle
+# probe has one such folder per run, $(RUN)/settle_probe/<corner>/<run>/.
 # PDK_ROOT must point at the kit installation (the folder that holds ihp-sg13g2).
 
 SHELL    := bash
@@ -17,14 +19,16 @@ ROOT     := $(abspath $(PROBES)/../..)
 SPICEINIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 ARRAY    := build/spice/cfcs_caparray.spice
 DESIGN   ?= designs/stage1.toml
+SPEC     ?= specs/stage1.toml
+TABLES   ?= build/tables
 
 export PDK := ihp-sg13g2
 TIMEFORMAT := cpu %U s user, %S s sys, %R s wall
 export TIMEFORMAT
 
-.PHONY: caparray-mismatch hv-nmos-offset all kit
+.PHONY: caparray-mismatch hv-nmos-offset settle-probe all kit
 
-all: caparray-mismatch hv-nmos-offset
+all: caparray-mismatch hv-nmos-offset settle-probe
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -52,3 +56,11 @@ hv-nmos-offset: kit
 	  cat results.txt cpu.txt && \
 	  grep -q 'drawn twice): Vos_A(2nd) - Vos_A(1st) = 0 V$$' results.txt || \
 	  { echo "hv-nmos-offset: seed repeat check failed, see $$d/hv_nmos_offset.log"; exit 1; }
+
+# Settle probe: cfcs_opamp in a stage of ideal switches and capacitors, the four corners of SPEC.
+# One ngspice thread per run, at most nproc runs at a time.
+settle-probe: kit
+	cd $(ROOT) && $(PYTHON) -m gurpa build $(DESIGN) --spice-dir build/spice
+	cd $(ROOT) && $(PYTHON) -m gurpa.measure.settle_probe --design $(DESIGN) --spec $(SPEC) \
+	  --tables $(TABLES) --opamp build/spice/cfcs_opamp.spice --out $(RUN)/settle_probe --jobs $$(nproc)
+	cd $(ROOT) && $(PYTHON) -m gurpa.measure.settle_probe_post --out $(RUN)/settle_probe
