@@ -169,6 +169,17 @@ def test_worst_in_both_orders():
     assert POST.worst([c, a]) is c
 
 
+# committed results
+
+def test_committed_results():
+    path = ROOT / "tests" / "cases" / "settle_probe_8711384.csv"
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# ") and "8711384" in lines[0]
+    rows = list(csv.DictReader(ln for ln in lines if not ln.startswith("#")))
+    assert tuple(rows[0]) == POST.COLUMNS
+    assert len(rows) == 4 * len(SP.R_TOP_CASES) * len(SP.CONVERSIONS) * len(SP.PREDECESSORS)
+
+
 # one real run
 
 def test_real_run_tt(design, spec, tmp_path):

@@ -253,7 +253,39 @@ with the two PHI1E resistors: C_top = Im(I / v(TOP)) / (2 pi f). It holds C1, C2
 and the opamp's input in reset. ngspice 45 takes `noisy=0` on a resistor (a 1 kohm
 into 1 kohm test gives the noise of one resistor alone).
 
-### Run time
+### Results, design of commit 8711384
+
+The table of all 48 runs is `tests/cases/settle_probe_8711384.csv`, the noise is
+`tests/cases/settle_probe_noise_8711384.csv`. Worst run per corner and r_top case (uV
+and ns):
+
+| Corner | r_top | Run | err18 | sampled | dyn | held | t_slew | tau |
+|---|---|---|---|---|---|---|---|---|
+| tt | short | `p005_d0`, zero | -315.8 | -348.3 | -254.2 | -61.6 | 3.35 | 2.17 |
+| tt | bound | `p005_d0`, opposite | +139.9 | +253.3 | +201.4 | -61.6 | 3.64 | 2.94 |
+| ss_hot | short | `p005_d0`, zero | -1389.9 | -1604.4 | -1319.0 | -70.9 | 3.87 | 2.78 |
+| ss_hot | bound | `p098_d1`, zero | -556.2 | -1510.2 | -494.8 | -61.5 | 3.25 | 2.05 |
+| ff_cold | short | `p005_d0`, zero | -92.6 | -96.1 | -22.5 | -70.1 | 3.03 | 1.52 |
+| ff_cold | bound | `p005_d0`, opposite | -0.6 | +83.5 | +69.5 | -70.1 | 3.29 | 1.97 |
+| tt_hot | short | `p005_d0`, zero | -133.1 | -142.7 | -50.0 | -83.1 | 3.42 | 1.71 |
+| tt_hot | bound | `p005_d0`, opposite | +204.9 | +566.6 | +287.9 | -83.1 | 3.60 | 2.09 |
+
+ss_hot misses the 500 uV limit in both cases, and tt_hot with r_top at its bound
+misses it on the sampled value. With r_top at its bound the output error is smaller
+but the sampled value lags it through (r_bot + r_top) c_next. At ss_hot that is
+1.4 ns against a tail of 2.1 ns, and the sampled error is about three times the
+output's.
+
+| Corner | r_top | C_top (fF) | sampled | amplified | input | amplified, load noisy | input, load noisy |
+|---|---|---|---|---|---|---|---|
+| tt | short | 2221.5 | 67.2 | 97.6 | 118.5 | 102.9 | 122.9 |
+| tt | bound | 2221.5 | 67.2 | 65.7 | 94.0 | 77.9 | 102.8 |
+| tt_hot | short | 2006.3 | 81.8 | 115.5 | 141.6 | 121.9 | 146.8 |
+| tt_hot | bound | 2006.3 | 81.8 | 81.7 | 115.6 | 96.0 | 126.1 |
+
+Noise in uVrms. The limit is 150 uVrms. r_top at its bound lowers the amplified part,
+because the next stage's RC, with its corner near the loop's crossover, low-passes
+the output noise.
 
 With 8 jobs on 8 cores the 106 runs took 42 s to 52 s wall and 276 s to 338 s ngspice
 CPU in three runs of the probe. A transient or its twin takes 2.0 s to 4.1 s CPU, a
