@@ -15,7 +15,7 @@ GDS_OPAMP := $(BUILD)/gds/cfcs_opamp.gds
 GDS   := $(GDS_ARRAY) $(GDS_OPAMP)
 PY_SRC := $(wildcard gurpa/*.py gurpa/*/*.py)
 
-.PHONY: all install tools tables design predict check-design spice layout check-layout test pytest signoff \
+.PHONY: all install tools tables design predict check-design bench spice layout check-layout test pytest signoff \
         signoff-cfcs_stage1 lock clean
 
 all: install tables design predict spice layout
@@ -49,6 +49,18 @@ $(DESIGN): $(SPEC) $(BUILD)/tables/.done $(SIZE_SRC)
 predict: $(PREDICT)
 $(PREDICT): $(DESIGN) $(SPEC) $(BUILD)/tables/.done $(SIZE_SRC)
 	$(PYTHON) -m gurpa predict $(DESIGN) --spec $(SPEC) --tables $(BUILD)/tables --out $@
+
+# CPU time of the sizer with the tables built: whole-process user + sys time of BENCH_RUNS runs, each into a
+# scratch file.
+BENCH_RUNS ?= 3
+bench: $(BUILD)/tables/.done
+	@mkdir -p $(BUILD)/bench
+	@for k in $$(seq $(BENCH_RUNS)); do \
+	  /usr/bin/time -f "%U %S" -o $(BUILD)/bench/time_$$k.txt \
+	    $(PYTHON) -m gurpa size $(SPEC) --tables $(BUILD)/tables --out $(BUILD)/bench/stage1.toml > /dev/null || exit 1; \
+	done
+	@cat $(BUILD)/bench/time_*.txt | awk '{ s = $$1 + $$2; t += s; if (s > m) m = s; n++ } \
+	  END { printf "bench: gurpa size, %d runs, CPU per run %.2f s mean, %.2f s largest\n", n, t / n, m }'
 
 # The committed design must be what the sizer writes from the committed specification.
 check-design: design

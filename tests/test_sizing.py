@@ -10,7 +10,8 @@ from gurpa.sizing import caps as CAPS
 from gurpa.sizing.area import array_area_m2, cmim_side_for
 from gurpa.design import cmim_f
 from gurpa.sizing.devices import OpPoint
-from gurpa.sizing.model import CornerCase, _envelope, evaluate
+from gurpa.sizing import halfcircuit as HC
+from gurpa.sizing.model import CornerCase, dc_gain_db, half_noise, prepare
 
 K = 1.380649e-23
 
@@ -86,60 +87,118 @@ def ops_equal(**kw):
 CASE = CornerCase("tt", 300.0, 3.3, 1.0)
 
 
-def run(ops, **kw):
-    args = dict(cs=2e-12, cp_arr=0.0, next_scale=0.5, vref=1.0, gain_before=1.0, window=18e-9, i1=100e-6,
-                i2=200e-6, cc=1e-12, rz=500.0)
+def prep(ops, **kw):
+    args = dict(cs=2e-12, cp_arr=0.0, next_scale=0.5, vref=1.0, gain_before=1.0, i1=100e-6, i2=200e-6)
     args.update(kw)
-    return evaluate(ops, CASE, **args)
+    return prepare(ops, CASE, **args)
 
 
-def test_opamp_noise_is_the_thesis_eq_3_4():
-    # gamma 2/3 and gm_load = gm_in: 2 kT (2/3 + 2/3) / (beta Cc) = (1/beta) 8 kT / (3 Cc) at the output (eq. 3.4);
-    # referred to the input by the stage gain Cs / C1 = 2
-    o = ops_equal(cgg_gm=1e-30)                 # no input capacitance: beta = C1 / Cs = 0.5
-    r = run(o)
-    assert float(r["beta"]) == pytest.approx(0.5, rel=1e-6)
-    hand = (1 / 0.5) * 8 * K * 300.0 / (3 * 1e-12) / 4
-    assert float(r["n1_v2"]) == pytest.approx(hand, rel=1e-6)
+def ideal(**kw):
+    """A half circuit whose opamp is close to an integrator gm1 / (s Cc): the second stage, the cascode and X fast
+    (poles near 1e11 /s against a loop of 2e9 /s), Rz at 1/gm2 (no zero), the switches and the next stage small."""
+    p = dict(gm1=4e-3, gm_nc=0.1, c_a=20e-15, g_x=1e-9, c_x=20e-15, rz=10.0, cc=1e-12, gm2=0.1, g_o=1e-9,
+             c_o=20e-15, c_sense=0.0, c1=1e-12, c2=1e-12, c_sum=0.1e-12, r_fb=1.0, r_ref=1.0, c_next=1e-15,
+             cp_next=1e-15, r_bot=1.0, r_top=1.0, c_fb=0.0, c_ref=0.0)
+    p.update(kw)
+    return p
 
 
 def test_dc_gain_against_hand_formula():
     # gm/gds 100 everywhere, equal gm/ID: A1 = gm/(gds^2/gm + gds^2/gm) = (gm/gds)^2 / 2 = 5000; A2 = 100/2 = 50
-    r = run(ops_equal())
-    assert float(r["gain_db"]) == pytest.approx(20 * math.log10(5000 * 50), abs=1e-9)
+    pr = prep(ops_equal())
+    assert 20 * math.log10(float(pr["a"])) == pytest.approx(20 * math.log10(5000 * 50), abs=1e-9)
+    assert dc_gain_db(ops_equal()) == pytest.approx(20 * math.log10(5000 * 50), abs=1e-9)
 
 
-def test_static_error_is_the_largest_residue_over_one_plus_a_beta():
-    r = run(ops_equal(cgg_gm=1e-30))
-    a = 5000 * 50
-    assert float(r["err_static"]) == pytest.approx(1.1 / (1 + a * 0.5), rel=1e-9)
+def test_doublet_slow_term_against_hand():
+    # s_ref of R = 5 kohm in series with C2 makes the feedback a pole-zero pair: beta(s) = beta0 (1 + s/wz) /
+    # (1 + s/wp), wz = 1/(R C2) = 2e8 /s, wp = (C1 + Csum + C2) / (R C2 (C1 + Csum)) = 3.818e8 /s, beta0 = 1/2.1.
+    # With the integrator, L = (wu/s)(1 + s/wz)/(1 + s/wp), wu = beta0 gm1/Cc = 1.905e9 /s. The closed loop's poles
+    # are the roots of s^2/wp + s (1 + wu/wz) + wu; a reference step u gives out(s) = -(C2/C1) u L/((1+L)(1+s/wz))/s
+    # = -(C2/C1) u wu wp / (s (s - s1)(s - s2)): the slow term's residue is -(C2/C1) wu wp / (s2 (s2 - s1)).
+    r, c1, c2, cs, gm1, cc = 5e3, 1e-12, 1e-12, 0.1e-12, 4e-3, 1e-12
+    wz = 1 / (r * c2)
+    wp = (c1 + cs + c2) / (r * c2 * (c1 + cs))
+    wu = c1 / (c1 + c2 + cs) * gm1 / cc
+    roots = np.roots([1 / wp, 1 + wu / wz, wu])
+    s_slow, s_fast = max(roots), min(roots)
+    amp = -(c2 / c1) * wu * wp / (s_slow * (s_slow - s_fast))
+    p = ideal(r_ref=r, gm1=gm1, cc=cc, c1=c1, c2=c2, c_sum=cs)
+    modes = HC.Modes(p)
+    lam = np.sort(modes.lam.real)
+    assert np.any(np.isclose(lam, s_slow * 1e-9, rtol=2e-3)), (lam, s_slow)
+    # the fast pole moves by the second stage's own poles (1e11 /s): 1 %
+    assert np.any(np.isclose(lam, s_fast * 1e-9, rtol=1e-2)), (lam, s_fast)
+    # a reference step of 1 V with nothing sampled: after the fast term has gone, out + C2/C1 is the slow term
+    t_ns = np.array([15.0, 25.0])
+    v, t_slew, _ = HC.settle_cases(modes, HC.SlewModes(p), 1.0, [(0.0, 1.0, 0.0, -1.0)], t_ns)
+    err = v[0] + c2 / c1 * (1 - 1 / (1 + c1 / (c1 + c2 + cs) * gm1 / 1e-12 * cc / cc))
+    slow = amp * np.exp(s_slow * t_ns * 1e-9)
+    assert t_slew[0] == 0.0
+    assert err == pytest.approx(slow, rel=5e-3)
+    assert np.log(err[0] / err[1]) / 10e-9 == pytest.approx(-s_slow, rel=5e-3)
 
 
-def test_settling_envelope_limits():
-    # zeta large: the slow pole alone, exp(-t/tau) with tau -> 1/omega_c0 (zeta -> inf: slow pole omega_n/(2 zeta))
-    wn, zeta, t = 1e9, 50.0, 5e-9
-    slow = wn / (2 * zeta)
-    assert float(_envelope(np.array([wn]), np.array([zeta]), np.array([t]))[0]) == pytest.approx(math.exp(-slow * t),
-                                                                                                   rel=1e-3)
-    # critical damping: (1 + wn t) exp(-wn t)
-    assert float(_envelope(np.array([wn]), np.array([1.0]), np.array([t]))[0]) == pytest.approx(
-        (1 + wn * t) * math.exp(-wn * t), rel=1e-9)
-    # underdamped: the envelope exp(-zeta wn t) / sqrt(1 - zeta^2)
-    z = 0.6
-    assert float(_envelope(np.array([wn]), np.array([z]), np.array([t]))[0]) == pytest.approx(
-        math.exp(-z * wn * t) / math.sqrt(1 - z * z), rel=1e-9)
+def test_switch_noise_on_its_own_is_kt_over_c():
+    # only s_ref's resistor is noisy enough to count: the summing node held by a 1 nF Csum, so C2 alone sits across
+    # it: kT / C2 at B2 (300 K, 1 pF: 4.142e-9 V2)
+    p = ideal(gm1=1e-12, gm2=1e-12, rz=1e12, r_fb=1e-1, r_ref=1e3, c_sum=1e-9)
+    v2 = HC.noise_v2(p, 300.0, 0.0, 0.0, node_pair=(HC.B2, None))
+    assert float(v2) == pytest.approx(K * 300.0 / 1e-12, rel=0.01)
 
 
-def test_noisiest_corner_sets_the_miller_bound_in_both_orders():
+def test_first_stage_noise_is_the_thesis_eq_3_4():
+    # the integrator's own noise: kT gamma / (beta Cc) at the output per side (the thesis, eq. 3.4, gamma 2/3 and
+    # the load's share folded into gamma1); beta = C1 / (C1 + C2 + Csum) = 1/2.1
+    p = ideal()
+    gamma1 = 4 / 3
+    # the other sources are uncorrelated with it: their part is taken away
+    v2 = HC.noise_v2(p, 300.0, gamma1, 0.0, node_pair=(HC.OUT, None)) \
+        - HC.noise_v2(p, 300.0, 0.0, 0.0, node_pair=(HC.OUT, None))
+    hand = K * 300.0 * gamma1 / (1 / 2.1 * 1e-12)
+    assert float(v2) == pytest.approx(hand, rel=0.02)
+
+
+def test_phase_margin_against_hand():
+    # s_fb of R in series with C1 puts a pole in the feedback: beta(s) = beta0 / (1 + s/wf), wf = (C1 + C2 + Csum)
+    # / (R C1 (C2 + Csum)); with the integrator |L| = 1 at wc, wc^2 (1 + wc^2/wf^2) = wu^2; PM = 90 - atan(wc/wf)
+    r, c1, c2, cs, gm1, cc = 2e3, 1e-12, 1e-12, 0.1e-12, 4e-3, 1e-12
+    wf = (c1 + c2 + cs) / (r * c1 * (c2 + cs))
+    wu = c1 / (c1 + c2 + cs) * gm1 / cc
+    x = wf ** 2 / 2 * (-1 + math.sqrt(1 + 4 * wu ** 2 / wf ** 2))
+    wc = math.sqrt(x)
+    fc, pm = HC.margin(ideal(r_fb=r, gm1=gm1, cc=cc, c1=c1, c2=c2, c_sum=cs))
+    assert float(fc) == pytest.approx(wc / (2 * math.pi), rel=5e-3)
+    assert float(pm) == pytest.approx(90 - math.degrees(math.atan(wc / wf)), abs=0.2)
+    # the loop bench's method at the output reads the same loop (a finite gain of 4e4, so that the loop gain starts
+    # real at 100 Hz)
+    f = np.geomspace(1e2, 2e10, 1000)
+    t = HC.loop_tian(ideal(r_fb=r, gm1=gm1, cc=cc, c1=c1, c2=c2, c_sum=cs, g_x=1e-5, g_o=1e-3), f)
+    from gurpa.measure.loop_post import margin
+    pm_t, fc_t = margin(f, t)
+    assert pm_t == pytest.approx(float(pm), abs=0.3) and fc_t == pytest.approx(float(fc), rel=0.01)
+
+
+def test_held_error_is_the_residue_over_one_plus_a_beta():
+    # finite gain A = gm1 / g_x x gm2 / g_o = 4e4; beta = 1/2.1; the held error |r| / (1 + A beta) for r = -1 V of
+    # a reference step (C2 / C1 = 1): 5.25e-5 V
+    a = 4e-3 / 1e-5 * 0.1 / 1e-3
+    p = ideal(g_x=1e-5, g_o=1e-3)
+    modes = HC.Modes(p)
+    _, _, held = HC.settle_cases(modes, HC.SlewModes(p), 1.0, [(0.0, 1.0, 0.0, -1.0)], [18.0])
+    assert float(held[0]) + 1.0 == pytest.approx(1.0 / (1 + a / 2.1), rel=0.02)
+
+
+def test_noisiest_corner_sets_the_noise_in_both_orders():
     # the hot corner has the most kT: whichever order the corners come in, its noise is the larger
     hot, cold = CornerCase("hot", 398.15, 3.3, 0.9), CornerCase("cold", 233.15, 3.3, 0.9)
     o = ops_equal()
-    args = dict(cs=2e-12, cp_arr=0.0, next_scale=0.5, vref=1.0, gain_before=1.0, window=18e-9, i1=1e-4, i2=2e-4,
-                cc=1e-12, rz=500.0)
     for order in ((hot, cold), (cold, hot)):
-        n = [float(evaluate(o, c, **args)["noise_v"]) for c in order]
-        worst = order[int(np.argmax(n))].name
-        assert worst == "hot"
+        n = []
+        for c in order:
+            pr = prepare(o, c, cs=2e-12, cp_arr=0.0, next_scale=0.5, vref=1.0, gain_before=1.0, i1=1e-4, i2=2e-4)
+            n.append(float(half_noise(pr, ideal(gm1=float(pr["gm_in"]), gm2=float(pr["gm_cs"])))))
+        assert order[int(np.argmax(n))].name == "hot"
 
 
 def test_arrangement_rows_are_even_or_none():

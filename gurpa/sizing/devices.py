@@ -87,6 +87,7 @@ class Choice:
     l_um: float
     id_w: float                     # A/m at tt, the drawn density
     ops: tuple[OpPoint, ...]        # one per corner, in the spec's corner order
+    root: str = ""                  # the tables it was looked up in
 
 
 def choose(root: str, role: str, gm_id_tt: float, l_um: float, corners, bias: dict[str, tuple[float, float]],
@@ -102,4 +103,21 @@ def choose(root: str, role: str, gm_id_tt: float, l_um: float, corners, bias: di
     for c in corners:
         s = slice_of(root, dev, c.mos_lib, c.temp, l_um, vds, vsb)
         ops.append(s.at_vgs(s.vgs_for_id_w(op_tt.id_w)))
-    return Choice(role=role, gm_id_tt=gm_id_tt, l_um=l_um, id_w=op_tt.id_w, ops=tuple(ops))
+    return Choice(role=role, gm_id_tt=gm_id_tt, l_um=l_um, id_w=op_tt.id_w, ops=tuple(ops), root=root)
+
+
+def replica_factor(root: str, device: str, corner, l_um: float, vgs: float, vds: float, vsb: float = 0.0) -> float:
+    """Drain current of a device at (vgs, vds) over that of its diode-connected replica (VDS = VGS) at the same
+    density: the current that a mirror delivers when its output sits at vds."""
+    t = _table(root, device, corner.mos_lib, corner.temp)
+    return t.at("id_w", l_um=l_um, vgs=vgs, vds=vds, vsb=vsb) / t.at("id_w", l_um=l_um, vgs=vgs, vds=vgs, vsb=vsb)
+
+
+def mirror_factors(root: str, corner, l_tail_um: float, op_tail: OpPoint, l_cs_um: float, op_cs: OpPoint,
+                   op_in: OpPoint, vdd: float, vcmi: float, vcmo: float) -> tuple[float, float]:
+    """(k1, k2): the first stage's and the second stage's current over their replicas' at one corner. The tail
+    mirrors the IBIAS diode at VDS = VCMI - VGS_in; the second stage copies VSG of its diode replica at VSD =
+    VDD - VCMO."""
+    k1 = replica_factor(root, NMOS, corner, l_tail_um, op_tail.vgs, vcmi - op_in.vgs)
+    k2 = replica_factor(root, PMOS, corner, l_cs_um, op_cs.vgs, vdd - vcmo)
+    return k1, k2

@@ -1,30 +1,4 @@
-"""The stage's analytic model at one corner: gain, loop, slewing and settling, sampled noise, headroom.
-
-Topology (architecture, section 6): NMOS-input telescopic first stage (m_in, m_ncas, m_pcas, m_load, m_tail),
-PMOS common-source second stage (m_cs) with an NMOS sink (m_sink), a Miller capacitor Cc with a nulling resistor
-Rz per side. Amplifying phase: feedback capacitor C1, C2 to a reference, the next stage's C1 + C2 on the output.
-
-Per corner, with gm = (gm/ID) I and gds = gm / (gm/gds) from that corner's tables:
-- DC gain A = A1 A2, A1 = gm_in / (gds_in gds_ncas / gm_ncas + gds_pcas gds_load / gm_pcas) (body effect of the
-  cascodes left out, which reads low), A2 = gm_cs / (gds_cs + gds_sink).
-- beta = C1 / (C1 + C2 + Cp + Cin), Cin = Cgg of m_in; the load C_L = C_next + C_out + C1 (1 - beta).
-- loop: L(s) = beta A / (1 + s/p1) times the non-dominant poles p2 = gm_cs Cc / (C_X Cc + C_X C_L + Cc C_L),
-  p_rz = 1 / (Rz C_X), the cascode nodes gm_ncas / (Cgg_ncas + Cd_in) and gm_pcas / (Cgg_pcas + Cd_load),
-  and the zero 1 / (Cc (1/gm_cs - Rz)). The crossover solves |L| = 1 (fixed point, 6 passes); the phase margin
-  is 180 deg less every pole's phase there, the zero's added with its sign.
-- drain capacitance: C_DRAIN_PER_W times the device's width W = I / (ID/W) (probe-C; not in the tables).
-- settling of the settle row's worst conversion: a 2 V differential step slews at 2 min(i1/Cc, i2/(C_L + Cc))
-  until the linear response of amplitude SR / omega_c0 takes over (omega_c0 = beta gm_in / Cc); the linear part
-  is the envelope of the two-pole closed loop with omega_n^2 = omega_c0 p, zeta = sqrt(p / omega_c0) / 2, where
-  1/p sums the non-dominant time constants less the zero's; the static error is |r| / (1 + A beta) at the
-  comparator-error residue |r| = 1.1 Vref.
-- sampled noise referred to the converter input: kT/C (caps.ktc_in_v2) plus the amplifying phase at the output,
-  2 kT (gamma_in + gamma_load gm_load/gm_in) / (beta Cc) (the thesis, eq. 3.4, with the loads counted) and
-  2 kT (gamma_cs + gamma_sink gm_sink/gm_cs + gm_cs Rz) / C_L times p2 / (omega_c + p2) (the second stage and the
-  nulling resistor, band-limited by the loop), divided by the stage gain Cs / C1 squared.
-
-Every function takes numpy arrays for the currents and Cc, so the search evaluates a grid at once.
-"""
+"""The stage at one corner: gain, headroom, and the amplifying phase as a half circuit (settling, loop, noise)."""
 
 from __future__ import annotations
 
@@ -34,13 +8,13 @@ from dataclasses import dataclass
 import numpy as np
 
 from gurpa.design import OPAMP_DEVICES
+from gurpa.sizing import halfcircuit as HC
 from gurpa.sizing.caps import K_B
 
 # Drain capacitance per metre of width at VDS = 1 V, gate at 0.85 V, tt 27 C, from the AC drain current of one
 # 10 um device (docs/review.md, probe-C): 6.77 fF (nmos) and 4.45 fF (pmos) at L 0.45 um, within 3 % at L 1 and
 # 2 um. The tables hold no drain capacitance; this figure stands for it at every corner.
 C_DRAIN_PER_W = {"sg13_hv_nmos": 0.66e-9, "sg13_hv_pmos": 0.44e-9}   # F/m
-SLEW_STEP_V = 2.0          # V, differential step of the settle row's largest conversions (issue 3, design review S5)
 RESIDUE_MAX = 1.1          # |r| / Vref of the comparator-error conversion
 HEADROOM_V = 0.1           # V, kept above vdsat for every device at every corner
 # (VDS, VSB) of each role for the table look-ups, magnitudes (see headroom() for the voltages per corner)
@@ -63,13 +37,14 @@ def _g(op, i):
 
 
 def prepare(ops: dict, corner: CornerCase, *, cs: float, cp_arr: float, next_scale: float, vref: float,
-            gain_before: float, window: float, i1, i2, rz) -> dict:
-    """The parts of the model at one corner that do not depend on Cc. ops: role -> OpPoint at this corner;
-    cs and cp_arr at typical (F); i1, i2, rz numbers or arrays of one shape."""
+            gain_before: float, i1, i2, c_sense: float = 0.0, mirror: tuple[float, float] = (1.0, 1.0)) -> dict:
+    """The parts of the model at one corner that depend on neither Cc nor Rz. ops: role -> OpPoint at this corner;
+    cs, cp_arr and c_sense (the output CMFB's capacitor on each output) at typical (F); i1, i2 numbers or arrays
+    of one shape, the replicas' currents; mirror: the stages' currents over them (devices.mirror_factors)."""
     f = corner.cap_factor
     o = ops
-    i1 = np.asarray(i1, dtype=float)
-    i2 = np.asarray(i2, dtype=float)
+    i1 = np.asarray(i1, dtype=float) * mirror[0]
+    i2 = np.asarray(i2, dtype=float) * mirror[1]
     gm_in, gm_nc, gm_pc, gm_ld = (_g(o[r], i1) for r in ("m_in", "m_ncas", "m_pcas", "m_load"))
     gm_cs, gm_sk = _g(o["m_cs"], i2), _g(o["m_sink"], i2)
     gds = lambda r, gm: gm / o[r].gm_gds  # noqa: E731
@@ -85,96 +60,98 @@ def prepare(ops: dict, corner: CornerCase, *, cs: float, cp_arr: float, next_sca
     cl = next_scale * cs_k + c_out + c1 * (1 - beta)
     cx = cgg("m_cs", gm_cs) + cd("m_ncas", i1) + cd("m_pcas", i1)
     kt = K_B * corner.kelvin
+    c_sense = c_sense * f
     o_in, o_ld, o_cs, o_sk = o["m_in"], o["m_load"], o["m_cs"], o["m_sink"]
     gain = cs_k / c1
-    return {"f": f, "kt": kt, "i1": i1, "i2": i2, "rz": rz, "gm_in": gm_in, "gm_cs": gm_cs, "a1": a1, "a2": a2,
-            "a": a1 * a2, "cin": cin, "beta": beta, "cl": cl, "cx": cx, "p_rz": 1.0 / (rz * cx),
-            "p_nc": gm_nc / (cgg("m_ncas", gm_nc) + cd("m_in", i1)),
-            "p_pc": gm_pc / (cgg("m_pcas", gm_pc) + cd("m_load", i1)),
+    return {"f": f, "kt": kt, "kelvin": corner.kelvin, "i1": i1, "i2": i2, "gm_in": gm_in, "gm_cs": gm_cs,
+            "gm_nc": gm_nc, "a1": a1, "a2": a2, "a": a1 * a2, "cin": cin, "beta": beta, "cl": cl, "cx": cx,
+            "c_a": cgg("m_ncas", gm_nc) + cd("m_in", i1), "c_out": c_out, "c_sense": c_sense,
             "n_ktc": 2 * kt * (cs_k + cp_k) / cs_k ** 2,
             "g1": o_in.gamma + o_ld.gamma * gm_ld / gm_in,
-            "g2": o_cs.gamma + o_sk.gamma * gm_sk / gm_cs + gm_cs * rz,
-            "gain": gain, "gain_before": gain_before, "vref": vref, "window": window}
+            "g2": o_cs.gamma + o_sk.gamma * gm_sk / gm_cs, "g_nc": o["m_ncas"].gamma,
+            "gain": gain, "gain_before": gain_before, "vref": vref}
 
 
-def complete(pr: dict, cc, noise_only: bool = False) -> dict:
-    """The model at one corner for the Miller capacitor cc (typical, F) on a prepare() result. noise_only leaves
-    out the gain, phase margin and settling (the Miller-capacitor passes of the search need the noise alone)."""
+def pm_screen(pr: dict, cc, rz) -> np.ndarray:
+    """Phase margin (deg) in closed form: the dominant pole, the second pole, the nulling resistor's pole and zero
+    and the NMOS cascode node. The search drops candidates far under the target with it before the half circuit
+    takes over."""
     cc_k = np.asarray(cc, dtype=float) * pr["f"]
-    gm_cs, cx, cl, rz = pr["gm_cs"], pr["cx"], pr["cl"], pr["rz"]
+    gm_cs, cx, cl = pr["gm_cs"], pr["cx"], pr["cl"]
     p2 = gm_cs * cc_k / (cx * cc_k + cx * cl + cc_k * cl)
-    inv_z = cc_k * (1.0 / gm_cs - rz)           # 1/z: > 0 right half-plane, < 0 left half-plane
-    poles = (p2, pr["p_rz"], pr["p_nc"], pr["p_pc"])
+    inv_z = cc_k * (1.0 / gm_cs - rz)
+    poles = (p2, 1.0 / (rz * cx), pr["gm_nc"] / pr["c_a"])
     wc0 = pr["beta"] * pr["gm_in"] / cc_k
     wc = wc0
     for _ in range(6):
         mag = np.sqrt(1 + (wc * inv_z) ** 2)
-        for p in poles:
-            mag = mag / np.sqrt(1 + (wc / p) ** 2)
+        for q in poles:
+            mag = mag / np.sqrt(1 + (wc / q) ** 2)
         wc = wc0 * mag
-    # noise, referred to the converter input
-    kt, gain, gb2 = pr["kt"], pr["gain"], pr["gain_before"] ** 2
-    n1 = 2 * kt * pr["g1"] / (pr["beta"] * cc_k)
-    n2 = 2 * kt * pr["g2"] / cl * p2 / (wc + p2)
-    n_ktc = pr["n_ktc"]
-    n_op = (n1 + n2) / gain ** 2
-    out = {"noise_v": np.sqrt(n_ktc + n_op) / pr["gain_before"], "noise_ktc_v": np.sqrt(n_ktc) / pr["gain_before"],
-           "noise_op_v": np.sqrt(n_op) / pr["gain_before"], "n_ktc_v2": n_ktc / gb2, "n1_v2": n1 / gain ** 2 / gb2,
-           "n2_v2": n2 / gain ** 2 / gb2}
-    if noise_only:
-        return out
-    phase = 90.0 - sum(np.degrees(np.arctan(wc / p)) for p in poles)
-    pm = phase - np.degrees(np.arctan(wc * inv_z))          # RHP zero lags, LHP zero leads
-    # settling
-    i1, i2, beta, a, vref = pr["i1"], pr["i2"], pr["beta"], pr["a"], pr["vref"]
-    sr = 2 * np.minimum(i1 / cc_k, i2 / (cl + cc_k))
-    v_lin = np.minimum(SLEW_STEP_V, sr / wc0)
-    t_slew = (SLEW_STEP_V - v_lin) / sr
-    tau_np = sum(1.0 / p for p in poles) + inv_z
-    tau_np = np.maximum(tau_np, 1e-15)
-    p_eff = 1.0 / tau_np
-    wn = np.sqrt(wc0 * p_eff)
-    zeta = 0.5 * np.sqrt(p_eff / wc0)
-    t = np.maximum(pr["window"] - t_slew, 0.0)
-    err_dyn = v_lin * _envelope(wn, zeta, t)
-    err_static = RESIDUE_MAX * vref / (1 + a * beta)
-    settle = (err_dyn + err_static) / (pr["gain_before"] * 2.0 * vref)
-    out.update({"gain_db": 20 * np.log10(a), "a1_db": 20 * np.log10(pr["a1"]), "a2_db": 20 * np.log10(pr["a2"]),
-                "beta": beta, "fc_hz": wc / (2 * math.pi), "pm_deg": pm, "t_slew": t_slew, "err_dyn": err_dyn,
-                "err_static": err_static, "settle_frac": settle, "cin": pr["cin"], "cl": cl, "cx": cx,
-                "p2_hz": p2 / (2 * math.pi), "zeta": zeta})
+    return 90.0 - sum(np.degrees(np.arctan(wc / q)) for q in poles) - np.degrees(np.arctan(wc * inv_z))
+
+
+def half_params(pr: dict, cc, rz, net: dict, **override) -> dict:
+    """The half circuit's elements (gurpa.sizing.halfcircuit) at one corner from a prepare() result, the Miller
+    capacitor cc (typical, F), Rz and the network of gurpa.sizing.network (capacitors at the corner)."""
+    p = {"gm1": pr["gm_in"], "gm_nc": pr["gm_nc"], "c_a": pr["c_a"], "g_x": pr["gm_in"] / pr["a1"], "c_x": pr["cx"],
+         "rz": rz, "cc": np.asarray(cc, dtype=float) * pr["f"], "gm2": pr["gm_cs"], "g_o": pr["gm_cs"] / pr["a2"],
+         "c_o": pr["c_out"], "c_sense": pr["c_sense"], "c1": net["c1"], "c2": net["c2"], "c_sum": net["cp"] + pr["cin"],
+         "r_fb": net["r_fb"], "r_ref": net["r_ref"], "c_fb": net.get("c_fb", 0.0), "c_ref": net.get("c_ref", 0.0),
+         "c_next": net["c_next"], "cp_next": net["cp_next"],
+         "r_bot": net["r_bot"], "r_top": net["r_top"]}
+    p.update(override)
+    return p
+
+
+def half_noise(pr: dict, p: dict) -> np.ndarray:
+    """Noise power (V2) of the amplifying phase referred to the converter input, from the half circuit: the
+    voltage that the next stage samples across its capacitor, its own switches noiseless (their noise is its own
+    sampling noise), both sides uncorrelated."""
+    v2 = HC.noise_v2(p, pr["kelvin"], pr["g1"], pr["g2"], pr["g_nc"])
+    return 2 * v2 / pr["gain"] ** 2 / pr["gain_before"] ** 2
+
+
+# the settle row's conversions: (vin / Vref, d) with the residue r = 2 vin - (2d - 1) Vref; the negative inputs
+# mirror these in the linear half circuit
+CONVERSIONS = ((0.98, 1), (0.02, 1), (0.05, 0))
+ENVELOPE_NS = (16.0, 18.5)        # from PHI2's rise: the envelope runs to the end of PHI2
+ENVELOPE_POINTS = 11
+
+
+def cases(vref: float):
+    """(vin_h, u_ref_h, pred_h, r) of every conversion and predecessor: the next stage's load from 0 V and from the
+    opposite residue."""
+    out = []
+    for vin, d in CONVERSIONS:
+        r = 2 * vin * vref - (2 * d - 1) * vref
+        for pred in (0.0, -r):
+            out.append((vin * vref / 2, (2 * d - 1) * vref / 2, pred / 2, r))
     return out
 
 
-def evaluate(ops: dict, corner: CornerCase, *, cs: float, cp_arr: float, next_scale: float, vref: float,
-             gain_before: float, window: float, i1, i2, cc, rz):
-    """The model at one corner (prepare, then complete). ops: role -> OpPoint at this corner. cs, cp_arr, cc at
-    typical (F).
-
-    Returns a dict of arrays: gain_db, beta, fc_hz, pm_deg, t_slew, err_dyn, err_static, settle_frac, noise_v,
-    noise_ktc_v, noise_op_v, the noise powers n_ktc_v2, n1_v2, n2_v2, cin, cl, cx, p2_hz, zeta.
-    """
-    pr = prepare(ops, corner, cs=cs, cp_arr=cp_arr, next_scale=next_scale, vref=vref, gain_before=gain_before,
-                 window=window, i1=i1, i2=i2, rz=rz)
-    return complete(pr, cc)
-
-
-def _envelope(wn, zeta, t):
-    """Envelope of the unit-step error of a two-pole closed loop (omega_n, zeta) at time t."""
-    wn, zeta, t = np.broadcast_arrays(np.asarray(wn, float), np.asarray(zeta, float), np.asarray(t, float))
-    out = np.empty_like(wn)
-    under = zeta < 0.999
-    over = zeta > 1.001
-    crit = ~(under | over)
-    z = zeta[under]
-    out[under] = np.exp(-z * wn[under] * t[under]) / np.sqrt(1 - z ** 2)
-    z, w, tt = zeta[over], wn[over], t[over]
-    r = np.sqrt(z ** 2 - 1)
-    s1, s2 = -w * (z - r), -w * (z + r)         # slow and fast poles
-    out[over] = np.abs((s2 * np.exp(s1 * tt) - s1 * np.exp(s2 * tt)) / (s2 - s1))
-    w, tt = wn[crit], t[crit]
-    out[crit] = (1 + w * tt) * np.exp(-w * tt)
-    return out
+def settle(pr: dict, p: dict, i1, window_ns: float) -> dict:
+    """Settling of every case of cases() from PHI2's rise: a slewing segment with the input pair at its branch
+    current, then the linear half circuit by residues from the state it hands over. Returns per case the error at
+    the window, the held error (the loop held to HC.HOLD_S), the envelope over ENVELOPE_NS and the end of the
+    slewing segment, and the worst of each."""
+    modes = HC.Modes(p)
+    slew = HC.SlewModes(p)
+    env_t = np.linspace(*ENVELOPE_NS, ENVELOPE_POINTS)
+    rows_in = [(vin, u, pred, r / 2) for vin, u, pred, r in cases(pr["vref"])]
+    v, ts, v_held = HC.settle_cases(modes, slew, i1, rows_in, np.append(env_t, window_ns))
+    rows = []
+    worst_env = worst_w = 0.0
+    for k, (vin_h, u_h, pred_h, r) in enumerate(cases(pr["vref"])):
+        e = 2 * v[k] - r
+        env = np.max(np.abs(e[..., :-1]), axis=-1)
+        e_w = e[..., -1]
+        worst_env = np.maximum(worst_env, env)
+        worst_w = np.maximum(worst_w, np.abs(e_w))
+        rows.append({"r": r, "pred": 2 * pred_h, "err_w": e_w, "held": 2 * v_held[k] - r, "env": env,
+                     "t_slew": ts[k]})
+    full = pr["gain_before"] * 2.0 * pr["vref"]
+    return {"env_frac": worst_env / full, "window_frac": worst_w / full, "cases": rows, "modes": modes, "slew": slew}
 
 
 def dc_gain_db(ops: dict) -> float:

@@ -15,14 +15,16 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from gurpa.design import OPAMP_DEVICES, StageDesign, branch_current, cmim_f
+from gurpa.design import BIAS_DEVICES, OPAMP_DEVICES, StageDesign, branch_current, cmim_f
 from gurpa.sizing import caps as CAPS
-from gurpa.sizing.devices import slice_of
+from gurpa.sizing.devices import mirror_factors, replica_factor, slice_of
 from gurpa.sizing.opamp import BIAS_SHARE, tt_index
-from gurpa.sizing.model import BIAS, CornerCase, evaluate
+from gurpa.sizing import halfcircuit as HC
+from gurpa.sizing.model import BIAS, CornerCase, half_noise, half_params, prepare, settle
+from gurpa.sizing.network import drawn_network, rppd_factor, rppd_ohm
 
-COLUMNS = ("corner", "dc_gain_db", "settle_error_pct", "noise_uvrms", "noise_ktc_uvrms", "noise_opamp_uvrms",
-           "pm_deg", "fc_mhz", "slew_ns", "beta", "supply_ma")
+COLUMNS = ("corner", "dc_gain_db", "settle_error_pct", "settle_env_pct", "static_pct", "noise_uvrms",
+           "noise_ktc_uvrms", "noise_opamp_uvrms", "pm_deg", "fc_mhz", "slew_ns", "beta", "supply_ma")
 # the mc bench: 30 fixed-seed samples; the largest |x| of 30 normal draws is about 2.5 sigma (architecture, 6)
 MC_SIGMAS = 2.5
 # the settle row's conversion that mismatch hurts most: Vin = +/-0.02 Vref, the error (1 - 0.02) Vref Delta
@@ -43,33 +45,124 @@ def array_of(design: StageDesign) -> CAPS.ArrayChoice:
     return CAPS.ArrayChoice(unit=c.unit_w, n=c.c1_units, rows=c.rows, cols=c.cols)
 
 
-def ops_at(design: StageDesign, tables_root: str, corner) -> dict:
-    """Operating point of every opamp device at one corner, from its drawn current density."""
+def ops_at(design: StageDesign, tables_root: str, corner, spec=None, mirror=(1.0, 1.0)) -> dict:
+    """Operating point of every opamp device at one corner, from its drawn current density. With spec and the
+    drawn bias, each device sits at the drain and bulk voltages that the bias sets (bias_voltages); else at the
+    sizer's plan (model.BIAS). mirror scales the first and the second stage's currents."""
     o = design.opamp
+    at = bias_voltages(design, tables_root, corner, spec) if spec is not None and design.bias is not None else BIAS
     ops = {}
     for role, dev in o.devices.items():
-        i = branch_current(role, o.i1, o.i2)
-        vds, vsb = BIAS[role]
-        s = slice_of(tables_root, OPAMP_DEVICES[role], corner.mos_lib, corner.temp, round(dev.l * 1e6, 4), vds, vsb)
+        i = branch_current(role, o.i1 * mirror[0], o.i2 * mirror[1])
+        vds, vsb = at[role]
+        s = slice_of(tables_root, OPAMP_DEVICES[role], corner.mos_lib, corner.temp, round(dev.l * 1e6, 4),
+                     round(vds, 3), round(vsb, 3))
         ops[role] = s.at_vgs(s.vgs_for_id_w(i / (dev.w * dev.m)))
     return ops
 
 
-def predict(design: StageDesign, spec, tables_root: str) -> list[dict]:
+BIAS_PASSES = 3
+
+
+def bias_voltages(design: StageDesign, tables_root: str, corner, spec) -> dict:
+    """(VDS, VSB) magnitudes of each opamp device at one corner as the drawn bias sets them: X at VRX = VDD - VSG
+    of the m_rx diode (CMFB1 holds X there), the NMOS cascode source at VBNC - VGS_ncas, the PMOS cascode source
+    at VBPC + VSG_pcas, the tail at VCMI - VGS_in, the outputs at VCMO. Diodes and cascodes are looked up at their
+    own VDS and VSB, a few fixed-point passes."""
+    o, b = design.opamp, design.bias
+    tab = lambda dev: (OPAMP_DEVICES.get(dev[0]) or BIAS_DEVICES[dev[0]], round(dev[1].l * 1e6, 4))  # noqa: E731
+
+    def vgs(role, dev, i, vds, vsb):
+        model, l_um = tab((role, dev))
+        vds = min(max(vds, 0.2), 2.5)
+        vsb = min(max(vsb, 0.0), 2.0)
+        s = slice_of(tables_root, model, corner.mos_lib, corner.temp, l_um, round(vds, 3), round(vsb, 3))
+        return s.vgs_for_id_w(i / (dev.w * dev.m))
+
+    def diode(role, i):
+        dev = b.devices[role]
+        v = 1.0
+        for _ in range(BIAS_PASSES):
+            v = vgs(role, dev, i, v, 0.0)
+        return v
+
+    def mirrored(role_ref, v_ref, vds):
+        """A sink or source of the bias at vds, copying the diode role_ref at its own VGS v_ref."""
+        model, l_um = tab((role_ref, b.devices[role_ref]))
+        return b.i_branch * replica_factor(tables_root, model, corner, l_um, v_ref, min(max(vds, 0.2), 2.5))
+
+    # the branches: IBIAS into the m_ref diode, sinks of its VGS into the VBP, VBPC and VRX diodes, VBP's copy
+    # into the VBNC diode
+    vdd = corner.vdd
+    v_ref = diode("m_ref", b.ibias)
+    x, vbpc, vbp, vbnc = vdd - 1.0, vdd - 1.0, vdd - 1.0, 1.5
+    for _ in range(BIAS_PASSES):
+        x = vdd - diode("m_rx", mirrored("m_ref", v_ref, x))
+        vbpc = vdd - diode("m_bpc", mirrored("m_ref", v_ref, vbpc))
+        i_bp = mirrored("m_ref", v_ref, vbp)
+        vbp = vdd - diode("m_bp", i_bp)
+        vbnc = diode("m_bnc", i_bp * replica_factor(tables_root, tab(("m_bp", b.devices["m_bp"]))[0], corner,
+                                                     tab(("m_bp", b.devices["m_bp"]))[1], vdd - vbp,
+                                                     min(max(vdd - vbnc, 0.2), 2.5)))
+    d = o.devices
+    tail, a, bnode = 0.4, 0.8, vdd - 0.4
+    for _ in range(BIAS_PASSES):
+        tail = spec.vcmi - vgs("m_in", d["m_in"], o.i1, a - tail, tail)
+        a = vbnc - vgs("m_ncas", d["m_ncas"], o.i1, x - a, a)
+        bnode = vbpc + vgs("m_pcas", d["m_pcas"], o.i1, bnode - x, vdd - bnode)
+    out = spec.vcmo
+    return {"m_tail": (tail, 0.0), "m_in": (a - tail, tail), "m_ncas": (x - a, a), "m_pcas": (bnode - x, vdd - bnode),
+            "m_load": (vdd - bnode, 0.0), "m_cs": (vdd - out, 0.0), "m_sink": (out, 0.0)}
+
+
+def mirror_of(design: StageDesign, spec, tables_root: str, corner, ops: dict) -> tuple[float, float]:
+    d = design.opamp.devices
+    return mirror_factors(tables_root, corner, round(d["m_tail"].l * 1e6, 4), ops["m_tail"], round(d["m_cs"].l * 1e6, 4),
+                          ops["m_cs"], ops["m_in"], corner.vdd, spec.vcmi, spec.vcmo)
+
+
+def corner_model(design: StageDesign, spec, tables_root: str, corner, ideal_switches: bool = False) -> dict:
+    """The model of the drawn design at one corner: the prepare() result, the half circuit's elements with the
+    drawn network, its settling (every case) and its loop. ideal_switches leaves out the gates' own capacitance,
+    as the settle probe's ideal switches have none."""
     arr = array_of(design)
     o = design.opamp
+    mirror = mirror_of(design, spec, tables_root, corner, ops_at(design, tables_root, corner, spec))
+    ops = ops_at(design, tables_root, corner, spec, mirror)
+    c_sense = cmim_f(*design.bias.caps["c_s"]) if design.bias is not None else 0.0
+    pr = prepare(ops, CornerCase(corner.name, corner.kelvin, corner.vdd, corner.cap_factor), cs=arr.cs, cp_arr=arr.cp,
+                 next_scale=spec.next_scale, vref=spec.vref, gain_before=spec.gain_before, i1=o.i1, i2=o.i2,
+                 c_sense=c_sense, mirror=mirror)
+    net = drawn_network(design, spec, tables_root, corner, arr).as_dict()
+    if ideal_switches:
+        net.update(c_fb=0.0, c_ref=0.0)
+    rz = design.bias.resistors["r_z"] if design.bias is not None else None
+    rz_k = rppd_ohm(rz.w, rz.l, corner) if rz is not None else o.rz * rppd_factor(corner)
+    p = half_params(pr, cmim_f(o.cc_w, o.cc_l), rz_k, net)
+    fc, pm = HC.margin(dict(p, r_bot=HC.R_MIN_OHM, r_top=HC.R_MIN_OHM))
+    s = settle(pr, p, pr["i1"], spec.settle_window * 1e9)
+    return {"pr": pr, "p": p, "net": net, "settle": s, "fc": float(fc), "pm": float(pm)}
+
+
+def predict(design: StageDesign, spec, tables_root: str) -> list[dict]:
+    o = design.opamp
     rows = []
+    full = spec.gain_before * 2 * spec.vref
     for c in spec.corners:
-        ops = ops_at(design, tables_root, c)
-        r = evaluate(ops, CornerCase(c.name, c.kelvin, c.vdd, c.cap_factor), cs=arr.cs, cp_arr=arr.cp,
-                     next_scale=spec.next_scale, vref=spec.vref, gain_before=spec.gain_before,
-                     window=spec.settle_window, i1=o.i1, i2=o.i2, cc=cmim_f(o.cc_w, o.cc_l), rz=o.rz)
-        rows.append({"corner": c.name, "dc_gain_db": float(r["gain_db"]), "settle_error_pct": 100 * float(r["settle_frac"]),
-                     "noise_uvrms": 1e6 * float(r["noise_v"]), "noise_ktc_uvrms": 1e6 * float(r["noise_ktc_v"]),
-                     "noise_opamp_uvrms": 1e6 * float(r["noise_op_v"]), "pm_deg": float(r["pm_deg"]),
-                     "fc_mhz": 1e-6 * float(r["fc_hz"]), "slew_ns": 1e9 * float(r["t_slew"]),
-                     "beta": float(r["beta"]), "supply_ma": 1e3 * (2 * o.i1 + 2 * o.i2) * (1 + BIAS_SHARE),
-                     "_err_out_v": float(r["err_dyn"] + r["err_static"])})
+        m = corner_model(design, spec, tables_root, c)
+        pr, s = m["pr"], m["settle"]
+        n_op = float(half_noise(pr, m["p"]))
+        n_ktc = float(pr["n_ktc"]) / spec.gain_before ** 2
+        worst = max(s["cases"], key=lambda r: abs(float(r["err_w"])))
+        held = max(abs(float(r["held"])) for r in s["cases"])
+        rows.append({"corner": c.name, "dc_gain_db": float(20 * math.log10(pr["a"])),
+                     "settle_error_pct": 100 * float(s["window_frac"]), "settle_env_pct": 100 * float(s["env_frac"]),
+                     "static_pct": 100 * held / full,
+                     "noise_uvrms": 1e6 * math.sqrt(n_ktc + n_op), "noise_ktc_uvrms": 1e6 * math.sqrt(n_ktc),
+                     "noise_opamp_uvrms": 1e6 * math.sqrt(n_op), "pm_deg": m["pm"], "fc_mhz": 1e-6 * m["fc"],
+                     "slew_ns": float(worst["t_slew"]), "beta": float(pr["beta"]),
+                     "supply_ma": 1e3 * (2 * o.i1 + 2 * o.i2) * (1 + BIAS_SHARE),
+                     "_err_out_v": abs(float(worst["err_w"]))})
     return rows
 
 

@@ -18,6 +18,8 @@ from gurpa.sizing import opamp as OP
 from gurpa.sizing.area import grid_up
 from gurpa.sizing.predict import MC_RESIDUE, MC_SIGMAS, predict, predict_mc
 
+MC_STRIDE = 2     # the settle_mc case searches every other current of each grid
+
 
 def smallest_array_for(cap_area_um2: float) -> CAPS.ArrayChoice | None:
     """The array of least drawn area whose capacitors have at least that plate area (units up to 75 um)."""
@@ -47,7 +49,7 @@ def size_report(spec, res, design, tables_root: str) -> str:
              f"Cs = {a.cs * 1e15:.1f} fF; top-plate wiring {a.cp * 1e15:.1f} fF; array {a.rows} x {a.cols} "
              f"+ dummy ring, {a.area * 1e12:.0f} um2")
     match_c = res.match_area_um2 * 1.5e-15
-    L.append(f"  binds: noise (kT/C with the opamp's share). Matching (CFCS, s[n] = (-1)^n, first order from the "
+    L.append(f"  the array of the least total area found. Matching (CFCS, s[n] = (-1)^n, first order from the "
              f"thesis's Table 2.1) allows sigma(Delta) {100 * res.sigma_max:.3f} %: {res.match_area_um2:.0f} um2, "
              f"about {match_c * 1e15:.0f} fF per capacitor")
     habit = CAPS.area_for_sigma_delta(CAPS.HABIT_SIGMA_DELTA)
@@ -59,8 +61,11 @@ def size_report(spec, res, design, tables_root: str) -> str:
     L.append("Opamp")
     L.append(f"  i1 = {pt.i1 * 1e6:.1f} uA per side (tail {2 * pt.i1 * 1e6:.1f} uA), i2 = {pt.i2 * 1e6:.1f} uA per "
              f"side; supply {pt.current * 1e3:.3f} mA at tt with {100 * OP.BIAS_SHARE:.0f} % for bias and CMFB")
-    L.append(f"  Cc = {pt.cc * 1e15:.1f} fF (noise bound, drawn {o.cc_f * 1e15:.1f} fF, {o.cc_w * 1e6:.3f} um square); "
-             f"Rz = {o.rz:.0f} ohm")
+    L.append(f"  Cc = {pt.cc * 1e15:.1f} fF (drawn {o.cc_f * 1e15:.1f} fF, {o.cc_w * 1e6:.3f} um square); "
+             f"Rz = {o.rz:.0f} ohm at 27 C")
+    for name, (closed, stepped) in (res.stepped or {}).items():
+        L.append(f"  settling envelope at {name}: {100 * closed:.5f} % in closed form, {100 * stepped:.5f} % from the "
+                 f"time-stepped macro-model")
     k_tt = OP.tt_index(spec)
     tt = spec.corners[k_tt]
     g1 = pt.choices["m_in"].ops[k_tt].gm_id * pt.i1
@@ -102,7 +107,7 @@ def size_report(spec, res, design, tables_root: str) -> str:
                      f"of units up to 75 um holds it")
         else:
             lifted = replace(tg, supply_a=math.inf)
-            mp, miss = OP.solve(spec, lifted, ma, pt.choices, current_scale=10.0)
+            mp, miss = OP.solve(spec, lifted, ma, pt.choices, current_scale=10.0, stride=MC_STRIDE)
             cur = f"{mp.current * 1e3:.2f} mA" if mp else f"no current on the grid ({miss})"
             cur += " (current grid to 12 mA per branch)"
             L.append(f"  settle_mc needs from capacitors alone sigma(Delta) {100 * sd_need:.4f} %: {need:.0f} um2 per "

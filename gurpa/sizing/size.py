@@ -14,6 +14,8 @@ import math
 import time
 from dataclasses import dataclass
 
+import numpy as np
+
 from gurpa.design import OPAMP_DEVICES, Bias, Device, Opamp, branch_current
 from gurpa.sizing import caps as CAPS
 from gurpa.sizing import opamp as OP
@@ -22,9 +24,11 @@ from gurpa.sizing.bias import size_bias
 from gurpa.sizing.switches import size_switches
 
 PROBE_KTC_SHARES = (1 / 3, 1 / 2)   # the first pass's arrays: kT/C takes these shares of the noise power
-PHASE_A_KEEP = 2        # sets kept from each ranking
+PHASE_A_KEEP = 3        # sets kept from each ranking
 PHASE_A_STRIDE = 2      # rankings run every other point of each current grid
-REFINE_PASSES = 2       # re-rankings of every set on the best array
+SWEEP_KEEP = 3           # arrays per kept set that the full search runs on
+SWEEP_STRIDE = 2         # the full search takes every other current of each grid
+REFINE_PASSES = 1       # re-rankings of every set on the best array
 CS_STEP = 0.03          # the sweeps take arrays at least 3 % apart in Cs
 FINGER_MAX_M = OP.FINGER_MAX_M
 W_FINGER_MIN_M = 0.30e-6
@@ -44,6 +48,7 @@ class Result:
     bias_notes: dict | None = None
     switches: dict | None = None
     switch_notes: dict | None = None
+    stepped: dict | None = None   # corner -> (closed-form envelope, time-stepped envelope)
 
 
 def _draw(role: str, choice, i: float, model: str) -> Device:
@@ -89,27 +94,23 @@ def size(spec, tables_root: str) -> Result:
     misses: list = []
 
     def rank(probes) -> list[int]:
-        """Indices of the PHASE_A_KEEP sets of least area on the probe arrays (coarse current grid)."""
-        scored = []
-        for k, ch in enumerate(sets):
-            best = math.inf
-            for a in probes:
-                pt, miss = OP.solve(spec, tg, a, ch, cases, stride=PHASE_A_STRIDE)
-                if pt is not None:
-                    best = min(best, pt.area)
-                else:
-                    misses.append(miss)
-            scored.append((best, k))
-        scored.sort()
+        """Indices of the PHASE_A_KEEP sets of least quick area on the probe arrays (opamp.quick_areas)."""
+        quick = OP.quick_areas(spec, tg, [(a, ch) for a in probes for ch in sets], cases)
+        quick = quick.reshape(len(probes), len(sets)).min(axis=0)
+        scored = sorted((float(q), k) for k, q in enumerate(quick))
         return [k for s_, k in scored[:PHASE_A_KEEP] if math.isfinite(s_)]
 
     def sweep(keep: list[int], best_pt):
-        """The kept sets on every array, smallest array first, until an array alone exceeds the best total."""
-        for a in arrays:
-            if best_pt is not None and a.area >= best_pt.area:
-                break
-            for k in keep:
-                pt, miss = OP.solve(spec, tg, a, sets[k], cases)
+        """The kept sets on the SWEEP_KEEP arrays of least quick area each (every array up to the best total so
+        far ranked in one batch), the full search on those."""
+        for k in keep:
+            cand = [a for a in arrays if best_pt is None or a.area < best_pt.area]
+            if not cand:
+                continue
+            quick = OP.quick_areas(spec, tg, [(a, sets[k]) for a in cand], cases)
+            order = [j for j in np.argsort(quick, kind="stable")[:SWEEP_KEEP] if math.isfinite(quick[j])]
+            for j in order:
+                pt, miss = OP.solve(spec, tg, cand[j], sets[k], cases, stride=SWEEP_STRIDE)
                 if pt is None:
                     misses.append(miss)
                 elif best_pt is None or (pt.area, pt.current) < (best_pt.area, best_pt.current):
@@ -130,8 +131,15 @@ def size(spec, tables_root: str) -> Result:
             break
         tried.update(new)
         best_pt = sweep(new, best_pt)
+    if best_pt is None and not misses:
+        # no set settles on the ranking's coarse grid: the full search on the probe arrays names what misses
+        for ch in sets:
+            for a in probes:
+                misses.append(OP.solve(spec, tg, a, ch, cases, stride=SWEEP_STRIDE)[1])
     if best_pt is None:
         raise OP.SizingError(infeasible(misses))
+    s_c, _ = worst_corner(best_pt.corners, "settle_frac")
+    stepped = OP.stepped_check(spec, best_pt, corners=(s_c,))
     opamp = draw_opamp(best_pt)
     a = best_pt.array
     # the PHI1 reset switches discharge Cc and the amplifying phase's output load: C1 and the next stage's C1 + C2
@@ -139,7 +147,7 @@ def size(spec, tables_root: str) -> Result:
     bias, bias_notes = size_bias(spec, tables_root, opamp, c_reset, OP.tt_index(spec))
     fc = {name: figs["fc_hz"] for name, figs in best_pt.corners.items()}
     switches, switch_notes = size_switches(spec, tables_root, a.c1, fc, a.cs)
-    return Result(point=best_pt, opamp=opamp, tg=tg, sigma_max=sigma_max, match_area_um2=match_area,
+    return Result(point=best_pt, opamp=opamp, tg=tg, sigma_max=sigma_max, match_area_um2=match_area, stepped=stepped,
                   n_sets=len(sets), n_arrays=len(arrays), seconds=time.process_time() - t0, bias=bias,
                   bias_notes=bias_notes, switches=switches, switch_notes=switch_notes)
 
@@ -217,14 +225,14 @@ def design_text(spec_path: str, spec, res: Result) -> str:
         f"# Design of {spec.name}: generated by gurpa size from {spec_path}; do not edit.",
         "# Lengths are SI floats in metres on the 5 nm grid; currents in A; resistance in ohm.",
         f"# Targets: noise {tg.noise_v * 1e6:.1f} uVrms (the {spec.limits.noise_max * 1e6:.0f} uVrms row less the noise "
-        f"bench's 95 % half-width, {100 * tg.noise_margin:.1f} %); settling {100 * tg.settle_frac:.4f} % (half the "
-        f"{100 * spec.limits.settle_error_max:.3f} % row);",
+        f"bench's 95 % half-width, {100 * tg.noise_margin:.1f} %); settling envelope {100 * tg.settle_frac:.4f} % (half "
+        f"the {100 * spec.limits.settle_error_max:.3f} % row);",
         f"# DC gain {tg.gain_db:.0f} dB; phase margin {tg.pm_deg:.0f} deg; supply {spec.limits.supply_current_max * 1e3:.1f} mA "
         f"at tt with {100 * OP.BIAS_SHARE:.0f} % for bias and CMFB.",
         "",
         "[caparray]",
-        f"# Binds: noise at {n_c} (kT/C with the opamp's share), {n_v * 1e6:.1f} uVrms against the {tg.noise_v * 1e6:.1f} "
-        f"uVrms target.",
+        f"# The array of the least total area found: noise {n_v * 1e6:.1f} uVrms at {n_c} (kT/C and the opamp) against "
+        f"the {tg.noise_v * 1e6:.1f} uVrms target.",
         f"# C1 = C2 = {a.n} x {a.cu * 1e15:.2f} fF = {a.c1 * 1e15:.1f} fF per side at typical; matching alone needs "
         f"{res.match_area_um2:.0f} um2 per capacitor",
         f"# (sigma(Delta) {100 * res.sigma_max:.3f} %, CFCS first order), the array has {a.cap_area_um2:.0f} um2: "
@@ -240,10 +248,14 @@ def design_text(spec_path: str, spec, res: Result) -> str:
         f"guard_space = {_len(CAPS.GUARD_SPACE_M)}",
         "",
         "[opamp]",
-        f"# Cc binds on noise at {n_c} (design review R7): {pt.cc * 1e15:.1f} fF per side; drawn {o.cc_f * 1e15:.1f} fF.",
-        f"# i1, i2: settling binds at {s_c}, {100 * s_v:.4f} % against {100 * tg.settle_frac:.4f} % "
-        f"(margin {100 * (1 - s_v / tg.settle_frac):.0f} %); phase margin {p_v:.1f} deg at {p_c};",
-        f"# supply {pt.current * 1e3:.3f} mA at tt against {spec.limits.supply_current_max * 1e3:.1f} mA.",
+        f"# The point of least drawn area on the search's grid: settling envelope {100 * s_v:.4f} % at {s_c} against "
+        f"{100 * tg.settle_frac:.4f} %; phase margin {p_v:.1f} deg at {p_c};",
+        f"# noise {n_v * 1e6:.1f} uVrms at {n_c}; supply {pt.current * 1e3:.3f} mA at tt against "
+        f"{spec.limits.supply_current_max * 1e3:.1f} mA.",
+        f"# Cc {pt.cc * 1e15:.1f} fF (drawn {o.cc_f * 1e15:.1f} fF) and Rz {pt.rz:.1f} ohm at 27 C: the candidates of least "
+        f"Miller area that meet the three.",
+        *(f"# At {name} the time-stepped macro-model reads the envelope {100 * b:.5f} % against {100 * a:.5f} % in "
+          f"closed form." for name, (a, b) in (res.stepped or {}).items()),
         f"i1 = {pt.i1:.4e}",
         f"i2 = {pt.i2:.4e}",
         f"cc_w = {_len(o.cc_w)}",
