@@ -24,15 +24,15 @@ VPHI1 phi1 0 0
 xop topn topp op_p op_n ld_p ld_n vcmo ibias phi1 vdd vss cfcs_opamp
 xarr topp c1bp c2bp topn c1bn c2bn vss cfcs_caparray
 * PHI2 feedback gates: C1 bottom plates to the outputs
-xsfbn_p c1bp vdd ld_p vss sg13_hv_nmos w=40.95u l=0.45u ng=9 m=1
-xsfbp_p c1bp vss ld_p vdd sg13_hv_pmos w=102.27u l=0.4u ng=21 m=1
-xsfbn_n c1bn vdd ld_n vss sg13_hv_nmos w=40.95u l=0.45u ng=9 m=1
-xsfbp_n c1bn vss ld_n vdd sg13_hv_pmos w=102.27u l=0.4u ng=21 m=1
+xsfbn_p c1bp vdd ld_p vss sg13_hv_nmos w=71.7u l=0.45u ng=15 m=1
+xsfbp_p c1bp vss ld_p vdd sg13_hv_pmos w=179.28u l=0.4u ng=36 m=1
+xsfbn_n c1bn vdd ld_n vss sg13_hv_nmos w=71.7u l=0.45u ng=15 m=1
+xsfbp_n c1bn vss ld_n vdd sg13_hv_pmos w=179.28u l=0.4u ng=36 m=1
 * PHI2 reference gates: C2 bottom plates to VREFP (side P) and VREFN (side N)
-xsrfn_p c2bp vdd vrefp vss sg13_hv_nmos w=25.38u l=0.45u ng=6 m=1
-xsrfp_p c2bp vss vrefp vdd sg13_hv_pmos w=88.92u l=0.4u ng=18 m=1
-xsrfn_n c2bn vdd vrefn vss sg13_hv_nmos w=25.38u l=0.45u ng=6 m=1
-xsrfp_n c2bn vss vrefn vdd sg13_hv_pmos w=88.92u l=0.4u ng=18 m=1
+xsrfn_p c2bp vdd vrefp vss sg13_hv_nmos w=44.46u l=0.45u ng=9 m=1
+xsrfp_p c2bp vss vrefp vdd sg13_hv_pmos w=155.52u l=0.4u ng=32 m=1
+xsrfn_n c2bn vdd vrefn vss sg13_hv_nmos w=44.46u l=0.45u ng=9 m=1
+xsrfp_n c2bn vss vrefn vdd sg13_hv_pmos w=155.52u l=0.4u ng=32 m=1
 * the next stage's sampling capacitance on each output
 xcnx_p vcmi ld_p cap_cmim w=26.16u l=26.16u
 xcnx_n vcmi ld_n cap_cmim w=26.16u l=26.16u

@@ -1,8 +1,8 @@
-* bias_tg_ron.sp: on-resistance of the two devices of a PHI2 transmission gate (tests/test_bias.py, second
-* simulation of the sizer's figure). mos_ss, 125 C, VDD 3.0 V (the corner ss_hot). Each device alone, as the
-* sizer reads the tables: source at vch, drain 0.2 V away (the chord), NMOS gate at VDD and body at 0 V, PMOS gate
-* at 0 V and body at VDD. Widths and fingers from the .param line. ron_n = 0.2 V / I_n, ron_p = 0.2 V / I_p.
-.param wn=40.95 nfn=9 wp=102.27 nfp=21 vdd=3.0 vch=1.5
+* bias_tg_ron: on-resistance of the two devices of a PHI2 transmission gate, each alone as the tables read it
+* mos_ss, 125 C, VDD 3.0 V (the corner ss_hot): source at vch, drain 0.2 V away (the chord), NMOS gate at VDD and
+* body at 0 V, PMOS gate at 0 V and body at VDD. Widths and fingers from the .param line; ron_n = 0.2 V / I_n,
+* ron_p = 0.2 V / I_p.
+.param wn=71.7 nfn=15 wp=179.28 nfp=36 vdd=3.0 vch=1.5
 .lib cornerMOShv.lib mos_ss
 .temp 125
 XMN dn g sn 0 sg13_hv_nmos w={wn*1e-6} l=0.45u ng={nfn} m=1
