@@ -1,9 +1,11 @@
 """The opamp's layout generator (gurpa/layout/opamp_gds.py) under KLayout with the kit's PCells: deterministic,
 every port labelled on metal, the input pair a common-centroid A B B A row in its guard ring, every transistor row
-ended by dummies, the passive elements as the netlist has them, the cell within its area bound.
+ended by dummies, the passive elements as the netlist has them, the cell within its area bound, every shape on the
+5 nm grid.
 
-One build of designs/stage1.toml serves every test but the first, which builds twice. The klayout binary runs
-with KLAYOUT_PATH set to the kit's klayout folder; a missing klayout or kit fails the tests: nothing is skipped.
+One build of designs/stage1.toml serves every test but the first, which builds twice; the grid test also builds
+resized designs from tests/cases. The klayout binary runs with KLAYOUT_PATH set to the kit's klayout folder; a
+missing klayout or kit fails the tests: nothing is skipped.
 """
 
 from collections import Counter
@@ -22,6 +24,7 @@ from klayout_build import build_layouts
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "stage1.toml"
+CASES = ROOT / "tests" / "cases"
 TGO = (44, 0)
 RAILS = ("VSS", "VDD")
 
@@ -166,3 +169,57 @@ def test_side_nets_mirrored(flat):
             mirror = Counter({(-x2, -x1, h): k for (x1, x2, h), k in boxes.get(a, Counter()).items()})
             assert mirror == boxes.get(b, Counter()), (name, a, b)
         assert boxes.get("VOUTP"), name
+
+
+GRID = 5
+# texts on TEXT, HeatTrans and HeatRes are left out: the kit's PCells put their device labels there at the
+# device's centre, and the kit's offgrid rules skip these layers
+KIT_LABELS = {(63, 0), (51, 0), (52, 0)}
+GRID_CASES = [CASES / f"{name}.toml" for name in ("opamp_offgrid", "opamp_offgrid_res", "opamp_x0p6")]
+
+
+def off_grid(gds: Path) -> list[str]:
+    """One line for each layer of the flattened cell with shapes off the grid, naming one point."""
+    ly, top = load(str(gds))
+    lines, checked = [], 0
+    for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
+        info = ly.get_info(li)
+        count, first = 0, None
+        for sh in top.shapes(li).each():
+            if sh.is_text():
+                if (info.layer, info.datatype) in KIT_LABELS:
+                    continue
+                points = [db.Point(sh.text.x, sh.text.y)]
+            elif sh.is_path():
+                points = list(sh.path.each_point())
+            elif sh.is_box():
+                points = [sh.box.p1, sh.box.p2]
+            else:
+                poly = sh.polygon
+                points = list(poly.each_point_hull())
+                for h in range(poly.holes()):
+                    points += list(poly.each_point_hole(h))
+            checked += 1
+            bad = [q for q in points if q.x % GRID or q.y % GRID]
+            if bad:
+                count += 1
+                if first is None:
+                    first = bad[0]
+        if count:
+            lines.append(f"{info.layer}/{info.datatype}: {count} shape{'s' * (count > 1)} off the {GRID} nm grid, "
+                         f"one at ({first.x / 1000:.3f}, {first.y / 1000:.3f}) um")
+    return lines if checked else ["no shapes in the cell"]
+
+
+def test_on_grid(gds):
+    lines = off_grid(gds)
+    assert not lines, "\n".join(lines)
+
+
+@pytest.mark.parametrize("path", GRID_CASES, ids=lambda p: p.stem)
+def test_on_grid_resized(path, tmp_path):
+    # the guard ring's Cont arrays and the rhigh contacts' centres fell off the grid at these sizes
+    gds = build_layouts(path, tmp_path) / f"{CELL}.gds"
+    assert gds.is_file(), f"{gds} was not written"
+    lines = off_grid(gds)
+    assert not lines, "\n".join(lines)

@@ -124,6 +124,7 @@ TRACK_MIN = 1000   # shortest Metal3 track (M3.d 0.144 um2)
 STACK_TM1 = 1640   # via_stack's TopMetal1 pad (TM1.a 1.64 um)
 CAP_LARGE = 15000  # a cap_cmim this wide and long or more sits in the row of large capacitors
 RES_SEG = 12000    # longest straight resistor segment
+GRID = 5           # drawing grid (3.1 offgrid)
 
 
 def _um(dbu: int) -> str:
@@ -136,6 +137,10 @@ def _nm(v_m: float) -> int:
 
 def _up10(v: int) -> int:
     return 10 * -(-v // 10)
+
+
+def _snap(v: int) -> int:
+    return GRID * (v // GRID)
 
 
 # --- circuit analysis ---------------------------------------------------------------------------------------
@@ -296,6 +301,8 @@ def _res_piece(dr: Drawer, e: Res) -> Piece:
     cell = dr.pcell(e.model, {"w": _um(w), "l": _um(seg), "b": 0})
     bb = cell.bbox()
     lo, hi = dr.boxes(cell, L.METAL1)[0], dr.boxes(cell, L.METAL1)[-1]    # bottom and top contacts
+    # the contacts' centre is at w / 2, off the grid when w is an odd multiple of 5 nm
+    xc = _snap(hi.center().x)
     pitch = _up10(bb.width() + RES_GAP)
     off = -bb.left
     jumpers = []
@@ -308,8 +315,8 @@ def _res_piece(dr: Drawer, e: Res) -> Piece:
         stubs = [(e.a, off + lo.right - PAD // 2 - 60, lo.center().y - bb.bottom),
                  (e.b, off + hi.left + PAD // 2 + 60, hi.center().y - bb.bottom)]
     else:
-        stubs = [(e.a, off + hi.center().x, hi.center().y - bb.bottom),
-                 (e.b, off + (n - 1) * pitch + hi.center().x, hi.center().y - bb.bottom)]
+        stubs = [(e.a, off + xc, hi.center().y - bb.bottom),
+                 (e.b, off + (n - 1) * pitch + xc, hi.center().y - bb.bottom)]
     params = {"cell": cell, "n": n, "seg": seg, "pitch": pitch, "off": off, "bb": bb, "jumpers": jumpers}
     return Piece(e.name, e.model, _nets(e), params, width=_up10((n - 1) * pitch + bb.width()), stubs=stubs)
 
@@ -585,15 +592,16 @@ def _draw_ring(dr: Drawer, inner: db.Box) -> None:
     dr.top.shapes(dr.ly.layer(*L.PSD)).insert(db.Region(outer.enlarged(30, 30)) - db.Region(inner.enlarged(-30, -30)))
     offs = ((RING_W - 2 * CNT - (CNT_PITCH - CNT)) // 2, (RING_W - 2 * CNT - (CNT_PITCH - CNT)) // 2 + CNT_PITCH)
 
+    # half the slack, rounded down to the grid: the ring's height is an odd multiple of 5 nm when wf is
     def row_x(x1, x2, y):                     # Conts along x from x1 to x2, bottom edge at y
         n = (x2 - x1 - CNT) // CNT_PITCH + 1
-        x0 = (x1 + x2) // 2 - ((n - 1) * CNT_PITCH + CNT) // 2
+        x0 = x1 + _snap((x2 - x1 - (n - 1) * CNT_PITCH - CNT) // 2)
         for i in range(n):
             dr.box(L.CONT, x0 + i * CNT_PITCH, y, x0 + i * CNT_PITCH + CNT, y + CNT)
 
     def col_y(y1, y2, x):
         n = (y2 - y1 - CNT) // CNT_PITCH + 1
-        y0 = (y1 + y2) // 2 - ((n - 1) * CNT_PITCH + CNT) // 2
+        y0 = y1 + _snap((y2 - y1 - (n - 1) * CNT_PITCH - CNT) // 2)
         for i in range(n):
             dr.box(L.CONT, x, y0 + i * CNT_PITCH, x + CNT, y0 + i * CNT_PITCH + CNT)
 
