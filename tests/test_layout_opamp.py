@@ -20,6 +20,7 @@ from gurpa.checks._gds import Nets, load, region
 from gurpa.design import load_design
 from gurpa.layout.opamp_gds import ROWS
 from gurpa.netlist.opamp_spice import CELL, PORTS, Cap, opamp_circuit
+from gurpa.sizing.area import opamp_extent_m
 from klayout_build import build_layouts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -143,12 +144,14 @@ def test_boundary_is_the_bbox(flat):
     assert region(ly, top, L.PR_BOUNDARY).bbox() == top.bbox()
 
 
-def test_area(flat):
-    # rows that share the roles, with their tracks over the devices: 63.45 um x 107.82 um = 6,841 um2 for
-    # designs/stage1.toml (a channel above each of eleven rows at 91eda55: 68.19 um x 171.25 um = 11,678 um2)
+def test_area(flat, design):
+    # rows that share the roles, with their tracks over the devices; the area model draws the same box, and the
+    # cell leaves the stage's 40,000 um2 room for the array and the network
     ly, top = flat
     bb = top.dbbox()
-    assert bb.width() * bb.height() <= 7000, (bb.width(), bb.height())
+    w, h = opamp_extent_m(design)
+    assert (bb.width(), bb.height()) == pytest.approx((w * 1e6, h * 1e6), abs=0.01)
+    assert bb.width() * bb.height() <= 15000, (bb.width(), bb.height())
 
 
 def test_side_nets_mirrored(flat):

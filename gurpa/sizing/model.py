@@ -130,6 +130,20 @@ def cases(vref: float):
     return out
 
 
+def settle_worst(pr: dict, p: dict, i1, window_ns: float) -> dict:
+    """settle() with the next stage's PHI1E gate at its bound and at 1 ohm, the worse of the two per point: the
+    gate is not sized yet, and less resistance damps the load less."""
+    a = settle(pr, p, i1, window_ns)
+    b = settle(pr, dict(p, r_top=HC.R_MIN_OHM), i1, window_ns)
+    worse = b["env_frac"] > a["env_frac"]
+    out = dict(a)
+    out["env_frac"] = np.maximum(a["env_frac"], b["env_frac"])
+    out["window_frac"] = np.maximum(a["window_frac"], b["window_frac"])
+    out["cases"] = a["cases"] if not np.any(worse) else b["cases"] if np.all(worse) else a["cases"]
+    out["short"] = b
+    return out
+
+
 def settle(pr: dict, p: dict, i1, window_ns: float) -> dict:
     """Settling of every case of cases() from PHI2's rise: a slewing segment with the input pair at its branch
     current, then the linear half circuit by residues from the state it hands over. Returns per case the error at

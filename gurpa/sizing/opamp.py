@@ -27,7 +27,7 @@ from gurpa.sizing import caps as CAPS
 from gurpa.sizing.devices import Choice, OpPoint, choose, mirror_factors
 from gurpa.sizing import halfcircuit as HC
 from gurpa.sizing.model import (BIAS, RESIDUE_MAX, CornerCase, dc_gain_db, half_noise, half_params, headroom,
-                                 ENVELOPE_NS, cases, pm_screen, prepare, settle)
+                                 ENVELOPE_NS, cases, pm_screen, prepare, settle, settle_worst)
 from gurpa.sizing.network import bound_network, rppd_factor
 from gurpa.tables import TableError
 
@@ -386,7 +386,7 @@ class _Evaluator:
 
     def settle_at(self, kk, idx, cc, rz, fc):
         pr, p = self._params(kk, idx, cc, rz, fc)
-        return pr, p, settle(pr, p, pr["i1"], self.window_ns)
+        return pr, p, settle_worst(pr, p, pr["i1"], self.window_ns)
 
     def slow_env(self, c, k=None):
         """Least envelope at the slowest corner over the candidates whose margin at the fastest corner meets the

@@ -20,7 +20,7 @@ from gurpa.sizing import caps as CAPS
 from gurpa.sizing.devices import mirror_factors, replica_factor, slice_of
 from gurpa.sizing.opamp import BIAS_SHARE, tt_index
 from gurpa.sizing import halfcircuit as HC
-from gurpa.sizing.model import BIAS, CornerCase, half_noise, half_params, prepare, settle
+from gurpa.sizing.model import BIAS, CornerCase, half_noise, half_params, prepare, settle_worst
 from gurpa.sizing.network import drawn_network, rppd_factor, rppd_ohm
 
 COLUMNS = ("corner", "dc_gain_db", "settle_error_pct", "settle_env_pct", "static_pct", "noise_uvrms",
@@ -140,7 +140,7 @@ def corner_model(design: StageDesign, spec, tables_root: str, corner, ideal_swit
     rz_k = rppd_ohm(rz.w, rz.l, corner) if rz is not None else o.rz * rppd_factor(corner)
     p = half_params(pr, cmim_f(o.cc_w, o.cc_l), rz_k, net)
     fc, pm = HC.margin(dict(p, r_bot=HC.R_MIN_OHM, r_top=HC.R_MIN_OHM))
-    s = settle(pr, p, pr["i1"], spec.settle_window * 1e9)
+    s = settle_worst(pr, p, pr["i1"], spec.settle_window * 1e9)
     return {"pr": pr, "p": p, "net": net, "settle": s, "fc": float(fc), "pm": float(pm)}
 
 
@@ -237,11 +237,18 @@ def predict_mc(design: StageDesign, spec, tables_root: str, rows: list[dict], pd
     c_tt = spec.corners[tt_index(spec)]
     ops = ops_at(design, tables_root, c_tt)
     row = next(r for r in rows if r["corner"] == c_tt.name)
-    sd = CAPS.sigma_delta(arr.cap_area_um2)
-    sv = sigma_vos(design, ops, kit_mismatch(pdk_root))
-    cap_v = MC_SIGMAS * MC_RESIDUE * spec.vref * sd / math.sqrt(2)
-    off_v = MC_SIGMAS * sv / row["beta"]
-    tot = math.hypot(cap_v, off_v) + row["_err_out_v"]
-    return McPrediction(sigma_delta=sd, sigma_vos=sv, cap_term_v=cap_v, offset_term_v=off_v, nominal_v=row["_err_out_v"],
-                        error_pct=100 * tot / (spec.gain_before * 2 * spec.vref),
+    return mc_terms(CAPS.sigma_delta(arr.cap_area_um2), sigma_vos(design, ops, kit_mismatch(pdk_root)), row["beta"],
+                    row["_err_out_v"], spec.vref, spec.gain_before)
+
+
+def mc_terms(sigma_delta: float, sigma_vos_v: float, beta: float, nominal_v: float, vref: float,
+             gain_before: float) -> McPrediction:
+    """The worst of the mc bench's samples from the two terms: MC_SIGMAS sigma of the capacitors' Delta on the
+    conversion at MC_RESIDUE Vref, per side (so / sqrt(2) of the differential), and MC_SIGMAS sigma of the input
+    offset over beta, added in power, on top of the nominal error; binds names the larger term."""
+    cap_v = MC_SIGMAS * MC_RESIDUE * vref * sigma_delta / math.sqrt(2)
+    off_v = MC_SIGMAS * sigma_vos_v / beta
+    tot = math.hypot(cap_v, off_v) + nominal_v
+    return McPrediction(sigma_delta=sigma_delta, sigma_vos=sigma_vos_v, cap_term_v=cap_v, offset_term_v=off_v,
+                        nominal_v=nominal_v, error_pct=100 * tot / (gain_before * 2 * vref),
                         binds="offset" if off_v > cap_v else "capacitor mismatch")
