@@ -13,12 +13,12 @@ cap_cmim CC in series with an rppd nulling resistor RZ from X to the output. Eac
 | loop | sense | reference | drives | how |
 |---|---|---|---|---|
 | CMFB1 (first stage) | X1, X2 on the gates of a differential-difference pair (MC1A..D) | VRX = VDD - VSG of MRX, a replica of MCS at its current density | the loads' gate VCF1 through the diode MC1Q, a replica of MLD | X up: less current in MC1B, MC1D; VCF1 up; less load current; X down |
-| CMFB2 (output) | SENSEP, SENSEN through two rhigh resistors RS (438 kohm) with cap_cmim CS across them, to CMS | VCMO on a PMOS pair (MC2A, MC2B) | the sinks' gate VCF2 through the diode MC2Q, a replica of MSK | output up: more current in MC2B; VCF2 up; more sink current; output down |
+| CMFB2 (output) | SENSEP, SENSEN through two rhigh resistors RS (308 kohm) with cap_cmim CS across them, to CMS | VCMO on a PMOS pair (MC2A, MC2B) | the sinks' gate VCF2 through the diode MC2Q, a replica of MSK | output up: more current in MC2B; VCF2 up; more sink current; output down |
 
 CMFB1 holds X at the voltage that gives the second stage its current; CMFB2 then sets the output at VCMO. The bias
 comes from one current, IBIAS (10 uA into the port): MREF is a replica of MTAIL; the cascode gates VBNC and VBPC
-come from diodes whose VGS at tt meets the headroom plan of the sizer (VBNC 1.743 V with V_A 0.809 V; VDD - VBPC
-1.255 V; gurpa/sizing/bias.py).
+come from diodes whose VGS at tt meets the headroom plan of the sizer (gurpa/sizing/bias.py; the voltages are in
+the design file's [bias] notes).
 
 Ports: VINP VINN VOUTP VOUTN SENSEP SENSEN VCMO IBIAS PHI1 VDD VSS. Three are added to the issue's list:
 
@@ -31,51 +31,27 @@ VINP drives VOUTP without inversion. In the amplifying phase the summing node of
 
 ### Devices at tt
 
-Run op-1: ngspice operating point of the schematic cfcs_opamp in the ac bench's circuit at tt (mos_tt, 27 C,
-3.3 V), commit 3daa1fa. W and L from `designs/stage1.toml`; ID and gm/ID from the operating point.
+Run op-2: ngspice operating point of the schematic cfcs_opamp in the ac bench's circuit at tt (mos_tt, 27 C,
+3.3 V), commit dd52608. W and L from `designs/stage1.toml`; ID and gm/ID from the operating point.
 
 | device | role | type | W um | L um | fingers | ID uA | gm/ID 1/V |
 |---|---|---|---|---|---|---|---|
-| MTAIL | m_tail | nmos | 117.96 | 1.00 | 24 | 293.9 | 8.3 |
-| MIN1, MIN2 | m_in | nmos | 53.88 | 0.45 | 12 | 147.0 | 12.7 |
-| MNC1, MNC2 | m_ncas | nmos | 51.24 | 0.45 | 12 | 147.0 | 12.9 |
-| MPC1, MPC2 | m_pcas | pmos | 99.90 | 0.40 | 20 | 147.0 | 9.2 |
-| MLD1, MLD2 | m_load | pmos | 52.62 | 0.50 | 12 | 147.0 | 6.1 |
-| MCS1, MCS2 | m_cs | pmos | 145.65 | 0.40 | 30 | 337.4 | 7.8 |
-| MSK1, MSK2 | m_sink | nmos | 22.68 | 0.50 | 6 | 337.4 | 5.8 |
-| MREF | m_ref | nmos | 3.82 | 1.00 | 1 | 10.0 | 8.2 |
-| MBS1, MBS2, MBS3 | m_bsink | nmos | 3.82 | 1.00 | 1 | 11.1, 10.9, 11.2 | 7.9, 8.0, 7.9 |
-| MBP0, MBP1 | m_bp | pmos | 3.14 | 0.50 | 1 | 11.1, 11.3 | 5.8 |
-| MBNC | m_bnc | nmos | 0.72 | 5.00 | 1 | 11.3 | 1.6 |
-| MBPC | m_bpc | pmos | 1.80 | 1.00 | 1 | 10.9 | 3.1 |
-| MRX | m_rx | pmos | 4.76 | 0.40 | 1 | 11.2 | 7.7 |
-| MC1T1, MC1T2 | m_c1tail | nmos | 5.90 | 1.00 | 2 | 16.6 | 8.0 |
-| MC1A, MC1C | m_c1pair | nmos | 4.87 | 1.00 | 1 | 8.7 | 9.7 |
-| MC1B, MC1D | m_c1pair | nmos | 4.87 | 1.00 | 1 | 7.9 | 10.0 |
-| MC1P, MC1Q | m_c1dio | pmos | 5.28 | 0.50 | 2 | 17.4, 15.9 | 6.0, 6.3 |
-| MC2T | m_c2tail | pmos | 19.24 | 0.50 | 4 | 66.2 | 5.8 |
-| MC2A, MC2B | m_c2pair | pmos | 19.08 | 0.50 | 4 | 30.2, 35.9 | 8.1, 7.6 |
-| MC2R, MC2Q | m_c2dio | nmos | 2.27 | 0.50 | 1 | 30.2, 35.9 | 6.2, 5.7 |
-| MIVP, MIVN | m_invp, m_invn | pmos, nmos | 1.00 | 0.40, 0.45 | 1 | 0 | - |
-| MSX | m_sx | pmos | 22.20 | 0.40 | 5 | 0 (off in PHI2) | - |
-| MSO | m_so | nmos | 18.08 | 0.45 | 4 | 0 (off in PHI2) | - |
+| MTAIL | m_tail | nmos | 267.57 | 1.00 | 54 | 659.3 | 8.3 |
+| MIN1, MIN2 | m_in | nmos | 45.10 | 0.45 | 10 | 329.7 | 8.5 |
+| MNC1, MNC2 | m_ncas | nmos | 116.28 | 0.45 | 24 | 329.7 | 12.8 |
+| MPC1, MPC2 | m_pcas | pmos | 226.78 | 0.40 | 46 | 329.7 | 9.3 |
+| MLD1, MLD2 | m_load | pmos | 119.40 | 0.50 | 24 | 329.7 | 6.2 |
+| MCS1, MCS2 | m_cs | pmos | 110.52 | 0.40 | 24 | 496.2 | 5.9 |
+| MSK1, MSK2 | m_sink | nmos | 34.16 | 0.50 | 8 | 496.2 | 5.9 |
 
-| passive | model | size | value |
-|---|---|---|---|
-| CC1, CC2 | cap_cmim | 28.44 x 28.44 um | 1217.8 fF typical |
-| RZ1, RZ2 | rppd | 1 x 5.355 um | 1445.8 ohm (extracted netlist, typical) |
-| RS1, RS2 | rhigh | 0.5 x 135.23 um, drawn as 12 straight segments in series | 438.26 kohm (extracted netlist, typical) |
-| CS1, CS2 | cap_cmim | 6.625 x 6.625 um | 66.9 fF typical, 2 x Cgg of MC2A |
-
-The first stage runs at 147.0 uA per side against the sizer's 154.6 uA (MTAIL sits at VDS 0.55 V, its replica MREF
-at 0.84 V), the second stage at 337.4 uA against 306.1 uA (MRX is a diode at VSD = VSG, MCS at VSD 1.8 V). The
-VDD current of one opamp at tt is 1.113 mA: 2 x (147.0 + 337.4) uA in the signal path and 144.0 uA in bias
-and CMFB, beside the 10 uA into IBIAS (op-1: 1.1228 mA from the bench's VDD, whose IBIAS source hangs on VDD).
+The first stage runs 6 % under the sizer's 350.9 uA (MTAIL at VDS 0.47 V against its replica's VGS), the second
+6 % over its 461.1 uA (MCS at VSD 1.8 V against its diode replica MRX); gurpa predict counts both through the
+tables (3 % and 6 % at tt). The VDD current of the bench at tt is 1.878 mA, the 10 uA into IBIAS included.
 
 The sizer's rules for the devices beyond the signal path are in gurpa/sizing/bias.py: replicas keep their
 reference's current density; the cascode-gate diodes take the shortest L (1, 2 or 5 um) that leaves W >= 0.5 um;
 RS is 20 times the second stage's output resistance at the worst corner (so the two resistors cost at most
-0.41 dB of the second stage's gain); CS is twice the Cgg of the CMFB2 pair; the reset switches MSX and MSO meet
+0.42 dB of the second stage's gain); CS is twice the Cgg of the CMFB2 pair; the reset switches MSX and MSO meet
 R_on (Cc + C1 + the next stage's C1 + C2) <= 1.8 ns at every corner. tests/test_bias.py holds the replica rule on
 the committed design and the two resistors' formula against ngspice within 0.5 %.
 
@@ -86,8 +62,8 @@ these sizes.
 
 | gate | joins | target at every corner | NMOS W um (fingers) | PMOS W um (fingers) |
 |---|---|---|---|---|
-| s_fb (PHI2) | C1's bottom plate to the output, VCMO +- 0.55 V | R_on C1 <= 0.1 / (2 pi fc); 109.3 ohm at the tightest corner | 40.95 (9) | 102.27 (21) |
-| s_ref (PHI2) | C2's bottom plate to VREFP 2.0 V or VREFN 1.0 V | the same | 25.38 (6) | 88.92 (18) |
+| s_fb (PHI2) | C1's bottom plate to the output, VCMO +- 0.55 V | R_on C1 <= 0.1 / (2 pi fc); 69.8 ohm at the tightest corner | 71.70 (15) | 179.28 (36) |
+| s_ref (PHI2) | C2's bottom plate to VREFP 2.0 V or VREFN 1.0 V | the same | 44.46 (9) | 155.52 (32) |
 | s_top (PHI1E) | the summing node to VCMI 1.4 V | R_on Cs <= 1 ns; 441.0 ohm at the tightest corner | 17.24 (4) | 4.31 (1) |
 
 R_on comes from the tables' ID/W at VDS 0.2 V. At ss_hot, 1.5 V, the tables read the drawn s_fb devices' R_on
@@ -96,41 +72,48 @@ tables' VSB points 1.0 V and 2.0 V (tests/test_bias.py).
 
 ## Gain and loop margins per corner
 
-Predictions: `gurpa predict` (predict-2, build/predict/stage1.csv; the signal path is unchanged since). Simulated:
-run so-7, `signoff run signoff/cfcs_stage1.toml` on the extracted cfcs_opamp (the compacted layout, 6,840.9 um2) and
-cfcs_caparray, commit 9108042. The loop bench loads each output with C1 through s_fb and the next stage's C1 + C2
-(1030.6 fF).
+Predictions: `gurpa predict` (predict-3, build/predict/stage1.csv). Simulated: run so-10, `signoff run
+signoff/cfcs_stage1.toml` on the extracted cfcs_opamp and cfcs_caparray, commit dd52608.
 
-| corner | DC gain predicted dB | DC gain simulated dB | pred_delta_db | PM predicted deg | pm_deg | fc predicted MHz | fc_mhz | cm_pm_deg | cm_fc_mhz |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 92.07 | 93.17 | 1.10 | 71.3 | 83.21 | 118.9 | 124.53 | 92.39 | 16.31 |
-| ss_hot | 89.47 | 91.69 | 2.22 | 73.2 | 85.37 | 82.3 | 87.04 | 92.73 | 12.52 |
-| ff_cold | 93.08 | 92.41 | 0.67 | 66.6 | 79.06 | 156.9 | 158.20 | 90.52 | 18.57 |
-| tt_hot | 89.81 | 90.41 | 0.59 | 68.0 | 76.97 | 99.0 | 95.08 | 85.52 | 15.90 |
-| row | >= 75 | | <= 3 | | >= 55 | | | >= 55 | |
+| corner | DC gain predicted dB | DC gain simulated dB | pred_delta_db | PM predicted deg | pm_deg | fc predicted MHz | cm_pm_deg |
+|---|---|---|---|---|---|---|---|
+| tt | 88.13 | 89.81 | 1.68 | 64.0 | 62.64 | 194.1 | 82.66 |
+| ss_hot | 87.05 | 89.03 | 1.98 | 67.6 | 65.38 | 141.3 | 83.53 |
+| ff_cold | 85.45 | 88.19 | 2.75 | 61.1 | 58.86 | 229.6 | 80.89 |
+| tt_hot | 86.90 | 88.44 | 1.55 | 60.0 | 57.62 | 151.8 | 76.39 |
+| row | >= 75 | | <= 3 | | >= 55 | | >= 55 |
 
-The first layout (so-6, 11,678 um2, commit 91eda55) gave the same gains and 76.4 to 84.8 deg (pm_deg), 81.9 to
-90.1 deg (cm_pm_deg): the compacted routing is shorter and takes less margin.
+Every row is met at every corner. The predicted margin is the loop gain of the half circuit
+(docs/sizing-stage1.md), measured at the output as the loop bench measures it; it reads 1.4 to 2.4 deg over the
+extracted figure, the share of the wiring. The predicted gain reads 1.5 to 2.8 dB under the bench; the largest gap,
+ff_cold, comes from the bias voltage VBNC of the narrow diode MBNC (0.79 um), which the tables, drawn at 10 um,
+place 0.13 V low.
 
-Every row is met at every corner. The largest gap to the predicted gain is 2.22 dB at ss_hot. The sizer's phase
-margin reads 8.9 to 12.4 deg under the extracted figure at every corner (so-7), while its crossover lies within
-5.5 % of the extracted one; the hand calculation below, with the sizer's second pole, zero and Rz pole but no cascode-node
-poles, gives 85.9 deg at tt. The sizer's model also counts the two cascode nodes (gurpa/sizing/model.py): at the
-extracted crossover, 124.5 MHz, the NMOS cascode node (gm 1.903 mS over 46.9 fF + 35.6 fF, 3.67 GHz) takes 1.9 deg
-and the PMOS cascode node (1.348 mS over 109.8 fF + 23.2 fF, 1.61 GHz) 4.4 deg. The PMOS cascode node carries no
-signal in a telescopic stage (the load is a current source), so its term reads the margin low; the rest of the gap,
-about 5.6 deg at tt, is not traced yet (docs/review.md F13).
-On the schematic (`signoff sim signoff/cfcs_stage1.toml loop --schematic`, same commit) the margins were 85.0, 87.7,
-80.2 and 79.6 deg and the common-mode margins 94.3, 95.2, 92.0 and 88.4 deg: extraction (so-7) takes 1.2 to 2.6 deg of
-differential margin and 1.5 to 2.9 deg of common-mode margin.
+## Benches
 
-Before CS was added, the common-mode margin on the schematic at tt was 54.3 deg at 17.1 MHz: the sense node CMS
-(RS/2 = 219 kohm with the pair's gate) put a pole near the common-mode crossover (docs/review.md F10).
+The ac bench holds the inputs at VCMI by a loop from the outputs: EDM senses VOUTP - VOUTN without loading the
+outputs, a 1 GH inductor into 1 ohm low-passes it (corner 1.6e-10 Hz), and EIP, EIN apply minus half of it to each
+input about VCMI. At the sweep's lowest frequency, 0.1 Hz, that loop's gain is below 1e-4 of the opamp's, so the
+sweep reads the open-loop gain; `dc_gain_db` is the gain at 0.1 Hz and gurpa.measure.ac_post compares it with the
+prediction.
 
-### The first stage's CMFB and the output common mode
+The loop bench closes the amplifying phase: the extracted opamp and array, the PHI2 gates at the design's sizes
+(d = 1, s = 1: C1 to the output, C2 to VREFP on side P and VREFN on side N), the summing node of side P on VINN,
+and the next stage's C1 + C2 as one cap_cmim per output (tests/test_benches.py holds the sizes to the design).
+1 Gohm from each summing node to VCMI and 1 Tohm from each output to its summing node set the operating point. A
+voltage and a current probe sit in each output between the opamp and its load, on the opamp's side of the sense
+ports, so that they cut the common-mode loop as well; driven in antiphase they give the differential loop, in
+phase the common-mode loop, and gurpa.measure.loop_post forms each loop gain by Tian's formula from the two runs.
+The sweep starts at 1 kHz, where the loop gain is within 45 deg of positive real.
+
+Both decks find their operating point by source stepping alone (`.option gminsteps=0`). On the resized cell gmin
+stepping failed at every corner, and ngspice's transient fallback took about 8 CPU-minutes for the loop bench at
+ff_cold (run so-9) and stopped 1.4 deg of margin away from the operating point that source stepping finds.
+
+## The first stage's CMFB and the output common mode
 
 No row reads the CMFB1 loop: it closes inside the cell, ahead of any probe. Run tran-1 (docs/review.md) stepped the
-loop bench's circuit on the schematic: VCMO up by 50 mV at 100 ns, VREFP up by 100 mV at 200 ns, 0.05 ns step.
+loop bench's circuit on the schematic of the design before the resize (commit f06ac1e): VCMO up by 50 mV at 100 ns, VREFP up by 100 mV at 200 ns, 0.05 ns step.
 
 | corner | X common mode, p-p at 350-400 ns | output common mode, p-p at 350-400 ns | output common mode above VCMO | differential output after the VREFP step |
 |---|---|---|---|---|
@@ -144,51 +127,36 @@ loop answers) and then settles to its final value; its least value over 200-300 
 The output common mode sits 13 to 37 mV above VCMO: CMFB2's loop gain is finite (its pair drives diode loads). The sizer's headroom plan keeps 0.1 V above vdsat at the swing's ends; 37 mV of it is taken at
 ff_cold.
 
-### Poles at tt: hand calculation
-
-Figures from op-1 (gm) and the design (Cc, Rz, C1), the array's feedback factor from predict-2 (beta 0.4634), drain
-capacitances 0.66 and 0.44 fF per um of width (probe-C). The arithmetic below is the closed form of each line, run
-as a short Python computation outside gurpa; the crossover solves |T| = 1 by bisection on the product of the four
-terms.
-
-| quantity | formula | value |
-|---|---|---|
-| C_X | Cgg(MCS1) 163.1 fF + 0.66 fF/um x 51.24 um + 0.44 fF/um x 99.90 um | 240.9 fF |
-| C_L | next stage 1030.6 fF + C1 (1 - beta) 553.0 fF + 0.44 x 145.65 + 0.66 x 22.68 fF | 1662.7 fF |
-| dominant pole, open loop | gm_in / (2 pi Cc A0), gm_in 1.8702 mS, A0 93.17 dB | 5.37 kHz |
-| loop gain's unity frequency, one pole | beta gm_in / (2 pi Cc) | 113.3 MHz |
-| second pole | gm_cs Cc / (2 pi (C_X Cc + C_X C_L + Cc C_L)), gm_cs 2.6208 mS | 186.8 MHz |
-| zero (left half-plane) | 1 / (2 pi Cc (Rz - 1/gm_cs)) | 122.9 MHz |
-| pole of Rz | 1 / (2 pi Rz C_X) | 457.2 MHz |
-| crossover, |T| = 1 with the four terms | | 130.2 MHz |
-| phase margin | 90 + atan(fc/z) - atan(fc/p2) - atan(fc/p_rz) | 85.9 deg |
-| loop bench, schematic, tt | | 135.14 MHz, 84.95 deg |
-| loop bench, extracted, tt (so-7) | | 124.53 MHz, 83.21 deg |
-
-The hand crossover lies 3.7 % under the schematic bench and 4.6 % over the extracted one; the margin within 1 and
-2.7 deg.
+Before the resize the sizer's margin read 9 to 12 deg under the extracted figure (docs/review.md F13), from a
+pole sum that counted the PMOS cascode node, off the signal path in a telescopic stage, and left out the PHI2
+gates' capacitance. The half circuit replaces it; its closed forms are tested in tests/test_sizing.py.
 
 ## Layout
 
-The cell is 63.45 um x 107.82 um = 6,840.9 um2 (so-7; the first layout, so-6, was 68.19 x 171.25 um = 11,678 um2).
+The cell is 108.37 um x 105.895 um = 11,476 um2 (so-10; before the resize it was 63.45 x 107.82 um = 6,840.9 um2,
+so-7).
 Rows by role from the bottom: the Miller capacitors; the passives (RZ, RS as 12 straight rhigh segments per side,
 CS); the CMFB1 row with the IBIAS mirror devices (MREF, MBS, MC1T, MC1A..D, MBNC, MIVN, MSO); MTAIL with the sinks
 and MC2R, MC2Q; the input pair as A B B A halves of 6 fingers inside a closed p+ ring on VSS; the NMOS cascodes; the
 loads with MC1P, MC1Q, MBP, MC2T, MC2A, MC2B; the PMOS cascodes with MBPC, MRX, MIVP, MSX; MCS1 and MCS2. Halves of
 paired devices alternate; each transistor row ends in a dummy on its rail. Each net runs on one Metal3 track over
 its row's devices; Metal4 spines join the rows; side 2 mirrors side 1. One NWell covers each run of PMOS rows.
-signoff: drc, lvs and pex pass (so-7); `make check-layout` passes the input pair's guard ring, and the planted
+signoff: drc, lvs and pex pass (so-10); `make check-layout` passes the input pair's guard ring, and the planted
 fault no_pair_ring (tests/faults/no_pair_ring.patch, the ring left out) fails it in signoff's faults check.
 
-The sizer's area model estimated 3,689 um2 for the opamp's devices and Miller capacitors (12,101 um2 less the
-array's 8,411.8 um2); the drawn cell is 1.85 times that (docs/review.md F14).
+`gurpa.sizing.area.opamp_area_m2` rebuilds the rows from the circuit with the generator's own constants and router
+and gives the drawn box exactly (tests/test_layout_opamp.py::test_area, tests/test_area_opamp.py, three resized
+cases as well). The search still ranks devices on their footprint sum, 2,973 um2 for the opamp's devices here.
 
 ## Budget
 
-CPU time (user + sys) of one ngspice run of each bench at each corner on the extracted netlists of run so-8 (commit
-c59bc00, the compacted layout; the run folders' decks rerun alone, one thread):
+CPU time (user + sys) of one ngspice run of each bench at each corner on the extracted netlists of run so-10 (commit
+dd52608; the run folders' decks rerun side by side, one thread each, 8 cores shared with other work):
 
 | bench | tt | ss_hot | ff_cold | tt_hot | budget (architecture, section 13) |
 |---|---|---|---|---|---|
-| ac | 0.76 s | 0.76 s | 0.75 s | 0.73 s | 0.25 CPU-min (15 s) |
-| loop | 0.65 s | 0.75 s | 0.77 s | 0.77 s | 1 CPU-min (60 s) |
+| ac | 10.8 s | 6.0 s | 12.1 s | 5.6 s | 0.25 CPU-min (15 s) |
+| loop | 24.0 s | 20.0 s | 28.2 s | 21.8 s | 1 CPU-min (60 s) |
+
+Source stepping takes most of it: the decks of the design before the resize ran in 0.65 to 0.77 s, with a direct
+operating point.

@@ -35,18 +35,28 @@ Runs named below:
 | so-8 | `signoff run signoff/cfcs_stage1.toml` on commit c59bc00, 8 cores, 41.0 s wall: the figures of so-7; faults no_guard_ring and no_pair_ring caught, c2p_wire_3um open (the listed miss) | 2026-12-21 |
 | tran-1 | a transient probe deck (not kept): benches/loop.sp on the schematic netlists with VCMO stepped by 50 mV at 100 ns and VREFP by 100 mV at 200 ns, tran 0.05 ns to 400 ns, at tt, ff_cold and tt_hot, commit f06ac1e (docs/opamp-stage1.md) | 2026-12-21 |
 | fault-ring | `signoff run signoff/cfcs_stage1.toml --only faults` with the fault no_pair_ring added: no_guard_ring and no_pair_ring caught, c2p_wire_3um open (the listed miss) | 2026-12-21 |
+| probe-1 | `make -C benches/probes settle-probe` on the design of 8711384: the schematic cfcs_opamp in a stage of ideal switches and capacitors, 48 transients with held twins and the noise of PHI2 and PHI1 at tt and tt_hot, 296 s ngspice CPU (tests/cases/settle_probe_8711384.csv) | 2026-12-21 |
+| sw-c | tests/cases/switch_cap.sp: a 10 um hv NMOS and PMOS that are on, channel 1.5 V, tt: 11.1 and 9.1 fF on one terminal with the other held | 2026-12-21 |
+| sim-2 | `signoff sim signoff/cfcs_stage1.toml loop --schematic` on a design of the resize's search (12 + 12 units, never committed): pm 57.0 to 65.0 deg; the half circuit without the PHI2 gates' capacitance read 4.5 to 8 deg more, with it within 0.3 deg | 2026-12-21 |
+| size-3 | `python3 -m gurpa size specs/stage1.toml` with the half-circuit model (commits adfa77e to 1142e60; the design file of 33758d1) | 2026-12-21 |
+| predict-3 | `python3 -m gurpa predict designs/stage1.toml` at commit dd52608 (build/predict/stage1.csv) | 2026-12-21 |
+| probe-2 | the settle probe of the resized stage (commit 33758d1), 106 runs, 385 s ngspice CPU on 6 jobs (tests/cases/settle_probe_33758d1.csv, settle_probe_noise_33758d1.csv) | 2026-12-21 |
+| op-2 | ngspice operating point of the schematic cfcs_opamp in the ac bench's circuit at tt, commit dd52608 (docs/opamp-stage1.md) | 2026-12-21 |
+| so-9 | `signoff run signoff/cfcs_stage1.toml` on commit 33758d1, 8 cores: 9 min 14 s wall, the loop bench at ff_cold on ngspice's transient fallback for most of it; pm 57.45 deg at ff_cold from that operating point | 2026-12-21 |
+| so-10 | `signoff run signoff/cfcs_stage1.toml` on commit dd52608 (operating points by source stepping), 8 cores: 47.1 s wall, 3.4 CPU-min; drc, lvs, pex pass; opamp_gain 88.19 to 89.81 dB, pm_deg 57.62 to 65.38 deg, cm_pm_deg 76.39 to 83.53 deg, predict_gain 1.55 to 2.75 dB, array_ratio 0.00192 to 0.00233 % | 2026-12-21 |
+| bench-1 | `make bench` at commit 1142e60: gurpa size 3 times, 8.65 s CPU per run on average, 9.29 s the largest | 2026-12-21 |
 
 ## Design review of the plan (R1-R12)
 
 | id | finding | test or run that covers it | last result |
 |---|---|---|---|
-| R1 | settle tested only small residues; the sizer must budget the static error \|r\|/(A*beta) | sizing side: the model's settling error adds the static error 1.1 Vref/(1 + A beta) of the comparator-error residue to the slewing and linear error of a 2 V step at every corner (gurpa/sizing/model.py), tested at one point in tests/test_sizing.py::test_static_error_is_the_largest_residue_over_one_plus_a_beta. Bench side: settle bench with full-scale residues; fault half_input_pair must fail spec:settle | sizing side, predict-2: 0.01215 % at ss_hot against the sizer's 0.0125 % target; at tt the static error is 59 of 70 uV (docs/sizing-stage1.md). Settle bench and fault: not built, pending |
+| R1 | settle tested only small residues; the sizer must budget the static error \|r\|/(A*beta) | sizing side: the half circuit's settling (gurpa/sizing/halfcircuit.py) holds the finite gain, so every conversion's error carries its static part with its sign; tests/test_sizing.py::test_held_error_is_the_residue_over_one_plus_a_beta and tests/test_predict_hand.py::test_held_error_is_the_residue_over_one_plus_a_beta hold it to \|r\|/(1 + A beta). Bench side: settle bench with full-scale residues; fault half_input_pair must fail spec:settle | probe-2: the stage's worst error at 18 ns is 111.1 uV at ff_cold and 65.5 uV at ss_hot, most of it the held error of -90.7 and -81.0 uV (docs/sizing-stage1.md). Settle bench and fault: not built, pending |
 | R2 | the settle row must read where the next stage samples (38.0 ns) | a bench test that the read instant equals the next stage's PHI1E fall | not built: settle bench pending |
 | R3 | the opamp ran open loop in PHI1; output reset and settle_mc | mc bench prints settle_error_pct per sample | not built: mc bench pending; see S1, S2 |
-| R4 | no corner had slow devices with large capacitors | every row at the four locked corners (tt, ss_hot, ff_cold, tt_hot); the sizer evaluates each corner of specs/stage1.toml with that corner's tables and capacitor factor (cap_wcs 1.1 at ss_hot) and keeps the worst; tests/test_spec.py holds the spec's corners equal to the lock; tests/test_size_run.py checks the worst-corner picks in both orders | the lock check passes; the sizer's settling binds at ss_hot (0.01215 %, predict-2) and its noise at tt_hot (136.57 uVrms); array_ratio at all four corners (so-5); the specification rows are still pending |
+| R4 | no corner had slow devices with large capacitors | every row at the four locked corners (tt, ss_hot, ff_cold, tt_hot); the sizer evaluates each corner of specs/stage1.toml with that corner's tables, capacitor factor and rppd section; tests/test_spec.py holds the spec's corners equal to the lock; tests/test_size_run.py checks the worst-corner picks in both orders | the lock check passes; size-3: the settling envelope binds at tt_hot (0.0100 % against 0.0125 %), the margin at tt_hot (60.0 deg, predict-3); array_ratio at all four corners (so-10); the specification rows are still pending |
 | R5 | the straddle row failed on numerical resolution | mc bench; a test of the straddle rule just past the resolution on both sides | not built: mc bench pending |
 | R6 | one probe in a fully differential loop measures neither loop | benches/loop.sp: a voltage and a current probe in each output, driven in antiphase (pm_deg) and in phase (cm_pm_deg), gurpa/measure/loop_post.py (double injection); the output CMFB's sense ports sit behind the probes (F9); tests/test_loop_post.py runs the method on a fully differential two-pole model (tests/cases/loop_twopole_fd.sp) | the model: hand 71.00 deg at 37.249 MHz (differential) and 44.09 deg at 275.81 MHz (common mode), read 70.99 deg at 37.237 MHz and 44.10 deg at 275.72 MHz; one probe alone reads 104.1 deg, off both. so-7: pm_deg 76.97 to 85.37 deg, cm_pm_deg 85.52 to 92.73 deg at the four corners, rows met |
-| R7 | opamp noise did not bound the Miller capacitor | the sizer sets Cc to the noise bound at every corner before the currents are chosen (gurpa/sizing/opamp.py, solve); tests/test_sizing.py::test_opamp_noise_is_the_thesis_eq_3_4 holds the first-stage term to the thesis's (1/beta) 8kT/(3 Cc) at one point; the model counts the loads, the second stage and Rz | size-2: Cc = 1217.4 fF, bound by noise at tt_hot (136.57 uVrms predicted against the 136.6 uVrms target, the opamp's part 110.62 uVrms); docs/sizing-stage1.md gives the hand calculation at tt (112.17 uVrms, predict 112.173), and tests/test_predict_hand.py holds predict to it. cfcs_opamp draws Cc as sized, 1217.8 fF per side (28.44 um cap_cmim; tests/test_opamp_netlist.py); the noise bench that measures it is the stage's (issue 9) |
+| R7 | opamp noise did not bound the Miller capacitor | the sizer checks the half circuit's noise at every candidate Miller capacitor (gurpa/sizing/opamp.py, _Evaluator.full); tests/test_sizing.py::test_first_stage_noise_is_the_thesis_eq_3_4 holds the first stage's term to kT gamma / (beta Cc) | size-3: noise 112.4 uVrms at tt_hot against 136.6 uVrms, not binding; the probe reads 120.6 uVrms (probe-2) and the model is 7.4 % low (gurpa:misses:noise_model_3pct) |
 | R8 | the noise figure scattered and partly checked GURPA against itself | noise bench from the extracted sampling capacitance, >= 200 samples, 95 % half-width | not built: noise bench pending |
 | R9 | the CI budget did not fit a 2-core machine | CI wall time and CPU-minutes in each closing note | ci-6: `make test` 62.4 s wall, 83.0 s user + 7.7 s sys = 1.51 CPU-min on 8 cores, against 100 CPU-min; pytest 116 passed; SIGNOFF OPEN with drc, lvs, pex, lock passing, spec and faults open (c2p_wire_3um, a listed miss) |
 | R10 | the switch's device-limit row failed by construction | boot bench at four corners, worst edge of a full-scale step | not built: bootstrap_switch pending; see S3 |
@@ -78,14 +88,25 @@ pending row and is listed here.
 | F5 | The sizer's first array, 10 + 10 units of 8 um in 5 rows x 8 columns, missed array_ratio: 0.0107 % to 0.0130 % against the 0.005 % row (so-3). An odd row count puts unequal numbers of C1 and C2 units in a column. | gurpa/sizing/caps.py arrangement: rows even, so each column alternates C1 and C2; tests/test_sizing.py::test_arrangement_rows_are_even_or_none | so-4, the 10 x 4 array of size-1: array_ratio 0.00272 % (tt), 0.00250 % (ss_hot), 0.00300 % (ff_cold), 0.00300 % (tt_hot), pass; so-5, the 8 x 8 array of size-2: 0.00211 % to 0.00233 %, pass; drc, lvs, pex pass in both |
 | F6 | The plan's risk figure (architecture, section 15: hv NMOS fT 3.3 GHz at L 0.45 um, mos_ss, 125 C, gm/ID 12) matches the intrinsic-only cgg. With the total Cgg of the tables, fT is 1.72 GHz there: at L 0.45 um the overlaps are about as large as the intrinsic part (8.3 fF intrinsic, 7.6 fF overlap, 16.0 fF total in one run). | the tables store the total Cgg from an AC gate current (gurpa/tables.py); tests/test_tables.py compares cgg_gm with a separate AC deck within 5 % | tables-1; the sizer uses the tables' figure; the plan's text is not changed here |
 | F7 | An infeasible specification was reported by the first row that missed in a fixed order, noise first: with the supply row at 0.2 mA the sizer said "noise: no Miller capacitor meets 136.6 uVrms; kT/C alone is 136.1 uVrms", the smallest arrays' miss, although every array from Cs 1.29 pF up meets noise and misses settling. | gurpa/sizing/size.py infeasible: the row nearest to being met (settle, then phase margin, then noise) and its best value over every array and set tried; tests/test_size_run.py::test_supply_0p2ma_names_settle_or_phase_margin (written first as a strict expected failure on the old ranking); tests/test_sizing.py::test_infeasible_names_the_nearest_row_and_its_best_value_in_both_orders | at 0.2 mA: "settle: best 3.3875 % against the share 0.0125 % within 0.20 mA" |
-| F8 | The solver holds the Miller capacitor at its noise bound. Its result is then not monotone in the noise row: on the sized array and choice set, the 150 uVrms point (i1 154.6 uA, i2 306.1 uA, Cc 1217.4 fF, 12100.8 um2) settles in time only because its bound is large enough; at 151 uVrms the bound there, 1199.7 fF, gives 0.01327 % at ss_hot against the 0.0125 % share (the model's envelope of the ringing: zeta 0.915 against 0.940; the phase margin stays 72.6 deg), and the solver moves to i2 350.9 uA, 12156.6 um2. A Cc ladder above the bound (1.0, 1.15, 1.3 of it) cost 40 % more time and missed the window (1217 fF lies between 1.0 and 1.15 of 1199.7 fF); it was taken out. | tests/test_size_run.py::test_noise_151_cheap_path_lowers_cc, a strict expected failure; listed as gurpa:misses:solve_cc_at_bound; the full search (test_noise_151_gives_no_larger_area) gives 151 uVrms no larger an area | open, a listed miss |
+| F8 | The solver held the Miller capacitor at its noise bound, so its result was not monotone in the noise row (150 against 151 uVrms on the sized array and set of size-2) | the Miller capacitor is a search variable over candidates of beta gm1 C_L / gm2 (gurpa/sizing/opamp.py); tests/test_size_run.py::test_noise_151_on_the_sized_array_and_set_is_no_larger and ::test_noise_151_gives_no_larger_area | closed: both pass at size-3; the listed miss gurpa:misses:solve_cc_at_bound is gone |
 
 | F9 | The output CMFB sensed VOUTP and VOUTN inside cfcs_opamp; the loop bench's probes sit at the cell's outputs, so that loop closed ahead of them and T_cm held only the common-mode path through C1 and the input pair | the sense resistors end on the ports SENSEP and SENSEN, which the bench (and the stage) join to the outputs behind the probes; tests/test_opamp_netlist.py::test_cmfb_senses_and_outputs; tests/test_benches.py::test_loop_references_and_feedback | sim-1, so-6 and so-7: cm_pm_deg measured at every corner |
 | F10 | The sense node CMS (RS/2 = 219 kohm with the CMFB2 pair's gate) put a pole near the common-mode crossover: cm_pm_deg 54.3 deg at 17.1 MHz, schematic, tt, a prototype run of this issue (not kept) | gurpa/sizing/bias.py: a cap_cmim across each sense resistor, twice the pair's Cgg (66.9 fF) | prototype with 98.6 fF: 96.2 deg; sim-1 with 66.9 fF: 88.4 to 95.2 deg; so-6 extracted: 81.9 to 90.1 deg; so-7: 85.5 to 92.7 deg |
 | F11 | The tables stopped at VSB 1.0 V; a transmission gate at the output swing needs up to 2.05 V | gurpa/tables.py: VSB 0, 0.5, 1.0, 2.0 V (108 decks: 42.9 s wall on 6 jobs, 3.65 CPU-min); the switch sizer counts a device off beyond 2.0 V; tests/test_bias.py compares the tables' R_on of the drawn s_fb devices with ngspice at ss_hot, 1.5 V | NMOS 242.3 against 237.9 ohm (1.8 % high), PMOS 502.9 against 534.4 ohm (6.3 % low, the linear step from 1.0 V to 2.0 V); bound 10 % |
 | F12 | A bent rhigh reads different lengths in signoff's LVS (each bend adds 2w + ps) and in the extracted netlist (the model adds 2 weff/1.85 + ps): 1.9 % apart at b = 5, so no stripe length met the 1 % LVS limit and the design's value together; the PCell drew pSD and EXTBlock notches at ps 0.4 to 0.6 um with b = 3, 5, 7 | RS drawn as 12 straight rhigh segments in series (gurpa/layout/opamp_gds.py); signoff's help names the trap (a bent resistor that no PCell drew) | so-6: lvs passes; the segments sum to 134.16 um against 135.23 um (0.79 %); the extracted RS simulates 438.26 kohm against 438.21 kohm designed |
-| F13 | The sizer's phase margin reads 8.9 to 12.4 deg under the extracted one at every corner (so-7; its crossover within 5.5 %) | docs/opamp-stage1.md: at 124.5 MHz the PMOS cascode node, off the signal path in a telescopic stage, takes 4.4 deg of the model's margin and the NMOS cascode node 1.9 deg; about 5.6 deg at tt is not traced | open; the model errs on the safe side; no row reads the predicted margin |
-| F14 | The sizer's area model gives the opamp's devices and Miller capacitors 3,689 um2; the drawn cfcs_opamp is 11,678 um2 (so-6), then 6,840.9 um2 after compaction (so-7): 1.85 times the model. The model counts each device's footprint and the cmim, not the rows' tracks, taps, dummies, guard ring and the passives of bias and CMFB | tests/test_layout_opamp.py holds the drawn box at most 7,000 um2; the stage's stretch row area_prediction (15 %) compares the model with the drawn stage once the top cell exists | open; the area objective of the search ranks choices on a model that misses 46 % of the opamp's drawn area |
+| F13 | The sizer's phase margin read 8.9 to 12.4 deg under the extracted one (so-7) | the loop gain of the half circuit measured at the output as the loop bench measures it (halfcircuit.loop_tian), with the PHI2 gates' capacitance (run sw-c); tests/test_sizing.py::test_phase_margin_against_hand | so-10 against predict-3: 1.35, 2.21, 2.19 and 2.36 deg optimistic at tt, ss_hot, ff_cold, tt_hot, within the 3 deg goal; on the schematic (sim-2, a design of the resize's search) within 0.3 deg |
+| F14 | The sizer's area model gave the opamp 3,689 um2 against 6,840.9 um2 drawn (so-7) | gurpa.sizing.area.opamp_area_m2 rebuilds the generator's rows and router from the design; tests/test_layout_opamp.py::test_area holds the drawn box to it, tests/test_area_opamp.py on three resized cases | so-10: 11,476 um2 drawn, the model's box equal to it; the search still ranks devices on their footprint sum (2,973 um2), listed under the area row |
+
+## Fourth reading of the plan (U1-U3, V1-V3)
+
+| id | finding | test or run that covers it | last result |
+|---|---|---|---|
+| U1 | The settling model read the error 4 to 5x low: a left-half-plane zero at the crossover leaves a doublet that a pole sum cannot hold | the closed loop's modes summed by residues (gurpa/sizing/halfcircuit.py); Rz a search variable chosen by the envelope; tests/test_sizing.py::test_doublet_slow_term_against_hand; tests/test_settle_model_probe.py against probe-2 | probe-2 against predict: 1.15 to 1.34 at tt, ff_cold and tt_hot, 1.62 and 2.37 at ss_hot (gurpa:misses:settle_model_ss_hot); the resized stage settles to 0.0056 % at worst in the probe |
+| U2 | Slewing assumed a 2 V step at the output | a slewing segment from the PHI1 reset with the pair at its branch current, its state handed to the linear loop; the next stage's load from 0 V and from the opposite residue | the closed form and the time-stepped macro-model agree within 0.1 % (size-3); the probe's slewing time 1.05 to 2.17 ns against the segment's end 1.07 to 1.41 ns (docs/sizing-stage1.md) |
+| U3 | The settle_mc prediction was untested | gurpa.sizing.predict.mc_terms; tests/test_predict_mc.py: the sized design's terms against the hand formulas, and the pick of the binding term with each term the larger | passes; 0.622 % predicted for the resized stage, the offset binding |
+| V1 | The model and its probe loaded the output through one switch | the next stage behind its bottom-plate switch and its PHI1E gate, at their bounds per corner (gurpa/sizing/network.py); the probe with that gate at its bound and at 1 mohm; the sizer takes the worse | probe-2 at ss_hot: 51.4 uV at the bound against 65.5 uV at 1 mohm at 18 ns |
+| V2 | The noise model read the probe low and left out the PHI2 gates | the Lyapunov noise of the half circuit with both PHI2 gates; tests/test_sizing.py::test_switch_noise_on_its_own_is_kt_over_c | probe-2 at tt_hot: 111.7 uVrms modelled against 120.6 uVrms, 7.4 % low (gurpa:misses:noise_model_3pct); the PHI2 gates give 3 % of the probe's amplified noise power |
+| V3 | Time-stepping every point of the grid broke the 10 s sizing budget | the closed form on the grid, the time-stepped macro-model on the search's best point only; `make bench` | bench-1: 8.65 s CPU per run on average |
 
 ## Review of the capacitor array (issue 7)
 

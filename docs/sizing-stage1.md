@@ -1,135 +1,170 @@
-# Sizing of cfcs_stage1: hand calculation at tt beside the sizer
+# Sizing of cfcs_stage1
 
-The first stage as `gurpa size specs/stage1.toml` sized it (run size-2, docs/review.md; `designs/stage1.toml`),
-recomputed at tt (mos_tt, cap_typ, 3.3 V, 27 C) from the formulas of the architecture, section 6, and the thesis,
-section 3.3.3, eq. 3.4. Each sizer figure names the command that printed it: `gurpa size` (size-2) or
-`python3 -m gurpa predict designs/stage1.toml` (predict-2, the same commit; `build/predict/stage1.csv`). The
-hand column is arithmetic on the design file and on table values read with `gurpa.tables.load_table(...).at`
-(snippet at the end), not on `gurpa.sizing`. tests/test_predict_hand.py repeats this arithmetic in a test and holds
-predict's tt row to it within 0.5 %.
+The first stage as `gurpa size specs/stage1.toml` sized it (run size-3, docs/review.md; `designs/stage1.toml`):
+16 + 16 units of 6.5 um per side, a first stage of 350.9 uA per side, a second stage of 461.1 uA per side, a
+Miller capacitor of 1003 fF with a nulling resistor of 1271.6 ohm, 1.949 mA at tt with the 20 % bias share. The
+figures per corner come from `python3 -m gurpa predict designs/stage1.toml` (run predict-3,
+`build/predict/stage1.csv`). The model that both commands use is held to a transient of the schematic opamp in
+a stage of ideal switches and capacitors (the settle probe, benches/probes/README.md) and to the signoff benches
+on the extracted cell; the comparison is below.
 
 ## Specification and targets
 
 | row | limit | sizer's target | why |
 |---|---|---|---|
 | noise (sampled, input-referred) | 150 uVrms | 136.6 uVrms | less the noise bench's 95 % half-width, 1.96/sqrt(2 x 200) = 9.8 % |
-| settle at 18 ns | 0.025 % | 0.0125 % | half the row; the rest for the switches (not sized yet) and the prediction |
+| settle at 18 ns | 0.025 % | 0.0125 % on the envelope | half the row; the other half is the model's margin against the settle bench |
 | opamp DC gain | 75 dB | 81 dB | 6 dB margin at every corner |
 | phase margin | 55 deg | 60 deg | at every corner |
 | supply at tt | 3 mA | 3 mA | 20 % of the signal current held for bias and the two CMFB circuits |
 
-## Capacitors
+## The model of the amplifying phase
 
-kT/C binds. Matching would allow far less capacitance.
+`gurpa/sizing/halfcircuit.py` holds one side of the stage in PHI2 as a linear circuit of nine node voltages:
 
-| quantity | formula | hand, tt | sizer |
-|---|---|---|---|
-| unit capacitance Cu | 1.5 fF/um2 x 6.5 x 6.5 um2 + 40 aF/um x 26 um | 64.415 fF | 64.41 fF (size-2) |
-| C1 = C2 | 16 Cu | 1030.6 fF | 1030.6 fF (size-2) |
-| Cs = C1 + C2 | | 2061.3 fF | 2061.3 fF (size-2) |
-| top-plate wiring Cp | 2.128 fF per unit (pex-2) x 32 x 8.3/8.8 | 64.23 fF | 64.2 fF (size-2) |
-| input Cgg of m_in | Cgg/gm 53.14 ps x gm1 1.8550 mS | 98.57 fF | (in beta) |
-| beta | C1 / (Cs + Cp + Cgg) = 1030.6 / 2224.1 | 0.4634 | 0.463401 (predict-2) |
-| kT/C at the input | 2 kT (Cs + Cp + Cgg) / Cs^2, kT = 4.1440e-21 J | 4.338e-9 V2, 65.87 uVrms | 65.8664 uVrms (predict-2) |
-| sigma(Delta) of the array | sqrt(2) x 1 % / sqrt(676 um2) | 0.0544 % | 0.0544 % (size-2) |
-| largest sigma(Delta) for CFCS, s[n] = (-1)^n | thesis Table 2.1 (80.8 dB at 0.1 %, OSR 4), 20 dB per decade, SDR 70.51 dB, at 3 sigma | 0.109 %: 169 um2, about 253 fF per capacitor | 0.109 %, 169 um2 (size-2) |
-| 0.1 % habit | sigma(Delta) 0.033 %: (sqrt(2)/0.0333)^2 um2 | 1800 um2, 2.70 pF per capacitor, 2.7x the sized area | 1800 um2; 24 units of 8.67 um, 17484 um2 of array (size-2) |
+| node | elements |
+|---|---|
+| a, the NMOS cascode's source | the input pair's current gm1 vs in, the cascode's gm_nc out, Cgg of the cascode and the pair's drain |
+| X | the cascode's current in, gm1 / A1 to ground, C_X (Cgg of m_cs, drains of both cascodes), Rz to z |
+| z | Rz from X, Cc to the output |
+| output | gm2 X out, gm2 / A2 to ground, the drains of m_cs and m_sink, the output CMFB's capacitor c_s, s_fb to b1, the next stage's bottom-plate switch to nb |
+| b1, b2 | C1 and C2 to the summing node; s_fb to the output, s_ref to the reference |
+| summing node | C1, C2, the array's top-plate wiring and Cgg of the input pair; a 1 Gohm leak as the benches have |
+| nb, nt | the next stage's C1 + C2 between them, its top-plate wiring on nt, its PHI1E gate from nt to VCMI |
 
-At tt_hot (125 C, cap_bcs) kT/C is 80.09 uVrms (predict-2): the noisiest corner, where the Miller capacitor is
-set. The array is 16 + 16 units of 6.5 um per side in 8 rows x 8 columns with a dummy ring: 8411.8 um2 drawn
-(run so-5), 8412 um2 from the area model. The sizer keeps rows even so that each column alternates C1 and C2
-(docs/review.md F5).
+Each PHI2 gate carries its own capacitance on both terminals (1.11 fF per um of NMOS and 0.91 fF per um of
+PMOS width when on, run sw-c). The rppd of Rz takes its corner's sheet resistance and temperature terms
+(cornerRES.lib, resistors_mod.lib), so the drawn 1 x 4.68 um reads 1272 ohm at tt, 1413 ohm at ss_hot and 1146
+ohm at ff_cold.
+The devices sit at the drain and bulk voltages that the drawn bias gives them (gurpa.sizing.predict.bias_voltages,
+from the diodes of VRX, VBPC, VBNC and the IBIAS mirror), and the stages carry the currents their mirrors deliver
+at those voltages (the tail 3 % under its replica, the second stage 6 % over it at tt).
 
-## Opamp
+Settling starts from the PHI1 reset: the outputs and X shorted, the bottom plates at the sampled input, the next
+stage's bottom plate at its predecessor (0 V or the opposite residue). The input pair first delivers its whole
+branch current i1, so the loop runs with a constant current into node a until gm1 vs falls within i1. The state
+at that instant is handed to the closed loop, whose response is the sum of its modes (eigenvalues and residues of
+the nine-node circuit). Both segments are exact solutions of the piecewise-linear circuit; the time-stepped
+macro-model (`halfcircuit.stepped`, 5 ps steps, the pair's current clipped) reads the same envelope within 0.1 %
+at the sized point (size-3: 0.01001 % both at tt_hot). The sizer's criterion is the envelope, the largest error
+from 16 ns after PHI2 rises to the end of PHI2, over the conversions at Vin = 0.98, 0.02 and 0.05 Vref (residues
+0.96, -0.96 and the comparator-error 1.1 V) and both predecessors, with the next stage's PHI1E gate at its bound
+(882 ohm at ss_hot) and at 1 ohm, the worse of the two. Static and dynamic errors enter with their signs.
 
-Devices at tt, their drawn current density looked up at the role's bias (VDS, VSB):
+The loop gain is computed two ways on the same circuit: cut at the input pair's transconductance, and as the loop
+bench measures it, with a voltage and a current injected between the output and its load (Tian's formula). They
+agree within 0.1 deg (tests/test_sizing.py::test_phase_margin_against_hand). The noise is the stationary
+variance of the voltage across the next stage's capacitor from the Lyapunov equation, with the white channel noise
+of the pair and loads (gamma from the tables), the NMOS cascode, the second stage and its sink, Rz and both PHI2
+gates; the next stage's own switches are left out (their noise is its sampling noise).
 
-| device | W um | L um | I uA | gm/ID 1/V | gm/gds | Cgg/gm ps | gamma |
+## Search
+
+The search takes every device-choice set (60) on the array whose kT/C takes about half the noise power, on every
+fourth current of each grid, in one batch, and keeps the three sets of least quick area. For each of them the
+arrays are ranked the same way and the three best searched in full on every other current: per i1 the least i2
+that settles at the slowest corner with the margin at the fastest (bisection), then the boundary points at every
+corner over the candidates Cc = (0.5, 0.7, 1, 1.4, 2) x beta gm1 C_L / gm2 and Rz = (1.25, 1.75, 2.5) / gm2 and
+the Rz that puts the zero on the second pole. The candidate of least Miller area that meets the phase margin, the
+settling envelope and the noise at every corner wins at each point, and the point of least drawn area over
+everything searched is the design. `make bench` runs the whole command three times: 8.65 s CPU per run on
+average, 9.29 s the largest, against the 10 s budget.
+
+## Figures per corner (predict-3)
+
+| corner | DC gain dB | error at 18 ns % | envelope % | held error % | noise uVrms (kT/C, opamp) | PM deg | fc MHz |
 |---|---|---|---|---|---|---|---|
-| m_in | 53.88 | 0.45 | 154.58 | 12.0003 | 32.589 | 53.14 | 0.7469 |
-| m_ncas | 51.24 | 0.45 | 154.58 | 12.0017 | 35.349 | 49.81 | 0.7234 |
-| m_pcas | 99.90 | 0.40 | 154.58 | 10.0036 | 57.826 | 127.13 | 0.8903 |
-| m_load | 52.62 | 0.50 | 154.58 | 6.0027 | 33.171 | 106.69 | 1.0035 |
-| m_tail | 117.96 | 1.00 | 309.16 | 8.0035 | 44.741 | 171.16 | 0.8264 |
-| m_cs | 145.65 | 0.40 | 306.07 | 8.0001 | 142.721 | 86.85 | 0.8983 |
-| m_sink | 22.68 | 0.50 | 306.07 | 6.0028 | 49.832 | 25.87 | 0.8067 |
+| tt | 88.13 | 0.00515 | 0.00589 | 0.00468 | 90.3 (65.8, 61.9) | 64.0 | 194.1 |
+| ss_hot | 87.05 | 0.00861 | 0.00942 | 0.00527 | 103.0 (72.0, 73.7) | 67.6 | 141.3 |
+| ff_cold | 85.45 | 0.00647 | 0.00673 | 0.00640 | 82.8 (61.3, 55.7) | 61.1 | 229.6 |
+| tt_hot | 86.90 | 0.00548 | 0.00743 | 0.00540 | 112.4 (79.9, 79.0) | 60.0 | 151.8 |
 
-| quantity | formula | hand, tt | sizer |
-|---|---|---|---|
-| gm1 | 12.0003 x 154.58 uA | 1.8550 mS | 1.855 mS (size-2) |
-| Cc (drawn, cmim 28.44 um square) | 1.5 fF/um2 x 28.44^2 + 40 aF/um x 113.76 um | 1217.8 fF | 1217.8 fF (size-2); bound 1217.4 fF at tt_hot |
-| f_u | gm1 / (2 pi Cc) | 242.4 MHz | 242 MHz (size-2) |
-| loop crossover, dominant pole alone | beta gm1 / (2 pi Cc) | 112.3 MHz | 118.94 MHz with the other poles and the zero (predict-2) |
-| gm2 | 8.0001 x 306.07 uA | 2.4486 mS | 2.449 mS (size-2) |
-| C_X | Cgg(m_cs) 212.7 + Cd(m_ncas) 33.8 + Cd(m_pcas) 44.0 fF | 290.4 fF | |
-| C_L | Cs/2 1030.6 + Cd(m_cs, m_sink) 79.1 + C1 (1 - beta) 553.0 fF | 1662.7 fF | |
-| second pole p2 | gm2 Cc / (C_X Cc + C_X C_L + Cc C_L) | 1.042e9 rad/s, 165.9 MHz | |
-| Rz, zero | 3 / gm2 at ss_hot; zero 1/(Cc (Rz - 1/gm2)) | 1445.2 ohm, gm2 Rz = 3.539 at tt; left half-plane zero at 7.92e8 rad/s | 1445 ohm (size-2) |
-| A1 | gm/ID_in / (gm/ID_in / (G_in G_ncas) + gm/ID_load / (G_pcas G_load)) | 885.9, 58.95 dB | |
-| A2 | gm/ID_cs / (gm/ID_cs / G_cs + gm/ID_sink / G_sink) | 45.32, 33.13 dB | |
-| DC gain | A1 A2 | 92.07 dB | 92.0736 dB (predict-2) |
-| first-stage noise, input | 2 kT (0.7469 + 1.0035 x 0.5002) / (beta Cc) / 2^2 | 4.585e-9 V2, 67.7 uVrms | |
-| second stage and Rz, input | 2 kT (0.8983 + 0.8067 + 3.539) / C_L x p2/(omega_c + p2) / 2^2, the band factor 0.582 | 3.659e-9 V2, 60.5 uVrms | |
-| opamp noise | sum of the two | 90.80 uVrms | 90.7993 uVrms (predict-2) |
-| total noise | with kT/C | 112.17 uVrms | 112.173 uVrms (predict-2) |
-| slew rate | 2 min(i1/Cc, i2/(C_L + Cc)) = 2 min(126.9, 106.3) V/us | 212.5 V/us | |
-| slewing time | (2 V - SR/omega_c0) / SR, SR/omega_c0 = 0.301 V | 7.995 ns | 7.99468 ns (predict-2) |
-| linear settling | zeta 1.039, omega_n 1.467e9 rad/s: poles at -1.109e9 and -1.942e9 rad/s; over 10.01 ns | 10.6 uV | |
-| static error | 1.1 V / (1 + A beta) | 59.1 uV | |
-| settle error | (10.6 + 59.1) uV / 2 V | 0.00349 % | 0.00348821 % (predict-2) |
-| supply | (2 x 154.58 + 2 x 306.07) uA x 1.2 | 1.1056 mA | 1.10556 mA (predict-2) |
+The noise is taken with the next stage's PHI1E gate at its bound, as the next stage loads the stage. The design
+no longer sits on a noise bound: the envelope and the phase margin bind the currents and Cc.
 
-At tt the finite gain gives 59 of the 70 uV. At ss_hot, the binding corner for settling, predict-2 gives 0.01215 %
-against the 0.0125 % target. The second stage slews for 8.4 ns there: the current is what the area objective
-leaves, and the switches are still to come out of the other half of the row. The Miller capacitor is set by
-noise at tt_hot (design review R7): 136.569 uVrms predicted against the 136.6 uVrms target, kT/C 80.09 uVrms and
-the opamp 110.62 uVrms (predict-2).
+## Held to simulation
 
-## Per corner (predict-2)
+Settle probe of this design (run probe-2, `tests/cases/settle_probe_33758d1.csv`), the model with ideal switches
+as the probe has them; the worst of the six cases at 18 ns and the envelope, uV at the output:
 
-| corner | DC gain dB | settle % | noise uVrms | PM deg | f_c MHz | slewing ns |
-|---|---|---|---|---|---|---|
-| tt | 92.07 | 0.00349 | 112.17 | 71.3 | 118.9 | 7.99 |
-| ss_hot | 89.47 | 0.01215 | 123.49 | 73.2 | 82.3 | 8.39 |
-| ff_cold | 93.08 | 0.00266 | 104.35 | 66.6 | 156.9 | 7.40 |
-| tt_hot | 89.81 | 0.00757 | 136.57 | 68.0 | 99.0 | 6.94 |
+| corner | next PHI1E | model at 18 ns | probe at 18 ns | ratio | model envelope | probe envelope | held, model / probe |
+|---|---|---|---|---|---|---|---|
+| tt | bound | 99.9 | 82.5 | 1.21 | 101.6 | 89.4 | -81.3 / -75.4 |
+| tt | 1 mohm | 93.7 | 80.0 | 1.17 | 94.2 | 85.3 | -81.4 / -75.4 |
+| ss_hot | bound | 122.1 | 51.4 | 2.37 | 125.1 | 89.1 | -91.7 / -81.0 |
+| ss_hot | 1 mohm | 106.1 | 65.5 | 1.62 | 109.0 | 79.9 | -91.7 / -81.0 |
+| ff_cold | bound | 129.6 | 108.6 | 1.19 | 132.9 | 111.1 | -111.4 / -90.7 |
+| ff_cold | 1 mohm | 128.1 | 111.1 | 1.15 | 128.1 | 112.6 | -111.4 / -90.7 |
+| tt_hot | bound | 118.8 | 88.4 | 1.34 | 153.1 | 97.6 | -94.1 / -87.8 |
+| tt_hot | 1 mohm | 108.2 | 81.8 | 1.32 | 108.2 | 103.6 | -94.1 / -87.8 |
 
-Supply 1.106 mA at tt with the 20 % bias share. Drawn-area estimate (size-2): array 8412 um2, Miller capacitors
-1835 um2, devices 1854 um2, total 12101 um2 against the 40000 um2 row.
+The stage settles well inside the half share: the probe's worst error is 111.1 uV (0.0056 %) at ff_cold and
+65.5 uV (0.0033 %) at ss_hot against 250 uV, and most of it is the held error of finite gain. The model reads
+high everywhere, because its DC gain reads 1.5 to 2.8 dB under the ac bench (the bias voltages of the narrow
+diodes come from tables drawn at W = 10 um), which makes its held error 7 to 23 % too large. At ss_hot with the
+PHI1E gate at its bound the probe's held error (-93.5 uV) and dynamic part (+46.1 uV) cancel in part at 18 ns, so
+the ratio there is 2.37, outside the x2 of predict_settle (a listed miss, gurpa:misses:settle_model_ss_hot); the
+envelope there reads 1.40. tests/test_settle_model_probe.py holds the worst error at 18 ns at tt within x1.3
+with every case's sign, and the held errors at every corner within 25 %.
 
-## settle_mc (size-2)
+The same comparison on the design before the resize (run probe-1, commit 8711384) read the probe up to 4x above
+the model of that commit; the causes, found one by one against the probe, were Rz at its corner (1608 against
+1445 ohm at ss_hot), the stages' real currents (i2 6 % over the sized value at tt), the slewing segment (a ramp
+of the whole drive read 2x high against the clipped macro-model) and, for the loop, the PHI2 gates' own
+capacitance (on a design of the resize's search, the model's margin read 4.5 to 8 deg over the schematic loop
+bench without it and within 0.3 deg with it, run sim-2).
 
-Predicted 0.57 % for the sized stage against the 0.025 % row: the offset binds. 2.5 sigma(Vos)/beta = 11.4 mV
-at the output (sigma(Vos) 2.11 mV of m_in and m_load from the kit's Pelgrom parameters, delvto 7 mV um and 4.5 mV
-um, factuo 0.5 % um and 0.4 % um); the capacitor term 2.5 x 0.98 V x sigma(Delta)/sqrt(2) is 0.94 mV. From
-capacitors alone the row would need sigma(Delta) 0.0248 %: 3243 um2 per capacitor, about 4.9 pF, 27974 um2 of
-array; with that load no current up to 12 mA per branch on the sizer's grid meets the 60 deg phase-margin
-target (best -32.1 deg with the choice set of the sized stage). The three attempts of the plan
-(docs/settle-mc-attempts.md) are not run yet.
+Noise, uVrms at the converter input (probe-2 against the model with ideal switches):
+
+| corner | next PHI1E | probe kT/C | probe amplified | probe total | model total |
+|---|---|---|---|---|---|
+| tt | bound | 66.8 | 70.8 | 97.3 | 89.9 |
+| tt_hot | bound | 81.3 | 89.0 | 120.6 | 111.7 |
+| tt_hot | 1 mohm | 81.3 | 138.2 | 160.4 | 147.4 |
+
+The model reads 7.4 % low at tt_hot, outside the 3 % goal (gurpa:misses:noise_model_3pct). ngspice's per-device
+noise of the probe at tt_hot splits the amplifying part into channel noise (59 % of the power, which the tables'
+gamma holds), induced gate noise (11 %), flicker above the 1 kHz start of the band (12 %) and bulk, well and gate
+resistance noise (18 %); the pair and its loads give 82 % of it, the second stage and its sink 11 %, the PHI2 gates
+3 %. The stage meets the 136.6 uVrms target in the probe with the next stage's gate at its bound (120.6 uVrms),
+but with that gate at 1 mohm it reads 160.4 uVrms, over the 150 uVrms row: the next stage's PHI1E gate must
+keep at least the resistance of its bound at tt_hot, or the noise bench will fail (noted in the noise row of
+signoff/pending).
+
+On the extracted cells (run so-10) the phase margin reads 62.64, 65.38, 58.86 and 57.62 deg at tt, ss_hot,
+ff_cold and tt_hot against 64.0, 67.6, 61.1 and 60.0 deg predicted: the model is 1.4 to 2.4 deg optimistic, the
+wiring's share. The DC gain reads 89.81, 89.03, 88.19 and 88.44 dB, 1.55 to 2.75 dB over the prediction.
+
+## Hand calculations
+
+tests/test_sizing.py holds the half circuit to closed forms on a near-ideal integrator (gm1 / (s Cc)):
+
+| case | closed form | held within |
+|---|---|---|
+| doublet: s_ref of 5 kohm puts a pole-zero pair in the feedback | poles of s^2/wp + s (1 + wu/wz) + wu; slow residue -(C2/C1) wu wp / (s2 (s2 - s1)) | 0.5 % on the slow term's amplitude and time constant |
+| phase margin with s_fb of 2 kohm in the feedback | wc from wc^2 (1 + wc^2/wf^2) = wu^2, PM = 90 - atan(wc/wf) | 0.2 deg, 0.5 % on fc |
+| switch noise alone | kT / C2 across s_ref | 1 % |
+| first stage noise | kT gamma / (beta Cc) per side (the thesis, eq. 3.4) | 2 % |
+| held error | r / (1 + A beta) | 2 % |
+
+tests/test_predict_hand.py holds predict's ss_hot row to a hand calculation of the capacitors at the corner's
+factor 1.1, beta, kT/C and the supply, and the held error to |r| / (1 + A beta) within 5 %.
+
+## settle_mc (size-3)
+
+Predicted 0.622 % for the sized stage against the 0.025 % row: the offset binds. 2.5 sigma(Vos)/beta = 12.29 mV
+at the output (sigma(Vos) 2.29 mV of m_in and m_load from the kit's Pelgrom parameters), against 0.94 mV from the
+capacitors (sigma(Delta) 0.0544 %). tests/test_predict_mc.py holds both terms to the hand formulas and the pick of
+the binding term with each term the larger. From capacitors alone the row would need sigma(Delta) 0.0226 %: 3910
+um2 per capacitor, about 5.9 pF, 32527 um2 of array, and no current on the sizer's grid (to 12 mA per branch)
+settles that load. The three attempts of the plan (docs/settle-mc-attempts.md) are not run yet.
 
 ## Limits of the model
 
-- Drain capacitance: 0.66 fF/um (nmos) and 0.44 fF/um (pmos) of width, from probe-C at tt (docs/review.md); the
-  tables hold none.
-- The slewing step is 2 V differential on the whole load (the next stage's capacitors return holding the last
-  residue, design review S5); the linear part is the envelope of a two-pole loop whose second pole gathers the
-  non-dominant time constants less the zero's.
-- Switch noise and switch resistance are left out (the switches are not sized); the settling target keeps half
-  the row for them.
-- The bias mirrors and the two CMFB circuits are a 20 % current share; their poles and noise are not modelled.
-- The solver holds the Miller capacitor at its noise bound (a listed miss, docs/review.md F8).
-
-The predictions are compared with ngspice once the ac, settle and noise benches exist (rows predict_gain,
-predict_settle, predict_noise, pending).
-
-## Table look-ups used above
-
-```python
-from gurpa.tables import load_table
-t = load_table("build/tables", "sg13_hv_nmos", "mos_tt", 27.0)
-vgs = t.vgs_for("id_w", 154.58e-6 / 53.88e-6, l_um=0.45, vds=0.5, vsb=0.5)       # m_in
-print({k: t.at(k, l_um=0.45, vgs=vgs, vds=0.5, vsb=0.5) for k in ("gm_id", "gm_gds", "cgg_gm", "gamma")})
-```
-
-and the same for each device at its (VDS, VSB): m_tail (0.4, 0), m_in (0.5, 0.5), m_ncas (1.0, 1.0), m_pcas
-(0.4, 0.4), m_load (0.4, 0), m_cs (1.5, 0), m_sink (1.5, 0) V.
+- The tables hold the devices at W = 10 um; narrow diodes of the bias (m_bnc, 0.79 um) sit off them, and the
+  predicted gain reads up to 2.75 dB low.
+- The noise leaves out flicker, induced gate noise beyond the tables' split and the parasitic resistances.
+- The search ranks devices on their footprint sum; the drawn opamp's box is given by
+  `gurpa.sizing.area.opamp_area_m2` (equal to the drawn cell), which the search does not use.
+- The second stage slews without a limit in the model. The probe's slewing time (PHI2 rise to the last error of
+  0.3 V) is 1.05 to 2.17 ns; the model's slewing segment ends where the pair leaves its limit, 1.07 to 1.41 ns.
