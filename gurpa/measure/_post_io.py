@@ -52,19 +52,14 @@ def read_text(path: Path, what: str = "") -> str:
         raise PostError(f"{path}: not text") from None
 
 
-def read_wrdata(path: Path, nvec: int) -> tuple[np.ndarray, np.ndarray]:
-    """Frequencies (Hz, n) and the nvec complex vectors (nvec x n) of a wrdata file of one AC plot.
-
-    Every row holds 3 nvec numbers; at least MIN_ROWS rows; frequencies positive and rising.
-    """
-    text = read_text(path)
-    ncol = 3 * nvec
+def numeric_rows(path: Path, lines: list[str], ncol: int, layout: str = "", first: int = 1) -> np.ndarray:
+    """The lines as an (n, ncol) array of finite numbers, at least MIN_ROWS of them; PostError on any other column
+    count, a word, a NaN or an infinity, naming the line (first is the number of lines[0] in the file)."""
     rows: list[list[float]] = []
-    for no, line in enumerate(text.splitlines(), 1):
+    for no, line in enumerate(lines, first):
         fields = line.split()
         if len(fields) != ncol:
-            raise PostError(f"{path}:{no}: {len(fields)} columns, the layout needs {ncol} "
-                            f"(scale, re, im for each of {nvec} complex vectors)")
+            raise PostError(f"{path}:{no}: {len(fields)} columns, the layout needs {ncol} {layout}".rstrip())
         try:
             values = [float(x) for x in fields]
         except ValueError:
@@ -74,7 +69,17 @@ def read_wrdata(path: Path, nvec: int) -> tuple[np.ndarray, np.ndarray]:
         rows.append(values)
     if len(rows) < MIN_ROWS:
         raise PostError(f"{path}: {len(rows)} rows, at least {MIN_ROWS} needed")
-    data = np.array(rows)
+    return np.array(rows)
+
+
+def read_wrdata(path: Path, nvec: int) -> tuple[np.ndarray, np.ndarray]:
+    """Frequencies (Hz, n) and the nvec complex vectors (nvec x n) of a wrdata file of one AC plot.
+
+    Every row holds 3 nvec numbers; at least MIN_ROWS rows; frequencies positive and rising.
+    """
+    ncol = 3 * nvec
+    data = numeric_rows(path, read_text(path).splitlines(), ncol,
+                        f"(scale, re, im for each of {nvec} complex vectors)")
     freq = data[:, 0]
     for k in range(1, nvec):
         if not np.array_equal(data[:, 3 * k], freq):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gurpa.measure._post_io import PostError, read_text
+from gurpa.measure._post_io import PostError, numeric_rows, read_text
 
 WAVE = "wave.txt"
 LOG = "ngspice.log"
@@ -20,7 +20,6 @@ CPU = "cpu.txt"
 DECK = "probe.sp"
 MANIFEST = "runs.json"
 WAVE_HEADER = ["time", "vout", "vsamp"]
-MIN_ROWS = 10
 EDGE_TOL_S = 1e-12
 
 ENVELOPE_START_S = 16e-9
@@ -42,21 +41,7 @@ def read_wave(path: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     lines = read_text(path, "the waveform ").splitlines()
     if not lines or lines[0].split() != WAVE_HEADER:
         raise PostError(f"{path}:1: header {lines[0].strip() if lines else ''!r}, expected {' '.join(WAVE_HEADER)!r}")
-    rows = []
-    for no, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(WAVE_HEADER):
-            raise PostError(f"{path}:{no}: {len(fields)} columns, expected {len(WAVE_HEADER)}: {line.strip()!r}")
-        try:
-            values = [float(x) for x in fields]
-        except ValueError:
-            raise PostError(f"{path}:{no}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(x) for x in values):
-            raise PostError(f"{path}:{no}: a value is not finite: {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < MIN_ROWS:
-        raise PostError(f"{path}: {len(rows)} rows, at least {MIN_ROWS} needed")
-    t, vout, vsamp = np.array(rows).T
+    t, vout, vsamp = numeric_rows(path, lines[1:], len(WAVE_HEADER), f"({' '.join(WAVE_HEADER)})", 2).T
     if not np.all(np.diff(t) > 0):
         raise PostError(f"{path}: the time axis does not rise")
     return t, vout, vsamp
