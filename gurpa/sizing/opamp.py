@@ -1,19 +1,4 @@
-"""The search of the sizer: capacitor array, device choices, branch currents and Miller capacitor.
-
-Order (architecture, section 6): the array's candidates meet matching (caps.py); for each array and each set of
-device choices, the Miller capacitor takes the lower bound that the noise limit leaves it at the noisiest corner
-(design review R7); the currents i1 and i2 run over a grid, and a point is feasible when every corner meets the
-settling share, the phase-margin target, the DC gain target and the headroom, and the current at tt meets the
-supply row. The sizer keeps the feasible point of smallest drawn area (area.py), the current breaking ties.
-
-Targets, each a share of a specification row (never the row eased):
-- noise: noise_max / (1 + h), h = 1.96 / sqrt(2 N) the 95 % half-width of the noise bench's N held samples;
-- settling: SETTLE_SHARE of settle_error_max, the rest for the switches (not sized yet) and the prediction;
-- DC gain: opamp_gain_min + GAIN_MARGIN_DB at every corner;
-- phase margin: PM_TARGET_DEG at every corner (the row is phase_margin_min);
-- supply: (2 i1 + 2 i2) (1 + BIAS_SHARE) <= supply_current_max at tt; BIAS_SHARE holds the bias mirrors and the
-  two CMFB circuits, which the opamp issue draws.
-"""
+"""The sizer's search over device choices, currents, the Miller capacitor and Rz on the half-circuit model."""
 
 from __future__ import annotations
 
@@ -24,10 +9,10 @@ import numpy as np
 
 from gurpa.sizing import area as AREA
 from gurpa.sizing import caps as CAPS
-from gurpa.sizing.devices import Choice, OpPoint, choose, mirror_factors
 from gurpa.sizing import halfcircuit as HC
-from gurpa.sizing.model import (BIAS, RESIDUE_MAX, CornerCase, dc_gain_db, half_noise, half_params, headroom,
-                                 ENVELOPE_NS, cases, pm_screen, prepare, settle, settle_worst)
+from gurpa.sizing.devices import Choice, OpPoint, choose, mirror_factors
+from gurpa.sizing.model import (BIAS, ENVELOPE_NS, RESIDUE_MAX, CornerCase, cases, dc_gain_db, half_noise, half_params,
+                                headroom, pm_screen, prepare, settle, settle_worst)
 from gurpa.sizing.network import bound_network, rppd_factor
 from gurpa.tables import TableError
 
@@ -40,8 +25,16 @@ I1_GRID = np.geomspace(30e-6, 1.2e-3, 28)
 I2_GRID = np.geomspace(30e-6, 1.2e-3, 28)
 # Rz in units of 1/gm_cs at the slowest corner: 1 puts the zero at infinity there, more moves it into the left
 # half-plane at every corner, towards the second pole
-CC_PASSES = 8
 RZ_FACTORS = np.array([1.25, 1.75, 2.5])
+RANK_CC_LADDER = np.array([0.7, 1.0, 1.4])
+RANK_RZ_FACTORS = np.array([1.75])
+RANK_STRIDE = 4           # the ranking takes every fourth current of each grid
+STEP_NS = 0.005           # ns, the time-stepped check's step
+FULL_CHECK_STEPS = 3      # boundary point and the next i2 values up, checked at every corner
+# Miller capacitor candidates in units of beta gm1 C_L / gm2 at tt (the one-pole crossover on the second pole)
+CC_LADDER = np.array([0.5, 0.7, 1.0, 1.4, 2.0])
+# candidates whose closed-form margin at the fastest corner reads this far under the target are not simulated
+PM_SCREEN_DEG = 10.0
 
 # device choices searched: (gm/ID at tt, L in um)
 CHOICES = {
@@ -274,9 +267,6 @@ def quick_areas(spec, tg: Targets, pairs: list, cases=None) -> np.ndarray:
     return out
 
 
-RANK_CC_LADDER = np.array([0.7, 1.0, 1.4])
-RANK_RZ_FACTORS = np.array([1.75])
-RANK_STRIDE = 4           # the ranking takes every fourth current of each grid
 def point_model(spec, pt: Point, k: int) -> tuple[dict, dict]:
     """The model of a search point at corner k: the prepare() result and the half circuit with every switch at
     its bound (the crossover from the half circuit's own loop)."""
@@ -293,7 +283,6 @@ def point_model(spec, pt: Point, k: int) -> tuple[dict, dict]:
     return pr, half_params(pr, pt.cc, rz, bound_network(pt.array, c, spec.next_scale, float(fc)))
 
 
-STEP_NS = 0.005
 
 
 def stepped_check(spec, pt: Point, corners=None) -> dict:
@@ -316,12 +305,6 @@ def stepped_check(spec, pt: Point, corners=None) -> dict:
         out[c.name] = (closed, float(np.max(np.abs(e[:, w]))) / full)
     return out
 
-
-FULL_CHECK_STEPS = 3      # boundary point and the next i2 values up, checked at every corner
-# Miller capacitor candidates in units of beta gm1 C_L / gm2 at tt (the one-pole crossover on the second pole)
-CC_LADDER = np.array([0.5, 0.7, 1.0, 1.4, 2.0])
-# candidates whose closed-form margin at the fastest corner reads this far under the target are not simulated
-PM_SCREEN_DEG = 10.0
 
 
 def _take(pr: dict, idx) -> dict:
