@@ -56,7 +56,7 @@ not built or not met yet, with its reason; there is no release while it holds a 
 | `gurpa/spec.py` | the typed specification (dataclasses), loaded from `specs/*.toml` and checked on load |
 | `gurpa/design.py` | the typed design (dataclasses), loaded from `designs/*.toml` and checked on load |
 | `gurpa/tables.py` | device tables of sg13_hv_nmos and sg13_hv_pmos: ngspice sweeps, build, loading, look-up |
-| `gurpa/sizing/` | the sizer: capacitors, opamp, area model, predictions, report |
+| `gurpa/sizing/` | the sizer: capacitors (`caps.py`), device look-ups (`devices.py`), the stage per corner (`model.py`) and its amplifying phase as a half circuit (`halfcircuit.py`), the switch network per corner (`network.py`), the search (`opamp.py`), bias and switches, area model, predictions, report |
 | `gurpa/placement.py` | the array's cell name, port order, net table and unit placement: the one source that the writers, checks and benches share |
 | `gurpa/netlist/` | SPICE writers, one per cell (`caparray_spice.py`; `opamp_spice.py`, which also holds the opamp's circuit as a list that the layout draws) |
 | `gurpa/layout/` | klayout.db GDS writers (`caparray_gds.py`, `opamp_gds.py`; `build.py` is the entry under `klayout -zz -r`) |
