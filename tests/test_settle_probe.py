@@ -13,6 +13,7 @@ import pytest
 from gurpa.measure import settle_probe as SP
 from gurpa.measure import settle_probe_post as POST
 from gurpa.measure._post_io import PostError
+from gurpa.netlist.opamp_spice import write_opamp
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "settle_probe"
@@ -184,8 +185,9 @@ def test_committed_results():
 
 def test_real_run_tt(design, spec, tmp_path):
     root = tmp_path / "settle_probe"
+    opamp = write_opamp(design, tmp_path / "spice")
     SP.write_probe(str(ROOT / "designs" / "stage1.toml"), str(ROOT / "specs" / "stage1.toml"),
-                   str(ROOT / "build" / "tables"), str(ROOT / "build" / "spice" / "cfcs_opamp.spice"), root)
+                   str(ROOT / "build" / "tables"), str(opamp), root)
     manifest = json.loads((root / POST.MANIFEST).read_text())
     entry = next(e for e in manifest["tran"] if e["run"] == "tt/bound_p098_d1_zero")
     manifest["tran"], manifest["noise"] = [entry], []
