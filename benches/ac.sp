@@ -1,6 +1,6 @@
 * ac: open-loop differential gain of cfcs_opamp, its inputs held at VCMI by a low-passed loop from the outputs
-* gmin stepping fails on the extracted cell at some corners, and ngspice's transient fallback is slow and can stop
-* short of the operating point, so the operating point is found by source stepping alone.
+* gmin stepping is skipped: on the extracted cell it fails at every corner and leaves ngspice's transient fallback,
+* which is slow and can stop short of the operating point, to find it; source stepping comes first.
 .option gminsteps=0
 * supplies and levels
 VDD vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * loop: loop gain of the amplifying phase, differential and common mode, by a probe in each output
-* The operating point is found by source stepping alone (see benches/ac.sp).
+* gmin stepping is skipped, as in benches/ac.sp.
 .option gminsteps=0
 * supplies and levels
 VDD vdd 0 {vdd}

@@ -106,9 +106,35 @@ ports, so that they cut the common-mode loop as well; driven in antiphase they g
 phase the common-mode loop, and gurpa.measure.loop_post forms each loop gain by Tian's formula from the two runs.
 The sweep starts at 1 kHz, where the loop gain is within 45 deg of positive real.
 
-Both decks find their operating point by source stepping alone (`.option gminsteps=0`). On the resized cell gmin
-stepping failed at every corner, and ngspice's transient fallback took about 8 CPU-minutes for the loop bench at
-ff_cold (run so-9) and stopped 1.4 deg of margin away from the operating point that source stepping finds.
+Both decks skip gmin stepping (`.option gminsteps=0`). On the resized cell it failed at every corner, and
+ngspice's transient fallback then took about 8 CPU-minutes for the loop bench at ff_cold (run so-9) and stopped 1.4
+deg of margin away from the operating point that source stepping finds. Source stepping now comes first; where it
+fails too, the transient fallback remains (the ac bench at tt, with a balanced state whose gain lies within 0.08 dB
+of the operating point's; at the cross corner ss_cold the loop bench's first run sits on it, run cross-1).
+
+## Cross corners
+
+Run cross-1 (tests/cases/cross_corners_0a173d3.csv): signoff's ac and loop decks of run so-10 on the extracted
+cells with their corner lines changed, once, outside CI. The two passive cases were run at 27 C and 3.3 V, and at
+-40 C, 3.3 V and 125 C, 3.0 V as well.
+
+| case | mos | temp C | VDD V | res, cap | DC gain dB | pm_deg | cm_pm_deg |
+|---|---|---|---|---|---|---|---|
+| ss_cold | ss | -40 | 3.3 | typ | 90.33 | 61.99 | 84.70 |
+| ff_hot_low | ff | 125 | 3.0 | typ | 86.82 | 62.03 | 80.31 |
+| ss_passive_bcs | ss | 27 | 3.3 | bcs | 90.30 | 58.74 | 79.10 |
+| ff_passive_wcs | ff | 27 | 3.3 | wcs | 88.83 | 64.44 | 85.40 |
+| ss_passive_bcs, cold | ss | -40 | 3.3 | bcs | 90.24 | 59.17 | 81.36 |
+| ss_passive_bcs, hot | ss | 125 | 3.0 | bcs | 88.77 | 56.71 | 76.47 |
+| ff_passive_wcs, cold | ff | -40 | 3.3 | wcs | 88.32 | 61.32 | 87.09 |
+| ff_passive_wcs, hot | ff | 125 | 3.0 | wcs | 86.91 | 65.62 | 83.43 |
+
+Every row holds; the least margin is 56.71 deg with slow devices, small passives, 125 C and 3.0 V, 1.7 deg above
+the row. At ss_cold and the cold passive case the loop deck's transient state is no operating point (outputs at
+1.02 and 2.00 V), so the table gives the figures of the same deck with a .nodeset of that state, from which Newton
+reaches the operating point. The settle probe ran at the two passive cases that have device tables (125 C, 3.0 V
+and -40 C): its worst error at 18 ns is -84.1 and -95.6 uV. The other cross cases have no tables, so the probe's
+switch resistances cannot be looked up there.
 
 ## The first stage's CMFB and the output common mode
 

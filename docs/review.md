@@ -44,6 +44,7 @@ Runs named below:
 | op-2 | ngspice operating point of the schematic cfcs_opamp in the ac bench's circuit at tt, commit dd52608 (docs/opamp-stage1.md) | 2026-12-21 |
 | so-9 | `signoff run signoff/cfcs_stage1.toml` on commit 33758d1, 8 cores: 9 min 14 s wall, the loop bench at ff_cold on ngspice's transient fallback for most of it; pm 57.45 deg at ff_cold from that operating point | 2026-12-21 |
 | so-10 | `signoff run signoff/cfcs_stage1.toml` on commit dd52608 (operating points by source stepping), 8 cores: 47.1 s wall, 3.4 CPU-min; drc, lvs, pex pass; opamp_gain 88.19 to 89.81 dB, pm_deg 57.62 to 65.38 deg, cm_pm_deg 76.39 to 83.53 deg, predict_gain 1.55 to 2.75 dB, array_ratio 0.00192 to 0.00233 % | 2026-12-21 |
+| cross-1 | signoff's ac and loop decks of so-10 with their corner lines changed to ss_cold, ff_hot_low, ss_passive_bcs and ff_passive_wcs (and the passive cases at -40 C and at 125 C, 3.0 V), one run at a time; the settle probe at the two passive cases with tables (tests/cases/cross_corners_0a173d3.csv; docs/opamp-stage1.md) | 2026-12-21 |
 | bench-1 | `make bench` at commit 1142e60: gurpa size 3 times, 8.65 s CPU per run on average, 9.29 s the largest | 2026-12-21 |
 
 ## Design review of the plan (R1-R12)
