@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from gurpa.sizing import halfcircuit as HC
-from gurpa.sizing.model import cases, settle
+from gurpa.sizing.model import conversion_cases, settle
 from gurpa.sizing.predict import corner_model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,7 +34,7 @@ def model_cases(design, spec, corner: str, r_top: str) -> dict:
     p = m["p"] if r_top == "bound" else dict(m["p"], r_top=HC.R_MIN_OHM)
     s = settle(m["pr"], p, m["pr"]["i1"], spec.settle_window * 1e9)
     out = {}
-    for (vin_h, _, pred_h, _), row in zip(cases(spec.vref), s["cases"]):
+    for (vin_h, _, pred_h, _), row in zip(conversion_cases(spec.vref), s["cases"]):
         out[(NAMES[round(2 * vin_h, 2)], "zero" if pred_h == 0 else "opposite")] = row
     return out
 

@@ -15,8 +15,7 @@ N_STATES = len(STATES)
 C_UNIT, G_UNIT = 1e12, 1e3
 G_LEAK_S = 1e-9          # the summing node's DC path, as the benches' 1 Gohm
 R_MIN_OHM = 1.0
-# ramp steps of the slewing segment: T of the ramp is bracketed by the two stages' charge over their current
-HOLD_S = 200e-9
+HOLD_S = 200e-9          # the held twin's PHI2
 
 PARAMS = ("gm1", "gm_nc", "c_a", "g_x", "c_x", "rz", "cc", "gm2", "g_o", "c_o", "c_sense", "c1", "c2", "c_sum",
           "r_fb", "r_ref", "c_next", "cp_next", "r_bot", "r_top", "c_fb", "c_ref")
@@ -130,19 +129,6 @@ def initial_state(shape, vin_h, pred_h):
     x0[..., B2] = vin_h
     x0[..., NB] = pred_h
     return x0
-
-
-def response(modes: Modes, vin_h, u_ref, pred_h, times_ns, node: int = OUT):
-    """Node voltage at times_ns after PHI2 rises, the loop linear throughout."""
-    x0 = initial_state(modes.shape, vin_h, pred_h)
-    y0 = modes.modal(x0)
-    beta = modes.modal(modes.forced(u_ref))
-    y = _evolve(modes, y0, beta, np.broadcast_to(np.asarray(times_ns, dtype=float), modes.shape + np.shape(times_ns)))
-    return np.real(np.einsum("...k,...tk->...t", modes.vec[..., node, :], y))
-
-
-def held(modes: Modes, vin_h, u_ref, pred_h, node: int = OUT):
-    return response(modes, vin_h, u_ref, pred_h, [HOLD_S * 1e9], node=node)[..., 0]
 
 
 class SlewModes(Modes):
@@ -288,11 +274,6 @@ class Loop:
     def at(self, freqs_hz):
         s = 2j * np.pi * np.asarray(freqs_hz, dtype=float) * 1e-9
         return np.sum(self.res[..., None, :] / (s[:, None] - self.poles[..., None, :]), axis=-1)
-
-
-def loop_gain(p: dict, freqs_hz):
-    """Return ratio of the input pair's transconductance, L(j 2 pi f) (..., nf): positive at low frequency."""
-    return Loop(p).at(freqs_hz)
 
 
 def margin(p: dict, f_lo: float = 1e5, f_hi: float = 2e10, per_decade: int = 12):

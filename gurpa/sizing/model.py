@@ -119,7 +119,7 @@ ENVELOPE_NS = (16.0, 18.5)        # from PHI2's rise: the envelope runs to the e
 ENVELOPE_POINTS = 11
 
 
-def cases(vref: float):
+def conversion_cases(vref: float):
     """(vin_h, u_ref_h, pred_h, r) of every conversion and predecessor: the next stage's load from 0 V and from the
     opposite residue."""
     out = []
@@ -132,31 +132,27 @@ def cases(vref: float):
 
 def settle_worst(pr: dict, p: dict, i1, window_ns: float) -> dict:
     """settle() with the next stage's PHI1E gate at its bound and at 1 ohm, the worse of the two per point: the
-    gate is not sized yet, and less resistance damps the load less."""
+    gate is not sized yet, and less resistance damps the load less. The cases of both loads are listed, the bound's
+    first."""
     a = settle(pr, p, i1, window_ns)
     b = settle(pr, dict(p, r_top=HC.R_MIN_OHM), i1, window_ns)
-    worse = b["env_frac"] > a["env_frac"]
-    out = dict(a)
-    out["env_frac"] = np.maximum(a["env_frac"], b["env_frac"])
-    out["window_frac"] = np.maximum(a["window_frac"], b["window_frac"])
-    out["cases"] = a["cases"] if not np.any(worse) else b["cases"] if np.all(worse) else a["cases"]
-    out["short"] = b
-    return out
+    return dict(a, env_frac=np.maximum(a["env_frac"], b["env_frac"]),
+                window_frac=np.maximum(a["window_frac"], b["window_frac"]), cases=a["cases"] + b["cases"])
 
 
 def settle(pr: dict, p: dict, i1, window_ns: float) -> dict:
-    """Settling of every case of cases() from PHI2's rise: a slewing segment with the input pair at its branch
+    """Settling of every case of conversion_cases() from PHI2's rise: a slewing segment with the input pair at its branch
     current, then the linear half circuit by residues from the state it hands over. Returns per case the error at
     the window, the held error (the loop held to HC.HOLD_S), the envelope over ENVELOPE_NS and the end of the
     slewing segment, and the worst of each."""
     modes = HC.Modes(p)
     slew = HC.SlewModes(p)
     env_t = np.linspace(*ENVELOPE_NS, ENVELOPE_POINTS)
-    rows_in = [(vin, u, pred, r / 2) for vin, u, pred, r in cases(pr["vref"])]
+    rows_in = [(vin, u, pred, r / 2) for vin, u, pred, r in conversion_cases(pr["vref"])]
     v, ts, v_held = HC.settle_cases(modes, slew, i1, rows_in, np.append(env_t, window_ns))
     rows = []
     worst_env = worst_w = 0.0
-    for k, (vin_h, u_h, pred_h, r) in enumerate(cases(pr["vref"])):
+    for k, (vin_h, u_h, pred_h, r) in enumerate(conversion_cases(pr["vref"])):
         e = 2 * v[k] - r
         env = np.max(np.abs(e[..., :-1]), axis=-1)
         e_w = e[..., -1]

@@ -11,8 +11,8 @@ from gurpa.sizing import area as AREA
 from gurpa.sizing import caps as CAPS
 from gurpa.sizing import halfcircuit as HC
 from gurpa.sizing.devices import Choice, OpPoint, choose, mirror_factors
-from gurpa.sizing.model import (BIAS, ENVELOPE_NS, RESIDUE_MAX, CornerCase, cases, dc_gain_db, half_noise, half_params,
-                                headroom, pm_screen, prepare, settle, settle_worst)
+from gurpa.sizing.model import (BIAS, ENVELOPE_NS, RESIDUE_MAX, CornerCase, conversion_cases, dc_gain_db, half_noise,
+                                half_params, headroom, pm_screen, prepare, settle, settle_worst)
 from gurpa.sizing.network import bound_network, rppd_factor
 from gurpa.tables import TableError
 
@@ -296,7 +296,7 @@ def stepped_check(spec, pt: Point, corners=None) -> dict:
             continue
         pr, p = point_model(spec, pt, k)
         closed = float(settle(pr, p, pr["i1"], spec.settle_window * 1e9)["env_frac"])
-        rows = np.array(cases(spec.vref))
+        rows = np.array(conversion_cases(spec.vref))
         pb = {key: np.full(len(rows), v) if key == "gm1" else v for key, v in p.items()}
         t, v, _ = HC.stepped(pb, pr["i1"], np.inf, rows[:, 0], rows[:, 1], rows[:, 2], hi, STEP_NS)
         e = 2 * v - rows[:, 3:4]

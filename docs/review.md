@@ -39,7 +39,7 @@ Runs named below:
 | sw-c | tests/cases/switch_cap.sp: a 10 um hv NMOS and PMOS that are on, channel 1.5 V, tt: 11.1 and 9.1 fF on one terminal with the other held | 2026-12-21 |
 | sim-2 | `signoff sim signoff/cfcs_stage1.toml loop --schematic` on a design of the resize's search (12 + 12 units, never committed): pm 57.0 to 65.0 deg; the half circuit without the PHI2 gates' capacitance read 4.5 to 8 deg more, with it within 0.3 deg | 2026-12-21 |
 | size-3 | `python3 -m gurpa size specs/stage1.toml` with the half-circuit model (commits adfa77e to 1142e60; the design file of 33758d1) | 2026-12-21 |
-| predict-3 | `python3 -m gurpa predict designs/stage1.toml` at commit dd52608 (build/predict/stage1.csv) | 2026-12-21 |
+| predict-3 | `python3 -m gurpa predict designs/stage1.toml` at commit dd52608 (build/predict/stage1.csv); the held-error column takes the worse of both loads from the commit that follows 20f6f78 (tt_hot 0.00541 against 0.00540 %) | 2026-12-21 |
 | probe-2 | the settle probe of the resized stage (commit 33758d1), 106 runs, 385 s ngspice CPU on 6 jobs (tests/cases/settle_probe_33758d1.csv, settle_probe_noise_33758d1.csv) | 2026-12-21 |
 | op-2 | ngspice operating point of the schematic cfcs_opamp in the ac bench's circuit at tt, commit dd52608 (docs/opamp-stage1.md) | 2026-12-21 |
 | so-9 | `signoff run signoff/cfcs_stage1.toml` on commit 33758d1, 8 cores: 9 min 14 s wall, the loop bench at ff_cold on ngspice's transient fallback for most of it; pm 57.45 deg at ff_cold from that operating point | 2026-12-21 |

@@ -77,7 +77,7 @@ average, 9.29 s the largest, against the 10 s budget.
 | tt | 88.13 | 0.00515 | 0.00589 | 0.00468 | 90.3 (65.8, 61.9) | 64.0 | 194.1 |
 | ss_hot | 87.05 | 0.00861 | 0.00942 | 0.00527 | 103.0 (72.0, 73.7) | 67.6 | 141.3 |
 | ff_cold | 85.45 | 0.00647 | 0.00673 | 0.00640 | 82.8 (61.3, 55.7) | 61.1 | 229.6 |
-| tt_hot | 86.90 | 0.00548 | 0.00743 | 0.00540 | 112.4 (79.9, 79.0) | 60.0 | 151.8 |
+| tt_hot | 86.90 | 0.00548 | 0.00743 | 0.00541 | 112.4 (79.9, 79.0) | 60.0 | 151.8 |
 
 The noise is taken with the next stage's PHI1E gate at its bound, as the next stage loads the stage. The design
 no longer sits on a noise bound: the envelope and the phase margin bind the currents and Cc.
