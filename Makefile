@@ -94,7 +94,7 @@ check-layout: layout
 pytest: install tables
 	$(PYTHON) -m pytest -q
 
-signoff-cfcs_stage1: spice layout
+signoff-cfcs_stage1: spice layout $(PREDICT)
 	signoff run signoff/cfcs_stage1.toml
 
 signoff: signoff-cfcs_stage1

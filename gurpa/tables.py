@@ -69,7 +69,7 @@ Build (python3 -m gurpa.tables build, 108 decks, this machine, ngspice-45):
 |---|---|---|---|
 | 0, 0.5, 1.0 V | 8 (three runs) | 31 s .. 35 s | 195 s .. 204 s (3.2 .. 3.4 CPU-min) |
 | 0, 0.5, 1.0 V | 2 | 100 s | 183 s (3.1 CPU-min) |
-| 0, 0.5, 1.0, 2.0 V | 6 (run tables-2, docs/review.md) | 42.9 s | 219 s (3.65 CPU-min, the Python side included) |
+| 0, 0.5, 1.0, 2.0 V | 6 (run tables-2, doc/design_review.rst) | 42.9 s | 219 s (3.65 CPU-min, the Python side included) |
 
 VSB 2.0 V serves the switch sizer (a transmission gate's channel reaches 2.05 V). The 3192 AC analyses take most
 of a deck's time; ngspice reads /proc/meminfo at each analysis. With three VSB points, the tables of the 8-job and

@@ -55,7 +55,7 @@ def test_cfcs_tolerance_first_order():
 
 
 def test_array_area_is_the_drawn_boundary_of_run_so2():
-    # run so-2 (docs/review.md): cfcs_caparray of 8 + 8 units of 7 um, PR boundary 6059.09 um2
+    # run so-2 (doc/design_review.rst): cfcs_caparray of 8 + 8 units of 7 um, PR boundary 6059.09 um2
     assert array_area_m2(7e-6, 7e-6, 4, 8, 0.78e-6, 1.0e-6) * 1e12 == pytest.approx(6059.09, abs=0.01)
 
 

@@ -18,7 +18,7 @@ The voltage sources carry the operating point at 0 V; the current sources inject
     iprb_p 0 ld_p dc 0 ac 0
     iprb_n 0 ld_n dc 0 ac 0
 
-One probe in a fully differential loop measures neither loop (design review R6, docs/review.md): the loop seen
+One probe in a fully differential loop measures neither loop (design review R6, doc/design_review.rst): the loop seen
 from one output holds both modes. Driven in antiphase (+1, -1) the two probes give the differential loop, driven in
 phase (+1, +1) the common-mode loop. Every loop must pass through the probes: a common-mode feedback circuit that
 senses the output inside the cell, ahead of op_p and op_n, closes without them, and T_cm then holds only the

@@ -39,7 +39,7 @@ SIGMAS_OF_DELTA_MAX = 3.0
 # the 0.1 % habit: 0.1 % at 3 sigma of Delta
 HABIT_SIGMA_DELTA = 1e-3 / 3
 
-# Top-plate parasitic of the array per unit, from pex-2 of the 7 um array (docs/review.md F2): C(TOPP, VSS) =
+# Top-plate parasitic of the array per unit, from pex-2 of the 7 um array (doc/design_review.rst F2): C(TOPP, VSS) =
 # 18.19 fF plus twice C(TOPP, TOPN) = 7.93 fF (the differential signal sees the coupling doubled), over the 16
 # units of one side: 2.128 fF per unit at a 8.8 um pitch. Scaled by the unit pitch (straps over the columns).
 CP_UNIT_F = (18.19e-15 + 2 * 7.93e-15) / 16
@@ -91,7 +91,7 @@ def arrangement(n: int, unit: float) -> tuple[int, int] | None:
 
     cols is a multiple of 4 (sides P N N P). rows is even: the placement then alternates C1 and C2 down each
     column, so each column holds as many C1 as C2 units and their bottom-plate wiring is alike. The 5 x 8 array
-    of 10 + 10 units (run so-3, docs/review.md) read 0.0107 % to 0.0130 % on array_ratio against its 0.005 % row.
+    of 10 + 10 units (run so-3, doc/design_review.rst) read 0.0107 % to 0.0130 % on array_ratio against its 0.005 % row.
     """
     best = None
     for cols in range(4, 4 * n + 1, 4):

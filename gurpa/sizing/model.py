@@ -12,7 +12,7 @@ from gurpa.sizing import halfcircuit as HC
 from gurpa.sizing.caps import K_B
 
 # Drain capacitance per metre of width at VDS = 1 V, gate at 0.85 V, tt 27 C, from the AC drain current of one
-# 10 um device (docs/review.md, probe-C): 6.77 fF (nmos) and 4.45 fF (pmos) at L 0.45 um, within 3 % at L 1 and
+# 10 um device (doc/design_review.rst, probe-C): 6.77 fF (nmos) and 4.45 fF (pmos) at L 0.45 um, within 3 % at L 1 and
 # 2 um. The tables hold no drain capacitance; this figure stands for it at every corner.
 C_DRAIN_PER_W = {"sg13_hv_nmos": 0.66e-9, "sg13_hv_pmos": 0.44e-9}   # F/m
 RESIDUE_MAX = 1.1          # |r| / Vref of the comparator-error conversion

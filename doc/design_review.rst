@@ -28,12 +28,12 @@ Runs named below:
 | ci-10 | `.ci/run` on a clean clone of main at commit f37c06c, beside ../shared, 8 cores, empty HOME: 354 passed, 1 expected failure (the listed miss of F8); check-design passes; SIGNOFF OPEN; 163.7 s wall, 6.41 CPU-min | 2026-12-21 |
 | predict-2 | `python3 -m gurpa predict designs/stage1.toml` on the design of size-2 | 2026-12-21 |
 | so-5 | `signoff run signoff/cfcs_stage1.toml` on the array of size-2 (8 rows x 8 columns), 8 cores: drc, lvs, pex pass; array_ratio 0.00211 % (tt), 0.00192 % (ss_hot), 0.00233 % (ff_cold), 0.00232 % (tt_hot); area 8411.8 um2 | 2026-12-21 |
-| op-1 | ngspice operating point of the schematic cfcs_opamp in the ac bench's circuit at tt, commit 3daa1fa (docs/opamp-stage1.md, devices at tt) | 2026-12-21 |
+| op-1 | ngspice operating point of the schematic cfcs_opamp in the ac bench's circuit at tt, commit 3daa1fa (doc/opamp-stage1.md, devices at tt) | 2026-12-21 |
 | sim-1 | `signoff sim signoff/cfcs_stage1.toml ac --schematic` and `... loop --schematic`, commit 3daa1fa: gain 90.40-93.17 dB, pm 79.6-87.7 deg, cm pm 88.4-95.2 deg | 2026-12-21 |
-| so-6 | `signoff run signoff/cfcs_stage1.toml` on the working tree that became commit 91eda55 (the first cfcs_opamp layout, 11,678 um2), 8 cores, 38.6 s wall: drc, lvs, pex pass for both cells; opamp_gain, phase_margin, cm_phase_margin, predict_gain and array_ratio met at the four corners (docs/opamp-stage1.md) | 2026-12-21 |
+| so-6 | `signoff run signoff/cfcs_stage1.toml` on the working tree that became commit 91eda55 (the first cfcs_opamp layout, 11,678 um2), 8 cores, 38.6 s wall: drc, lvs, pex pass for both cells; opamp_gain, phase_margin, cm_phase_margin, predict_gain and array_ratio met at the four corners (doc/opamp-stage1.md) | 2026-12-21 |
 | so-7 | `signoff run signoff/cfcs_stage1.toml` on commit 9108042 (the compacted cfcs_opamp, 63.45 x 107.82 um = 6,840.9 um2), 8 cores, 30.5 s wall: drc, lvs, pex pass; opamp_gain 90.41-93.17 dB, pm_deg 76.97-85.37 deg, cm_pm_deg 85.52-92.73 deg, predict_gain 0.59-2.22 dB, array_ratio as in so-5 | 2026-12-21 |
 | so-8 | `signoff run signoff/cfcs_stage1.toml` on commit c59bc00, 8 cores, 41.0 s wall: the figures of so-7; faults no_guard_ring and no_pair_ring caught, c2p_wire_3um open (the listed miss) | 2026-12-21 |
-| tran-1 | a transient probe deck (not kept): benches/loop.sp on the schematic netlists with VCMO stepped by 50 mV at 100 ns and VREFP by 100 mV at 200 ns, tran 0.05 ns to 400 ns, at tt, ff_cold and tt_hot, commit f06ac1e (docs/opamp-stage1.md) | 2026-12-21 |
+| tran-1 | a transient probe deck (not kept): benches/loop.sp on the schematic netlists with VCMO stepped by 50 mV at 100 ns and VREFP by 100 mV at 200 ns, tran 0.05 ns to 400 ns, at tt, ff_cold and tt_hot, commit f06ac1e (doc/opamp-stage1.md) | 2026-12-21 |
 | fault-ring | `signoff run signoff/cfcs_stage1.toml --only faults` with the fault no_pair_ring added: no_guard_ring and no_pair_ring caught, c2p_wire_3um open (the listed miss) | 2026-12-21 |
 | probe-1 | `make -C benches/probes settle-probe` on the design of 8711384: the schematic cfcs_opamp in a stage of ideal switches and capacitors, 48 transients with held twins and the noise of PHI2 and PHI1 at tt and tt_hot, 296 s ngspice CPU (tests/cases/settle_probe_8711384.csv) | 2026-12-21 |
 | sw-c | tests/cases/switch_cap.sp: a 10 um hv NMOS and PMOS that are on, channel 1.5 V, tt: 11.1 and 9.1 fF on one terminal with the other held | 2026-12-21 |
@@ -41,17 +41,17 @@ Runs named below:
 | size-3 | `python3 -m gurpa size specs/stage1.toml` with the half-circuit model (commits adfa77e to 1142e60; the design file of 33758d1) | 2026-12-21 |
 | predict-3 | `python3 -m gurpa predict designs/stage1.toml` at commit dd52608 (build/predict/stage1.csv); the held-error column takes the worse of both loads from the commit that follows 20f6f78 (tt_hot 0.00541 against 0.00540 %) | 2026-12-21 |
 | probe-2 | the settle probe of the resized stage (commit 33758d1), 106 runs, 385 s ngspice CPU on 6 jobs (tests/cases/settle_probe_33758d1.csv, settle_probe_noise_33758d1.csv) | 2026-12-21 |
-| op-2 | ngspice operating point of the schematic cfcs_opamp in the ac bench's circuit at tt, commit dd52608 (docs/opamp-stage1.md) | 2026-12-21 |
+| op-2 | ngspice operating point of the schematic cfcs_opamp in the ac bench's circuit at tt, commit dd52608 (doc/opamp-stage1.md) | 2026-12-21 |
 | so-9 | `signoff run signoff/cfcs_stage1.toml` on commit 33758d1, 8 cores: 9 min 14 s wall, the loop bench at ff_cold on ngspice's transient fallback for most of it; pm 57.45 deg at ff_cold from that operating point | 2026-12-21 |
 | so-10 | `signoff run signoff/cfcs_stage1.toml` on commit dd52608 (operating points by source stepping), 8 cores: 47.1 s wall, 3.4 CPU-min; drc, lvs, pex pass; opamp_gain 88.19 to 89.81 dB, pm_deg 57.62 to 65.38 deg, cm_pm_deg 76.39 to 83.53 deg, predict_gain 1.55 to 2.75 dB, array_ratio 0.00192 to 0.00233 % | 2026-12-21 |
-| cross-1 | signoff's ac and loop decks of so-10 with their corner lines changed to ss_cold, ff_hot_low, ss_passive_bcs and ff_passive_wcs (and the passive cases at -40 C and at 125 C, 3.0 V), one run at a time; the settle probe at the two passive cases with tables (tests/cases/cross_corners_0a173d3.csv; docs/opamp-stage1.md) | 2026-12-21 |
+| cross-1 | signoff's ac and loop decks of so-10 with their corner lines changed to ss_cold, ff_hot_low, ss_passive_bcs and ff_passive_wcs (and the passive cases at -40 C and at 125 C, 3.0 V), one run at a time; the settle probe at the two passive cases with tables (tests/cases/cross_corners_0a173d3.csv; doc/opamp-stage1.md) | 2026-12-21 |
 | bench-1 | `make bench` at commit 1142e60: gurpa size 3 times, 8.65 s CPU per run on average, 9.29 s the largest | 2026-12-21 |
 
 ## Design review of the plan (R1-R12)
 
 | id | finding | test or run that covers it | last result |
 |---|---|---|---|
-| R1 | settle tested only small residues; the sizer must budget the static error \|r\|/(A*beta) | sizing side: the half circuit's settling (gurpa/sizing/halfcircuit.py) holds the finite gain, so every conversion's error carries its static part with its sign; tests/test_sizing.py::test_held_error_is_the_residue_over_one_plus_a_beta and tests/test_predict_hand.py::test_held_error_is_the_residue_over_one_plus_a_beta hold it to \|r\|/(1 + A beta). Bench side: settle bench with full-scale residues; fault half_input_pair must fail spec:settle | probe-2: the stage's worst error at 18 ns is 111.1 uV at ff_cold and 65.5 uV at ss_hot, most of it the held error of -90.7 and -81.0 uV (docs/sizing-stage1.md). Settle bench and fault: not built, pending |
+| R1 | settle tested only small residues; the sizer must budget the static error \|r\|/(A*beta) | sizing side: the half circuit's settling (gurpa/sizing/halfcircuit.py) holds the finite gain, so every conversion's error carries its static part with its sign; tests/test_sizing.py::test_held_error_is_the_residue_over_one_plus_a_beta and tests/test_predict_hand.py::test_held_error_is_the_residue_over_one_plus_a_beta hold it to \|r\|/(1 + A beta). Bench side: settle bench with full-scale residues; fault half_input_pair must fail spec:settle | probe-2: the stage's worst error at 18 ns is 111.1 uV at ff_cold and 65.5 uV at ss_hot, most of it the held error of -90.7 and -81.0 uV (doc/sizing-stage1.md). Settle bench and fault: not built, pending |
 | R2 | the settle row must read where the next stage samples (38.0 ns) | a bench test that the read instant equals the next stage's PHI1E fall | not built: settle bench pending |
 | R3 | the opamp ran open loop in PHI1; output reset and settle_mc | mc bench prints settle_error_pct per sample | not built: mc bench pending; see S1, S2 |
 | R4 | no corner had slow devices with large capacitors | every row at the four locked corners (tt, ss_hot, ff_cold, tt_hot); the sizer evaluates each corner of specs/stage1.toml with that corner's tables, capacitor factor and rppd section; tests/test_spec.py holds the spec's corners equal to the lock; tests/test_size_run.py checks the worst-corner picks in both orders | the lock check passes; size-3: the settling envelope binds at tt_hot (0.0100 % against 0.0125 %), the margin at tt_hot (60.0 deg, predict-3); array_ratio at all four corners (so-10); the specification rows are still pending |
@@ -72,7 +72,7 @@ pending row and is listed here.
 | id | case | check | result | rule for the part | status |
 |---|---|---|---|---|---|
 | S1 | uncancelled opamp offset makes settle_mc unreachable | probe-B: sigma(Vos) of an sg13_hv_nmos pair is 5.46 mV at 10u/0.45u and 1.69 mV at 40u/1u (A_VT 10.7 to 11.6 mV um); Vos/beta at beta = 0.45 exceeds 0.5 mV in 27 of 30 samples for both sizes; 3 sigma under 0.5 mV needs 75 uV, 20 400 um2 of gate per device (about 95 pF) | the case holds | as the plan decided after this review (architecture, section 7; design review S1, T1, T5): the base design keeps open-loop sampling, with the PHI1 reset of both opamp stages' outputs; the offset is a residue shift that the later stages' range takes; it counts in settle_mc and cancels in straddle; auto-zero in PHI1 is settle_mc attempts 2 and 3 | not built: rows gurpa:cells:cfcs_opamp, cfcs_stage1:spec:settle_mc, settle_offset |
-| S2 | capacitors sized by kT/C fail settle_mc through mismatch alone | probe-A on the present array (8 + 8 units of 7 um x 7 um per side): sigma(C2/C1 - 1) = 0.0748 % (P), 0.0756 % (N), hand figure 0.0714 %; at Vin = +0.02 Vref, d = 1 the error -0.98 V * delta exceeds 0.5 mV in 13 (P) and 15 (N) of 30 samples | the case holds: \|delta\| < 0.051 % is 0.71 sigma; 3 sigma needs sigma(delta) <= 0.017 %, about 6 900 um2 of MIM per capacitor, 570 units of 49 um2 in all, about 44 000 um2 of array at the present 8.8 um pitch, over the 40 000 um2 area row | as the plan decided after this review (architecture, section 6; design review S2, T5): the sizer sizes by kT/C and CFCS matching, does not size for settle_mc, prints the capacitance, area and current that settle_mc would need and predicts settle_mc with both terms; three attempts are recorded in docs/settle-mc-attempts.md and the row stays printed unmet with its best figure; the project's row settle_dyn gates the settling part under mismatch | not built: rows gurpa:sizing:capacitors, cfcs_stage1:spec:settle_mc, settle_dyn |
+| S2 | capacitors sized by kT/C fail settle_mc through mismatch alone | probe-A on the present array (8 + 8 units of 7 um x 7 um per side): sigma(C2/C1 - 1) = 0.0748 % (P), 0.0756 % (N), hand figure 0.0714 %; at Vin = +0.02 Vref, d = 1 the error -0.98 V * delta exceeds 0.5 mV in 13 (P) and 15 (N) of 30 samples | the case holds: \|delta\| < 0.051 % is 0.71 sigma; 3 sigma needs sigma(delta) <= 0.017 %, about 6 900 um2 of MIM per capacitor, 570 units of 49 um2 in all, about 44 000 um2 of array at the present 8.8 um pitch, over the 40 000 um2 area row | as the plan decided after this review (architecture, section 6; design review S2, T5): the sizer sizes by kT/C and CFCS matching, does not size for settle_mc, prints the capacitance, area and current that settle_mc would need and predicts settle_mc with both terms; three attempts are recorded in doc/settle-mc-attempts.md and the row stays printed unmet with its best figure; the project's row settle_dyn gates the settling part under mismatch | not built: rows gurpa:sizing:capacitors, cfcs_stage1:spec:settle_mc, settle_dyn |
 | S3 | resetting VS in the gap leaves the old charge on C1 and C2, so the boosted switch is overstressed | reading of the plan's clocking: at the end of PHI2 the bottom plates hold the stage output (C1) and a reference (C2), each within CM +/- 0.5 V per side; at the PHI1 edge they pull VS to that level, as the case says, though through the residue and reference rather than the old sample | the case holds | the boot bench loads VS with the extracted cfcs_network clocked through full cycles; the boost is bounded for a 1 V difference between the gate's input side and VS, or the bottom plates are reset before the gate rises | not built: bootstrap_switch:* |
 | S4 | sampling linearity is never measured through the stage's own PHI1 switches | reading of the plan: boot.sfdr_db loads the switch with capacitance only | the case holds for the plan | boot.sfdr_db is measured on the charge held by C1 and C2 behind the extracted PHI1 switches, at every corner; the PHI1 switches are boosted if 74 dB needs it | not built: bootstrap_switch:* and gurpa:sizing:switches |
 | S5 | with a fixed load, the PHI1 reset removes the worst step from the settle bench | reading of the plan: the next stage's capacitors return at PHI2 holding its previous residue and reference, not the reset level | the case holds | settle and mc connect the load through switches clocked as the next stage's PHI1 and PHI1E, and keep the previous charge on those capacitors until they reconnect | not built: cfcs_stage1:spec:settle, settle_mc |
@@ -103,7 +103,7 @@ pending row and is listed here.
 | id | finding | test or run that covers it | last result |
 |---|---|---|---|
 | U1 | The settling model read the error 4 to 5x low: a left-half-plane zero at the crossover leaves a doublet that a pole sum cannot hold | the closed loop's modes summed by residues (gurpa/sizing/halfcircuit.py); Rz a search variable chosen by the envelope; tests/test_sizing.py::test_doublet_slow_term_against_hand; tests/test_settle_model_probe.py against probe-2 | probe-2 against predict: 1.15 to 1.34 at tt, ff_cold and tt_hot, 1.62 and 2.37 at ss_hot (gurpa:misses:settle_model_ss_hot); the resized stage settles to 0.0056 % at worst in the probe |
-| U2 | Slewing assumed a 2 V step at the output | a slewing segment from the PHI1 reset with the pair at its branch current, its state handed to the linear loop; the next stage's load from 0 V and from the opposite residue | the closed form and the time-stepped macro-model agree within 0.1 % (size-3); the probe's slewing time 1.05 to 2.17 ns against the segment's end 1.07 to 1.41 ns (docs/sizing-stage1.md) |
+| U2 | Slewing assumed a 2 V step at the output | a slewing segment from the PHI1 reset with the pair at its branch current, its state handed to the linear loop; the next stage's load from 0 V and from the opposite residue | the closed form and the time-stepped macro-model agree within 0.1 % (size-3); the probe's slewing time 1.05 to 2.17 ns against the segment's end 1.07 to 1.41 ns (doc/sizing-stage1.md) |
 | U3 | The settle_mc prediction was untested | gurpa.sizing.predict.mc_terms; tests/test_predict_mc.py: the sized design's terms against the hand formulas, and the pick of the binding term with each term the larger | passes; 0.622 % predicted for the resized stage, the offset binding |
 | V1 | The model and its probe loaded the output through one switch | the next stage behind its bottom-plate switch and its PHI1E gate, at their bounds per corner (gurpa/sizing/network.py); the probe with that gate at its bound and at 1 mohm; the sizer takes the worse | probe-2 at ss_hot: 51.4 uV at the bound against 65.5 uV at 1 mohm at 18 ns |
 | V2 | The noise model read the probe low and left out the PHI2 gates | the Lyapunov noise of the half circuit with both PHI2 gates; tests/test_sizing.py::test_switch_noise_on_its_own_is_kt_over_c | probe-2 at tt_hot: 111.7 uVrms modelled against 120.6 uVrms, 7.4 % low (gurpa:misses:noise_model_3pct); the PHI2 gates give 3 % of the probe's amplified noise power |

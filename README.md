@@ -28,7 +28,7 @@ Other targets: `make tables`, `make design`, `make predict`, `make bench` (the s
 The sizer on its own: `python3 -m gurpa size specs/stage1.toml` prints what binds, the figures per corner, the
 capacitance that the 0.1 % matching habit and the settle_mc row would need, and writes `designs/stage1.toml`;
 `python3 -m gurpa predict designs/stage1.toml` prints and writes the predictions. The hand calculation beside the
-sizer's figures is `docs/sizing-stage1.md`.
+sizer's figures is `doc/sizing-stage1.md`.
 
 Tools the project needs on the machine: `klayout` (run with `KLAYOUT_PATH` at the kit's klayout folder for
 the SG13_dev PCells), `ngspice`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
@@ -68,9 +68,9 @@ not built or not met yet, with its reason; there is no release while it holds a 
 | `signoff/` | `NAME.toml`, the locked `NAME.limits.toml` copies, `pending` |
 | `tests/` | pytest; `cases/` inputs the project writes, `faults/` deliberate test-bug patches |
 | `benches/probes/` | probe simulations run with `make -C benches/probes`: the array's and the input pair's mismatch, and the settle probe (the schematic opamp in a stage of ideal switches, the second simulation the settling and noise model is held to) |
-| `docs/review.md` | the project's review table: each design-review finding, the test or run that covers it, its result |
-| `docs/sizing-stage1.md` | the hand calculation of the first stage at tt beside the sizer's output |
-| `docs/opamp-stage1.md` | the opamp: devices, bias and CMFB, gain and loop margins per corner against GURPA, the hand calculation of the poles at tt |
+| `doc/design_review.rst` | the project's review table: each design-review finding, the test or run that covers it, its result |
+| `doc/sizing-stage1.md` | the hand calculation of the first stage at tt beside the sizer's output |
+| `doc/opamp-stage1.md` | the opamp: devices, bias and CMFB, gain and loop margins per corner against GURPA, the hand calculation of the poles at tt |
 
 ## Status
 
@@ -81,7 +81,7 @@ What is built, and what is not:
 | typed design, capacitor array `cfcs_caparray`: SPICE, GDS, own layout checks, ratio bench | built; the array is the sized one |
 | opamp `cfcs_opamp`: SPICE, GDS, guard ring round the input pair, benches ac and loop | built |
 | signoff of `cfcs_stage1` (the array and the opamp: drc, lvs, pex, rows array_ratio, opamp_gain, phase_margin, cm_phase_margin, predict_gain, faults no_guard_ring, no_pair_ring and c2p_wire_3um) | runs in CI, ends SIGNOFF OPEN |
-| typed specification, device tables, sizer for capacitors, opamp (bias and CMFB included) and the PHI2 and PHI1E switches, predictions | built; the amplifying phase is a linear half circuit (settling by residues after a slewing segment, loop gain, noise) held to the settle probe (docs/sizing-stage1.md); the CFCS matching tolerance is the thesis's first-order figure; the search budgets bias and CMFB as a 20 % current share |
+| typed specification, device tables, sizer for capacitors, opamp (bias and CMFB included) and the PHI2 and PHI1E switches, predictions | built; the amplifying phase is a linear half circuit (settling by residues after a slewing segment, loop gain, noise) held to the settle probe (doc/sizing-stage1.md); the CFCS matching tolerance is the thesis's first-order figure; the search budgets bias and CMFB as a 20 % current share |
 | sizer for the bootstrapped switch | not built |
 | network, logic, the stage's top cell, its settle, noise, supply and mc benches | not built |
 | LEF, symbol, Verilog-A, datasheet | not built |

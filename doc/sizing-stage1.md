@@ -1,6 +1,6 @@
 # Sizing of cfcs_stage1
 
-The first stage as `gurpa size specs/stage1.toml` sized it (run size-3, docs/review.md; `designs/stage1.toml`):
+The first stage as `gurpa size specs/stage1.toml` sized it (run size-3, doc/design_review.rst; `designs/stage1.toml`):
 16 + 16 units of 6.5 um per side, a first stage of 350.9 uA per side, a second stage of 461.1 uA per side, a
 Miller capacitor of 1003 fF with a nulling resistor of 1271.6 ohm, 1.949 mA at tt with the 20 % bias share. The
 figures per corner come from `python3 -m gurpa predict designs/stage1.toml` (run predict-3,
@@ -157,7 +157,7 @@ at the output (sigma(Vos) 2.29 mV of m_in and m_load from the kit's Pelgrom para
 capacitors (sigma(Delta) 0.0544 %). tests/test_predict_mc.py holds both terms to the hand formulas and the pick of
 the binding term with each term the larger. From capacitors alone the row would need sigma(Delta) 0.0226 %: 3910
 um2 per capacitor, about 5.9 pF, 32527 um2 of array, and no current on the sizer's grid (to 12 mA per branch)
-settles that load. The three attempts of the plan (docs/settle-mc-attempts.md) are not run yet.
+settles that load. The three attempts of the plan (doc/settle-mc-attempts.md) are not run yet.
 
 ## Limits of the model
 

@@ -2,7 +2,7 @@
 
 The stage's opamp as `gurpa size` sized it (`designs/stage1.toml`, sections [opamp], [bias], [switches]), drawn by
 `gurpa/netlist/opamp_spice.py` (SPICE) and `gurpa/layout/opamp_gds.py` (GDS), and measured by the benches ac and
-loop on the extracted netlists (`signoff run signoff/cfcs_stage1.toml`). Runs are named in docs/review.md.
+loop on the extracted netlists (`signoff run signoff/cfcs_stage1.toml`). Runs are named in doc/design_review.rst.
 
 ## Circuit
 
@@ -25,7 +25,7 @@ Ports: VINP VINN VOUTP VOUTN SENSEP SENSEN VCMO IBIAS PHI1 VDD VSS. Three are ad
 | port | why |
 |---|---|
 | PHI1 | in PHI1 the cell shorts X1 to X2 (PMOS MSX, gate PHI1B from the inverter MIVP/MIVN) and VOUTP to VOUTN (NMOS MSO): design review T1, architecture section 7. The switches sit in the cell because X is a high-impedance node that wiring to the network would load. |
-| SENSEP, SENSEN | the output CMFB's sense resistors end on ports that the stage joins to VOUTP and VOUTN. The loop bench's probes sit on the load side of the outputs, so they cut the common-mode loop. With the sense inside the cell the CMFB closes ahead of the probes and the common-mode loop gain never reaches 0 dB (gurpa/measure/loop_post.py; docs/review.md F9). |
+| SENSEP, SENSEN | the output CMFB's sense resistors end on ports that the stage joins to VOUTP and VOUTN. The loop bench's probes sit on the load side of the outputs, so they cut the common-mode loop. With the sense inside the cell the CMFB closes ahead of the probes and the common-mode loop gain never reaches 0 dB (gurpa/measure/loop_post.py; doc/design_review.rst F9). |
 
 VINP drives VOUTP without inversion. In the amplifying phase the summing node of side P (TOPP) drives VINN.
 
@@ -84,7 +84,7 @@ signoff/cfcs_stage1.toml` on the extracted cfcs_opamp and cfcs_caparray, commit 
 | row | >= 75 | | <= 3 | | >= 55 | | >= 55 |
 
 Every row is met at every corner. The predicted margin is the loop gain of the half circuit
-(docs/sizing-stage1.md), measured at the output as the loop bench measures it; it reads 1.4 to 2.4 deg over the
+(doc/sizing-stage1.md), measured at the output as the loop bench measures it; it reads 1.4 to 2.4 deg over the
 extracted figure, the share of the wiring. The predicted gain reads 1.5 to 2.8 dB under the bench; the largest gap,
 ff_cold, comes from the bias voltage VBNC of the narrow diode MBNC (0.79 um), which the tables, drawn at 10 um,
 place 0.13 V low.
@@ -138,7 +138,7 @@ switch resistances cannot be looked up there.
 
 ## The first stage's CMFB and the output common mode
 
-No row reads the CMFB1 loop: it closes inside the cell, ahead of any probe. Run tran-1 (docs/review.md) stepped the
+No row reads the CMFB1 loop: it closes inside the cell, ahead of any probe. Run tran-1 (doc/design_review.rst) stepped the
 loop bench's circuit on the schematic of the design before the resize (commit f06ac1e): VCMO up by 50 mV at 100 ns, VREFP up by 100 mV at 200 ns, 0.05 ns step.
 
 | corner | X common mode, p-p at 350-400 ns | output common mode, p-p at 350-400 ns | output common mode above VCMO | differential output after the VREFP step |
@@ -153,7 +153,7 @@ loop answers) and then settles to its final value; its least value over 200-300 
 The output common mode sits 13 to 37 mV above VCMO: CMFB2's loop gain is finite (its pair drives diode loads). The sizer's headroom plan keeps 0.1 V above vdsat at the swing's ends; 37 mV of it is taken at
 ff_cold.
 
-Before the resize the sizer's margin read 9 to 12 deg under the extracted figure (docs/review.md F13), from a
+Before the resize the sizer's margin read 9 to 12 deg under the extracted figure (doc/design_review.rst F13), from a
 pole sum that counted the PMOS cascode node, off the signal path in a telescopic stage, and left out the PHI2
 gates' capacitance. The half circuit replaces it; its closed forms are tested in tests/test_sizing.py.
 
