@@ -15,8 +15,8 @@ GDS_OPAMP := $(BUILD)/gds/cfcs_opamp.gds
 GDS   := $(GDS_ARRAY) $(GDS_OPAMP)
 PY_SRC := $(wildcard gurpa/*.py gurpa/*/*.py)
 
-.PHONY: all install tools tables design predict check-design bench spice layout check-layout test pytest signoff \
-        signoff-cfcs_stage1 lock clean
+.PHONY: all install tools tables design predict check-design bench spice layout check-layout check-antenna test \
+        pytest signoff signoff-cfcs_stage1 lock clean
 
 all: install tables design predict spice layout
 
@@ -91,6 +91,10 @@ check-layout: layout
 	$(PYTHON) -m gurpa.checks.common_centroid $(GDS_ARRAY) || rc=1; \
 	exit $$rc
 
+# The kit's antenna rules on every built cell, each in its own run folder under build/antenna.
+check-antenna: layout
+	$(PYTHON) -m gurpa.checks.antenna --out $(BUILD)/antenna $(GDS)
+
 pytest: install tables
 	$(PYTHON) -m pytest -q
 
@@ -105,6 +109,7 @@ test: install tables
 	$(MAKE) all
 	$(MAKE) check-design
 	$(MAKE) check-layout
+	$(MAKE) check-antenna
 	$(MAKE) signoff
 	@echo "== signoff/pending: open items =="
 	@cat signoff/pending

@@ -61,6 +61,7 @@ not built or not met yet, with its reason; there is no release while it holds a 
 | `gurpa/netlist/` | SPICE writers, one per cell (`caparray_spice.py`; `opamp_spice.py`, which also holds the opamp's circuit as a list that the layout draws) |
 | `gurpa/layout/` | klayout.db GDS writers (`caparray_gds.py`, `opamp_gds.py`; `build.py` is the entry under `klayout -zz -r`) |
 | `gurpa/checks/` | the project's own layout checks: guard ring (array and input pair), common centroid |
+| `gurpa/checks/antenna.py` | the antenna check, which runs the kit's KLayout deck with its antenna rules only on every built cell, each in its own folder under `build/antenna` (`make check-antenna`, also run by `make test`) |
 | `gurpa/measure/` | measurements that benches run: the ratio bench of the array; the post scripts of the ac and loop benches |
 | `benches/` | ngspice decks that signoff runs on the extracted cells: `ac.sp` (opamp open loop), `loop.sp` (amplifying phase, differential and common-mode loop gain) |
 | `specs/` | typed specifications; `stage1.toml` holds the first stage's table, its load and corners |
