@@ -40,7 +40,7 @@ $(BUILD)/tables/.done: gurpa/tables.py
 	@touch $@
 
 # The sizer (gurpa/sizing/): designs/stage1.toml is generated from the specification and the tables, and committed.
-SIZE_SRC := $(wildcard gurpa/sizing/*.py) gurpa/spec.py gurpa/design.py gurpa/tables.py
+SIZE_SRC := $(wildcard gurpa/sizing/*.py gurpa/circuits/*.py gurpa/geometry/*.py) gurpa/spec.py gurpa/design.py gurpa/tables.py
 design: $(DESIGN)
 $(DESIGN): $(SPEC) $(BUILD)/tables/.done $(SIZE_SRC)
 	$(PYTHON) -m gurpa size $(SPEC) --tables $(BUILD)/tables --out $@

@@ -1,5 +1,4 @@
-* loop: loop gain of the amplifying phase, differential and common mode, by a probe in each output
-* gmin stepping is skipped, as in benches/ac.sp.
+* loop: loop gain of the amplifying phase, differential and common mode
 .option gminsteps=0
 * supplies and levels
 VDD vdd 0 {vdd}

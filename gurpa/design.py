@@ -18,9 +18,10 @@ GRID_M = 5e-9  # manufacturing grid of SG13G2, 5 nm
 # cap_cmim limits of the kit: MIM.a min width 1.14 um, MIM.g max area 5625 um2 per device.
 CMIM_MIN_SIDE_M = 1.14e-6
 CMIM_MAX_AREA_M2 = 5625e-12
-# The array's bottom-plate wiring (gurpa/layout/caparray_gds.py) runs two 1.0 um Metal4 wires, 0.3 um apart, under
-# each plate, with their via drops 0.2 um inside the plate's Metal5, which reaches 0.6 um beyond the MIM on each
-# side: unit_w >= 2 x 1.0 + 0.3 + 2 x 0.2 - 2 x 0.6 = 1.5 um. tests/test_layout.py holds the generator to it.
+# narrowest unit of the array
+# two 1.0 um Metal4 wires 0.3 um apart run under each plate, with their via drops 0.2 um inside the plate's Metal5,
+# which reaches 0.6 um beyond the MIM on each side, so unit_w >= 2 x 1.0 + 0.3 + 2 x 0.2 - 2 x 0.6 = 1.5 um
+# (gurpa/geometry/caparray.py, held by tests/test_layout.py)
 UNIT_MIN_W_M = 1.5e-6
 
 
@@ -67,7 +68,7 @@ OPAMP_DEVICES: dict[str, str] = {
 FIRST_STAGE = ("m_in", "m_ncas", "m_pcas", "m_load")   # carry i1 each; m_tail carries 2 i1; m_cs, m_sink i2
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim")
 
-# Devices of the opamp besides the signal path (gurpa/sizing/bias.py sizes them; gurpa/netlist/opamp_spice.py names
+# Devices of the opamp besides the signal path (gurpa/sizing/bias.py sizes them; gurpa/circuits/opamp.py names
 # their nets): the bias mirrors fed from IBIAS, the two CMFB circuits and the PHI1 reset switches with their
 # inverter. role -> model.
 BIAS_DEVICES: dict[str, str] = {

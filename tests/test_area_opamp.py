@@ -7,8 +7,8 @@ import klayout.db as db
 import numpy as np
 import pytest
 
+from gurpa.circuits.opamp import CELL
 from gurpa.design import FIRST_STAGE, OPAMP_DEVICES, load_design
-from gurpa.netlist.opamp_spice import CELL
 from gurpa.sizing import area as A
 from gurpa.sizing.bias import draw
 from gurpa.sizing.size import _draw

@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from gurpa.design import cmim_f
-from gurpa.netlist.opamp_spice import CELL as OPAMP, PORTS as OPAMP_PORTS
-from gurpa.placement import CELL as ARRAY
+from gurpa.circuits.caparray import CELL as ARRAY
+from gurpa.circuits.opamp import CELL as OPAMP, PORTS as OPAMP_PORTS
 from gurpa.sizing.area import cmim_side_for
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,19 +57,44 @@ def test_one_thread_and_the_opamp_by_port_order(name):
 
 def test_ac_inputs_sit_at_vcmi_with_the_dc_loop_inverted():
     e = lines("ac")
-    # VINP = VCMI - 0.5 v(dml), VINN = VCMI + 0.5 v(dml), dml the low-passed VOUTP - VOUTN
-    assert e["eip"][1:] == ["vinp_dc", "vcmi", "dml", "0", "-0.5"]
-    assert e["ein"][1:] == ["vinn_dc", "vcmi", "dml", "0", "0.5"]
+    # VINP = VCMI - 0.5 v(dm) + 0.5 v(dif), VINN = VCMI + 0.5 v(dm) - 0.5 v(dif), dm = VOUTP - VOUTN: unity
+    # feedback, so that the transfer from vdif to v(vinp,vinn) is 1 / (1 + A)
+    assert e["eip"][1:] == ["vinp_dc", "vcmi", "dm", "0", "-0.5"]
+    assert e["ein"][1:] == ["vinn_dc", "vcmi", "dm", "0", "0.5"]
     assert e["edm"][1:] == ["dm", "0", "voutp", "voutn", "1"]
-    assert si(e["ldm"][3]) >= 1e9 and si(e["rdm"][3]) <= 1
+    assert e["edp"][1:] == ["vinp", "vinp_dc", "dif", "0", "0.5"]
+    assert e["edn"][1:] == ["vinn", "vinn_dc", "dif", "0", "-0.5"]
+    assert e["vdif"][1:] == ["dif", "0", "0"]
+
+
+def test_ac_common_mode_sense_is_ideal():
+    e = lines("ac")
+    # ROCM carries (VOUTP + VOUTN)/2 - VCMO as its current, fed by a controlled source that loads neither output
+    assert e["eocm"][1:] == ["ocm", "0", "poly(2)", "voutp", "0", "voutn", "0", "0", "0.5", "0.5"]
+    assert e["rocm"][1:] == ["ocm", "vcmo", "1"]
+
+
+def opamp_nets(name: str) -> dict[str, str]:
+    """Port of cfcs_opamp -> the net that the deck's one opamp instance puts on it."""
+    calls = [t for t in lines(name).values() if t[-1] == OPAMP]
+    assert len(calls) == 1 and len(calls[0]) == len(OPAMP_PORTS) + 2, calls
+    return dict(zip(OPAMP_PORTS, calls[0][1:-1]))
+
+
+def test_ac_opamp_ports_on_their_nets():
+    assert opamp_nets("ac") == {
+        "VINP": "vinp", "VINN": "vinn", "VOUTP": "voutp", "VOUTN": "voutn", "SENSEP": "voutp", "SENSEN": "voutn",
+        "VCMO": "vcmo", "IBIAS": "ibias", "PHI1": "phi1", "VDD": "vdd", "VSS": "vss"}
 
 
 def test_loop_references_and_feedback(spec):
     e = lines("loop")
     assert si(e["vrefp"][3]) == spec.vcm_in + spec.vref / 2 and si(e["vrefn"][3]) == spec.vcm_in - spec.vref / 2
-    op = [t for t in e.values() if t[-1] == OPAMP][0]
-    # the summing node of side P (TOPP) drives VINN; the opamp's VOUTP is op_p
-    assert op[1:5] == ["topn", "topp", "op_p", "op_n"]
+    # the summing node of side P (TOPP) drives VINN. The outputs end at the probes (op_p, op_n) and the CMFB
+    # senses the load side (ld_p, ld_n), so that the common-mode loop also runs through the probes.
+    assert opamp_nets("loop") == {
+        "VINP": "topn", "VINN": "topp", "VOUTP": "op_p", "VOUTN": "op_n", "SENSEP": "ld_p", "SENSEN": "ld_n",
+        "VCMO": "vcmo", "IBIAS": "ibias", "PHI1": "phi1", "VDD": "vdd", "VSS": "vss"}
     arr = [t for t in e.values() if t[-1] == ARRAY][0]
     assert arr[1:8] == ["topp", "c1bp", "c2bp", "topn", "c1bn", "c2bn", "vss"]
 

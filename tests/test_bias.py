@@ -27,14 +27,37 @@ TABLES = ROOT / "build" / "tables"
     ("m_rx", "m_cs", lambda d: (d.bias.i_branch, d.opamp.i2)),
     ("m_c1dio", "m_load", lambda d: (d.bias.i_cmfb1, d.opamp.i1)),
     ("m_c2dio", "m_sink", lambda d: (d.bias.i_cmfb2 / 2, d.opamp.i2)),
+    ("m_c2tail", "m_bp", lambda d: (d.bias.i_cmfb2, d.bias.i_branch)),
 ])
 def test_replica_keeps_the_current_density(design, role, ref, i_of):
-    rep, dev = design.bias.devices[role], design.opamp.devices[ref]
+    rep = design.bias.devices[role]
+    dev = design.opamp.devices.get(ref) or design.bias.devices[ref]
     i, i_ref = i_of(design)
     assert rep.l == dev.l and rep.model == dev.model
     # W rounds up to 10 nm per finger: at most nf x 10 nm above the exact replica
     exact = dev.w * i / i_ref
     assert exact <= rep.w + 1e-12 and rep.w <= exact + rep.nf * 10e-9 + 1e-12
+
+
+def test_sizer_keeps_every_replicas_density(design, spec):
+    """The bias sizer run on the committed signal path: each replica, the CMFB tails included, at its reference's
+    current density."""
+    from gurpa.design import cmim_f
+    from gurpa.sizing.opamp import tt_index
+    c, o = design.caparray, design.opamp
+    unit = cmim_f(c.unit_w, c.unit_l)
+    c_reset = o.cc_f + c.c1_units * unit + spec.next_scale * (c.c1_units + c.c2_units) * unit
+    bias, _ = B.size_bias(spec, TABLES, o, c_reset, tt_index(spec))
+    cases = {"m_ref": ("m_tail", bias.ibias, 2 * o.i1), "m_bsink": ("m_tail", bias.i_branch, 2 * o.i1),
+             "m_c1tail": ("m_tail", bias.i_cmfb1, 2 * o.i1), "m_rx": ("m_cs", bias.i_branch, o.i2),
+             "m_c1dio": ("m_load", bias.i_cmfb1, o.i1), "m_c2dio": ("m_sink", bias.i_cmfb2 / 2, o.i2),
+             "m_c2tail": ("m_bp", bias.i_cmfb2, bias.i_branch)}
+    for role, (ref, i, i_ref) in cases.items():
+        rep = bias.devices[role]
+        dev = o.devices.get(ref) or bias.devices[ref]
+        exact = dev.w * i / i_ref
+        assert exact <= rep.w + 1e-12 and rep.w <= exact + rep.nf * 10e-9 + 1e-12, role
+    assert bias.i_cmfb1 == pytest.approx(B.CMFB1_SHARE * o.i1) and bias.i_cmfb2 == pytest.approx(B.CMFB2_SHARE * o.i2)
 
 
 def test_bias_current_fits_the_sizers_share(design):
@@ -77,6 +100,36 @@ def test_resistor_formula_against_ngspice(run_case):
     p, got = run_case("bias_res.sp")
     assert got["r_z"] == pytest.approx(resistor_ohm("rppd", p["wz"] * 1e-6, p["lz"] * 1e-6), rel=5e-3)
     assert got["r_s"] == pytest.approx(resistor_ohm("rhigh", p["ws"] * 1e-6, p["ls"] * 1e-6), rel=5e-3)
+
+
+def _rout2(corner, opamp) -> float:
+    """One side's second-stage output resistance at a corner: 1 / (gds_cs + gds_sink), gds = gm/ID x ID / (gm/gds)."""
+    from gurpa.design import branch_current
+    g = 0.0
+    for role in ("m_cs", "m_sink"):
+        i = branch_current(role, opamp.i1, opamp.i2)
+        op = B._op(TABLES, corner, role, opamp.devices[role], i)
+        g += op.gm_id * i / op.gm_gds
+    return 1.0 / g
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+def test_sense_resistor_is_20_rout2_at_every_corner(design, spec, order):
+    import dataclasses
+    from gurpa.design import cmim_f
+    from gurpa.sizing.opamp import tt_index
+    corners = spec.corners if order == "listed" else spec.corners[::-1]
+    sized = dataclasses.replace(spec, corners=tuple(corners))
+    c, o = design.caparray, design.opamp
+    unit = cmim_f(c.unit_w, c.unit_l)
+    c_reset = o.cc_f + c.c1_units * unit + spec.next_scale * (c.c1_units + c.c2_units) * unit
+    bias, _ = B.size_bias(sized, TABLES, o, c_reset, tt_index(sized))
+    r_s = bias.resistors["r_s"].ohm
+    margin = {k.name: r_s / (20 * _rout2(k, o)) for k in corners}
+    assert min(margin.values()) >= 1.0, margin
+    # the worst corner sets r_s: only the length grid lies between it and the bound
+    assert min(margin.values()) <= 1.001, margin
+    assert max(margin.values()) > 1.1, margin                # the corners differ, so the worst one matters
 
 
 # --- the PHI2 switches -------------------------------------------------------------------------------------------
@@ -146,7 +199,7 @@ def _design_copy(tmp_path: Path, old: str, new: str) -> Path:
 
 
 def test_design_without_bias_has_no_opamp_netlist(tmp_path):
-    from gurpa.netlist.opamp_spice import opamp_circuit
+    from gurpa.circuits.opamp import opamp_circuit
     text = (ROOT / "designs" / "stage1.toml").read_text()
     p = tmp_path / "stage1.toml"
     p.write_text(text[: text.index("\n[bias]")] + "\n")

@@ -1,6 +1,6 @@
 """Tests of gurpa.checks.common_centroid on synthetic arrays (tests/cases/layouts.py).
 
-Default array: the product's pattern (gurpa.placement.placement) of 4 x 8 active
+Default array: the product's pattern (gurpa.circuits.caparray.placement) of 4 x 8 active
 units (8 per capacitor) in a 6 x 10 grid with a dummy ring, numbered as the check
 numbers it: position (2, 1) holds C1P, (1, 2) holds C2N, (2, 3) holds C2N. Moving
 one unit of 8 by 0.088 um moves its capacitor's centroid by 0.011 um.
@@ -20,8 +20,8 @@ from cases import layouts  # noqa: E402
 from gurpa import layers as L  # noqa: E402
 from gurpa.checks._gds import Nets, load, region  # noqa: E402
 from gurpa.checks.common_centroid import check  # noqa: E402
+from gurpa.circuits.caparray import NETS, placement  # noqa: E402
 from gurpa.design import CapArray  # noqa: E402
-from gurpa.placement import NETS, placement  # noqa: E402
 
 PASS, FAIL = "common_centroid: PASS: ", "common_centroid: FAIL: "
 C1P, C2N = (2, 1), (1, 2)

@@ -144,3 +144,36 @@ def test_pair_cli_exit_codes(tmp_path, ring, args, code):
                          cwd=HERE.parent, capture_output=True, text=True)
     assert run.returncode == code, run.stdout + run.stderr
     assert "Traceback" not in run.stderr
+
+
+# contacts on each side, nested rings
+CONTACTS = {"array": layouts.array_contacts, "pair": pair_layouts.pair_contacts}
+NESTED = {"array": layouts.array_nested, "pair": pair_layouts.pair_nested}
+INNER_CONTACTS = {"array": 944, "pair": 96}          # those of the single ring; the outer ring holds more
+SIDES = ["left", "right", "top", "bottom"]
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("fixture", CONTACTS)
+def test_one_contact_on_a_side_passes(tmp_path, fixture, side):
+    res = check(CONTACTS[fixture](tmp_path / "c.gds", side, keep=1))
+    assert res.ok, res.lines
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("fixture", CONTACTS)
+def test_no_contact_on_a_side_fails(tmp_path, fixture, side):
+    res = check(CONTACTS[fixture](tmp_path / "c.gds", side, keep=0))
+    assert res.lines == [FAIL + f"guard ring has no contacts on its {side} side"]
+
+
+@pytest.mark.parametrize("inner_first", [True, False], ids=["inner-drawn-first", "outer-drawn-first"])
+@pytest.mark.parametrize("fixture", NESTED)
+def test_innermost_ring_is_judged(tmp_path, fixture, inner_first):
+    # a closed outer ring does not make up for the inner ring's cut Metal1, and a cut outer ring does not fail
+    # a closed inner one
+    res = check(NESTED[fixture](tmp_path / "cut_inner.gds", "inner", inner_first))
+    assert res.lines == [FAIL + "guard ring has no closed Metal1"]
+    res = check(NESTED[fixture](tmp_path / "cut_outer.gds", "outer", inner_first))
+    assert res.ok, res.lines
+    assert f" {INNER_CONTACTS[fixture]} contacts," in res.lines[0]

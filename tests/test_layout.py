@@ -14,10 +14,10 @@ import pytest
 from gurpa import layers as L
 from gurpa.checks import common_centroid, guard_ring
 from gurpa.checks._gds import Nets, load, region
+from gurpa.circuits.caparray import NETS
 from gurpa.design import UNIT_MIN_W_M, load_design
-from gurpa.layout import caparray_gds as G
+from gurpa.geometry.caparray import PLATE, VIA_IN, WIRE, WIRE_SPACE
 from gurpa.netlist.caparray_spice import caparray_spice
-from gurpa.placement import NETS
 from klayout_build import build_layouts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,7 +62,7 @@ def test_another_size_builds_clean(tmp_path):
 
 def test_unit_min_width_is_the_generators():
     # two WIRE wires WIRE_SPACE apart under a plate's Metal5 (PLATE beyond the MIM each side), VIA_IN inside it
-    assert 2 * G.WIRE + G.WIRE_SPACE + 2 * G.VIA_IN - 2 * G.PLATE == round(UNIT_MIN_W_M * 1e9)
+    assert 2 * WIRE + WIRE_SPACE + 2 * VIA_IN - 2 * PLATE == round(UNIT_MIN_W_M * 1e9)
 
 
 def test_boundary_encloses_every_shape(tmp_path):

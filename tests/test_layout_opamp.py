@@ -18,8 +18,7 @@ from gurpa import layers as L
 from gurpa.checks import guard_ring
 from gurpa.checks._gds import Nets, load, region
 from gurpa.design import load_design
-from gurpa.layout.opamp_gds import ROWS
-from gurpa.netlist.opamp_spice import CELL, PORTS, Cap, opamp_circuit
+from gurpa.circuits.opamp import CELL, PORTS, ROWS, Cap, opamp_circuit
 from gurpa.sizing.area import opamp_extent_m
 from klayout_build import build_layouts
 

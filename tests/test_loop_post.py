@@ -1,5 +1,5 @@
 """Post script of the loop bench (gurpa.measure.loop_post): margins read back from synthetic probe data, the inputs
-that must fail, the two-probe method on a two-pole SPICE model with hand margins (design review R6), and the
+that must fail, the two-probe method on a two-pole SPICE model with hand margins, and the
 control block of benches/loop.sp against the case deck's.
 
 Synthetic data. Each mode's probe quantities come from a two-port at the cut, port 1 at op and port 2 at ld, with
@@ -31,8 +31,8 @@ import numpy as np
 import pytest
 
 from gurpa.measure import loop_post
-from gurpa.measure._post_io import read_wrdata
-from gurpa.measure.loop_post import I_P, LD_P, control_block, margin, tian
+from gurpa.measure._post_io import PostError, read_wrdata
+from gurpa.measure.loop_post import I_P, LD_N, LD_P, OP_N, OP_P, control_block, margin, tian
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE_DECK = ROOT / "tests" / "cases" / "loop_twopole_fd.sp"
@@ -171,6 +171,53 @@ def test_curve_without_a_margin_fails(tmp_path, monkeypatch, capsys, t_dm, t_cm,
     assert reason in err
 
 
+def starts_at(mag_db: float, phase_deg: float) -> np.ndarray:
+    """T from (mag_db, phase_deg) at 1 kHz up to 20 dB at 1 MHz, down through 0 dB at 100 MHz with 60 deg margin."""
+    return piecewise([(3, mag_db), (6, 20), (8, 0), (11, -60)], [(3, phase_deg), (6, -60), (8, -120), (11, -170)])
+
+
+def in_mode(mode: str, t: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    return (t, CM_80) if mode == "dm" else (CM_80, t)
+
+
+@pytest.mark.parametrize("mode", ["dm", "cm"])
+@pytest.mark.parametrize("mag, phase", [(0.1, 0.0), (20.0, 44.0), (20.0, -44.0)],
+                         ids=["just-above-0-db", "phase-plus-44", "phase-minus-44"])
+def test_start_just_inside_the_limits_passes(tmp_path, monkeypatch, capsys, mode, mag, phase):
+    code, out, err = run_post(monkeypatch, capsys, write_runs(tmp_path, *in_mode(mode, starts_at(mag, phase))))
+    assert code == 0, err
+    figs = parse_figures(out)
+    key = "pm_deg" if mode == "dm" else "cm_pm_deg"
+    assert figs[key] == pytest.approx(60.0, abs=1e-3)
+    assert figs[key.replace("pm_deg", "fc_mhz")] == pytest.approx(100.0, rel=1e-5)
+
+
+# the curve that starts under 0 dB rises through it at once, so only the start check can refuse it
+@pytest.mark.parametrize("mode", ["dm", "cm"])
+@pytest.mark.parametrize("mag, phase, reason", [
+    (-0.1, 0.0, "under 0 dB at the sweep's start"),
+    (20.0, 46.0, "not a positive gain"),
+    (20.0, -46.0, "not a positive gain"),
+], ids=["just-under-0-db", "phase-plus-46", "phase-minus-46"])
+def test_start_just_past_the_limits_fails(tmp_path, monkeypatch, capsys, mode, mag, phase, reason):
+    code, out, err = run_post(monkeypatch, capsys, write_runs(tmp_path, *in_mode(mode, starts_at(mag, phase))))
+    assert code == 1 and out == ""
+    assert f"T_{mode}" in err and reason in err
+
+
+def test_zero_loop_gain_at_one_point_fails():
+    t = two_pole_at(60.0, 100e6)
+    k = 150                                           # 31.6 GHz, far under 0 dB
+    tiny = t.copy()
+    tiny[k] = 1e-12
+    pm, fc = margin(FREQ, tiny)
+    assert pm == pytest.approx(60.0, abs=0.05) and fc == pytest.approx(100e6, rel=1e-3)
+    zero = t.copy()
+    zero[k] = 0.0
+    with pytest.raises(PostError, match="zero at some frequency"):
+        margin(FREQ, zero)
+
+
 def good_folder(tmp_path):
     return write_runs(tmp_path / "run", two_pole_at(60.0, 100e6), CM_80)
 
@@ -252,6 +299,47 @@ def test_run_with_another_injection_fails(tmp_path, monkeypatch, capsys, src, ds
     assert "the run's injection is not the one" in err and dst in err
 
 
+def rewrite_runs(path: Path, freq: np.ndarray, vec: np.ndarray) -> None:
+    # 17 digits, so that the frequencies read back equal those of the other three files
+    rows = ["".join(f" {f:.16e} {v[k].real: .16e} {v[k].imag: .16e}" for v in vec) + " \n"
+            for k, f in enumerate(freq)]
+    path.write_text("".join(rows))
+
+
+def shift_probe(path: Path, side: str, rel: float) -> None:
+    """Move v(op) of one side by rel of the node voltage at every point, off the drop that the run injects."""
+    freq, vec = read_wrdata(path, 6)
+    op, ld = {"p": (OP_P, LD_P), "n": (OP_N, LD_N)}[side]
+    scale = np.maximum(1.0, np.maximum(abs(vec[op]), abs(vec[ld])))
+    vec[op] = vec[op] + rel * scale
+    rewrite_runs(path, freq, vec)
+
+
+RUN_FILES = ["loop_dm_v.txt", "loop_dm_i.txt", "loop_cm_v.txt", "loop_cm_i.txt"]
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+@pytest.mark.parametrize("name", RUN_FILES)
+@pytest.mark.parametrize("rel", [0.9e-6, -0.9e-6])
+def test_probe_drop_just_inside_the_tolerance_passes(tmp_path, monkeypatch, capsys, name, side, rel):
+    folder = good_folder(tmp_path)
+    shift_probe(folder / name, side, rel)
+    code, out, err = run_post(monkeypatch, capsys, folder)
+    assert code == 0, err
+    assert parse_figures(out)["pm_deg"] == pytest.approx(60.0, abs=0.05)
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+@pytest.mark.parametrize("name", RUN_FILES)
+@pytest.mark.parametrize("rel", [1.1e-6, -1.1e-6])
+def test_probe_drop_just_past_the_tolerance_fails(tmp_path, monkeypatch, capsys, name, side, rel):
+    folder = good_folder(tmp_path)
+    shift_probe(folder / name, side, rel)
+    code, out, err = run_post(monkeypatch, capsys, folder)
+    assert code == 1 and out == ""
+    assert f"{name}: v(op) - v(ld) on side {side}" in err
+
+
 def test_unset_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert loop_post.main() == 1
@@ -323,10 +411,6 @@ def test_one_probe_measures_neither_loop(tmp_path):
     pm, fc = margin(freq, tian(v[LD_P], v[I_P], i[LD_P], i[I_P]), "T_p")
     assert abs(pm - HAND["pm_deg"]) > 5, pm
     assert abs(pm - HAND["cm_pm_deg"]) > 5, pm
-
-
-def test_docstring_block_is_the_case_deck_block():
-    assert control_block(loop_post.__doc__, "    ") == control_block(CASE_DECK.read_text())
 
 
 def test_bench_block_is_the_case_deck_block():

@@ -5,8 +5,9 @@ from collections import Counter
 
 import pytest
 
+from gurpa.circuits.opamp import CELL, PORTS, Mos, Res, opamp_circuit
 from gurpa.design import BIAS_DEVICES, OPAMP_DEVICES
-from gurpa.netlist.opamp_spice import CELL, PORTS, Cap, Mos, Res, opamp_circuit, opamp_spice, write_opamp
+from gurpa.netlist.opamp_spice import opamp_spice, write_opamp
 
 
 @pytest.fixture(scope="module")

@@ -5,7 +5,7 @@ from fractions import Fraction
 import pytest
 
 from gurpa.design import CapArray
-from gurpa.placement import CAPS, DUMMY, column_side, counts, placement
+from gurpa.circuits.caparray import CAPS, DUMMY, column_side, counts, placement
 
 
 def array(c1=8, c2=8, rows=4, cols=8):

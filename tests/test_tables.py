@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gurpa.tables import (DEVICES, PAIRS, QUANTITIES, BuildError, DeviceTable, TableError, load_case, load_table,
-                          run_deck, table_path)
+from gurpa.tables import (DEVICES, PAIRS, QUANTITIES, BuildError, DeviceTable, TableError, branch_start, load_case,
+                          load_table, run_deck, table_path)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -86,6 +86,21 @@ def test_vgs_for_gives_the_value_back(case, l_um, vds):
     for id_w in (1.0, 10.0):
         vgs = case.vgs_for("id_w", id_w, l_um=l_um, vds=vds)
         assert case.at("id_w", l_um=l_um, vgs=vgs, vds=vds) == pytest.approx(id_w, rel=1e-9)
+
+
+@pytest.mark.parametrize("gm_id, start", [
+    ([1, 3, 5, 4, 2], 2),
+    ([5, 4, 3], 0),
+    ([1, 2, 3], 2),
+    ([2, 5, 5, 3], 1),                   # a flat top: its low-VGS end
+    ([5, 1, 4, 3], 2),                   # a dip ends the branch at the nearer maximum
+    ([1, 3, 3.0001, 2], 2),
+    ([1, 3.0001, 3, 2], 1),
+    ([-2, -1, 5, 8, 6, 3], 3),           # pmos leakage: gm/ID negative at low VSG
+    ([4], 0),
+], ids=["peak", "falling", "rising", "flat-top", "dip", "peak-just-high", "peak-just-low", "leakage", "one-point"])
+def test_branch_starts_at_the_maximum_next_to_the_top(gm_id, start):
+    assert branch_start(np.array(gm_id, dtype=float)) == start
 
 
 def test_vgs_for_takes_only_gm_id_and_id_w(case):

@@ -3,7 +3,7 @@
   python -m gurpa.checks.common_centroid GDS [--cell NAME] [--tol-um 0.01]
 
 A unit is one merged MIM polygon. Top net: net of the MIM. Bottom net: net of
-the Metal5 under the MIM's centre. The table below is gurpa.placement.NETS, the
+the Metal5 under the MIM's centre. The table below is gurpa.circuits.caparray.NETS, the
 design's net table, which the writers use too.
 
 | Capacitor | Top net | Bottom net |
@@ -36,13 +36,13 @@ from fractions import Fraction
 import klayout.db as db
 
 from gurpa import layers as L
-from gurpa import placement
 from gurpa.checks._gds import Nets, ReadError, Result, load, region
+from gurpa.circuits import caparray
 
 NAME = "common_centroid"
-# (top net, bottom net) -> capacitor, from the design's one net table (gurpa.placement.NETS)
-CAPS = {nets: ("dummy" if name == placement.DUMMY else name) for name, nets in placement.NETS.items()}
-ORDER = placement.CAPS
+# (top net, bottom net) -> capacitor
+CAPS = {nets: ("dummy" if name == caparray.DUMMY else name) for name, nets in caparray.NETS.items()}
+ORDER = caparray.CAPS
 PAIRS = (("C1P", "C1N"), ("C2P", "C2N"))
 MAX_UNIT_LINES = 10                                   # unit lines printed, the rest counted
 

@@ -11,11 +11,11 @@ import time
 
 sys.path.insert(0, os.getcwd())
 
+from gurpa.circuits.caparray import CELL  # noqa: E402
+from gurpa.circuits.opamp import CELL as OPAMP  # noqa: E402
 from gurpa.design import load_design  # noqa: E402
 from gurpa.layout.caparray_gds import write_caparray_gds  # noqa: E402
 from gurpa.layout.opamp_gds import write_opamp_gds  # noqa: E402
-from gurpa.netlist.opamp_spice import CELL as OPAMP  # noqa: E402
-from gurpa.placement import CELL  # noqa: E402
 
 _design = globals().get("design", "designs/stage1.toml")
 _out = globals().get("out", "build/gds")

@@ -1,59 +1,17 @@
-"""Layout generator (GDS writer) for cfcs_caparray (klayout.db with the kit's PCell library SG13_dev); the SPICE
-writer is gurpa/netlist/caparray_spice.py.
-
-Run under `klayout -zz -r gurpa/layout/build.py` with KLAYOUT_PATH set to the kit's klayout folder: the cmim,
-ptap1 and via_stack PCells exist only there. A pure function of the design: the same design gives the same
-GDS (timestamps are not written).
-
-Floorplan (row 0 at the bottom, unit origin at the lower-left corner of its MIM plate):
-- units on a px x py grid; the active grid rows 0..R-1, columns 0..C-1; one dummy ring round it;
-- bottom plates on Metal5; under each active column run two Metal4 wires, the C1 wire and the C2 wire of its
-  side, placed symmetrically about the column's centre line (C1 left in the left half, mirrored in the right
-  half); a Via4 array drops each plate onto its wire; the wires run down to four Metal3 buses under the
-  array: C1BP C2BP C1BN C2BN. The plates above shield the wires from the top plates, and the two wires of a
-  column see the same top-plate strap through the row gaps, so C1 and C2 gain the same wiring capacitance
-  to their summing node;
-- top plates: a TopMetal1 strap over each active column; the P columns rise through a TopVia2 stack to the
-  TOPP bus (TopMetal2, over the top dummy row), the N columns fall to the TOPN bus (over the bottom dummy row);
-- dummies: a closed TopMetal1 ring over the dummy units joins their top plates; each dummy plate reaches out
-  of the array with a Metal5 extension and a TopVia1 row under that ring, so both plates are VSS; in the
-  top and bottom extensions of the two dummy corner columns a Metal1-Metal5 via stack (2 x 2 vias) and a
-  Metal1 wire join them to the guard ring's Metal1;
-- a closed p+ guard ring (four ptap1 strips and a closed Metal1 ring) round everything, labelled VSS;
-- the PR boundary (189/4) is the bounding box of every shape: the ptap1 strips' pSD, 0.03 um beyond their
-  Activ, sets it; every other shape lies inside the ring's outer edge.
-"""
+"""GDS writer of cfcs_caparray (klayout.db with the kit's PCell library SG13_dev)."""
 
 from __future__ import annotations
 
 import klayout.db as db
 
 from gurpa import layers as L
-from gurpa.layout import write_gds
+from gurpa.circuits.caparray import CELL, NETS, column_side, placement
 from gurpa.design import StageDesign
-from gurpa.placement import CELL, NETS, column_side, placement
+from gurpa.geometry.caparray import (BUS_GAP, BUS_ORDER, BUS_SPACE, BUS_W, COL_GAP, EXT, M1_INSET, PLATE, ROW_GAP,
+                                     TM1_SPACE, TM2_W, TV1, TV1_IN, VIA, VIA_IN, VIA_PITCH, WIRE, WIRE_SPACE)
+from gurpa.layout import write_gds
 
 LIB = "SG13_dev"
-
-# Rules and choices, in dbu (1 nm). Rule names from the kit's DRC manual.
-PLATE = 600      # Metal5 enclosure of MIM (MIM.c 0.6 um): the cmim PCell's bottom plate margin
-COL_GAP = 600    # Metal5 space between plates of adjacent columns (M5.e 0.24 um; MIM.b 0.6 um is met)
-ROW_GAP = 600    # Metal5 space between plates of adjacent rows
-WIRE = 1000      # bottom-plate wire width, Metal4 under the plates
-WIRE_SPACE = 300  # space between the two wires of a column, centred on its centre line
-EXT = 1300       # dummy plate extension out of the array, carries the TopVia1 row
-TV1 = 420        # TopVia1 size (TV1.a), space 0.42 um (TV1.b)
-TV1_IN = 430     # TopVia1 enclosure used (TV1.c 0.10 um by Metal5, TV1.d 0.42 um by TopMetal1)
-TM1_SPACE = 1640  # TopMetal1 space (TM1.b)
-BUS_W = 1000     # Metal3 bus width
-BUS_SPACE = 500  # Metal3 bus space
-BUS_GAP = 800    # from the bottom dummy extension to the first bus
-VIA = 190        # Via3 and Via4 size (V3.a, V4.a), space 0.22 um (V3.b, V4.b)
-VIA_PITCH = 410
-VIA_IN = 200     # via enclosure used (V3.c, V4.c 0.005 um; M4.c1, M5.c1 endcap 0.05 um)
-TM2_W = 2000     # TopMetal2 width (TM2.a 2.0 um)
-M1_INSET = 140   # Metal1 inset in a ptap1 strip, as the PCell draws it
-BUS_ORDER = ("C1BP", "C2BP", "C1BN", "C2BN")
 
 
 def _um(dbu: int) -> str:
@@ -117,7 +75,7 @@ def draw_caparray(layout: db.Layout, design: StageDesign) -> db.Cell:
                 box(layer, x0 + i * VIA_PITCH, y0 + k * VIA_PITCH, x0 + i * VIA_PITCH + VIA,
                     y0 + k * VIA_PITCH + VIA)
 
-    # --- bottom plates: wires under the columns, Via4 drops, Metal3 buses --------------------------------
+    # bottom plates, wires and buses
     half = C // 2
     y_ext_bot = Y(-1) - PLATE - EXT
     bus_y = {}
@@ -145,7 +103,7 @@ def draw_caparray(layout: db.Layout, design: StageDesign) -> db.Cell:
             yc = Y(r) + h // 2
             vias(L.VIA4, xa, yc - 3 * VIA_PITCH, xb, yc + 3 * VIA_PITCH)
 
-    # --- top plates: column straps, TopVia2 stacks, TOPP and TOPN buses -----------------------------------
+    # top plates, straps and buses
     stack = _pcell(layout, "via_stack", {"b_layer": "TopMetal1", "t_layer": "TopMetal2",
                                           "vn_columns": 1, "vn_rows": 1, "vt2_columns": 1, "vt2_rows": 1})
     s_tm1 = _bbox(stack, layout, L.TOPMETAL1)
@@ -168,7 +126,7 @@ def draw_caparray(layout: db.Layout, design: StageDesign) -> db.Cell:
             box(L.TOPMETAL2, cx - TM2_W // 2, yb, cx + TM2_W // 2, cy)
         top.insert(db.CellInstArray(stack.cell_index(), db.Trans(cx, cy)))
 
-    # --- dummies: TopMetal1 ring, plate extensions with TopVia1 -----------------------------------------
+    # dummy ring and plate extensions
     y_max = Y(R) + h + PLATE + EXT
     box(L.TOPMETAL1, X(-1) + tx1, Y(R) + ty1, X(C) + tx2, y_max)          # top
     box(L.TOPMETAL1, X(-1) + tx1, y_ext_bot, X(C) + tx2, Y(-1) + ty2)     # bottom
@@ -200,7 +158,7 @@ def draw_caparray(layout: db.Layout, design: StageDesign) -> db.Cell:
         box(L.METAL5, X(C) + w + PLATE - 100, ya, x_max, yb)                 # right column, rightward
         tv1_col_y(Y(r) + ty1 + TV1_IN, Y(r) + ty2 - TV1_IN, x_max - TV1_IN - TV1)
 
-    # --- guard ring ---------------------------------------------------------------------------------------
+    # guard ring
     gs = round(c.guard_space * 1e9)
     gw = round(c.guard_w * 1e9)
     y_min = bus_y[BUS_ORDER[-1]][0]
@@ -208,7 +166,7 @@ def draw_caparray(layout: db.Layout, design: StageDesign) -> db.Cell:
     ox1, oy1, ox2, oy2 = ix1 - gw, iy1 - gw, ix2 + gw, iy2 + gw              # outer edge
     horiz = _pcell(layout, "ptap1", {"w": _um(gw), "l": _um(ox2 - ox1)})
     vert = _pcell(layout, "ptap1", {"w": _um(gw), "l": _um(iy2 - iy1)})
-    # a ptap1 strip lies at x 0..w, y 0..l; turned by 90 degrees it lies at x -l..0, y 0..w
+    # a ptap1 strip lies at x 0..w, y 0..l, and at x -l..0, y 0..w turned by 90 degrees
     top.insert(db.CellInstArray(horiz.cell_index(), db.Trans(db.Trans.R90, ox2, oy1)))
     top.insert(db.CellInstArray(horiz.cell_index(), db.Trans(db.Trans.R90, ox2, iy2)))
     top.insert(db.CellInstArray(vert.cell_index(), db.Trans(ox1, iy1)))
@@ -222,9 +180,9 @@ def draw_caparray(layout: db.Layout, design: StageDesign) -> db.Cell:
            db.Box((ix1 + ix2) // 2 - 1000, yc_top - (gw - 2 * m) // 2, (ix1 + ix2) // 2 + 1000,
                   yc_top + (gw - 2 * m) // 2))
 
-    # four Metal1-Metal5 stacks, centred in the dummy corner columns' Metal5 extensions beyond the plates (VSS
-    # through the TopVia1 rows), where the array has no Metal1 to Metal4; each has a Metal1 wire to the ring's
-    # Metal1 (the two bottom wires pass under the four Metal3 buses)
+    # dummy plates to the ring
+    # the Metal1-Metal5 stacks sit in the corner columns' extensions, where the array has no Metal1 to Metal4, and
+    # the two bottom wires pass under the Metal3 buses
     vstack = _pcell(layout, "via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2,
                                            "vn_rows": 2})
     v_m1 = _bbox(vstack, layout, L.METAL1)

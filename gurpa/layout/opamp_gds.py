@@ -1,59 +1,4 @@
-"""Layout generator (GDS writer) for cfcs_opamp (klayout.db with the kit's PCell library SG13_dev); the circuit and
-its SPICE writer are gurpa/netlist/opamp_spice.py.
-
-Run under `klayout -zz -r gurpa/layout/build.py` with KLAYOUT_PATH set to the kit's klayout folder. The devices
-come from `opamp_circuit(design)`, element by element: a change of the design or of the circuit changes the
-layout. A pure function of the design: the same design gives the same GDS (timestamps are not written).
-
-Kit PCells: nmosHV, pmosHV (one per device or half device, w = fingers x finger width), rppd, rhigh, cmim,
-ptap1, ntap1, via_stack. Everything else is drawn here as boxes.
-
-Floorplan (rows bottom to top, mirror axis x = 0; table ROWS). The rows share the roles so that their widths come
-close to that of the capacitor row; widths of the device extents for designs/stage1.toml, cell 63.45 um x 107.82 um:
-
-| row | kind | elements | width (um) |
-|---|---|---|---|
-| caps | passive | cap_cmim of CAP_LARGE (15 um) a side or more: CC1, CC2 | 60.78 |
-| passive | passive | r_z (rppd), r_s (rhigh), the smaller cap_cmim (CS1, CS2) | 58.56 |
-| cmfb | NMOS | m_ref, m_bsink, m_c1tail, m_c1pair, m_bnc, m_invn, m_so | 55.52 |
-| sink | NMOS | m_tail, m_sink, m_c2dio (gate VCF2) | 60.99 |
-| pair | NMOS in a p+ guard ring | m_in: MIN1 MIN2 MIN2 MIN1, halves of nf/2 fingers (ABBA) | 30.54 |
-| ncas | NMOS | m_ncas | 30.54 |
-| load | PMOS | m_load, m_c1dio (gate VCF1), m_bp, m_c2tail, m_c2pair | 58.95 |
-| pcas | PMOS | m_pcas, m_bpc, m_rx, m_invp, m_sx | 55.00 |
-| cs | PMOS | m_cs | 54.10 |
-
-Side 1 and side 2: two elements of one role are a mirror pair when their nets map onto each other, the map
-seeded with the port pairs NAMEP-NAMEN (VINP-VINN, VOUTP-VOUTN, ...) and grown from the pairs found (MIN1-MIN2
-gives A1-A2, MNC1-MNC2 gives X1-X2, and so on). In each row the side-1 element sits left of the axis and its
-mirror image, drawn mirrored, right of it; elements that map onto themselves or have no partner sit in the
-middle. A pair on one gate net with an even finger count is split into halves of nf/2 fingers and interleaved:
-A B left of the axis, A B mirrored right of it (the mirror image with the sides exchanged); the input pair is
-A B | B A (common centroid). Each transistor row ends in a dummy at each side (ng 1, gate, source and drain on
-the row's rail; the LVS drops it as a shorted dummy).
-
-One device (local frame, before the mirror): the PCell at the origin, fingers vertical; a GatPoly bar over the
-finger tops with a Cont row and a Metal1 bar; source and drain strips (Metal1 of the PCell) get a Via1 pad at
-their top; the gate gets a Via1 pad at the bar's right end, 0.56 um past the last strip. A resistor longer than
-RES_SEG is drawn as an even number of straight PCells (b = 0) in series, joined by Metal1 bars at alternate
-ends (res_segments: the LVS merges them and compares the summed l; their length is trimmed so that the
-simulated sum, with two contact ends per segment, has the design's resistance). A cap_cmim's top plate rises on
-TopMetal1 to a Metal2-TopMetal1 via stack above the plate, its bottom plate on a Metal5 tab to a Metal2-Metal5
-stack.
-
-Routing: each net of a row is one horizontal Metal3 track of that row's channel; every terminal reaches its track
-on a vertical Metal2 stub (Via2 at the track). A transistor row's channel runs over the row itself, Metal3 over its
-devices, from TRACK_SPACE / 2 above the row's bottom to TRACK_SPACE / 2 below the next row; the next row moves up
-when the tracks need more height than the row. A passive row's channel lies above it (its via stacks hold Metal3
-pads). A net in more than one channel has one vertical Metal4 spine (Via3 at each of its tracks), side-2 spines at
-the mirror x of side-1 spines, and a mirror pair's tracks share a level where they do not overlap. Rows follow
-each other at ROW_GAP, ROW_GAP_NP below a PMOS row and ROW_GAP_RING above the guard ring. Taps: a ptap1 (NMOS
-rows) or ntap1 (PMOS rows, 1 um wide) strip under each row, joined to its rail by a stub at each end; one NWell
-box covers each run of PMOS rows (steps in a merged NWell would generate nBuLay notches, NBL.b 1.5 um); the input
-pair's ring (Activ, pSD, Cont, closed Metal1) joins VSS by a stub at each top corner. One ThickGateOx box covers
-each transistor row. Ports are labelled on their lowest Metal3 track; a port on no element gets a Metal3 pad of
-its own above the cell.
-"""
+"""GDS writer of cfcs_opamp (klayout.db with the kit's PCell library SG13_dev)."""
 
 from __future__ import annotations
 
@@ -62,69 +7,18 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from gurpa import layers as L
+from gurpa.circuits.opamp import (CELL, PORTS, RAIL, ROWS, Cap, Mos, Res, element_nets, element_role, mirror_map,
+                                  opamp_circuit)
 from gurpa.design import StageDesign, resistor_ohm
+from gurpa.geometry.opamp import (BAR_HI, BAR_LO, CH_MARGIN, CNT, CNT_PITCH, GATE_DX, GRID, M1BAR_HI, M1BAR_LO,
+                                  NW_IN, PAD, PIECE_GAP, RES_GAP, RES_SEG, RING_W, ROW_GAP, ROW_GAP_NP, ROW_GAP_R,
+                                  ROW_GAP_RING, STACK_TM1, STUB, STUB_MIN, TAP_EXT, TAP_STUB, TAPW, TGO_GAP,
+                                  TGO_PCELL, TGO_SIDE, TGO_TOP, TRACK_SPACE, V, Row, route, track_width)
 from gurpa.layout import write_gds
-from gurpa.netlist.opamp_spice import CELL, PORTS, Cap, Mos, Res, opamp_circuit
 
 LIB = "SG13_dev"
 GATPOLY = L.GATPOLY
 TGO = (44, 0)
-
-# Rows, bottom to top: (name, kind, roles). Kind N and P hold transistors; "ring" is an N row in a p+ guard ring.
-ROWS = (
-    ("caps", "R", ("cap_large",)),
-    ("passive", "R", ("r_z", "r_s", "cap")),
-    ("cmfb", "N", ("m_ref", "m_bsink", "m_c1tail", "m_c1pair", "m_bnc", "m_invn", "m_so")),
-    ("sink", "N", ("m_tail", "m_sink", "m_c2dio")),
-    ("pair", "ring", ("m_in",)),
-    ("ncas", "N", ("m_ncas",)),
-    ("load", "P", ("m_load", "m_c1dio", "m_bp", "m_c2tail", "m_c2pair")),
-    ("pcas", "P", ("m_pcas", "m_bpc", "m_rx", "m_invp", "m_sx")),
-    ("cs", "P", ("m_cs",)),
-)
-RAIL = {"N": "VSS", "ring": "VSS", "P": "VDD"}
-SUPPLY = ("VSS", "VDD")
-# the mirror map's seeds: ports NAMEP and NAMEN (VINP-VINN, VOUTP-VOUTN, ...)
-SEED = tuple((p, p[:-1] + "N") for p in PORTS if p.endswith("P") and p[:-1] + "N" in PORTS)
-
-# Rules and choices in dbu (1 nm); rule names from the kit's DRC deck.
-V = 190            # Via1, Via2, Via3 size (V1.a, V2.a, V3.a)
-STUB = 260         # Metal2 stub width (M2.a 0.20, V1 and V2 enclosed)
-STUB_MIN = 560     # shortest Metal2 stub (M2.d 0.144 um2 at STUB wide)
-PAD = 290          # Metal1 pad under a Via1 (V1.c1 0.05 on all sides)
-BAR_LO = 100       # GatPoly bar from finger top: bar y = wf + 100 .. wf + 560 (Gat to Activ 0.07, Cnt.e)
-BAR_HI = 560
-CNT = 160          # Cont size (Cnt.a), pitch 360 (Cnt.b 0.18)
-CNT_PITCH = 360
-M1BAR_LO = 230     # Metal1 bar over the Cont row: wf + 230 .. wf + 490 (M1.b to the strips 0.23)
-M1BAR_HI = 490
-GATE_DX = 560      # gate via centre past the last strip centre (M2.b 0.21 between the stubs)
-PIECE_GAP = 700    # between the extents of neighbouring devices in a row
-TAPW = 1000        # tap strip width (ntap1 1 um for NBL.a)
-TAP_EXT = 1200     # tap strip beyond the row's devices
-TAP_STUB = 500     # tap stub centre from the tap strip's end
-TGO_GAP = 300      # ThickGateOx to Activ outside it (TGO.b 0.27)
-TGO_PCELL = 620    # the MOS PCells' ThickGateOx beyond their Activ (pmosHV 0.62 um, nmosHV 0.52 um)
-TGO_SIDE = 700     # row ThickGateOx beyond the row's device extents
-TGO_TOP = 300      # row ThickGateOx above the GatPoly bars
-NW_IN = 700        # NWell beyond everything of a PMOS row (NW.c1 0.62, NW.e 0.24)
-RING_W = 1000      # input-pair guard ring width
-TRACK_W = 300      # Metal3 track and Metal4 spine width; supplies SUPPLY_W
-SUPPLY_W = 1000
-TRACK_SPACE = 300  # Metal3 between tracks, Metal4 between spines
-TRACK_END = 200    # track past its last via centre
-CH_MARGIN = 600    # channel above a passive row: from the row's top to the first track
-ROW_GAP = 0        # transistor row top to the row above (the row heights hold TGO.b and NW.f)
-ROW_GAP_NP = 200   # NMOS row top to a PMOS row above: its NWell, NW_IN below it, to the NMOS Activ (NW.d1 0.62 um)
-ROW_GAP_RING = 300  # guard ring row top to the row above: the ring's pSD to the tap strip's pSD (pSD.b 0.31 um)
-SPINE_STEP = 100   # search step of a spine's x
-ROW_GAP_R = 1500   # between passive elements
-RES_GAP = 500      # between the PCells of a segmented resistor (Sal.b 0.42 um; EXTB.b, pSD.b 0.31 um)
-TRACK_MIN = 1000   # shortest Metal3 track (M3.d 0.144 um2)
-STACK_TM1 = 1640   # via_stack's TopMetal1 pad (TM1.a 1.64 um)
-CAP_LARGE = 15000  # a cap_cmim this wide and long or more sits in the row of large capacitors
-RES_SEG = 12000    # longest straight resistor segment
-GRID = 5           # drawing grid (3.1 offgrid)
 
 
 def _um(dbu: int) -> str:
@@ -143,83 +37,18 @@ def _snap(v: int) -> int:
     return GRID * (v // GRID)
 
 
-# --- circuit analysis ---------------------------------------------------------------------------------------
-
-def _role(e) -> str:
-    """The element's role; a cap_cmim has none: "cap_large" from CAP_LARGE a side up, "cap" below."""
-    if isinstance(e, Cap):
-        return "cap_large" if min(_nm(e.w), _nm(e.l)) >= CAP_LARGE else "cap"
-    return e.role
-
-
-def _nets(e) -> tuple:
-    if isinstance(e, Mos):
-        return (e.d, e.g, e.s)
-    if isinstance(e, Res):
-        return (e.a, e.b)
-    return (e.top, e.bot)
-
-
-def mirror_map(circuit: list) -> tuple[dict, dict]:
-    """(net map, element map) of side 1 onto side 2; a net or element not in a map is its own image."""
-    nm: dict[str, str] = {}
-    for a, b in SEED:
-        nm[a], nm[b] = b, a
-    em: dict[str, str] = {}
-    changed = True
-    while changed:
-        changed = False
-        for i, e in enumerate(circuit):
-            if e.name in em:
-                continue
-            for f in circuit[i + 1:]:
-                if f.name in em or _role(f) != _role(e) or type(f) is not type(e):
-                    continue
-                new, anchor, ok = {}, False, True
-                for x, y in zip(_nets(e), _nets(f)):
-                    if x in nm or y in nm:
-                        if nm.get(x, x) != y:
-                            ok = False
-                            break
-                        anchor |= x != y
-                    elif x != y:
-                        if new.get(x, y) != y or new.get(y, x) != x:
-                            ok = False
-                            break
-                        new[x], new[y] = y, x
-                if ok and anchor:
-                    nm.update(new)
-                    em[e.name], em[f.name] = f.name, e.name
-                    changed = True
-                    break
-    return nm, em
-
-
-# --- pieces: one PCell instance and what is drawn round it -----------------------------------------------------
-
 @dataclass
 class Piece:
+    """One PCell instance and what is drawn round it."""
+
     name: str            # element name, with .a/.b for halves, or DUMMY.L/.R
     kind: str            # "mos", "rppd", "rhigh", "cmim"
-    nets: tuple          # mos: (d, g, s); resistor: (a, b); cap: (top, bot)
+    nets: tuple          # as element_nets gives them
     params: dict         # PCell parameters and geometry inputs
     mirror: bool = False
     x0: int = 0          # left edge of the piece's extent, global
     width: int = 0
     stubs: list = field(default_factory=list)   # (net, x local, y local) before the mirror
-
-
-@dataclass
-class Row:
-    name: str
-    kind: str
-    pieces: list
-    y: int = 0
-    height: int = 0
-    stubs: list = field(default_factory=list)   # (net, x global, y local)
-    taps: list = field(default_factory=list)    # (x global, y local) of the Via1 on a tap strip or the ring
-    params: dict = field(default_factory=dict)
-    obstacles: list = field(default_factory=list)   # Metal4 keep-out x ranges (global)
 
 
 class Drawer:
@@ -301,24 +130,24 @@ def _res_piece(dr: Drawer, e: Res) -> Piece:
     cell = dr.pcell(e.model, {"w": _um(w), "l": _um(seg), "b": 0})
     bb = cell.bbox()
     lo, hi = dr.boxes(cell, L.METAL1)[0], dr.boxes(cell, L.METAL1)[-1]    # bottom and top contacts
-    # the contacts' centre is at w / 2, off the grid when w is an odd multiple of 5 nm
+    # snap the contacts' centre, which lies at w / 2 and is off the grid for an odd multiple of 5 nm
     xc = _snap(hi.center().x)
     pitch = _up10(bb.width() + RES_GAP)
     off = -bb.left
     jumpers = []
-    for i in range(n - 1):                 # segment i to i + 1: bottom ends for even i, top ends for odd i
+    for i in range(n - 1):                 # joined at the bottom for even i, at the top for odd i
         pad = lo if i % 2 == 0 else hi
         jumpers.append(db.Box(off + i * pitch + pad.left, pad.bottom - bb.bottom,
                               off + (i + 1) * pitch + pad.right, pad.top - bb.bottom))
     if n == 1:
-        # bottom contact (a): stub on the right, up past the body; top contact (b): stub on the left
+        # a from the bottom contact's right end, b from the top contact's left end
         stubs = [(e.a, off + lo.right - PAD // 2 - 60, lo.center().y - bb.bottom),
                  (e.b, off + hi.left + PAD // 2 + 60, hi.center().y - bb.bottom)]
     else:
         stubs = [(e.a, off + xc, hi.center().y - bb.bottom),
                  (e.b, off + (n - 1) * pitch + xc, hi.center().y - bb.bottom)]
     params = {"cell": cell, "n": n, "seg": seg, "pitch": pitch, "off": off, "bb": bb, "jumpers": jumpers}
-    return Piece(e.name, e.model, _nets(e), params, width=_up10((n - 1) * pitch + bb.width()), stubs=stubs)
+    return Piece(e.name, e.model, element_nets(e), params, width=_up10((n - 1) * pitch + bb.width()), stubs=stubs)
 
 
 def _cap_piece(dr: Drawer, e: Cap) -> Piece:
@@ -326,17 +155,15 @@ def _cap_piece(dr: Drawer, e: Cap) -> Piece:
     cell = dr.pcell("cmim", {"w": _um(w), "l": _um(l)})
     m5 = dr.boxes(cell, L.METAL5)[0]          # bottom plate
     tm1 = dr.boxes(cell, L.TOPMETAL1)[0]      # top plate's TopMetal1
-    off = db.Vector(-m5.left, -m5.bottom)     # local frame: bottom plate's lower-left corner at (0, 0)
+    off = db.Vector(-m5.left, -m5.bottom)     # bottom plate's lower-left corner at the origin
     ys = m5.height() + 1300                   # via stacks' centre, above the plate (Metal5 space 0.99 um)
     tm1 = tm1.moved(off)
-    xt = 10 * -(-(tm1.left + STACK_TM1 // 2) // 10)     # top plate stack: its TopMetal1 inside the plate's
+    xt = 10 * -(-(tm1.left + STACK_TM1 // 2) // 10)     # top plate stack, TopMetal1 inside the plate's
     xb = 10 * ((m5.width() - 700) // 10)               # bottom plate stack at the plate's right end
     stubs = [(e.top, xt, ys), (e.bot, xb, ys)]
     params = {"cell": cell, "off": off, "tm1": tm1, "m5": m5.moved(off), "ys": ys, "xt": xt, "xb": xb}
-    return Piece(e.name, "cmim", _nets(e), params, width=_up10(m5.width()), stubs=stubs)
+    return Piece(e.name, "cmim", element_nets(e), params, width=_up10(m5.width()), stubs=stubs)
 
-
-# --- rows -------------------------------------------------------------------------------------------------------
 
 def _split(e: Mos, halves: bool):
     dv = e.dev
@@ -349,11 +176,11 @@ def build_rows(dr: Drawer, circuit: list, design: StageDesign) -> list[Row]:
     nm, em = mirror_map(circuit)
     by_role: dict[str, list] = {}
     for e in circuit:
-        by_role.setdefault(_role(e), []).append(e)
+        by_role.setdefault(element_role(e), []).append(e)
     placed = {r for _, _, roles in ROWS for r in roles}
     missing = sorted(set(by_role) - placed)
     if missing:
-        raise ValueError(f"cfcs_opamp layout: no row for the roles {', '.join(missing)} (gurpa/layout/opamp_gds.py, "
+        raise ValueError(f"cfcs_opamp layout: no row for the roles {', '.join(missing)} (gurpa/circuits/opamp.py, "
                          f"ROWS)")
     for e in circuit:
         if isinstance(e, Mos):
@@ -365,7 +192,7 @@ def build_rows(dr: Drawer, circuit: list, design: StageDesign) -> list[Row]:
 
     rows = []
     for rname, kind, roles in ROWS:
-        left, centre = [], []     # left: pieces left of the axis (outside in); centre: middle pieces
+        left, centre = [], []     # pieces left of the axis (outside in) and on it
         right_of = {}             # side-1 piece name -> its side-2 twin
         done = set()
         for role in roles:
@@ -378,7 +205,7 @@ def build_rows(dr: Drawer, circuit: list, design: StageDesign) -> list[Row]:
                     done.add(twin.name)
                 if isinstance(e, Mos):
                     mk = lambda el, nme, ng: _mos_piece(dr, nme, el.dev.model, _nm(el.dev.w) // el.dev.nf,  # noqa
-                                                        _nm(el.dev.l), ng, _nets(el))
+                                                        _nm(el.dev.l), ng, element_nets(el))
                     if twin is None or twin.name == e.name:
                         centre += [mk(e, n, ng) for n, ng in _split(e, False)]
                         continue
@@ -455,8 +282,6 @@ def _gx(p: Piece, x: int) -> int:
     return p.x0 + p.width - x if p.mirror else p.x0 + x
 
 
-# --- drawing of the rows (local y from the row's bottom) --------------------------------------------------------
-
 def _via1(dr: Drawer, x: int, y: int, t: db.Trans | None = None):
     dr.box(L.VIA1, x - V // 2, y - V // 2, x + V // 2, y + V // 2, t)
 
@@ -499,12 +324,12 @@ def _draw_cap(dr: Drawer, p: Piece, y0: int):
     ys, xt, xb, tm1, m5 = q["ys"], q["xt"], q["xb"], q["tm1"], q["m5"]
     t = _trans(p, y0)
     dr.place(q["cell"], t * db.Trans(q["off"]))
-    # top plate: TopMetal1 up from the plate's TopMetal1 to a Metal2-TopMetal1 stack above the bottom plate
+    # top plate up to a Metal2-TopMetal1 stack
     stack = dr.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2})
     tb = dr.boxes(stack, L.TOPMETAL1)[0]
     dr.place(stack, t * db.Trans(xt, ys))
     dr.box(L.TOPMETAL1, xt + tb.left, tm1.top - 500, xt + tb.right, ys + tb.top, t)
-    # bottom plate: a Metal5 tab up to a Metal2-Metal5 stack
+    # bottom plate up to a Metal2-Metal5 stack
     stack = dr.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2})
     mb = dr.boxes(stack, L.METAL5)[0]
     dr.place(stack, t * db.Trans(xb, ys))
@@ -545,7 +370,7 @@ def draw_rows(dr: Drawer, rows: list[Row]) -> None:
         rail = RAIL[row.kind]
         row.params = {"yd": yd, "tgo_top": tgo_top, "xl": xl, "xr": xr}
         if row.kind == "ring":
-            # inner edge TGO_GAP outside the row's ThickGateOx; a VSS stub at each top corner
+            # ring TGO_GAP outside the ThickGateOx, a VSS stub at each top corner
             inner = db.Box(xl - TGO_SIDE - TGO_GAP, RING_W, xr + TGO_SIDE + TGO_GAP, tgo_top + TGO_GAP)
             row.params["ring"] = inner
             for x in (inner.left - RING_W // 2, inner.right + RING_W // 2):
@@ -592,7 +417,7 @@ def _draw_ring(dr: Drawer, inner: db.Box) -> None:
     dr.top.shapes(dr.ly.layer(*L.PSD)).insert(db.Region(outer.enlarged(30, 30)) - db.Region(inner.enlarged(-30, -30)))
     offs = ((RING_W - 2 * CNT - (CNT_PITCH - CNT)) // 2, (RING_W - 2 * CNT - (CNT_PITCH - CNT)) // 2 + CNT_PITCH)
 
-    # half the slack, rounded down to the grid: the ring's height is an odd multiple of 5 nm when wf is
+    # the half slack is rounded down to the grid, because the ring's height is an odd multiple of 5 nm when wf is
     def row_x(x1, x2, y):                     # Conts along x from x1 to x2, bottom edge at y
         n = (x2 - x1 - CNT) // CNT_PITCH + 1
         x0 = x1 + _snap((x2 - x1 - (n - 1) * CNT_PITCH - CNT) // 2)
@@ -610,114 +435,6 @@ def _draw_ring(dr: Drawer, inner: db.Box) -> None:
         row_x(outer.left + 200, outer.right - 200, inner.top + o)
         col_y(inner.bottom + 180, inner.top - 180, outer.left + o)
         col_y(inner.bottom + 180, inner.top - 180, inner.right + o)
-
-
-# --- routing -----------------------------------------------------------------------------------------------------
-
-def _w(net: str) -> int:
-    return SUPPLY_W if net in SUPPLY else TRACK_W
-
-
-def _span(net: str, xs: list) -> tuple:
-    """(net, x1, x2) of a track: TRACK_END past its outer vias, TRACK_MIN at least, centred on them."""
-    x1, x2 = min(xs) - TRACK_END, max(xs) + TRACK_END
-    if x2 - x1 < TRACK_MIN:
-        c = 10 * round((x1 + x2) / 20)          # round() keeps a mirror pair's tracks mirrored
-        x1, x2 = c - TRACK_MIN // 2, c + TRACK_MIN // 2
-    return (net, x1, x2)
-
-
-def route(rows: list[Row], nm: dict) -> tuple[dict, list]:
-    """Spine x of each net in more than one channel, and the tracks of each channel.
-
-    Returns (spines {net: (x, c_lo, c_hi)}, channels [[(level, net, x1, x2)], ...])."""
-    chans: dict[str, list] = {}
-    xs: dict[str, list] = {}
-    for c, row in enumerate(rows):
-        for n, x, _ in row.stubs:
-            if c not in chans.setdefault(n, []):
-                chans[n].append(c)
-            xs.setdefault(n, []).append(x)
-    multi = sorted((n for n in chans if len(chans[n]) > 1),
-                   key=lambda n: (n not in SUPPLY, -len(chans[n]), n))
-    spines: dict[str, tuple] = {}
-
-    def free(x, w, lo, hi):
-        for m, (sx, slo, shi) in spines.items():
-            if slo <= hi and lo <= shi and abs(sx - x) < (w + _w(m)) // 2 + TRACK_SPACE:
-                return False
-        for r in range(lo + 1, hi + 1):
-            for a, b in rows[r].obstacles:
-                if a - w // 2 - TRACK_SPACE < x < b + w // 2 + TRACK_SPACE:
-                    return False
-        return True
-
-    for n in multi:
-        if n in spines:
-            continue
-        twin = nm.get(n, n)
-        lo, hi = min(chans[n]), max(chans[n])
-        v = sorted(xs[n])
-        pref = 10 * (v[len(v) // 2] // 10)
-        w = _w(n)
-        for k in range(0, 4000):
-            for x in ((pref + k * SPINE_STEP, pref - k * SPINE_STEP) if k else (pref,)):
-                if twin != n and twin in chans:
-                    tlo, thi = min(chans[twin]), max(chans[twin])
-                    if abs(2 * x) < w + TRACK_SPACE or not (free(x, w, lo, hi) and free(-x, w, tlo, thi)):
-                        continue
-                    spines[n] = (x, lo, hi)
-                    if len(chans[twin]) > 1:
-                        spines[twin] = (-x, tlo, thi)
-                    break
-                if free(x, w, lo, hi):
-                    spines[n] = (x, lo, hi)
-                    break
-            if n in spines:
-                break
-        else:
-            raise RuntimeError(f"no room for the spine of {n}")
-
-    channels = []
-    for c, row in enumerate(rows):
-        spans: dict[str, list] = {}
-        for n, x, _ in row.stubs:
-            spans.setdefault(n, []).append(x)
-        for n, (sx, lo, hi) in spines.items():
-            if lo <= c <= hi and n in spans:
-                spans[n].append(sx)
-        for n in sorted(spans):                  # a mirror pair's tracks: each the mirror image of the other
-            t = nm.get(n, n)
-            if t != n and t in spans and n < t:
-                both = spans[n] + [-x for x in spans[t]]
-                spans[n], spans[t] = both, [-x for x in both]
-        items, seen = [], set()
-        for n in sorted(spans, key=lambda n: (n not in SUPPLY, n)):
-            if n in seen:
-                continue
-            seen.add(n)
-            iv = [_span(n, spans[n])]
-            t = nm.get(n, n)
-            if t != n and t in spans and t not in seen:
-                it = _span(t, spans[t])
-                if it[1] > iv[0][2] + TRACK_SPACE or iv[0][1] > it[2] + TRACK_SPACE:
-                    iv.append(it)
-                    seen.add(t)
-            items.append(iv)
-        items.sort(key=lambda iv: (iv[0][0] not in SUPPLY, -max(b - a for _, a, b in iv), iv[0][0]))
-        levels: list[list] = []
-        placed = []
-        for iv in items:
-            for k, lev in enumerate(levels):
-                if all(a > b2 + TRACK_SPACE or a2 > b + TRACK_SPACE for _, a, b in iv for _, a2, b2 in lev):
-                    lev += iv
-                    placed += [(k, *i) for i in iv]
-                    break
-            else:
-                levels.append(list(iv))
-                placed += [(len(levels) - 1, *i) for i in iv]
-        channels.append(placed)
-    return spines, channels
 
 
 def _row_gap(row: Row, above: Row | None) -> int:
@@ -744,16 +461,16 @@ def draw_opamp(layout: db.Layout, design: StageDesign) -> db.Cell:
     draw_rows(dr, rows)
     spines, channels = route(rows, nm)
 
-    # row positions and track levels: a transistor row's tracks run over the row itself (Metal3 over its devices),
-    # from TRACK_SPACE / 2 above its bottom up to TRACK_SPACE / 2 below the next row, which moves up if they need
-    # more; a passive row keeps a channel above it (its via stacks hold Metal3 pads)
+    # row positions and track levels
+    # a transistor row's tracks run over its devices and the next row moves up when they need more height; a
+    # passive row keeps its channel above it, because its via stacks hold Metal3 pads
     y = 0
     track_y: dict[tuple, int] = {}    # (channel, net) -> y of the track centre
     for c, row in enumerate(rows):
         row.y = y
         levels: dict[int, int] = {}
         for k, n, _, _ in channels[c]:
-            levels[k] = max(levels.get(k, 0), _w(n))
+            levels[k] = max(levels.get(k, 0), track_width(n))
         need = sum(levels.values()) + TRACK_SPACE * (len(levels) - 1)
         if row.kind == "R":
             yc = y + row.height + CH_MARGIN
@@ -771,8 +488,8 @@ def draw_opamp(layout: db.Layout, design: StageDesign) -> db.Cell:
 
     for row in rows:
         paint_row(dr, row)
-    # one NWell box over each run of PMOS rows, NW_IN beyond everything of them: NWells of neighbouring rows that
-    # merged into steps would generate nBuLay notches (NBL.b 1.5 um)
+    # one NWell box per run of PMOS rows, because NWells merged into steps would generate nBuLay notches (NBL.b
+    # 1.5 um)
     runs: list[list] = []
     for c, row in enumerate(rows):
         if row.kind == "P":
@@ -796,22 +513,22 @@ def draw_opamp(layout: db.Layout, design: StageDesign) -> db.Cell:
             dr.box(L.METAL2, x - STUB // 2, y1, x + STUB // 2, max(max(yv, ty) + 150, y1 + STUB_MIN))
             dr.box(L.VIA2, x - V // 2, ty - V // 2, x + V // 2, ty + V // 2)
         for k, n, x1, x2 in channels[c]:
-            ty, hw = track_y[(c, n)], _w(n) // 2
+            ty, hw = track_y[(c, n)], track_width(n) // 2
             dr.box(L.METAL3, x1, ty - hw, x2, ty + hw)
     for n, (sx, lo, hi) in spines.items():
         ys = [track_y[(c, n)] for c in range(lo, hi + 1) if (c, n) in track_y]
-        hw = _w(n) // 2
+        hw = track_width(n) // 2
         dr.box(L.METAL4, sx - hw, min(ys) - max(hw, 150), sx + hw, max(ys) + max(hw, 150))
         for ty in ys:
             dr.box(L.VIA3, sx - V // 2, ty - V // 2, sx + V // 2, ty + V // 2)
 
-    # port labels on the lowest track of each port's net; a port on no element gets a Metal3 pad of its own
+    # port labels, on the net's lowest track or on a Metal3 pad of their own
     xmin = min(x1 for ch in channels for _, _, x1, _ in ch)
     for port in PORTS:
         tr = sorted((c, x1, x2) for c in range(len(rows)) for _, n, x1, x2 in channels[c] if n == port)
         if tr:
             c, x1, x2 = tr[0]
-            ty, hw = track_y[(c, port)], _w(port) // 2
+            ty, hw = track_y[(c, port)], track_width(port) // 2
             dr.label(L.METAL3_PIN, L.METAL3_TEXT, port, db.Box(x1, ty - hw, min(x2, x1 + 1000), ty + hw))
         else:
             yb = y + 1000 + 1000 * PORTS.index(port)

@@ -1,15 +1,4 @@
-"""Reading and printing shared by the measurement scripts (gurpa.measure.ac_post, loop_post, caparray_ratio).
-
-A post script runs after each run of its deck, from the project's root, with SIGNOFF_DIR naming the run folder and
-SIGNOFF_CORNER the corner (`signoff help spec`, "Scripts"). It prints its figures as `name = number` on stdout and
-nothing else; every message goes to stderr. On any failure it prints no figure at all and exits 1.
-
-wrdata layout (ngspice-45, wr_singlescale and wr_vecnames unset): one row per frequency point, and for each vector
-of an AC plot three columns: the scale (frequency, Hz), the real part, the imaginary part. Two complex vectors give
-    f  re(v1)  im(v1)  f  re(v2)  im(v2)
-The reader takes exactly that layout: any other column count, a word, an empty line, a NaN or an infinity, a scale
-column that differs from the first, or frequencies that do not rise fails.
-"""
+"""Reading and printing shared by the post scripts: signoff's variables, wrdata files, the figures."""
 
 from __future__ import annotations
 

@@ -7,7 +7,7 @@ ngspice AC at 1 MHz with TOPP and TOPN held at 0 V: one bottom plate at a time i
 current into its side's summing-node source gives C = |Im(I)| / (2 pi f). This counts the cap_cmim units at the
 corner's capacitance and every extracted wiring capacitance between the plate's net and the summing node. The
 deck connects the extracted cell by port name, in the order that its .subckt line gives; ports other than
-gurpa.placement.PORTS fail the run.
+gurpa.circuits.caparray.PORTS fail the run.
 
 Figures, printed as `name = number` (signoff names them ratio.NAME): c1p_ff, c2p_ff, c1n_ff, c2n_ff;
 delta_p_pct = 100 (C2P/C1P - 1), delta_n_pct likewise; sys_delta_pct, the larger of |delta_p_pct| and
@@ -24,8 +24,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from gurpa.circuits.caparray import CELL, PORTS
 from gurpa.measure._post_io import PostError, env, finish
-from gurpa.placement import CELL, PORTS
 
 FREQ_HZ = 1e6
 # (figure, driven source, summing-node source)
@@ -40,7 +40,7 @@ MeasureError = PostError   # the error of every measurement script (gurpa/measur
 def subckt_ports(netlist: str) -> tuple[str, ...]:
     """Port order of cfcs_caparray as its one .subckt line in the netlist gives it (continuation lines joined).
 
-    The ports must be those of gurpa.placement.PORTS, each once, in any order; anything else fails.
+    The ports must be those of gurpa.circuits.caparray.PORTS, each once, in any order; anything else fails.
     """
     lines: list[str] = []
     for line in netlist.splitlines():

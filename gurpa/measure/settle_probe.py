@@ -11,9 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from gurpa.circuits.opamp import CELL
 from gurpa.design import load_design
 from gurpa.measure.settle_probe_post import CPU, DECK, MANIFEST, WAVE
-from gurpa.netlist.opamp_spice import CELL, opamp_spice
+from gurpa.netlist.opamp_spice import opamp_spice
 from gurpa.spec import load_spec
 from gurpa.tables import BuildError, run_deck
 

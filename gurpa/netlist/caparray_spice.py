@@ -1,18 +1,12 @@
-"""SPICE writer for cfcs_caparray (the GDS writer is gurpa/layout/caparray_gds.py).
-
-Ports (gurpa.placement.PORTS): TOPP C1BP C2BP TOPN C1BN C2BN VSS. The top plates of C1 and C2 of one side share that side's summing
-node (TOPP, TOPN); the bottom plates are the switched, driven nodes (bottom-plate sampling). A cap_cmim's top
-plate is its first terminal. Dummies have both plates on VSS. One instance per drawn unit, named by its
-position in the array (row, column; row 0 at the bottom, the dummy ring at -1 and R, C).
-"""
+"""SPICE writer of cfcs_caparray."""
 
 from __future__ import annotations
 
 from pathlib import Path
 
+from gurpa.circuits.caparray import CAPS, CELL, DUMMY, NETS, PORTS, counts, placement
 from gurpa.design import StageDesign
 from gurpa.netlist import si_um
-from gurpa.placement import CAPS, CELL, DUMMY, NETS, PORTS, counts, placement
 
 
 def caparray_spice(design: StageDesign) -> str:
@@ -31,7 +25,7 @@ def caparray_spice(design: StageDesign) -> str:
             if name != cap:
                 continue
             top, bottom = NETS[name]
-            tag = f"{name}_r{r + 1}c{j + 1}"  # +1: the dummy ring at -1 becomes 0, names stay non-negative
+            tag = f"{name}_r{r + 1}c{j + 1}"  # one up, so that the dummy ring has no negative index
             lines.append(f"XC{tag} {top} {bottom} cap_cmim w={w} l={l}")
     lines.append(f".ends {CELL}")
     return "\n".join(lines) + "\n"

@@ -7,25 +7,26 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from gurpa.circuits.opamp import CAP_LARGE, RAIL, ROWS, Cap, Mos, Res, element_role, mirror_map, opamp_circuit
 from gurpa.design import GRID_M, RES_MODEL, W_FINGER_RANGE_M, StageDesign, cmim_f, resistor_ohm
-from gurpa.layout import caparray_gds as G
-from gurpa.layout import opamp_gds as OG
-from gurpa.netlist.opamp_spice import Cap, Mos, Res, opamp_circuit
+from gurpa.geometry import caparray as ARRAY
+from gurpa.geometry import opamp as OPAMP
 
-# The array's extent follows gurpa/layout/caparray_gds.py shape by shape: 8 + 8 units of 7 um give 93.62 um x
-# 64.72 um = 6059.09 um2, the PR boundary of run so-2 (tests/test_sizing.py holds the two equal).
+# the array's extent follows gurpa/layout/caparray_gds.py shape by shape, and tests/test_sizing.py holds the two
+# equal (8 + 8 units of 7 um give 93.62 um x 64.72 um, the PR boundary of run so-2)
 
-# pSD of a ptap1 strip reaches 0.03 um beyond its Activ (the PR boundary is set by it)
+# pSD of a ptap1 strip reaches 0.03 um beyond its Activ and sets the PR boundary
 PSD_MARGIN_NM = 30
-# bus stack under the array: BUS_GAP, four buses and three spaces
-_BUS_STACK_NM = G.BUS_GAP + len(G.BUS_ORDER) * G.BUS_W + (len(G.BUS_ORDER) - 1) * G.BUS_SPACE
-_EDGE_NM = G.PLATE + G.EXT      # from a dummy plate's MIM edge to the end of its Metal5 extension
+# bus stack under the array
+_BUS_STACK_NM = ARRAY.BUS_GAP + len(ARRAY.BUS_ORDER) * ARRAY.BUS_W + (len(ARRAY.BUS_ORDER) - 1) * ARRAY.BUS_SPACE
+_EDGE_NM = ARRAY.PLATE + ARRAY.EXT      # from a dummy plate's MIM edge to the end of its Metal5 extension
 
-# cmim footprint: MIM.c 0.6 um Metal5 enclosure each side, MIM.b 0.6 um space to the next
+# cmim footprint (MIM.c 0.6 um enclosure, MIM.b 0.6 um space)
 CMIM_EDGE_M = 0.6e-6
 CMIM_SPACE_M = 0.6e-6
-# MOS footprint (estimate): per finger the gate plus one contacted source/drain (0.31 um contact, 0.3 um to the
-# gate on each side would give 0.91 um; 0.96 um is used), an end diffusion, and a 0.5 um margin all round.
+# MOS footprint estimate
+# a finger takes its gate and one contacted source or drain, 0.96 um against the 0.91 um of a 0.31 um contact 0.3 um
+# from the gate on each side, and the device adds an end diffusion and a 0.5 um margin all round
 SD_PITCH_M = 0.96e-6
 MOS_MARGIN_M = 0.5e-6
 
@@ -38,10 +39,10 @@ def array_extent_m(unit_w: float, unit_l: float, rows: int, cols: int, guard_w: 
                    ) -> tuple[float, float]:
     """(width, height) in m of the drawn cfcs_caparray, PR boundary, as gurpa/layout/caparray_gds.py draws it."""
     w, h = round(unit_w * 1e9), round(unit_l * 1e9)
-    px = _ceil10(w + 2 * G.PLATE + G.COL_GAP)
-    # the TopMetal1 strap term of the generator, (tm1 height) + TM1_SPACE, stays below h + PLATE + ROW_GAP for
-    # the cmim PCell (its TopMetal1 lies inside the plate): the plate term sets the row pitch
-    py = _ceil10(h + 2 * G.PLATE + G.ROW_GAP)
+    px = _ceil10(w + 2 * ARRAY.PLATE + ARRAY.COL_GAP)
+    # the plate term sets the row pitch, because the cmim PCell's TopMetal1 lies inside the plate and the
+    # generator's strap term (TopMetal1 height + TM1_SPACE) stays below it
+    py = _ceil10(h + 2 * ARRAY.PLATE + ARRAY.ROW_GAP)
     ring = 2 * (round(guard_space * 1e9) + round(guard_w * 1e9) + PSD_MARGIN_NM)
     width = (cols + 1) * px + w + 2 * _EDGE_NM + ring
     height = (rows + 1) * py + h + 2 * _EDGE_NM + _BUS_STACK_NM + ring
@@ -81,9 +82,9 @@ def mos_area_m2(w: float, l: float, nf: int, m: int = 1) -> float:
     return m * x * y
 
 
-# opamp cell, lengths in nm as gurpa/layout/opamp_gds.py draws it
-MOS_STRIP_X = 150    # first source/drain strip centre from the Activ edge: Cnt.c 0.07 + Cnt.a / 2
-MOS_PITCH_X = 380    # strip pitch beyond L: Cnt.a 0.16 + 2 x Cnt.f 0.11
+# opamp cell as gurpa/layout/opamp_gds.py draws it (nm)
+MOS_STRIP_X = 150    # first source/drain strip centre from the Activ edge (Cnt.c 0.07 + Cnt.a / 2)
+MOS_PITCH_X = 380    # strip pitch beyond L (Cnt.a 0.16 + 2 x Cnt.f 0.11)
 BAR_END = 200        # GatPoly bar past the gate via centre
 ROW_END = 300        # transistor row top beyond its ThickGateOx, NWell or ring
 PASSIVE_END = 600    # passive row top beyond its tallest element
@@ -95,14 +96,14 @@ CAP_STACK_Y = 1300   # cap via stacks' centre above the plate's Metal5
 CAP_TOP = 1000       # cap element top above the stacks' centre
 CAP_KEEP = 1000      # Metal4 keep-out beyond a cap's Metal5
 
-# per transistor row kind: the row's sides past its pieces, ThickGateOx bottom, row top and cell top past the
-# ThickGateOx top
-ROW_SIDE = {"N": OG.TAP_EXT + PSD_MARGIN_NM, "P": OG.TAP_EXT + OG.NW_IN,
-            "ring": OG.TGO_SIDE + OG.TGO_GAP + OG.RING_W + PSD_MARGIN_NM}
-TGO_BOTTOM = {"N": OG.TAPW + OG.TGO_GAP + OG.TGO_PCELL, "P": OG.TAPW + OG.TGO_GAP + OG.TGO_PCELL,
-              "ring": OG.RING_W + OG.TGO_GAP + OG.TGO_PCELL}
-ROW_TOP = {"N": ROW_END, "P": OG.NW_IN + ROW_END, "ring": OG.TGO_GAP + OG.RING_W + ROW_END}
-CELL_TOP = {"N": 0, "P": OG.NW_IN, "ring": OG.TGO_GAP + OG.RING_W + PSD_MARGIN_NM}
+# per row kind, the sides past the pieces, the ThickGateOx bottom, and the row and cell tops past the ThickGateOx top
+ROW_SIDE = {"N": OPAMP.TAP_EXT + PSD_MARGIN_NM, "P": OPAMP.TAP_EXT + OPAMP.NW_IN,
+            "ring": OPAMP.TGO_SIDE + OPAMP.TGO_GAP + OPAMP.RING_W + PSD_MARGIN_NM}
+TGO_BOTTOM = {"N": OPAMP.TAPW + OPAMP.TGO_GAP + OPAMP.TGO_PCELL,
+              "P": OPAMP.TAPW + OPAMP.TGO_GAP + OPAMP.TGO_PCELL,
+              "ring": OPAMP.RING_W + OPAMP.TGO_GAP + OPAMP.TGO_PCELL}
+ROW_TOP = {"N": ROW_END, "P": OPAMP.NW_IN + ROW_END, "ring": OPAMP.TGO_GAP + OPAMP.RING_W + ROW_END}
+CELL_TOP = {"N": 0, "P": OPAMP.NW_IN, "ring": OPAMP.TGO_GAP + OPAMP.RING_W + PSD_MARGIN_NM}
 
 # finger rules of the sizer (size.py for the signal path, bias.py for the rest)
 FINGER_MAX_M = 5e-6
@@ -122,12 +123,12 @@ def _grid_up_nm(x_m, step_nm: int):
 
 def mos_piece_nm(ng, l_nm):
     """Width (nm) of one MOS piece in an opamp row: PCell Activ from its left edge to the gate bar's end."""
-    return _up10(MOS_STRIP_X + OG.GATE_DX + BAR_END + ng * (l_nm + MOS_PITCH_X))
+    return _up10(MOS_STRIP_X + OPAMP.GATE_DX + BAR_END + ng * (l_nm + MOS_PITCH_X))
 
 
 def mos_extent_m(w: float, l: float, nf: int) -> tuple[float, float]:
     """(x, y) in m of one MOS device drawn as one piece: the piece's width, and its finger width and gate bar."""
-    return float(mos_piece_nm(nf, round(l * 1e9))) * 1e-9, (round(w * 1e9) / nf + OG.BAR_HI) * 1e-9
+    return float(mos_piece_nm(nf, round(l * 1e9))) * 1e-9, (round(w * 1e9) / nf + OPAMP.BAR_HI) * 1e-9
 
 
 def mos_footprint_m2(w: float, l: float, nf: int) -> float:
@@ -136,8 +137,9 @@ def mos_footprint_m2(w: float, l: float, nf: int) -> float:
 
 
 def _res_segments(model: str, w: float, l_nm):
-    """(count, segment length nm) of a resistor drawn as straight segments, as OG.res_segments (array-friendly)."""
-    n = np.where(l_nm <= OG.RES_SEG, 1, 2 * np.ceil(l_nm / (2 * OG.RES_SEG)))
+    """(count, segment length nm) of a resistor drawn as straight segments, as the generator's res_segments
+    (array-friendly)."""
+    n = np.where(l_nm <= OPAMP.RES_SEG, 1, 2 * np.ceil(l_nm / (2 * OPAMP.RES_SEG)))
     r_seg = resistor_ohm(model, w, l_nm * 1e-9) / n
     r0 = resistor_ohm(model, w, 0.0)
     r1 = resistor_ohm(model, w, 1e-6) - r0
@@ -150,7 +152,7 @@ def _res_length_nm(model: str, w: float, ohm):
 
 
 def _res_piece_nm(w_nm: int, n):
-    pitch = 10 * math.ceil((w_nm + 2 * RES_SIDE + OG.RES_GAP) / 10)
+    pitch = 10 * math.ceil((w_nm + 2 * RES_SIDE + OPAMP.RES_GAP) / 10)
     return _up10((n - 1) * pitch + w_nm + 2 * RES_SIDE)
 
 
@@ -161,7 +163,7 @@ def _cmim_side_nm(c_f):
 
 
 def _is_large(w_nm, l_nm):
-    return np.minimum(w_nm, l_nm) >= OG.CAP_LARGE
+    return np.minimum(w_nm, l_nm) >= CAP_LARGE
 
 
 def signal_fingers(role: str, w):
@@ -194,7 +196,7 @@ class OpampRows:
     """cfcs_opamp's rows at a reference design: the groups of each transistor row, the channel heights, and the
     parts that the grid form keeps from the reference."""
 
-    groups: dict        # row name -> tuple of Group, for the transistor rows of OG.ROWS
+    groups: dict        # row name -> tuple of Group, for the transistor rows of ROWS
     dummy: dict         # row name -> role whose finger width and L the row's end dummies take
     need: dict          # row name -> height (nm) of the row's tracks at the reference
     devices: dict       # role -> Device, every MOS role
@@ -251,14 +253,14 @@ def _mos_piece(nets: tuple, ng: int, l_nm: int) -> _Piece:
     d, g, s = nets
     strips = [MOS_STRIP_X + i * (l_nm + MOS_PITCH_X) for i in range(ng + 1)]
     stubs = [(s if i % 2 == 0 else d, x) for i, x in enumerate(strips)]
-    stubs.append((g, strips[-1] + OG.GATE_DX))
+    stubs.append((g, strips[-1] + OPAMP.GATE_DX))
     return _Piece(int(mos_piece_nm(ng, l_nm)), stubs)
 
 
 def _passive_piece(e) -> _Piece:
     if isinstance(e, Cap):
         w = round(e.w * 1e9) + 2 * CMIM_EDGE
-        top = CMIM_EDGE + OG.STACK_TM1 // 2
+        top = CMIM_EDGE + OPAMP.STACK_TM1 // 2
         return _Piece(int(_up10(w)), [(e.top, top), (e.bot, 10 * ((w - 700) // 10))], keep=True)
     w = round(e.w * 1e9)
     n, _ = _res_segments(e.model, e.w, round(e.l * 1e9))
@@ -287,19 +289,15 @@ def _place(left: list, centre: list, gap: int) -> list:
 
 def opamp_rows(design: StageDesign) -> OpampRows:
     """The row structure of the drawn cfcs_opamp for design, with the heights that the generator's router
-    (OG.route on the pieces' stubs) gives each row's tracks."""
+    (gurpa.geometry.opamp.route on the pieces' stubs) gives each row's tracks."""
     circuit = opamp_circuit(design)
-    net_map, element_map = OG.mirror_map(circuit)
+    net_map, element_map = mirror_map(circuit)
     by_role: dict[str, list] = {}
     for e in circuit:
-        if isinstance(e, Cap):
-            role = "cap_large" if _is_large(round(e.w * 1e9), round(e.l * 1e9)) else "cap"
-        else:
-            role = e.role
-        by_role.setdefault(role, []).append(e)
+        by_role.setdefault(element_role(e), []).append(e)
 
     groups, dummy, routed, names = {}, {}, [], []
-    for name, kind, roles in OG.ROWS:
+    for name, kind, roles in ROWS:
         left, centre, row_groups = [], [], []
         done = set()
         for role in roles:
@@ -333,31 +331,34 @@ def opamp_rows(design: StageDesign) -> OpampRows:
             continue
 
         # end dummies, placement and the stubs that the router sees
-        if kind in OG.RAIL:
-            rail = OG.RAIL[kind]
+        if kind in RAIL:
+            rail = RAIL[kind]
             dummy[name] = next((g for g in row_groups if g.count == 2), row_groups[0]).role
             l_nm = round(by_role[dummy[name]][0].dev.l * 1e9)
             left.insert(0, (_mos_piece((rail,) * 3, 1, l_nm), _mos_piece((rail,) * 3, 1, l_nm)))
             groups[name] = tuple(row_groups)
-        pieces = _place(left, centre, OG.PIECE_GAP if kind in OG.RAIL else OG.ROW_GAP_R)
-        row = OG.Row(name, kind, [])
+        pieces = _place(left, centre, OPAMP.PIECE_GAP if kind in RAIL else OPAMP.ROW_GAP_R)
+        row = OPAMP.Row(name, kind, [])
         row.stubs = [(n, p.x0 + p.width - x if p.mirror else p.x0 + x, 0) for p in pieces for n, x in p.stubs]
-        if kind in OG.RAIL:
+        if kind in RAIL:
             xl = min(p.x0 for p in pieces)
             xr = max(p.x0 + p.width for p in pieces)
-            reach = OG.TGO_SIDE + OG.TGO_GAP + OG.RING_W // 2 if kind == "ring" else OG.TAP_EXT - OG.TAP_STUB
-            row.stubs += [(OG.RAIL[kind], xl - reach, 0), (OG.RAIL[kind], xr + reach, 0)]
+            if kind == "ring":
+                reach = OPAMP.TGO_SIDE + OPAMP.TGO_GAP + OPAMP.RING_W // 2
+            else:
+                reach = OPAMP.TAP_EXT - OPAMP.TAP_STUB
+            row.stubs += [(RAIL[kind], xl - reach, 0), (RAIL[kind], xr + reach, 0)]
         row.obstacles = [(p.x0 - CAP_KEEP, p.x0 + p.width + CAP_KEEP) for p in pieces if p.keep]
         routed.append(row)
         names.append(name)
 
-    _, channels = OG.route(routed, net_map)
+    _, channels = OPAMP.route(routed, net_map)
     need = {}
     for name, channel in zip(names, channels):
         levels: dict[int, int] = {}
         for k, n, _, _ in channel:
-            levels[k] = max(levels.get(k, 0), OG.SUPPLY_W if n in OG.SUPPLY else OG.TRACK_W)
-        need[name] = sum(levels.values()) + OG.TRACK_SPACE * (len(levels) - 1)
+            levels[k] = max(levels.get(k, 0), OPAMP.track_width(n))
+        need[name] = sum(levels.values()) + OPAMP.TRACK_SPACE * (len(levels) - 1)
 
     caps, counts = {}, {}
     for e in circuit:
@@ -387,7 +388,7 @@ def _passive_row(rows: OpampRows, roles, caps: dict, resistors: dict) -> tuple:
             n = rows.counts[role]
             count, width = count + n, width + n * _res_piece_nm(round(w * 1e9), segments)
             tallest = np.maximum(tallest, length + 2 * RES_END)
-    return count, width + OG.ROW_GAP_R * np.maximum(count - 1, 0), _up10(tallest + PASSIVE_END)
+    return count, width + OPAMP.ROW_GAP_R * np.maximum(count - 1, 0), _up10(tallest + PASSIVE_END)
 
 
 def _extent_nm(rows: OpampRows, mos: dict, caps: dict, resistors: dict) -> tuple:
@@ -395,29 +396,32 @@ def _extent_nm(rows: OpampRows, mos: dict, caps: dict, resistors: dict) -> tuple
     others are the reference's; caps: key -> (w, l) in nm; resistors: role -> (model, w m, l nm). Arrays
     broadcast."""
     fixed = _fixed_sums(rows, mos)
-    present = [(name, kind, roles) for name, kind, roles in OG.ROWS if kind == "R" or name in rows.groups]
+    present = [(name, kind, roles) for name, kind, roles in ROWS if kind == "R" or name in rows.groups]
     width, y = 0.0, 0.0
     for index, (name, kind, roles) in enumerate(present):
-        need = rows.need.get(name, OG.TRACK_W)
+        need = rows.need.get(name, OPAMP.TRACK_W)
         if kind == "R":
             count, row_width, height = _passive_row(rows, roles, caps, resistors)
             width = np.maximum(width, row_width)
-            y = y + np.where(count > 0, height + OG.CH_MARGIN + need + OG.TRACK_SPACE // 2, 0)
+            y = y + np.where(count > 0, height + OPAMP.CH_MARGIN + need + OPAMP.TRACK_SPACE // 2, 0)
             continue
 
         pieces, row_width, widest = fixed[name]
         n, w, wf = _row_sums(rows, name, mos, mos)
         role = rows.dummy[name]
         l_nm = mos[role][2] if role in mos else round(rows.devices[role].l * 1e9)
-        row_width = row_width + w + 2 * mos_piece_nm(1, l_nm) + OG.PIECE_GAP * (pieces + n + 1)
+        row_width = row_width + w + 2 * mos_piece_nm(1, l_nm) + OPAMP.PIECE_GAP * (pieces + n + 1)
         width = np.maximum(width, row_width + 2 * ROW_SIDE[kind])
-        tgo_top = TGO_BOTTOM[kind] + np.maximum(widest, wf) + OG.BAR_HI + OG.TGO_TOP
+        tgo_top = TGO_BOTTOM[kind] + np.maximum(widest, wf) + OPAMP.BAR_HI + OPAMP.TGO_TOP
         if index == len(present) - 1:
-            y = y + np.maximum(tgo_top + CELL_TOP[kind], OG.TRACK_SPACE // 2 + need)
+            y = y + np.maximum(tgo_top + CELL_TOP[kind], OPAMP.TRACK_SPACE // 2 + need)
             break
         above = present[index + 1][1]
-        gap = OG.ROW_GAP_NP if above == "P" and kind != "P" else OG.ROW_GAP_RING if kind == "ring" else OG.ROW_GAP
-        y = y + np.maximum(_up10(tgo_top + ROW_TOP[kind]) + gap, OG.TRACK_SPACE + need)
+        if above == "P" and kind != "P":
+            gap = OPAMP.ROW_GAP_NP
+        else:
+            gap = OPAMP.ROW_GAP_RING if kind == "ring" else OPAMP.ROW_GAP
+        y = y + np.maximum(_up10(tgo_top + ROW_TOP[kind]) + gap, OPAMP.TRACK_SPACE + need)
     return width, y
 
 
@@ -473,7 +477,7 @@ def opamp_area_grid_m2(widths: dict, lengths: dict, cc_side, rows: OpampRows, i1
         roles, cost less than full grids.
     lengths: role -> L (m) of each role, scalars.
     cc_side: side (m) of each square Miller cap_cmim, on the 5 nm grid (cmim_side_for). A side under
-        OG.CAP_LARGE moves the pair from the caps row into the passive row.
+        CAP_LARGE moves the pair from the caps row into the passive row.
     rows: row structure and fixed parts of a reference design (opamp_rows). The bias, CMFB and PHI1 reset
         devices, r_s, r_z and c_s are the reference's, and so is the height of each row's tracks.
     i1, i2: branch currents (A), optional. Given, the CMFB1 devices (SCALE_I1) scale with i1 / rows.i1, the

@@ -1,6 +1,6 @@
 """The opamp's bias, CMFB and PHI1 reset devices, sized from the signal path that the search chose.
 
-Rules (gurpa/netlist/opamp_spice.py names the circuit):
+Rules (gurpa/circuits/opamp.py names the circuit):
 - A replica carries its reference device's current density at the same L, so its VGS is the reference's: W =
   W_ref I / I_ref. m_ref (the IBIAS diode), m_bsink and m_c1tail are replicas of m_tail; m_rx of m_cs (VRX = VDD -
   VSG_cs, the common mode of X that gives the second stage i2); m_c1dio of m_load; m_c2dio of m_sink; m_c2tail of m_bp.

@@ -1,5 +1,5 @@
 * Test case written for the ratio bench: caparray_ratio_case.spice with its ports in another order than
-* gurpa.placement.PORTS, on a continuation line (the bench reads the order from this .subckt line).
+* gurpa.circuits.caparray.PORTS, on a continuation line (the bench reads the order from this .subckt line).
 * One 7 um x 7 um cap_cmim unit per capacitor and known wiring capacitances. Hand figures at cap_typ (1.5 fF/um2, 40 aF/um of perimeter): one unit 73.5 + 1.12 = 74.62 fF;
 * C1P = 74.62 + 2 = 76.62 fF, C2P = 74.62 + 3 = 77.62 fF, C1N = 74.62 + 3 = 77.62 fF, C2N = 74.62 + 2 = 76.62 fF;
 * delta_p = +1.3052 %, delta_n = -1.2884 %. The cross couplings (to the other side's summing node) and the

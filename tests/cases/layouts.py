@@ -27,6 +27,10 @@ ring and via stacks instead of bridges; the checks see the same nets.
 Guard ring: Activ + pSD ring 0.78 um wide, 1 um outside the Metal5 plates (x) and
 the TopMetal2 buses (y), Cont 0.16 um squares at 0.34 um pitch on each side,
 Metal1 over the ring.
+
+Other rings are added to a layout drawn without one (redraw): the ring with its
+Cont thinned on one side (thin_contacts), or two nested rings joined on VSS
+(nested_rings).
 """
 
 import random
@@ -35,7 +39,7 @@ import klayout.db as db
 
 from gurpa import layers as L
 from gurpa.design import CapArray
-from gurpa.placement import CAPS, DUMMY, NETS, placement
+from gurpa.circuits.caparray import CAPS, DUMMY, NETS, placement
 
 PX, PY = 10100, 8800                  # pitch, dbu (1 nm)
 MIM_W, M5_W, VMIM_W, STRAP_W = 7000, 8200, 5000, 3000
@@ -227,6 +231,60 @@ def guard_ring(top, li, inner, ring, width=RING_W):
     label = {"no_vss": ["SUB"], "vss_topp": ["VSS", "TOPP"]}.get(ring, ["VSS"])
     for k, s in enumerate(label):
         top.shapes(li["METAL1_TEXT"]).insert(db.Text(s, db.Trans(xm + k * 2000, outer.bottom + width // 2)))
+
+
+def redraw(path, draw):
+    """Read the layout at path, let draw(top, li) add to its top cell, write it back and return path as str."""
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.top_cell()
+    li = {k: ly.layer(*v) for k, v in vars(L).items() if isinstance(v, tuple)}
+    draw(top, li)
+    ly.write(str(path))
+    return str(path)
+
+
+def thin_contacts(top, li, inner, side, keep):
+    """Leave keep Cont of the ring round inner on one side (left, right, top, bottom), those nearest the middle
+    of that side, and delete the rest there. The corner Cont of the top and bottom rows count to both sides."""
+    beyond = {"left": lambda c: c.x < inner.left, "right": lambda c: c.x > inner.right,
+              "bottom": lambda c: c.y < inner.bottom, "top": lambda c: c.y > inner.top}[side]
+    shapes = top.shapes(li["CONT"])
+    conts = list(db.Region(shapes).each())
+    mid = inner.center()
+    on_side = sorted((p for p in conts if beyond(p.bbox().center())), key=lambda p: p.bbox().center().distance(mid))
+    dropped = on_side[keep:]
+    shapes.clear()
+    for p in conts:
+        if p not in dropped:
+            shapes.insert(p)
+
+
+def nested_rings(top, li, inner, faulty, inner_first, width=RING_W, space=RING_SPACE):
+    """Two rings of guard_ring round inner, the second space outside the first, with their Metal1 joined by a
+    strap across the bottom left corner, so that both are on VSS. The ring named by faulty ("inner" or "outer")
+    has its Metal1 cut (m1_gap); inner_first draws the inner ring first."""
+    rings = [("inner", inner), ("outer", inner.enlarged(width + space, width + space))]
+    for which, box in rings if inner_first else rings[::-1]:
+        guard_ring(top, li, box, "m1_gap" if which == faulty else "closed", width)
+    top.shapes(li["METAL1"]).insert(db.Box(inner.left - width, inner.bottom - 2 * width - space,
+                                           inner.left, inner.bottom))
+
+
+def array_contacts(path, side, keep=0):
+    """The default array with keep Cont left on one side of its ring (thin_contacts)."""
+    inner = _ring_inner(6, 10)
+
+    def draw(top, li):
+        guard_ring(top, li, inner, "closed")
+        thin_contacts(top, li, inner, side, keep)
+    return redraw(array(path, ring="none"), draw)
+
+
+def array_nested(path, faulty, inner_first):
+    """The default array inside two rings (nested_rings); the inner one is the ring of array()."""
+    return redraw(array(path, ring="none"),
+                  lambda top, li: nested_rings(top, li, _ring_inner(6, 10), faulty, inner_first))
 
 
 def garbled(path, size=4096, seed=1):

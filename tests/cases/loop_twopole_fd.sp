@@ -1,7 +1,6 @@
-* loop_twopole_fd: fully differential two-pole loop of ideal elements (VCCS, R, C; no kit model), for the
-* probe method of the loop bench (gurpa/measure/loop_post.py; design review R6). The probes sit between the
-* "opamp" outputs op_p, op_n and the load side ld_p, ld_n, as in benches/loop.sp; the control block is that of
-* loop_post's docstring, line for line.
+* loop_twopole_fd: fully differential two-pole loop of ideal elements (VCCS, R, C; no kit model)
+* The probes sit between the "opamp" outputs op_p, op_n and the load side ld_p, ld_n, as in benches/loop.sp, and
+* the control block is the bench's, line for line.
 *
 * Half circuit, differential mode (ld_n = -ld_p):
 *   feedback   gfb: 1 mS from ld into rb = 40 ohm        beta = 1m * 40 = 0.04

@@ -6,7 +6,7 @@ in a GatPoly pad above its Activ with one Cont and a Metal1 pad; the label sits 
 Outside the ring: a third transistor (gate labelled OTHER) at x 10..12 um and a MIM plate at x 16..20 um, which
 the input-pair box must leave out and which make --protect auto pick the pair over the MIM.
 
-Guard ring: Activ + pSD ring 1 um wide, 1.5 um outside the pair's Activ, Cont 0.16 um at 0.36 um pitch in one
+Guard ring: Activ + pSD ring 1 um wide, 1.5 um outside the pair's Activ, Cont 0.16 um at 0.34 um pitch in one
 column along each side, Metal1 over the ring, label VSS on the Metal1 (8/25).
 
 | ring | drawn |
@@ -16,6 +16,8 @@ column along each side, Metal1 over the ring, label VSS on the Metal1 (8/25).
 | gap | Activ, pSD, Cont and Metal1 cut 1 um on the right side |
 | m1_gap | only the Metal1 cut there |
 | no_vss | the ring labelled SUB |
+
+pair_contacts and pair_nested draw the same pair with the rings of layouts.thin_contacts and layouts.nested_rings.
 """
 
 import klayout.db as db
@@ -28,6 +30,7 @@ ACT_W, ACT_H, FINGER = 2000, 4000, 400
 DEVICES = (("MIN1", 0, "VINP"), ("MIN2", 3000, "VINN"), ("MOTHER", 10000, "OTHER"))
 RING_SPACE, RING_W = 1500, 1000
 PAIR_BOX_UM = (0.0, 0.0, 5.0, 4.0)
+RING_INNER = db.Box(-RING_SPACE, -RING_SPACE, 5000 + RING_SPACE, ACT_H + 900 + RING_SPACE)
 
 
 def pair(path, ring="closed", labels=True, name="cfcs_opamp"):
@@ -51,7 +54,20 @@ def pair(path, ring="closed", labels=True, name="cfcs_opamp"):
     put("MIM", db.Box(16000, 0, 20000, 4000))
 
     if ring != "none":
-        inner = db.Box(-RING_SPACE, -RING_SPACE, 5000 + RING_SPACE, ACT_H + 900 + RING_SPACE)
-        layouts.guard_ring(top, li, inner, ring, RING_W)
+        layouts.guard_ring(top, li, RING_INNER, ring, RING_W)
     ly.write(str(path))
     return str(path)
+
+
+def pair_contacts(path, side, keep=0):
+    """The pair with keep Cont left on one side of its ring (layouts.thin_contacts)."""
+    def draw(top, li):
+        layouts.guard_ring(top, li, RING_INNER, "closed", RING_W)
+        layouts.thin_contacts(top, li, RING_INNER, side, keep)
+    return layouts.redraw(pair(path, ring="none"), draw)
+
+
+def pair_nested(path, faulty, inner_first):
+    """The pair inside two rings (layouts.nested_rings); the inner one is the ring of pair()."""
+    return layouts.redraw(pair(path, ring="none"), lambda top, li: layouts.nested_rings(
+        top, li, RING_INNER, faulty, inner_first, RING_W, RING_SPACE))
