@@ -1,8 +1,6 @@
-* ac: open-loop differential gain of cfcs_opamp, its inputs held at VCMI by a low-passed loop from the outputs
-* gmin stepping is skipped: on the extracted cell it fails at every corner and leaves ngspice's transient fallback,
-* which is slow and can stop short of the operating point, to find it; source stepping comes first.
+* ac: open-loop dc gain and operating point of cfcs_opamp
 .option gminsteps=0
-* supplies and levels
+* supplies and references
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VCMI vcmi 0 1.4
@@ -12,21 +10,22 @@ VPHI1 phi1 0 0
 xdut vinp vinn voutp voutn voutp voutn vcmo ibias phi1 vdd vss cfcs_opamp
 * dc loop about vcmi
 EDM dm 0 voutp voutn 1
-LDM dm dml 1e9
-RDM dml 0 1
-EIP vinp_dc vcmi dml 0 -0.5
-EIN vinn_dc vcmi dml 0 0.5
+EIP vinp_dc vcmi dm 0 -0.5
+EIN vinn_dc vcmi dm 0 0.5
 * differential drive
-VACP vinp vinp_dc dc 0 ac 0.5
-VACN vinn vinn_dc dc 0 ac -0.5
+VDIF dif 0 0
+EDP vinp vinp_dc dif 0 0.5
+EDN vinn vinn_dc dif 0 -0.5
+* output common-mode sense
+EOCM ocm 0 poly(2) voutp 0 voutn 0 0 0.5 0.5
+ROCM ocm vcmo 1
 .control
 set num_threads=1
-unset wr_singlescale
-unset wr_vecnames
-ac dec 10 0.1 10G
-let adm = v(voutp,voutn)/v(vinp,vinn)
-let adb = db(adm)
-meas ac dc_gain_db find adb at=0.1
-wrdata ac_out.txt v(voutp,voutn)/v(vinp,vinn)
+tf v(vinp,vinn) vdif
+let ocm_err_v = @rocm[i]
+let idd_ma = -1e3 * @vdd[i]
+print ocm_err_v
+print idd_ma
+print transfer_function ocm_err_v idd_ma > op_out.txt
 .endc
 .end

@@ -1,11 +1,9 @@
-"""Post script of the ac bench (gurpa.measure.ac_post): the printed pred_delta_db against the hand difference, the
-wrdata line of its docstring run through ngspice, and each input that must fail (exit 1, nothing on stdout).
+"""Post script of the ac bench: the bench deck run on an ideal stand-in of known gain, current and output common
+mode, the transfer function's limits, and each input that must fail (exit 1, nothing on stdout).
 
-tests/cases/ac_post_twopole.txt is ngspice-45's output of DECK below (the docstring's wrdata line, with the sweep
-`ac dec 10 0.1 1e10`): vout/vin = 100 x 316.227766 / ((1 + jf/3.183 kHz) (1 + jf/159.2 MHz)), 111 rows. At 0.1 Hz
-the gain is 31622.7766 - j0.99 (90.0000 dB; the pole takes 4.8e-9 dB). tests/cases/predict_case.csv holds the
-predictions of build/predict/stage1.csv: tt 92.0736 dB, ss_hot 89.4701 dB, so pred_delta_db is 2.0736 dB at tt
-(prediction above the simulation) and 0.5299 dB at ss_hot (below).
+tests/cases/predict_case.csv holds gurpa predict's layout: tt 92.0736 dB and 1.25 mA, ss_hot 89.4701 dB and
+1.2 mA. The stand-in has A = 31622.7766 (90.0000 dB), so pred_delta_db is 2.0736 dB at tt (prediction above the
+simulation) and 0.5299 dB at ss_hot (below).
 """
 
 import math
@@ -18,31 +16,37 @@ from pathlib import Path
 import pytest
 
 from gurpa.measure import ac_post
+from gurpa.measure._post_io import PostError
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-AC_CASE = CASES / "ac_post_twopole.txt"
-PREDICT = CASES / "predict_case.csv"
+PREDICT = ROOT / "tests" / "cases" / "predict_case.csv"
+BENCH = ROOT / "benches" / "ac.sp"
 
-DECK = """* ac_post case: two-pole differential amplifier of ideal elements, A0 = 100 x 316.227766 = 31622.7766 (90 dB)
-vip vinp 0 dc 0 ac 0.5
-vin vinn 0 dc 0 ac -0.5
-g1 0 x1 vinp vinn 1m
-r1 x1 0 100k
-c1 x1 0 0.5n
-g2p 0 voutp x1 0 15.8113883m
-r2p voutp 0 10k
-c2p voutp 0 0.1p
-g2n voutn 0 x1 0 15.8113883m
-r2n voutn 0 10k
-c2n voutn 0 0.1p
-.control
-set num_threads=1
-ac dec 10 0.1 1e10
-{wrdata}
-.endc
-.end
+# ideal stand-in of cfcs_opamp: dc gain 31622.7766, outputs about vcmo + 10 mV, 1.5 mA from vdd; the bench's
+# 10 uA into ibias comes from its vdd too, so the bench reads 1.51 mA
+STANDIN = """.subckt cfcs_opamp vinp vinn voutp voutn sensep sensen vcmo ibias phi1 vdd vss
+ediff d vss vinp vinn 31622.7766
+ecm cm0 vss vcmo vss 1
+vofs cm cm0 0.01
+ep voutp cm d vss 0.5
+en voutn cm d vss -0.5
+isup vdd vss 1.5m
+rbias ibias vss 85k
+rphi phi1 vss 1meg
+.ends
 """
+GAIN_DB = 20 * math.log10(31622.7766)
+
+
+def good(transfer=1 / (1 + 31622.7766), ocm=0.01, idd=1.51):
+    return f"transfer_function = {transfer:.6e}\nocm_err_v = {ocm:.5e}\nidd_ma = {idd:.6e}\n"
+
+
+def case_folder(tmp_path, text=None):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / ac_post.OUT_FILE).write_text(good() if text is None else text)
+    return folder
 
 
 def run_post(monkeypatch, capsys, folder, corner="tt", predict=PREDICT):
@@ -58,77 +62,90 @@ def run_post(monkeypatch, capsys, folder, corner="tt", predict=PREDICT):
     return code, out, err
 
 
-def figure(out: str) -> float:
-    lines = out.splitlines()
-    assert len(lines) == 1 and lines[0].startswith("pred_delta_db = "), out
-    return float(lines[0].split("=")[1])
+def printed(out: str) -> dict[str, float]:
+    values = dict(line.split(" = ") for line in out.splitlines())
+    assert list(values) == ["dc_gain_db", "pred_delta_db", "idd_pred_pct"], out
+    return {k: float(v) for k, v in values.items()}
 
 
-def case_folder(tmp_path, text=None):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (folder / "ac_out.txt").write_text(AC_CASE.read_text() if text is None else text)
-    return folder
-
-
-@pytest.mark.parametrize("corner,delta", [("tt", 92.0736 - 90.0), ("ss_hot", 90.0 - 89.4701)])
-def test_delta_is_the_hand_difference(tmp_path, monkeypatch, capsys, corner, delta):
-    code, out, err = run_post(monkeypatch, capsys, case_folder(tmp_path), corner)
-    assert code == 0, err
-    assert figure(out) == pytest.approx(delta, abs=1e-5)
-    assert len(out.split("=")[1].strip().split(".")[1]) >= 4           # 4 decimals or more
-
-
-def test_wrdata_line_through_ngspice(tmp_path):
-    """The docstring's wrdata line in a kit-free deck (one thread, own folder), then the script as signoff starts
-    it: python3 -m gurpa.measure.ac_post from the project's root."""
-    assert ac_post.WRDATA_LINE in ac_post.__doc__
+def test_bench_on_the_stand_in(tmp_path):
+    """The bench deck itself, kit-free, then the script as signoff starts it."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     run = tmp_path / "run"
     run.mkdir()
-    (run / "ac.sp").write_text(DECK.format(wrdata=ac_post.WRDATA_LINE))
+    deck = BENCH.read_text().replace("{vdd}", "3.3").splitlines()
+    (run / "ac.sp").write_text("\n".join([deck[0], STANDIN, *deck[1:]]) + "\n")
     r = subprocess.run([ngspice, "-b", "ac.sp"], cwd=run, capture_output=True, text=True, timeout=60)
     log = r.stdout + r.stderr
     assert r.returncode == 0 and "error" not in log.lower(), log
-    assert (run / "ac_out.txt").read_text() == AC_CASE.read_text()
+    assert "ocm_err_v = 1.000000e-02" in log and "idd_ma = 1.510000e+00" in log
     env = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_CORNER="tt", GURPA_PREDICT=str(PREDICT), PYTHONPATH=str(ROOT))
     p = subprocess.run([sys.executable, "-m", "gurpa.measure.ac_post"], cwd=ROOT, env=env, capture_output=True,
                        text=True, timeout=60)
     assert p.returncode == 0, p.stderr
-    assert figure(p.stdout) == pytest.approx(2.0736, abs=1e-5)
+    got = printed(p.stdout)
+    assert got["dc_gain_db"] == pytest.approx(90.0, abs=1e-4)
+    assert got["pred_delta_db"] == pytest.approx(2.0736, abs=1e-4)
+    assert got["idd_pred_pct"] == pytest.approx(100 * (1.51 / 1.25 - 1), abs=1e-4)
 
 
-def lines_of_case():
-    return AC_CASE.read_text().splitlines(keepends=True)
+def test_print_line_is_the_decks():
+    assert ac_post.OUT_LINE in BENCH.read_text().splitlines()
 
 
-def replaced(row: int, new: str) -> str:
-    lines = lines_of_case()
-    lines[row] = new
-    return "".join(lines)
+@pytest.mark.parametrize("corner, delta, idd_pct", [("tt", 92.0736 - GAIN_DB, 100 * (1.51 / 1.25 - 1)),
+                                                    ("ss_hot", GAIN_DB - 89.4701, 100 * (1.51 / 1.2 - 1))])
+def test_figures_against_the_corners_row(tmp_path, monkeypatch, capsys, corner, delta, idd_pct):
+    code, out, err = run_post(monkeypatch, capsys, case_folder(tmp_path), corner)
+    assert code == 0, err
+    got = printed(out)
+    assert got["pred_delta_db"] == pytest.approx(delta, abs=1e-5)
+    assert got["idd_pred_pct"] == pytest.approx(idd_pct, abs=1e-5)
+    assert len(out.splitlines()[1].split("=")[1].strip().split(".")[1]) >= 4     # 4 decimals or more
 
 
-FOUR_COLUMNS = "".join(f" {ln.split()[0]}  9.0e+01  {ln.split()[0]}  -1.0e-03 \n" for ln in lines_of_case())
+@pytest.mark.parametrize("idd, expected", [(1.3, 4.0), (1.2, -4.0)])
+def test_current_error_keeps_its_sign(tmp_path, monkeypatch, capsys, idd, expected):
+    code, out, err = run_post(monkeypatch, capsys, case_folder(tmp_path, good(idd=idd)))
+    assert code == 0, err
+    assert printed(out)["idd_pred_pct"] == pytest.approx(expected, abs=1e-9)
 
 
-@pytest.mark.parametrize("text,reason", [
-    (replaced(5, " 3.16227766e-01  3.16227765e+04 abc \n"), "not a number"),
-    (replaced(5, " 3.16227766e-01  3.16227765e+04 \n"), "2 columns, the layout needs 3"),
-    (replaced(5, "\n"), "0 columns"),
-    (replaced(5, " 3.16227766e-01  nan -5.0e+00 \n"), "not finite"),
-    (replaced(5, " 1.0e-01  3.16227765e+04 -3.1e+00 \n"), "not positive and rising"),
-    ("".join(lines_of_case()[:9]), "9 rows, at least 10"),
-    (FOUR_COLUMNS, "4 columns, the layout needs 3"),
-    ("".join(lines_of_case()[45:]), "does not start below the first pole"),
-    (replaced(0, " 1.00000000e-01  0.0e+00  0.0e+00 \n"), "the gain is 0"),
-    ("", "0 rows"),
-], ids=["word", "short-line", "empty-line", "nan", "not-rising", "too-few-rows", "vdb-vp-layout",
-        "starts-past-pole", "zero-gain", "empty-file"])
+@pytest.mark.parametrize("transfer, gain", [(1e-9, 20 * math.log10(1e9 - 1)), (0.999, 20 * math.log10(1 / 0.999 - 1))])
+def test_transfer_just_inside_its_range(transfer, gain):
+    assert ac_post.dc_gain_db(transfer) == pytest.approx(gain, abs=1e-9)
+
+
+@pytest.mark.parametrize("transfer", [0.0, -1e-9, 1.0, 1.001])
+def test_transfer_outside_its_range_fails(transfer):
+    with pytest.raises(PostError, match="outside 0 .. 1"):
+        ac_post.dc_gain_db(transfer)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (good().replace("idd_ma", "idd_ua"), "is not the line of idd_ma"),
+    ("".join(reversed(good().splitlines(keepends=True))), "is not the line of transfer_function"),
+    ("".join(good().splitlines(keepends=True)[:2]), "2 lines, the deck prints 3"),
+    (good() + "dc_gain_db = 90.0\n", "4 lines, the deck prints 3"),
+    (good().replace("= 1.51", "= one"), "not a number"),
+    (good(ocm=float("nan")), "ocm_err_v is not finite"),
+    (good().replace("ocm_err_v =", "ocm_err_v"), "is not the line of ocm_err_v"),
+    (good(idd=0.0), "draws no current"),
+    (good(idd=-1.51), "draws no current"),
+    (good(transfer=1.5), "outside 0 .. 1"),
+    ("", "0 lines"),
+], ids=["name", "order", "short", "extra", "word", "nan", "no-equals", "no-current", "negative-current",
+        "positive-feedback", "empty"])
 def test_garbled_output_fails(tmp_path, monkeypatch, capsys, text, reason):
     code, out, err = run_post(monkeypatch, capsys, case_folder(tmp_path, text))
     assert code == 1 and out == ""
     assert reason in err
+
+
+def test_smallest_current_passes(tmp_path):
+    path = case_folder(tmp_path, good(idd=1e-9)) / ac_post.OUT_FILE
+    assert ac_post.operating_point(path)["idd_ma"] == 1e-9
 
 
 def test_missing_output_fails(tmp_path, monkeypatch, capsys):
@@ -136,7 +153,7 @@ def test_missing_output_fails(tmp_path, monkeypatch, capsys):
     folder.mkdir()
     code, out, err = run_post(monkeypatch, capsys, folder)
     assert code == 1 and out == ""
-    assert "cannot read" in err and "ac_out.txt" in err
+    assert "cannot read" in err and ac_post.OUT_FILE in err
 
 
 HEAD = PREDICT.read_text().splitlines()
@@ -158,7 +175,7 @@ def csv_with(*edits: tuple[int, str | None]) -> str:
     ("tt", csv_with((2, HEAD[2].replace("92.0736", "92.07x6"))), "dc_gain_db = '92.07x6' is not a number"),
     ("tt", csv_with((2, HEAD[2].replace("71.264", "n/a"))), "pm_deg = 'n/a' is not a number"),
     ("tt", csv_with((2, HEAD[2].replace("92.0736", "nan"))), "is not finite"),
-    ("tt", csv_with((2, HEAD[2] + ",1.0")), "a row has 12 fields, the header 11"),
+    ("tt", csv_with((2, HEAD[2] + ",1.0")), "a row has 13 fields, the header 12"),
     ("tt", "# only a comment\n", "no header line"),
 ], ids=["corner-missing", "duplicate-corner", "duplicate-other-corner", "column-missing", "corner-column-missing",
         "gain-not-a-number", "other-value-not-a-number", "nan", "extra-field", "no-header"])
@@ -182,10 +199,3 @@ def test_missing_predictions_and_environment_fail(tmp_path, monkeypatch, capsys)
     assert ac_post.main() == 1
     out, err = capsys.readouterr()
     assert out == "" and ac_post.DEFAULT_PREDICT in err
-
-
-def test_case_first_row_is_90_db():
-    """The case file's first row against the formula in the module docstring (guards the case file itself)."""
-    f, re, im = (float(x) for x in lines_of_case()[0].split())
-    assert f == 0.1
-    assert 20 * math.log10(math.hypot(re, im)) == pytest.approx(90.0, abs=1e-6)

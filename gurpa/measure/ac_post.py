@@ -1,32 +1,4 @@
-"""Post script of the ac bench (benches/ac.sp): the simulated DC gain of cfcs_opamp against GURPA's prediction.
-
-    python3 -m gurpa.measure.ac_post            (under signoff, after each run: SIGNOFF_DIR, SIGNOFF_CORNER)
-
-Figure, printed as `name = number` (signoff names it ac.pred_delta_db, the row predict_gain):
-    pred_delta_db   |predicted dc_gain_db - simulated DC gain|, dB
-
-The deck writes the open-loop differential gain, one complex vector, into its run folder with this line of its
-control block, after its `ac` line (voutp, voutn: the opamp's outputs; vinp, vinn: its inputs, as benches/ac.sp
-names them); dividing by the input difference keeps the figure independent of the AC source levels:
-
-    wrdata ac_out.txt v(voutp,voutn)/v(vinp,vinn)
-
-ngspice-45 writes it as three columns per row, frequency (Hz), real part, imaginary part (the layout of
-gurpa.measure._post_io; wr_singlescale and wr_vecnames unset). Any other layout fails: `vdb(...) vp(...)` gives
-four columns and fails. The simulated DC gain is 20 log10 |vout/vin| at the lowest frequency of the sweep (the deck
-sweeps from 0.1 Hz); the two lowest points must lie within 0.01 dB of each other, so that the sweep starts on the
-flat part, below the first pole.
-
-The prediction is the dc_gain_db column of the row of SIGNOFF_CORNER in the CSV named by GURPA_PREDICT (default
-build/predict/stage1.csv, relative to the project's root, where signoff starts the script), as `gurpa predict`
-writes it: lines that start with '#' are comments, the first other line is the header, one row per corner.
-
-The script prints no figure and exits 1 when: SIGNOFF_DIR or SIGNOFF_CORNER is not set; ac_out.txt is missing,
-has fewer than 10 rows, a line of another layout, a word, a NaN or an infinity, frequencies that do not rise, or a
-gain of 0 at the lowest frequency; the two lowest points differ by more than 0.01 dB; the CSV is missing, has no
-corner or dc_gain_db column, a row with another number of fields, two rows of one corner, no row of the corner, or
-a value in the corner's row that is not a finite number.
-"""
+"""Post script of the ac bench: DC gain and VDD current of cfcs_opamp, and both against gurpa predict."""
 
 from __future__ import annotations
 
@@ -36,27 +8,41 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
+from gurpa.measure._post_io import PostError, env, finish, read_text, run_dir
 
-from gurpa.measure._post_io import PostError, env, finish, read_text, read_wrdata, run_dir
-
-OUT_FILE = "ac_out.txt"
-WRDATA_LINE = "wrdata ac_out.txt v(voutp,voutn)/v(vinp,vinn)"
+OUT_FILE = "op_out.txt"
+OUT_LINE = "print transfer_function ocm_err_v idd_ma > op_out.txt"
+NAMES = ("transfer_function", "ocm_err_v", "idd_ma")
 DEFAULT_PREDICT = "build/predict/stage1.csv"
-FLAT_DB = 0.01
 
 
-def dc_gain_db(path: Path) -> float:
-    """20 log10 |gain| at the lowest frequency of the wrdata file of one complex vector."""
-    freq, vec = read_wrdata(path, 1)
-    mag = abs(vec[0][:2])
-    if not np.all(mag > 0):
-        raise PostError(f"{path}: the gain is 0 at {freq[0]:g} Hz")
-    db = 20.0 * np.log10(mag)
-    if abs(db[1] - db[0]) > FLAT_DB:
-        raise PostError(f"{path}: the gain moves {db[1] - db[0]:+.4f} dB from {freq[0]:g} to {freq[1]:g} Hz, more "
-                        f"than {FLAT_DB} dB: the sweep does not start below the first pole")
-    return float(db[0])
+def operating_point(path: Path) -> dict[str, float]:
+    """The deck's print: one `name = value` line for each of NAMES, in that order."""
+    lines = [ln for ln in read_text(path).splitlines() if ln.strip()]
+    if len(lines) != len(NAMES):
+        raise PostError(f"{path}: {len(lines)} lines, the deck prints {len(NAMES)} ({', '.join(NAMES)})")
+    values: dict[str, float] = {}
+    for no, (line, name) in enumerate(zip(lines, NAMES), 1):
+        key, sep, text = line.partition("=")
+        if not sep or key.strip() != name:
+            raise PostError(f"{path}:{no}: {line.strip()!r} is not the line of {name}")
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise PostError(f"{path}:{no}: not a number in {line.strip()!r}") from None
+        if not math.isfinite(values[name]):
+            raise PostError(f"{path}:{no}: {name} is not finite")
+    if not values["idd_ma"] > 0:
+        raise PostError(f"{path}: idd_ma = {values['idd_ma']:g}: the opamp draws no current from VDD")
+    return values
+
+
+def dc_gain_db(transfer: float) -> float:
+    """Open-loop gain from the closed dc loop's input error: v(vinp,vinn) / vdif = 1 / (1 + A)."""
+    if not 0 < transfer < 1:
+        raise PostError(f"transfer_function = {transfer:g}: outside 0 .. 1, so the dc loop is not negative "
+                        f"feedback through a gain above 0")
+    return 20.0 * math.log10(1.0 / transfer - 1.0)
 
 
 def predicted(path: Path, corner: str, column: str = "dc_gain_db") -> float:
@@ -94,9 +80,10 @@ def predicted(path: Path, corner: str, column: str = "dc_gain_db") -> float:
 
 
 def figures(folder: Path, corner: str, predict_csv: Path) -> dict[str, float]:
-    sim = dc_gain_db(folder / OUT_FILE)
-    pred = predicted(predict_csv, corner)
-    return {"pred_delta_db": abs(pred - sim)}
+    op = operating_point(folder / OUT_FILE)
+    gain = dc_gain_db(op["transfer_function"])
+    return {"dc_gain_db": gain, "pred_delta_db": abs(predicted(predict_csv, corner) - gain),
+            "idd_pred_pct": 100 * (op["idd_ma"] / predicted(predict_csv, corner, "idd_ma") - 1)}
 
 
 def main() -> int:

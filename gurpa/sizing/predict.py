@@ -24,7 +24,8 @@ from gurpa.sizing.model import BIAS, CornerCase, half_noise, half_params, prepar
 from gurpa.sizing.network import drawn_network, rppd_factor, rppd_ohm
 
 COLUMNS = ("corner", "dc_gain_db", "settle_error_pct", "settle_env_pct", "static_pct", "noise_uvrms",
-           "noise_ktc_uvrms", "noise_opamp_uvrms", "pm_deg", "fc_mhz", "slew_ns", "beta", "supply_ma")
+           "noise_ktc_uvrms", "noise_opamp_uvrms", "pm_deg", "fc_mhz", "slew_ns", "beta", "supply_ma",
+           "idd_ma")
 # the mc bench: 30 fixed-seed samples; the largest |x| of 30 normal draws is about 2.5 sigma (architecture, 6)
 MC_SIGMAS = 2.5
 # the settle row's conversion that mismatch hurts most: Vin = +/-0.02 Vref, the error (1 - 0.02) Vref Delta
@@ -67,8 +68,14 @@ BIAS_PASSES = 3
 def bias_voltages(design: StageDesign, tables_root: str, corner, spec) -> dict:
     """(VDS, VSB) magnitudes of each opamp device at one corner as the drawn bias sets them: X at VRX = VDD - VSG
     of the m_rx diode (CMFB1 holds X there), the NMOS cascode source at VBNC - VGS_ncas, the PMOS cascode source
-    at VBPC + VSG_pcas, the tail at VCMI - VGS_in, the outputs at VCMO. Diodes and cascodes are looked up at their
-    own VDS and VSB, a few fixed-point passes."""
+    at VBPC + VSG_pcas, the tail at VCMI - VGS_in, the outputs at VCMO."""
+    return bias_state(design, tables_root, corner, spec)["at"]
+
+
+def bias_state(design: StageDesign, tables_root: str, corner, spec) -> dict:
+    """The drawn bias at one corner: each opamp device's (VDS, VSB) under "at", and the current of every bias
+    branch under "branches" (A). Diodes and cascodes are looked up at their own VDS and VSB, a few fixed-point
+    passes."""
     o, b = design.opamp, design.bias
     tab = lambda dev: (OPAMP_DEVICES.get(dev[0]) or BIAS_DEVICES[dev[0]], round(dev[1].l * 1e6, 4))  # noqa: E731
 
@@ -86,10 +93,10 @@ def bias_voltages(design: StageDesign, tables_root: str, corner, spec) -> dict:
             v = vgs(role, dev, i, v, 0.0)
         return v
 
-    def mirrored(role_ref, v_ref, vds):
-        """A sink or source of the bias at vds, copying the diode role_ref at its own VGS v_ref."""
+    def copy(role_ref, v_ref, vds):
+        """Current of a device at vds over that of the diode role_ref at its own VGS v_ref, the same density."""
         model, l_um = tab((role_ref, b.devices[role_ref]))
-        return b.i_branch * replica_factor(tables_root, model, corner, l_um, v_ref, min(max(vds, 0.2), 2.5))
+        return replica_factor(tables_root, model, corner, l_um, v_ref, min(max(vds, 0.2), 2.5))
 
     # the branches: IBIAS into the m_ref diode, sinks of its VGS into the VBP, VBPC and VRX diodes, VBP's copy
     # into the VBNC diode
@@ -97,13 +104,14 @@ def bias_voltages(design: StageDesign, tables_root: str, corner, spec) -> dict:
     v_ref = diode("m_ref", b.ibias)
     x, vbpc, vbp, vbnc = vdd - 1.0, vdd - 1.0, vdd - 1.0, 1.5
     for _ in range(BIAS_PASSES):
-        x = vdd - diode("m_rx", mirrored("m_ref", v_ref, x))
-        vbpc = vdd - diode("m_bpc", mirrored("m_ref", v_ref, vbpc))
-        i_bp = mirrored("m_ref", v_ref, vbp)
+        i_rx = b.i_branch * copy("m_ref", v_ref, x)
+        x = vdd - diode("m_rx", i_rx)
+        i_bpc = b.i_branch * copy("m_ref", v_ref, vbpc)
+        vbpc = vdd - diode("m_bpc", i_bpc)
+        i_bp = b.i_branch * copy("m_ref", v_ref, vbp)
         vbp = vdd - diode("m_bp", i_bp)
-        vbnc = diode("m_bnc", i_bp * replica_factor(tables_root, tab(("m_bp", b.devices["m_bp"]))[0], corner,
-                                                     tab(("m_bp", b.devices["m_bp"]))[1], vdd - vbp,
-                                                     min(max(vdd - vbnc, 0.2), 2.5)))
+        i_bnc = i_bp * copy("m_bp", vdd - vbp, vdd - vbnc)
+        vbnc = diode("m_bnc", i_bnc)
     d = o.devices
     tail, a, bnode = 0.4, 0.8, vdd - 0.4
     for _ in range(BIAS_PASSES):
@@ -111,8 +119,27 @@ def bias_voltages(design: StageDesign, tables_root: str, corner, spec) -> dict:
         a = vbnc - vgs("m_ncas", d["m_ncas"], o.i1, x - a, a)
         bnode = vbpc + vgs("m_pcas", d["m_pcas"], o.i1, bnode - x, vdd - bnode)
     out = spec.vcmo
-    return {"m_tail": (tail, 0.0), "m_in": (a - tail, tail), "m_ncas": (x - a, a), "m_pcas": (bnode - x, vdd - bnode),
-            "m_load": (vdd - bnode, 0.0), "m_cs": (vdd - out, 0.0), "m_sink": (out, 0.0)}
+
+    # CMFB tails: the first's copy m_ref under a pair at X, the second's copies m_bp over a pair at VCMO
+    t1, t2 = x - 1.0, out + 1.0
+    for _ in range(BIAS_PASSES):
+        t1 = x - vgs("m_c1pair", b.devices["m_c1pair"], b.i_cmfb1 / 2, 1.0, t1)
+        t2 = out + vgs("m_c2pair", b.devices["m_c2pair"], b.i_cmfb2 / 2, 1.0, vdd - t2)
+    i_c1 = b.i_cmfb1 * copy("m_ref", v_ref, t1)
+    i_c2 = b.i_cmfb2 * copy("m_bp", vdd - vbp, vdd - t2)
+    return {"at": {"m_tail": (tail, 0.0), "m_in": (a - tail, tail), "m_ncas": (x - a, a),
+                   "m_pcas": (bnode - x, vdd - bnode), "m_load": (vdd - bnode, 0.0), "m_cs": (vdd - out, 0.0),
+                   "m_sink": (out, 0.0)},
+            "branches": {"ibias": b.ibias, "vrx": i_rx, "vbpc": i_bpc, "vbp": i_bp, "vbnc": i_bnc,
+                         "cmfb1": 2 * i_c1, "cmfb2": i_c2}}
+
+
+def supply_current(design: StageDesign, spec, tables_root: str, corner, mirror: tuple[float, float]) -> float:
+    """The opamp's current from VDD at one corner (A), the reference into IBIAS included: both stages at their
+    mirrored currents and every bias and CMFB branch. The PHI1 inverter draws none with PHI1 low."""
+    o = design.opamp
+    branches = bias_state(design, tables_root, corner, spec)["branches"]
+    return 2 * o.i1 * mirror[0] + 2 * o.i2 * mirror[1] + sum(branches.values())
 
 
 def mirror_of(design: StageDesign, spec, tables_root: str, corner, ops: dict) -> tuple[float, float]:
@@ -141,7 +168,7 @@ def corner_model(design: StageDesign, spec, tables_root: str, corner, ideal_swit
     p = half_params(pr, cmim_f(o.cc_w, o.cc_l), rz_k, net)
     fc, pm = HC.margin(dict(p, r_bot=HC.R_MIN_OHM, r_top=HC.R_MIN_OHM))
     s = settle_worst(pr, p, pr["i1"], spec.settle_window * 1e9)
-    return {"pr": pr, "p": p, "net": net, "settle": s, "fc": float(fc), "pm": float(pm)}
+    return {"pr": pr, "p": p, "net": net, "settle": s, "fc": float(fc), "pm": float(pm), "mirror": mirror}
 
 
 def predict(design: StageDesign, spec, tables_root: str) -> list[dict]:
@@ -162,6 +189,7 @@ def predict(design: StageDesign, spec, tables_root: str) -> list[dict]:
                      "noise_opamp_uvrms": 1e6 * math.sqrt(n_op), "pm_deg": m["pm"], "fc_mhz": 1e-6 * m["fc"],
                      "slew_ns": float(worst["t_slew"]), "beta": float(pr["beta"]),
                      "supply_ma": 1e3 * (2 * o.i1 + 2 * o.i2) * (1 + BIAS_SHARE),
+                     "idd_ma": 1e3 * supply_current(design, spec, tables_root, c, m["mirror"]),
                      "_err_out_v": abs(float(worst["err_w"]))})
     return rows
 

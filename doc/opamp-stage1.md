@@ -91,20 +91,116 @@ place 0.13 V low.
 
 ## Benches
 
-The ac bench holds the inputs at VCMI by a loop from the outputs: EDM senses VOUTP - VOUTN without loading the
-outputs, a 1 GH inductor into 1 ohm low-passes it (corner 1.6e-10 Hz), and EIP, EIN apply minus half of it to each
-input about VCMI. At the sweep's lowest frequency, 0.1 Hz, that loop's gain is below 1e-4 of the opamp's, so the
-sweep reads the open-loop gain; `dc_gain_db` is the gain at 0.1 Hz and gurpa.measure.ac_post compares it with the
-prediction.
+Both benches are plain ngspice decks on the extracted cells. signoff supplies the models, the corner and the
+cells; each deck prints its figures as `name = number`, and a post script in gurpa/measure/ reads the files the
+deck writes into its run folder and prints more figures. A post script runs from the project's root with
+SIGNOFF_DIR naming the run folder and SIGNOFF_CORNER the corner. It prints its figures as `name = number` on stdout
+and every message on stderr. It prints no figure and exits 1 on a missing, short or garbled file, on a word, NaN
+or infinity where a number belongs, and on a prediction file without the corner's row or column.
+
+AC data are written with `wrdata` with wr_singlescale and wr_vecnames unset. ngspice-45 then writes one row per
+frequency and three columns per complex vector (the frequency, the real part, the imaginary part), so two vectors
+give `f re(v1) im(v1) f re(v2) im(v2)`. The reader (gurpa.measure._post_io) takes exactly that layout, with at
+least 10 rows, a scale column equal to the first and rising frequencies.
+
+### ac
+
+The ac bench holds the inputs at VCMI by a DC loop from the outputs: EDM senses VOUTP - VOUTN without loading
+them, and EIP, EIN apply minus half of it to each input about VCMI. VDIF drives the inputs differentially through
+EDP and EDN. The sense ports are tied to the outputs, and IBIAS takes 10 uA from VDD. One `tf v(vinp,vinn) vdif`
+gives the operating point and the small-signal DC transfer in one solve. With the loop closed at unity feedback,
+v(vinp,vinn) / vdif = 1 / (1 + A), so the open-loop DC gain is A = 1 / transfer_function - 1, and a transfer
+outside 0 .. 1 means that the loop is not negative feedback through a gain. At that operating point EOCM
+forms the output common mode, ROCM (1 ohm to VCMO) carries its distance from VCMO as a current, and the VDD
+source's current is the opamp's, the reference included.
+
+| figure | from | meaning |
+|---|---|---|
+| ocm_err_v | deck | (VOUTP + VOUTN)/2 - VCMO at the operating point, V |
+| idd_ma | deck | current from the VDD source at the operating point, the 10 uA into IBIAS included, mA |
+| dc_gain_db | ac_post | 20 log10(1 / transfer_function - 1) |
+| pred_delta_db | ac_post | \|predicted dc_gain_db - dc_gain_db\|, dB |
+| idd_pred_pct | ac_post | 100 (idd_ma / predicted idd_ma - 1), signed |
+
+The deck writes `print transfer_function ocm_err_v idd_ma > op_out.txt`, three `name = value` lines in that
+order, and gurpa.measure.ac_post reads them. The predictions are the dc_gain_db and idd_ma columns of the corner's
+row in build/predict/stage1.csv (or the file named by GURPA_PREDICT), which `make signoff` rebuilds from the design
+first. Until commit ac8f5f6 the bench read the gain from an AC sweep at 0.1 Hz with the loop low-passed by a 1 GH
+inductor. On the same cells the transfer reads that sweep's gain within 0.001 dB at every corner (runs ac-0 and
+ac-1) from one operating point instead of two. At tt the sweep of run so-10 sat on the transient fallback's state
+and read 89.81 dB; the transfer's operating point is found by source stepping and reads 89.74 dB.
+
+The predicted current counts both stages at their mirrored currents and every bias and CMFB branch through the
+tables (gurpa.sizing.predict.supply_current). It reads the extracted opamp's current 1.15 to 1.36 % low (run
+ac-1), and the project's row idd_pred holds the signed difference within 2.5 %. That bound leaves 1.1 points over
+the worst corner and is tight enough that the first-stage tail drawn 5 % narrow fails it at every corner (fault
+tail_5pct_narrow, run fault-tail-1). A 10 % bound would pass that fault. The row ocm_err holds the output common
+mode within the 0.1 V of headroom that the sizer keeps above vdsat at the swing's ends.
+
+| corner | ocm_err_v mV | idd_ma simulated | idd_ma predicted | idd_pred_pct | with the tail 5 % narrow: idd_ma, idd_pred_pct |
+|---|---|---|---|---|---|
+| tt | -4.31 | 1.8774 | 1.8522 | +1.36 | 1.7921, -3.24 |
+| ss_hot | -0.27 | 1.8523 | 1.8292 | +1.27 | 1.7612, -3.72 |
+| ff_cold | -1.37 | 1.8845 | 1.8631 | +1.15 | 1.8045, -3.15 |
+| tt_hot | -12.31 | 1.8826 | 1.8579 | +1.33 | 1.7908, -3.61 |
+| row | within +-100 | | | within +-2.5 | |
+
+The narrow tail takes 85 uA at tt, more than its own 5 % of the first stage's 659 uA: with less tail current the
+first stage's output common mode moves, and CMFB1 and the second stage follow. tests/test_ac_op.py runs the deck
+on the schematic at tt and holds the prediction to it within 2.5 %; tests/test_ac_post.py runs it on an ideal
+stand-in of known gain, current and common mode.
+
+### loop
 
 The loop bench closes the amplifying phase: the extracted opamp and array, the PHI2 gates at the design's sizes
 (d = 1, s = 1: C1 to the output, C2 to VREFP on side P and VREFN on side N), the summing node of side P on VINN,
 and the next stage's C1 + C2 as one cap_cmim per output (tests/test_benches.py holds the sizes to the design).
-1 Gohm from each summing node to VCMI and 1 Tohm from each output to its summing node set the operating point. A
-voltage and a current probe sit in each output between the opamp and its load, on the opamp's side of the sense
-ports, so that they cut the common-mode loop as well; driven in antiphase they give the differential loop, in
-phase the common-mode loop, and gurpa.measure.loop_post forms each loop gain by Tian's formula from the two runs.
-The sweep starts at 1 kHz, where the loop gain is within 45 deg of positive real.
+1 Gohm from each summing node to VCMI and 1 Tohm from each output to its summing node set the operating point.
+
+The loop is broken at each opamp output, between the opamp's pin node (op_p, op_n) and the load side (ld_p,
+ld_n), which carries the feedback network, the next stage's load and everything else the output drives. A voltage
+source (vprb) and a current source (iprb) sit in each output, both at 0 V and 0 A of DC, on the opamp's side of
+the sense ports, so that they cut the common-mode loop as well. One probe in a fully differential loop measures
+neither loop, because the loop seen from one output holds both modes. Driven in antiphase (+1, -1) the two probes
+give the differential loop, in phase (+1, +1) the common-mode loop. A CMFB that senses the output inside the cell,
+ahead of op_p and op_n, would close without the probes, and T_cm would then hold only the common-mode path through
+the array (it does not reach 0 dB, and the post script fails).
+
+The control block runs four AC analyses (dm and cm, voltage and current injection) from 1 kHz to 100 GHz at 20
+points per decade, and writes v(op_p) v(op_n) v(ld_p) v(ld_n) i(vprb_p) i(vprb_n) of each into loop_dm_v.txt,
+loop_dm_i.txt, loop_cm_v.txt and loop_cm_i.txt. tests/cases/loop_twopole_fd.sp carries the same block, and a test
+compares the two. For one mode, per unit of injection, v = (v(ld_p) +- v(ld_n))/2 and i = (i(vprb_p) +-
+i(vprb_n))/2 (minus for the differential mode), with i(vprb) the current from op through the probe to ld. The
+voltage run gives v1, i1, the current run v2, i2, and
+
+    X = 2 (i1 v2 - v1 i2) - v1 - i2,        T = X / (1 - X)
+
+which is the loop-based two-port method of Tian, Visvanathan, Hantgan and Kundert ("Striving for small-signal
+stability", IEEE Circuits and Devices Magazine, January 2001), written for the current injected on the ld side.
+With the rest of the circuit as a two-port at the cut (port 1 at op, port 2 at ld), T = (y12 + y21)/(y11 + y22),
+independent of the probe's orientation, and 1 + T is zero at the closed loop's natural frequencies. The voltage
+run alone, -v(op)/v(ld) = (y12 + y22)/y11, would count the load as gain.
+
+| figure | meaning |
+|---|---|
+| pm_deg, fc_mhz | differential loop: 180 deg + phase of T_dm where \|T_dm\| = 1, and that frequency |
+| cm_pm_deg, cm_fc_mhz | the same for the common-mode loop T_cm |
+
+The phase of T is unwrapped from the lowest frequency. At each 0 dB crossing the frequency is interpolated
+linearly in log f, and the phase at the same fraction of the step; with several crossings the least margin is
+taken. gurpa.measure.loop_post fails when a voltage run's probe voltage is not the injected +-1 V or a current
+run's is not 0 V (to 1e-6 of the node voltage), when T is not finite or is zero, when \|T\| is under 0 dB or its
+phase more than 45 deg from 0 at 1 kHz, when \|T\| never crosses 0 dB, or when it is still at or above 0 dB at
+100 GHz, where a crossing past the sweep would go unseen.
+
+Below 1 kHz the operating-point resistors take part in the loop: with the array they add a zero at 0 Hz and a pole
+near 80 Hz, whose phase at 1 kHz is under 5 deg. The loop's first pole lies near 16 kHz at tt (194.1 MHz crossover
+over a loop gain of 81.5 dB, predict-3) and turns the phase by 3.5 deg at 1 kHz, so T starts well inside the 45 deg
+that the margin rule allows. At 20 points per decade the two-pole case deck reads 70.9865 deg at 37.2369 MHz and
+44.0999 deg at 275.7158 MHz against the closed form's 71.0006 deg at 37.2486 MHz and 44.0896 deg at 275.8086 MHz
+(ngspice-45).
+
+### Operating point
 
 Both decks skip gmin stepping (`.option gminsteps=0`). On the resized cell it failed at every corner, and
 ngspice's transient fallback then took about 8 CPU-minutes for the loop bench at ff_cold (run so-9) and stopped 1.4
@@ -176,13 +272,14 @@ cases as well). The search still ranks devices on their footprint sum, 2,973 um2
 
 ## Budget
 
-CPU time (user + sys) of one ngspice run of each bench at each corner on the extracted netlists of run so-10 (commit
-dd52608; the run folders' decks rerun side by side, one thread each, 8 cores shared with other work):
+CPU time (user + sys) of one ngspice run of each bench at each corner on the extracted netlists (ac: run ac-1;
+loop: run so-10, commit dd52608; the run folders' decks rerun one at a time, 8 cores shared with other work):
 
 | bench | tt | ss_hot | ff_cold | tt_hot | budget (architecture, section 13) |
 |---|---|---|---|---|---|
-| ac | 10.8 s | 6.0 s | 12.1 s | 5.6 s | 0.25 CPU-min (15 s) |
+| ac | 4.0 s | 2.9 s | 6.6 s | 5.1 s | 0.25 CPU-min (15 s) |
 | loop | 24.0 s | 20.0 s | 28.2 s | 21.8 s | 1 CPU-min (60 s) |
 
 Source stepping takes most of it: the decks of the design before the resize ran in 0.65 to 0.77 s, with a direct
-operating point.
+operating point. The ac bench's AC sweep needed a second operating point after the first (5.6 to 12.1 s with the
+sweep alone, 8.6 to 16.8 s with the operating point printed as well); one transfer analysis serves both.
