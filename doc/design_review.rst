@@ -6,8 +6,8 @@ case, its severity, the fix (or the reason there is none) and the test or run th
 Runs are defined in the run list at the end. A part that is not built names its row of signoff/pending.
 
 The plan is *GURPA: architecture*, cited by section. Its findings are cited from *Design review of the plan* as
-"Design review of the plan, R1" and so on, the project's own findings as F1 to F14, and the findings of the
-capacitor array's review as A1 to A14.
+"Design review of the plan, R1" and so on, the project's own findings as F1 to F14, the findings of the
+capacitor array's review as A1 to A14, and those of the opamp and sizer's review as B1 to B10.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ First round (R1-R12)
        open switches.
      - high
      - PSRR is the stage gain of 2 over the VDD-to-output gain in the amplifying phase.
-     - Not built (gurpa:stretch:psrr, see U5).
+     - Not built: a stretch row, listed with gurpa:views:datasheet (see U5).
    * - R12
      - The behavioural SNDR from extracted weights had no random mismatch, so it read high.
      - high
@@ -168,7 +168,7 @@ Second review of the plan (S1-S5)
      - boot.sfdr_db is read on the charge behind the extracted PHI1 bottom-plate switches at every corner, and
        those switches are boosted if 74 dB needs it.
      - Not built. The switch stands under bootstrap_switch:\*, and the PHI1 bottom-plate switches, which no code
-       sizes, under gurpa:sizing:phi1_switches.
+       sizes, under gurpa:sizing:switches.
    * - S5
      - A fixed load lets the PHI1 reset hide the worst step, as the next stage's capacitors return holding the
        previous residue.
@@ -285,9 +285,11 @@ U1 to U5 come from measurements of the opamp and sizer at commit 8711384.
      - The pending list missed the rows psrr, area_prediction and sndr_shaped, and no code sizes the PHI1
        bottom-plate switches.
      - low
-     - Pending rows gurpa:stretch:psrr, gurpa:stretch:area_prediction, gurpa:stretch:sndr_shaped and
-       gurpa:sizing:phi1_switches.
-     - signoff/pending lists the four rows; CI prints them.
+     - gurpa:sizing:switches is back on the pending list for the PHI1 bottom-plate switches. The stretch rows
+       gate nothing, so signoff finds nothing failing under their own keys (cfcs_stage1:spec:psrr and so on)
+       and refuses such a row; the locked list admits no new project key. sndr_shaped is named in the row
+       gurpa:behav:extracted_weights, psrr and area_prediction in gurpa:views:datasheet.
+     - signoff/pending; signoff notes the three stretch rows as not measured, and CI prints both.
 
 V1 to V5 come from a reading of the changed plan with a state-space model of the half circuit at tt.
 
@@ -400,8 +402,8 @@ Own findings (F1-F14)
      - medium
      - None yet, as no own check compares wire lengths. The fault c2p_wire_3um is kept as a listed miss
        (gurpa:misses:c2p_wire_3um).
-     - fault-c2p and so-8 leave it uncaught. On the present 8 x 8 array it reads 0.00314 % to 0.00377 %
-       against 0.00192 % to 0.00233 % clean (so-5).
+     - fault-c2p, so-8 and so-11 leave it uncaught. With the present wiring order (B5) it reads 0.00122 % to
+       0.00145 % against 0.00026 % to 0.00040 % clean (so-11).
    * - F5
      - The sizer's first array (5 rows x 8 columns) missed array_ratio with 0.0107 % to 0.0130 % (so-3). An odd
        row count puts unequal C1 and C2 units in a column.
@@ -465,7 +467,7 @@ Own findings (F1-F14)
    * - F14
      - The sizer's area model gave the opamp 3,689 um2 against 6,840.9 um2 drawn (so-7).
      - medium
-     - gurpa.sizing.area.opamp_area_m2 rebuilds the generator's rows and router. The search still ranks on the
+     - gurpa.sizing.area.opamp_area_m2 rebuilds the generator's rows with the shared rules and router of gurpa/geometry/opamp.py. The search still ranks on the
        footprint sum.
      - tests/test_layout_opamp.py::test_area and tests/test_area_opamp.py pass. so-10 draws 11,476 um2, equal to
        the model.
@@ -514,7 +516,7 @@ five planted layout faults. Each mend has a test that fails when the mend is tak
      - common_centroid's branches for a unit that is not a rectangle, an unknown net and nets through vias were
        untested, and test_assignment tested its own fixture.
      - medium
-     - The fixture draws the product's placement and net table (gurpa.placement), every net joined through
+     - The fixture draws the product's placement and net table (gurpa.circuits.caparray), every net joined through
        Via4, Via3 and TopVia2. test_assignment is replaced.
      - tests/test_common_centroid.py::test_unit_not_a_rectangle_fails, ::test_unit_of_unknown_net_fails,
        ::test_nets_reach_the_plates_through_vias and ::test_fixture_draws_the_product_pattern fail with their
@@ -546,7 +548,7 @@ five planted layout faults. Each mend has a test that fails when the mend is tak
    * - A9
      - The ratio bench assumed XDUT's port order.
      - medium
-     - The order is read from the extracted .subckt line, and ports other than gurpa.placement.PORTS fail.
+     - The order is read from the extracted .subckt line, and ports other than gurpa.circuits.caparray.PORTS fail.
      - tests/test_caparray_ratio.py::test_ports_read_from_the_subckt_line fails with the fixed order back.
        ::test_port_mismatch_fails (8 cases) and ::test_port_mismatch_fails_the_run pass.
    * - A10
@@ -574,7 +576,7 @@ five planted layout faults. Each mend has a test that fails when the mend is tak
      - Placement lay in the layout package, two modules were named caparray.py, the net table was written
        three times and the port order twice.
      - low
-     - gurpa/placement.py holds the cell name, port order, net table and placement, and the writers are
+     - gurpa/placement.py (now gurpa/circuits/caparray.py) holds the cell name, port order, net table and placement, and the writers are
        gurpa/netlist/caparray_spice.py and gurpa/layout/caparray_gds.py. ``gurpa build`` says that it writes
        SPICE only and that ``make layout`` writes the GDS.
      - Structure. The suite passes on it.
@@ -583,6 +585,94 @@ five planted layout faults. Each mend has a test that fails when the mend is tak
      - medium
      - F3 and F4.
      - F3 is caught by test_netlist_units_equal_drawn_units. F4 is a listed miss.
+
+Review of the opamp and the sizer (B1-B10)
+------------------------------------------
+
+The review of the landed opamp and sizer up to commit 8711384 consisted of a clean-clone CI run, two reads of
+every check, test and record with mutation runs in a copy, and a draw of five design faults at a new seed (four
+caught, one survivor). Each mend has a test that fails on the mutation named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 31 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, last result
+   * - B1
+     - Limits tested only far past them: FLAT_DB 0.01 -> 0.5 dB, loop_post's LOW_PHASE_DEG 45 -> 150 deg,
+       PROBE_TOL 1e-6 -> 0.9, the start magnitude ``< 0`` -> ``< -4.5``, the ``t == 0`` check deleted, the guard
+       ring's contact loop on the top side only, its innermost ring picked by ``max``, the loop deck's sense ports
+       inside the probes, RS's worst corner by ``min``, branch_start returning 0: each left its tests green.
+     - medium
+     - A case just inside and just outside each limit. FLAT_DB went with the AC sweep: the ac bench reads the
+       DC gain from one transfer analysis (B2), whose range check 0 < transfer < 1 has its own cases.
+     - tests/test_loop_post.py (start at +-0.1 dB and +-44/46 deg, probe drop +-0.9e-6/1.1e-6, T = 1e-12 and 0),
+       tests/test_guard_ring.py (a side without contacts on each side of both fixtures, nested rings in both
+       orders), tests/test_benches.py (every opamp port of both decks), tests/test_bias.py (RS >= 20 Rout2 at
+       every corner in both corner orders), tests/test_tables.py (branch_start on 9 cases), tests/test_ac_post.py
+       (transfer 1e-9, 0.999, 0, -1e-9, 1, 1.001): each fails on its mutation in a copy.
+   * - B2
+     - No row read the output common mode or the VDD current (see U4, V5).
+     - medium
+     - Own rows ocm_err and idd_pred on the ac bench; fault tail_5pct_narrow; the bias sizer's replica test
+       covers both CMFB tails.
+     - ac-1 and fault-tail-1; tests/test_bias.py::test_sizer_keeps_every_replicas_density fails on a CMFB2 tail
+       sized for twice its current.
+   * - B3
+     - ``make signoff`` did not depend on build/predict/stage1.csv, so ac_post judged predict_gain against a stale
+       prediction after a design change.
+     - medium
+     - signoff-cfcs_stage1 depends on the prediction.
+     - tests/test_makefile.py (``make -n`` after a design change runs gurpa predict before signoff) fails with
+       the prerequisite removed.
+   * - B4
+     - The pending list missed three stretch rows and the unsized PHI1 switches (see U5).
+     - low
+     - See U5.
+     - signoff/pending.
+   * - B5
+     - The array's wiring order survived the fault draw: the unmirrored order reads array_ratio 0.00040 % at
+       ff_cold against 0.00233 % as drawn. No check looked at the order.
+     - low
+     - C1 left and C2 right under every column, the order of least array_ratio; the generator says why.
+     - wire-1; tests/test_layout.py::test_c1_wire_left_of_c2_wire_in_every_column fails on the mirrored order.
+   * - B6
+     - Stale records: the README's status named one fault of three, loop_post's text gave the first pole of
+       an earlier design (6.4 kHz and 8.9 deg against 5.4 kHz and 10.5 deg in the deck), and doc/opamp-stage1.md
+       named figures without their run.
+     - low
+     - The README's status and module table follow the code; the benches' method and figures moved into
+       doc/opamp-stage1.md with their runs (first pole 16 kHz and 3.5 deg at 1 kHz from predict-3).
+     - Read against the code and the runs named.
+   * - B7
+     - gurpa/layout/opamp_gds.py imported the circuit from the netlist writer, and gurpa/sizing/area.py imported
+       the generators' constants and router.
+     - low
+     - Each cell's circuit in gurpa/circuits/, the shared rules and router in gurpa/geometry/; the sizer imports no
+       layout module and the layout imports no netlist module.
+     - restructure-1: SPICE and GDS of seven designs byte-identical, the design file identical, the area model's
+       figures identical, the three fault patches plant the same bugs.
+   * - B8
+     - The review table was Markdown in docs/ and named meetings and issues.
+     - low
+     - This file.
+     - ``rst2html.py --strict doc/design_review.rst`` runs without a warning.
+   * - B9
+     - The bench decks and post scripts opened with long headers that named review findings.
+     - low
+     - Decks open with their title line, post scripts with one line; the method is in doc/opamp-stage1.md.
+     - Read.
+   * - B10
+     - signoff does not run antenna rules, and no own check did.
+     - medium
+     - ``make check-antenna``: the kit's KLayout deck with its antenna rules only on every built cell, failing on
+       any marker, a missing or garbled report, a rule that did not run and a crashed run.
+     - antenna-1: cfcs_caparray and cfcs_opamp, 0 violations of 31 rules; tests/test_antenna.py (a gate on Metal1
+       at ratio 600 fails, at 198 passes).
 
 Runs
 ----
@@ -706,6 +796,18 @@ Every run named in the tables above is defined here with its date.
      - 2026-12-21
    * - bench-1
      - ``make bench`` at commit 1142e60: gurpa size 3 times, 8.65 s CPU per run on average, 9.29 s the largest
+     - 2026-12-21
+   * - wire-1
+     - ``signoff run signoff/cfcs_stage1.toml --only spec --items array_ratio`` in clones of commit bf6c1c3 with the array's Metal4 wires in four orders (mirrored as drawn, C1 left everywhere, C2 left everywhere, the mirror inverted); drc, lvs and pex pass for each: side P 0.00211, 0.00192, 0.00233, 0.00232 % mirrored and 0 at every corner with either unmirrored order, side N -0.00038, -0.00026, -0.00040, -0.00040 % in every order (doc/caparray.md)
+     - 2026-12-21
+   * - restructure-1
+     - SPICE (``gurpa build``) and GDS (``gurpa/layout/build.py``) of designs/stage1.toml, tests/cases/opamp_mixed.toml, opamp_offgrid.toml, opamp_offgrid_res.toml, opamp_x0p6.toml, opamp_x1p6.toml and caparray_4_12.toml, before and after the move to gurpa/circuits/ and gurpa/geometry/: 27 files, sha256 equal; ``gurpa size`` writes designs/stage1.toml unchanged
+     - 2026-12-21
+   * - antenna-1
+     - ``make check-antenna`` on the cells of commit bf6c1c3: cfcs_caparray and cfcs_opamp pass, 0 violations of 31 rules, 15.3 s CPU for both
+     - 2026-12-21
+   * - so-11
+     - ``signoff run signoff/cfcs_stage1.toml`` on the working tree that became the commit after 494d4ec (the array's wires C1 left and C2 right in every column), 8 cores: 65.2 s wall, 3.99 CPU-min; drc, lvs, pex and lock pass; opamp_gain 88.19 to 89.74 dB, predict_gain 1.55 to 2.75 dB, pm_deg 57.62 to 65.39 deg, cm_pm_deg 76.39 to 83.53 deg, ocm_err -12.3 to -0.27 mV, idd_pred +1.15 to +1.36 %, array_ratio 0.00026 to 0.00040 %; faults no_guard_ring, no_pair_ring and tail_5pct_narrow caught, c2p_wire_3um open (array_ratio 0.00122 to 0.00145 % with it)
      - 2026-12-21
    * - ac-0
      - ``signoff sim signoff/cfcs_stage1.toml ac`` on the extracted cells of commit ac8f5f6 with the earlier ac deck (an operating point printed ahead of the AC sweep), in a working tree never committed: dc_gain_db 89.736, 89.028, 88.193 and 88.443 dB at tt, ss_hot, ff_cold and tt_hot; 8.6 to 16.8 s CPU per corner

@@ -84,7 +84,7 @@ BIAS_DEVICES: dict[str, str] = {
     "m_c2tail": "sg13_hv_pmos",  # CMFB2: tail
     "m_c2pair": "sg13_hv_pmos",  # CMFB2: pair (sensed output common mode against VCMO)
     "m_c2dio": "sg13_hv_nmos",   # CMFB2: the two diode loads; VCF2 drives m_sink (a replica of m_sink)
-    "m_sx": "sg13_hv_pmos",      # PHI1 switch between X+ and X- (design review T1)
+    "m_sx": "sg13_hv_pmos",      # PHI1 switch between X+ and X-
     "m_so": "sg13_hv_nmos",      # PHI1 switch between VOUTP and VOUTN
     "m_invp": "sg13_hv_pmos",    # PHI1 inverter, PMOS
     "m_invn": "sg13_hv_nmos",    # PHI1 inverter, NMOS

@@ -110,3 +110,21 @@ def test_area_model_is_the_drawn_boundary(design, tmp_path):
     bb = region(ly, top, L.PR_BOUNDARY).bbox()
     wx, hy = array_extent_m(c.unit_w, c.unit_l, c.rows, c.cols, c.guard_w, c.guard_space)
     assert (round(wx * 1e9), round(hy * 1e9)) == (bb.width(), bb.height())
+
+
+@pytest.mark.parametrize("design", [ROOT / "designs" / "stage1.toml", CASES / "caparray_4_12.toml"])
+def test_c1_wire_left_of_c2_wire_in_every_column(design, tmp_path):
+    # the Metal4 bottom-plate wires, named by the bus each reaches: C1 left and C2 right under every active column
+    from gurpa.circuits.caparray import column_side
+    c = load_design(design).caparray
+    ly, top = load(str(build(design, tmp_path)))
+    nets = Nets(ly, top)
+    wires = sorted((p.bbox() for p in region(ly, top, L.METAL4).each() if p.bbox().width() == WIRE),
+                   key=lambda b: b.left)
+    assert len(wires) == 2 * c.cols
+    for k in range(c.cols):
+        left, right = wires[2 * k], wires[2 * k + 1]
+        assert right.left - left.right == WIRE_SPACE, (k, left, right)
+        side = column_side(c, k)
+        got = (nets.net("Metal4", left.center()), nets.net("Metal4", right.center()))
+        assert got == (f"C1B{side}", f"C2B{side}"), (k, got)

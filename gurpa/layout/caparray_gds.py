@@ -76,7 +76,6 @@ def draw_caparray(layout: db.Layout, design: StageDesign) -> db.Cell:
                     y0 + k * VIA_PITCH + VIA)
 
     # bottom plates, wires and buses
-    half = C // 2
     y_ext_bot = Y(-1) - PLATE - EXT
     bus_y = {}
     for k, net in enumerate(BUS_ORDER):
@@ -93,7 +92,10 @@ def draw_caparray(layout: db.Layout, design: StageDesign) -> db.Cell:
         cx = X(j) + w // 2
         left = (cx - WIRE_SPACE // 2 - WIRE, cx - WIRE_SPACE // 2)
         right = (cx + WIRE_SPACE // 2, cx + WIRE_SPACE // 2 + WIRE)
-        wires = {("C1" if j < half else "C2") + side: left, ("C2" if j < half else "C1") + side: right}
+        # C1 left and C2 right in every column. Mirrored in the right half, the order put both centre P columns'
+        # C2 wires innermost, facing each other's TOPP strap: C2BP gained 22 aF over C1BP (array_ratio 0.0021 %
+        # against 0 on side P, where every order leaves side N at 0.0004 %).
+        wires = {"C1" + side: left, "C2" + side: right}
         for cap, (xa, xb) in wires.items():
             yb, yt = bus_y[NETS[cap][1]]
             box(L.METAL4, xa, yb, xb, Y(R - 1) + h // 2 + 3 * VIA_PITCH)

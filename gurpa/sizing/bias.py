@@ -1,26 +1,4 @@
-"""The opamp's bias, CMFB and PHI1 reset devices, sized from the signal path that the search chose.
-
-Rules (gurpa/circuits/opamp.py names the circuit):
-- A replica carries its reference device's current density at the same L, so its VGS is the reference's: W =
-  W_ref I / I_ref. m_ref (the IBIAS diode), m_bsink and m_c1tail are replicas of m_tail; m_rx of m_cs (VRX = VDD -
-  VSG_cs, the common mode of X that gives the second stage i2); m_c1dio of m_load; m_c2dio of m_sink; m_c2tail of m_bp.
-- Currents: IBIAS_A into the IBIAS port; I_BRANCH_A in each bias branch (VBP, VBNC, VBPC, VRX); each CMFB1 tail
-  CMFB1_SHARE x i1; the CMFB2 tail CMFB2_SHARE x i2. Their sum stays within the sizer's bias share (opamp.BIAS_SHARE).
-- m_bp (diode VBP) and the two CMFB pairs take a gm/ID and L (BP, C1_PAIR, C2_PAIR); W from the tables at tt.
-- The cascode gates are diodes whose VGS at tt meets the headroom plan of model.headroom: VBNC = V_A + VGS_ncas
-  with V_A = VCMI - VGS_in + vdsat_in + HEADROOM_V; VDD - VBPC = vdsat_load + HEADROOM_V + VSG_pcas. W = I_BRANCH /
-  (ID/W at that VGS, VDS = VGS, VSB = 0) at the shortest L of DIODE_L_UM that leaves W >= DIODE_W_MIN_M.
-- Output common-mode sense: r_s >= RS_FACTOR / (gds_cs + gds_sink) at every corner's table figures, so that the
-  two sense resistors cost the second stage's gain at most 20 log10(1 + 1/RS_FACTOR) dB; rhigh at RS_W_M wide.
-- c_s: a cap_cmim across each sense resistor, CS_FACTOR x Cgg of m_c2pair at tt: the sense node's pole (R_s / 2
-  with the pair's gate) would sit near the common-mode loop's crossover (CM margin 54.3 deg at tt without it,
-  96.2 deg with 99 fF, prototype runs of issue 8); with c_s the sense is a capacitive divider there.
-- r_z: rppd RZ_W_M wide, its length from the model's sheet and end resistance for the sized Rz.
-- PHI1 reset switches: each on-resistance (ID/W at VDS = RON_VDS_V, the chord) at the corner where it is largest,
-  with the gate at that corner's supply (or 0 V) and the channel at VCMO (outputs) or VDD - VSG_cs (X), times the capacitance it discharges (Cc + the output load of the
-  amplifying phase, C1 + the next stage's C1 + C2) is at most RESET_WINDOW_S / RESET_TAUS.
-- The PHI1 inverter is the smallest logic gate: LOGIC_W_M wide at the shortest L.
-"""
+"""The opamp's bias, CMFB and PHI1 reset devices, sized from the signal path that the search chose."""
 
 from __future__ import annotations
 

@@ -1,23 +1,4 @@
-"""The stage's PHI2 switches, sized from their share of the settling window (architecture, section 6: switches after
-the opamp).
-
-Each PHI2 switch is a transmission gate of one sg13_hv_nmos and one sg13_hv_pmos at the shortest L:
-- s_fb: the feedback capacitor's bottom plate to the opamp output; its channel follows the output, VCMO -
-  swing .. VCMO + swing, swing = 1.1 Vref / 2 per side (the comparator-error residue);
-- s_ref: the other capacitor's bottom plate to VREFP = VCM_IN + Vref/2 or VREFN = VCM_IN - Vref/2;
-- s_top (PHI1E): the summing node to VCMI while the stage samples.
-
-Targets at every corner:
-- s_fb, s_ref: R_on C1 <= SW_TAU_SHARE / (2 pi fc), fc the sizer's predicted crossover of that corner, C1 at the
-  corner's cap factor: each switch adds at most a tenth of the loop's time constant;
-- s_top: R_on Cs <= TOP_TAU_S, Cs = C1 + C2 at the corner's cap factor: the 18 ns window holds 18 such time
-  constants, half of the sampling path's (the other half is the bootstrapped switch's, not sized yet).
-R_on of the gate at channel voltage V: 1 / (W_n g_n(V) + W_p g_p(V)), g = ID/W / VDS at VDS = 0.2 V from the tables
-(the chord; above the small-signal on-resistance), gate at the corner's supply (NMOS) or 0 V (PMOS), VSB = V
-(NMOS) or VDD - V (PMOS). The tables' VSB runs to 2.0 V; a device whose VSB exceeds it is counted as off. Between
-the VSB points 1.0 V and 2.0 V the look-up is linear: at ss_hot, 1.5 V, it reads the PMOS on-resistance 6.3 % low
-and the NMOS one 1.8 % high against ngspice (tests/test_bias.py); the share of a tenth leaves room for it. Of the ratios W_p / W_n in RATIOS, the one of least gate area W_n L_n + W_p L_p wins.
-"""
+"""The stage's PHI2 and PHI1E transmission gates, sized from their share of the settling window."""
 
 from __future__ import annotations
 

@@ -1,7 +1,7 @@
 """Synthetic capacitor-array layouts for the layout-check tests.
 
-Pattern and nets from the product: the net table is gurpa.placement.NETS and the
-capacitor of each position is gurpa.placement.placement(CapArray(...)) with
+Pattern and nets from the product: the net table is gurpa.circuits.caparray.NETS and the
+capacitor of each position is gurpa.circuits.caparray.placement(CapArray(...)) with
 C1 = C2 = rows x cols / 4 units per side. The fixture numbers positions
 (row + 1, col + 1) of the product's (row, col), as the common-centroid check numbers
 its grid: row 0, row rows + 1, column 0 and column cols + 1 hold the dummy ring.

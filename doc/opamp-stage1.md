@@ -1,8 +1,10 @@
 # The opamp of cfcs_stage1: cfcs_opamp
 
-The stage's opamp as `gurpa size` sized it (`designs/stage1.toml`, sections [opamp], [bias], [switches]), drawn by
-`gurpa/netlist/opamp_spice.py` (SPICE) and `gurpa/layout/opamp_gds.py` (GDS), and measured by the benches ac and
-loop on the extracted netlists (`signoff run signoff/cfcs_stage1.toml`). Runs are named in doc/design_review.rst.
+The stage's opamp as `gurpa size` sized it (`designs/stage1.toml`, sections [opamp], [bias], [switches]), measured
+by the benches ac and loop on the extracted netlists (`signoff run signoff/cfcs_stage1.toml`). Its circuit (ports,
+elements, rows and mirror map) is gurpa/circuits/opamp.py, read by the SPICE writer gurpa/netlist/opamp_spice.py
+and the GDS writer gurpa/layout/opamp_gds.py. The drawing rules and the track router are in
+gurpa/geometry/opamp.py, which the sizer's area model reads too. Runs are named in doc/design_review.rst.
 
 ## Circuit
 
@@ -13,12 +15,25 @@ cap_cmim CC in series with an rppd nulling resistor RZ from X to the output. Eac
 | loop | sense | reference | drives | how |
 |---|---|---|---|---|
 | CMFB1 (first stage) | X1, X2 on the gates of a differential-difference pair (MC1A..D) | VRX = VDD - VSG of MRX, a replica of MCS at its current density | the loads' gate VCF1 through the diode MC1Q, a replica of MLD | X up: less current in MC1B, MC1D; VCF1 up; less load current; X down |
-| CMFB2 (output) | SENSEP, SENSEN through two rhigh resistors RS (308 kohm) with cap_cmim CS across them, to CMS | VCMO on a PMOS pair (MC2A, MC2B) | the sinks' gate VCF2 through the diode MC2Q, a replica of MSK | output up: more current in MC2B; VCF2 up; more sink current; output down |
+| CMFB2 (output) | SENSEP, SENSEN through two rhigh resistors RS (308.3 kohm in designs/stage1.toml) with cap_cmim CS across them, to CMS | VCMO on a PMOS pair (MC2A, MC2B) | the sinks' gate VCF2 through the diode MC2Q, a replica of MSK | output up: more current in MC2B; VCF2 up; more sink current; output down |
 
 CMFB1 holds X at the voltage that gives the second stage its current; CMFB2 then sets the output at VCMO. The bias
 comes from one current, IBIAS (10 uA into the port): MREF is a replica of MTAIL; the cascode gates VBNC and VBPC
 come from diodes whose VGS at tt meets the headroom plan of the sizer (gurpa/sizing/bias.py; the voltages are in
 the design file's [bias] notes).
+
+The elements by group, with the nets they join:
+
+| Group | Devices | Nets |
+|---|---|---|
+| first stage | MTAIL, MIN1/2, MNC1/2, MPC1/2, MLD1/2 | TAIL, A1/2, X1/2, B1/2 |
+| second stage | MCS1/2, MSK1/2, RZ1/2 (rppd), CC1/2 (cap_cmim, top plate on Z) | VOUTP/N, Z1/2 |
+| bias | MREF (diode on IBIAS), MBS1 to MBS3 (sinks), MBP0/1, MBNC, MBPC, MRX | IBIAS, VBP, VBNC, VBPC, VRX |
+| first-stage CMFB | MC1T1/2 (tails), MC1A to MC1D (X1 and X2 against VRX), MC1P, MC1Q (diodes) | T1A/B, P1, VCF1 |
+| output CMFB | RS1/2 (rhigh, SENSEP/N to CMS), CS1/2 (cap_cmim across them, top plate on CMS), MC2T, MC2A/B (CMS against VCMO), MC2R, MC2Q (diodes) | T2, R2, CMS, VCF2 |
+| PHI1 reset | MSX (PMOS, X1 to X2), MSO (NMOS, VOUTP to VOUTN), MIVP and MIVN (inverter) | PHI1B |
+
+Every NMOS body is tied to VSS, every PMOS body to VDD, and the resistors' bulk to VSS.
 
 Ports: VINP VINN VOUTP VOUTN SENSEP SENSEN VCMO IBIAS PHI1 VDD VSS. Three are added to the issue's list:
 
@@ -48,12 +63,10 @@ The first stage runs 6 % under the sizer's 350.9 uA (MTAIL at VDS 0.47 V against
 6 % over its 461.1 uA (MCS at VSD 1.8 V against its diode replica MRX); gurpa predict counts both through the
 tables (3 % and 6 % at tt). The VDD current of the bench at tt is 1.878 mA, the 10 uA into IBIAS included.
 
-The sizer's rules for the devices beyond the signal path are in gurpa/sizing/bias.py: replicas keep their
-reference's current density; the cascode-gate diodes take the shortest L (1, 2 or 5 um) that leaves W >= 0.5 um;
-RS is 20 times the second stage's output resistance at the worst corner (so the two resistors cost at most
-0.42 dB of the second stage's gain); CS is twice the Cgg of the CMFB2 pair; the reset switches MSX and MSO meet
-R_on (Cc + C1 + the next stage's C1 + C2) <= 1.8 ns at every corner. tests/test_bias.py holds the replica rule on
-the committed design and the two resistors' formula against ngspice within 0.5 %.
+The devices beyond the signal path follow the rules of doc/sizing-stage1.md, "Bias and switch rules".
+tests/test_bias.py holds the replica rule on the committed design and on the bias sizer's own output, RS against
+20 times the second stage's output resistance at every corner, and the two resistors' formula against ngspice
+within 0.5 %.
 
 ### The stage's switches
 
@@ -66,19 +79,19 @@ these sizes.
 | s_ref (PHI2) | C2's bottom plate to VREFP 2.0 V or VREFN 1.0 V | the same | 44.46 (9) | 155.52 (32) |
 | s_top (PHI1E) | the summing node to VCMI 1.4 V | R_on Cs <= 1 ns; 441.0 ohm at the tightest corner | 17.24 (4) | 4.31 (1) |
 
-R_on comes from the tables' ID/W at VDS 0.2 V. At ss_hot, 1.5 V, the tables read the drawn s_fb devices' R_on
-1.8 % high (NMOS, 242.3 against 237.9 ohm) and 6.3 % low (PMOS, 502.9 against 534.4 ohm): VBS 1.5 V lies between the
-tables' VSB points 1.0 V and 2.0 V (tests/test_bias.py).
+The targets and the R_on look-up are in doc/sizing-stage1.md, "Bias and switch rules". At ss_hot, 1.5 V, the
+drawn s_fb devices' R_on reads 242.3 ohm (NMOS) and 502.9 ohm (PMOS) from the tables against 237.9 and 534.4 ohm in
+ngspice (tests/test_bias.py).
 
 ## Gain and loop margins per corner
 
-Predictions: `gurpa predict` (predict-3, build/predict/stage1.csv). Simulated: run so-10, `signoff run
-signoff/cfcs_stage1.toml` on the extracted cfcs_opamp and cfcs_caparray, commit dd52608.
+Predictions: `gurpa predict` (predict-3, build/predict/stage1.csv). Simulated: run so-11, `signoff run
+signoff/cfcs_stage1.toml` on the extracted cfcs_opamp and cfcs_caparray.
 
 | corner | DC gain predicted dB | DC gain simulated dB | pred_delta_db | PM predicted deg | pm_deg | fc predicted MHz | cm_pm_deg |
 |---|---|---|---|---|---|---|---|
-| tt | 88.13 | 89.81 | 1.68 | 64.0 | 62.64 | 194.1 | 82.66 |
-| ss_hot | 87.05 | 89.03 | 1.98 | 67.6 | 65.38 | 141.3 | 83.53 |
+| tt | 88.13 | 89.74 | 1.61 | 64.0 | 62.65 | 194.1 | 82.66 |
+| ss_hot | 87.05 | 89.03 | 1.98 | 67.6 | 65.39 | 141.3 | 83.53 |
 | ff_cold | 85.45 | 88.19 | 2.75 | 61.1 | 58.86 | 229.6 | 80.89 |
 | tt_hot | 86.90 | 88.44 | 1.55 | 60.0 | 57.62 | 151.8 | 76.39 |
 | row | >= 75 | | <= 3 | | >= 55 | | >= 55 |
@@ -256,17 +269,85 @@ gates' capacitance. The half circuit replaces it; its closed forms are tested in
 ## Layout
 
 The cell is 108.37 um x 105.895 um = 11,476 um2 (so-10; before the resize it was 63.45 x 107.82 um = 6,840.9 um2,
-so-7).
-Rows by role from the bottom: the Miller capacitors; the passives (RZ, RS as 12 straight rhigh segments per side,
-CS); the CMFB1 row with the IBIAS mirror devices (MREF, MBS, MC1T, MC1A..D, MBNC, MIVN, MSO); MTAIL with the sinks
-and MC2R, MC2Q; the input pair as A B B A halves of 6 fingers inside a closed p+ ring on VSS; the NMOS cascodes; the
-loads with MC1P, MC1Q, MBP, MC2T, MC2A, MC2B; the PMOS cascodes with MBPC, MRX, MIVP, MSX; MCS1 and MCS2. Halves of
-paired devices alternate; each transistor row ends in a dummy on its rail. Each net runs on one Metal3 track over
-its row's devices; Metal4 spines join the rows; side 2 mirrors side 1. One NWell covers each run of PMOS rows.
-signoff: drc, lvs and pex pass (so-10); `make check-layout` passes the input pair's guard ring, and the planted
-fault no_pair_ring (tests/faults/no_pair_ring.patch, the ring left out) fails it in signoff's faults check.
+so-7). signoff: drc, lvs and pex pass (so-10); `make check-layout` passes the input pair's guard ring, and the
+planted fault no_pair_ring (tests/faults/no_pair_ring.patch, the ring left out) fails it in signoff's faults check.
 
-`gurpa.sizing.area.opamp_area_m2` rebuilds the rows from the circuit with the generator's own constants and router
+The devices are drawn element by element from the circuit, so a change of the design or of the circuit changes
+the layout. The kit PCells nmosHV and pmosHV are placed once per device or half device, with w equal to the
+finger count times the finger width. The resistors use the rppd and rhigh PCells, the capacitors cmim, the taps
+ptap1 and ntap1, and the via stacks via_stack. Everything else is drawn as boxes.
+
+### Floorplan
+
+The rows are stacked from bottom to top and are symmetric about the mirror axis at x = 0. The widths below are
+the device extents of each row, end dummies included, as gurpa.sizing.area.opamp_rows gives them for the design of
+commit 33758d1.
+
+| Row | Kind | Elements | Width (um) |
+|---|---|---|---|
+| caps | passive | cap_cmim of 15 um a side or more (CC1, CC2) | 55.52 |
+| passive | passive | r_z (rppd), r_s (rhigh), the smaller cap_cmim (CS1, CS2) | 50.40 |
+| cmfb | NMOS | m_ref, m_bsink, m_c1tail, m_c1pair, m_bnc, m_invn, m_so | 66.10 |
+| sink | NMOS | m_tail, m_sink, m_c2dio (gate VCF2) | 105.91 |
+| pair | NMOS in a p+ guard ring | m_in as MIN1 MIN2 MIN2 MIN1, halves of nf/2 fingers | 27.22 |
+| ncas | NMOS | m_ncas | 50.46 |
+| load | PMOS | m_load, m_c1dio (gate VCF1), m_bp, m_c2tail, m_c2pair | 87.11 |
+| pcas | PMOS | m_pcas, m_bpc, m_rx, m_invp, m_sx | 95.56 |
+| cs | PMOS | m_cs | 44.74 |
+
+Two elements of one role form a mirror pair when their nets map onto each other. The map is seeded with the port
+pairs NAMEP and NAMEN (VINP and VINN, VOUTP and VOUTN, and so on) and grows from the pairs found. MIN1 and MIN2
+add A1 and A2, MNC1 and MNC2 add X1 and X2, and so on. In each row the side-1 element is placed left of the axis
+and its mirror image, drawn mirrored, right of it. Elements that map onto themselves or have no partner are
+placed in the middle.
+
+A pair on one gate net with an even finger count is split into halves of nf/2 fingers and interleaved as A B left
+of the axis and the mirror image with the sides exchanged right of it. The input pair is drawn as A B | B A, a
+common-centroid quad. Each transistor row ends in a dummy at each side (ng 1, with gate, source and drain on the
+row's rail), which the LVS drops as a shorted dummy.
+
+### Device drawing
+
+A transistor is drawn with its PCell at the origin and its fingers vertical. A GatPoly bar runs over the finger
+tops with a Cont row and a Metal1 bar. The source and drain strips (the PCell's Metal1) get a Via1 pad at their
+top, and the gate gets a Via1 pad at the bar's right end, 0.56 um past the last strip.
+
+A resistor longer than 12 um is drawn as an even number of straight PCells (b = 0) in series, so that both
+terminals are at the top. The segments are joined by Metal1 bars at alternate ends. The LVS merges them and
+compares the summed length, while the simulation adds two contact ends per segment. The segments are therefore
+shortened until their sum has the design's resistance by the project's resistor model.
+
+The top plate of a cap_cmim rises on TopMetal1 to a Metal2-TopMetal1 via stack above the plate, and its bottom
+plate rises on a Metal5 tab to a Metal2-Metal5 stack.
+
+### Routing
+
+Each net of a row is one horizontal Metal3 track in that row's channel, and every terminal reaches its track on a
+vertical Metal2 stub with a Via2 at the track. The channel of a transistor row runs over the row itself, from half
+a track space above the row's bottom to half a track space below the next row. The next row moves up when the
+tracks need more height than the row. The channel of a passive row lies above it, because its via stacks hold
+Metal3 pads.
+
+A net in more than one channel has one vertical Metal4 spine, with a Via3 at each of its tracks. The side-2 spines
+are placed at the mirror x of the side-1 spines, and the tracks of a mirror pair share a level where they do not
+overlap. The supplies are routed first and drawn 1 um wide.
+
+### Rows, wells and taps
+
+A tap strip is placed under each row, ptap1 under NMOS rows and a 1 um wide ntap1 under PMOS rows, and it is
+joined to the row's rail by a stub at each end. One NWell box covers each run of PMOS rows, because NWells merged
+into steps would generate nBuLay notches (NBL.b 1.5 um). One ThickGateOx box covers each transistor row. The input
+pair's guard ring (Activ, pSD, Cont and a closed Metal1 ring) joins VSS by a stub at each top corner.
+
+The rows follow each other without a gap, except for 0.2 um between an NMOS row and a PMOS row above it and
+0.3 um above the guard ring.
+
+### Pins
+
+Each port is labelled on its lowest Metal3 track. A port that no element uses gets a Metal3 pad of its own above
+the cell.
+
+`gurpa.sizing.area.opamp_area_m2` rebuilds the rows from the circuit with the generator's rules and router (gurpa/geometry/opamp.py)
 and gives the drawn box exactly (tests/test_layout_opamp.py::test_area, tests/test_area_opamp.py, three resized
 cases as well). The search still ranks devices on their footprint sum, 2,973 um2 for the opamp's devices here.
 

@@ -70,6 +70,40 @@ settling envelope and the noise at every corner wins at each point, and the poin
 everything searched is the design. `make bench` runs the whole command three times: 8.65 s CPU per run on
 average, 9.29 s the largest, against the 10 s budget.
 
+## Bias and switch rules
+
+gurpa/sizing/bias.py sizes the opamp's bias, CMFB and PHI1 reset devices from the signal path that the search
+chose. gurpa/circuits/opamp.py names the circuit.
+
+| part | rule |
+|---|---|
+| replicas | a replica carries its reference's current density at the same L, so its VGS is the reference's: W = W_ref I / I_ref. MREF (the IBIAS diode), the sinks and the CMFB1 tails are replicas of MTAIL; MRX of MCS (VRX = VDD - VSG_cs, the common mode of X that gives the second stage i2); the CMFB1 diodes of MLD; the CMFB2 diodes of MSK; the CMFB2 tail of MBP |
+| currents | 10 uA into IBIAS; 10 uA in each bias branch (VBP, VBNC, VBPC, VRX); each CMFB1 tail 0.1 i1, the CMFB2 tail 0.2 i2; their sum stays within the search's 20 % bias share |
+| MBP and the CMFB pairs | a gm/ID and L each (MBP 6 /V at 0.5 um, CMFB1 pair 10 /V at 1 um, CMFB2 pair 8 /V at 0.5 um); W from the tables at tt |
+| cascode gates | diodes whose VGS at tt meets the headroom plan: VBNC = V_A + VGS_ncas with V_A = VCMI - VGS_in + vdsat_in + 0.1 V, and VDD - VBPC = vdsat_load + 0.1 V + VSG_pcas; W = I_branch / (ID/W at that VGS, VDS = VGS, VSB = 0) at the shortest L of 1, 2 and 5 um that leaves W >= 0.5 um |
+| sense resistors | RS >= 20 / (gds_cs + gds_sink) at every corner's table figures, so that the two resistors cost the second stage's gain at most 20 log10(1 + 1/20) = 0.42 dB; rhigh 0.5 um wide |
+| sense capacitors | a cap_cmim across each sense resistor, twice the Cgg of the CMFB2 pair at tt. Without it the sense node's pole (RS/2 with the pair's gate) sits near the common-mode crossover (doc/design_review.rst, F10); with it the sense is a capacitive divider there |
+| RZ | rppd 1 um wide, its length from the model's sheet and end resistance for the sized Rz |
+| PHI1 reset switches | R_on (ID/W at VDS = 0.2 V, the chord) at the corner where it is largest, gate at that corner's supply (or 0 V), channel at VCMO (outputs) or VDD - VSG_cs (X), times the capacitance it discharges (Cc plus the amplifying phase's output load, C1 + the next stage's C1 + C2) is at most 18 ns / 10 |
+| PHI1 inverter | the smallest logic gate, 1 um wide at the shortest L |
+
+gurpa/sizing/switches.py sizes the PHI2 gates and the PHI1E top-plate gate as transmission gates of one
+sg13_hv_nmos and one sg13_hv_pmos at the shortest L. Of the ratios W_p / W_n from 0.25 to 4 in steps of 0.25, the
+one of least gate area W_n L_n + W_p L_p wins.
+
+| gate | joins | target at every corner |
+|---|---|---|
+| s_fb (PHI2) | the feedback capacitor's bottom plate to the output, whose channel swings VCMO +- 1.1 Vref / 2 (the comparator-error residue) | R_on C1 <= 0.1 / (2 pi fc), fc the predicted crossover at that corner and C1 at its cap factor: a tenth of the loop's time constant |
+| s_ref (PHI2) | the other capacitor's bottom plate to VREFP = VCM_IN + Vref/2 or VREFN = VCM_IN - Vref/2 | the same |
+| s_top (PHI1E) | the summing node to VCMI while the stage samples | R_on (C1 + C2) <= 1 ns at the corner's cap factor: the 18 ns window holds 18 such time constants, half of the sampling path's (the other half belongs to the bootstrapped switch) |
+
+R_on of a gate at channel voltage V is 1 / (W_n g_n(V) + W_p g_p(V)), with g = ID/W / VDS at VDS = 0.2 V from the
+tables (the chord, above the small-signal on-resistance), the gate at the corner's supply (NMOS) or 0 V (PMOS),
+and VSB = V (NMOS) or VDD - V (PMOS), 12 points over the swing. The tables' VSB runs to 2.0 V, and a device
+beyond it is counted as off. Between the VSB points 1.0 V and 2.0 V the look-up is linear: at ss_hot, 1.5 V, it
+reads the PMOS on-resistance 6.3 % low and the NMOS one 1.8 % high against ngspice (tests/test_bias.py), which the
+share of a tenth leaves room for.
+
 ## Figures per corner (predict-3)
 
 | corner | DC gain dB | error at 18 ns % | envelope % | held error % | noise uVrms (kT/C, opamp) | PM deg | fc MHz |
