@@ -807,7 +807,7 @@ Every run named in the tables above is defined here with its date.
      - ``make check-antenna`` on the cells of commit bf6c1c3: cfcs_caparray and cfcs_opamp pass, 0 violations of 31 rules, 15.3 s CPU for both
      - 2026-12-21
    * - so-11
-     - ``signoff run signoff/cfcs_stage1.toml`` on the working tree that became the commit after 494d4ec (the array's wires C1 left and C2 right in every column), 8 cores: 65.2 s wall, 3.99 CPU-min; drc, lvs, pex and lock pass; opamp_gain 88.19 to 89.74 dB, predict_gain 1.55 to 2.75 dB, pm_deg 57.62 to 65.39 deg, cm_pm_deg 76.39 to 83.53 deg, ocm_err -12.3 to -0.27 mV, idd_pred +1.15 to +1.36 %, array_ratio 0.00026 to 0.00040 %; faults no_guard_ring, no_pair_ring and tail_5pct_narrow caught, c2p_wire_3um open (array_ratio 0.00122 to 0.00145 % with it)
+     - ``signoff run signoff/cfcs_stage1.toml`` on the working tree of commit 746e25f (the array's wires C1 left and C2 right in every column), 8 cores: 65.2 s wall, 3.99 CPU-min; drc, lvs, pex and lock pass; opamp_gain 88.19 to 89.74 dB, predict_gain 1.55 to 2.75 dB, pm_deg 57.62 to 65.39 deg, cm_pm_deg 76.39 to 83.53 deg, ocm_err -12.3 to -0.27 mV, idd_pred +1.15 to +1.36 %, array_ratio 0.00026 to 0.00040 %; faults no_guard_ring, no_pair_ring and tail_5pct_narrow caught, c2p_wire_3um open (array_ratio 0.00122 to 0.00145 % with it)
      - 2026-12-21
    * - ac-0
      - ``signoff sim signoff/cfcs_stage1.toml ac`` on the extracted cells of commit ac8f5f6 with the earlier ac deck (an operating point printed ahead of the AC sweep), in a working tree never committed: dc_gain_db 89.736, 89.028, 88.193 and 88.443 dB at tt, ss_hot, ff_cold and tt_hot; 8.6 to 16.8 s CPU per corner
