@@ -122,7 +122,7 @@ First round (R1-R12)
      - Not built (gurpa:behav:extracted_weights).
 
 The two-pole model of R6 (tests/cases/loop_twopole_fd.sp) has 71.00 deg at 37.249 MHz in the differential loop and
-44.09 deg at 275.81 MHz in the common-mode loop by hand. The bench's method reads 70.99 deg at 37.237 MHz and
+44.09 deg at 275.81 MHz in the common-mode loop in closed form. The bench's method reads 70.99 deg at 37.237 MHz and
 44.10 deg at 275.72 MHz, while one probe alone reads 104.1 deg.
 
 Second review of the plan (S1-S5)
@@ -182,7 +182,7 @@ probe-B reads sigma(Vos) of an sg13_hv_nmos pair as 5.46 mV at 10u/0.45u and 1.6
 11.6 mV um). Three sigma under 0.5 mV at the output needs sigma(Vos) of 75 uV, about 20 400 um2 of gate per device.
 
 probe-A reads sigma(C2/C1 - 1) as 0.0748 % (P) and 0.0756 % (N) on 8 + 8 units of 7 um x 7 um per side, against
-0.0714 % by hand. The settle row allows \|delta\| < 0.051 % at Vin = +0.02 Vref, which is 0.71 sigma. Three sigma
+0.0714 % from the kit's mismatch coefficient and the unit count. The settle row allows \|delta\| < 0.051 % at Vin = +0.02 Vref, which is 0.71 sigma. Three sigma
 needs sigma(delta) <= 0.017 %, about 44 000 um2 of array at that array's 8.8 um pitch, over the 40 000 um2 area
 row.
 

@@ -129,7 +129,7 @@ def test_transfer_outside_its_range_fails(transfer):
     ("".join(good().splitlines(keepends=True)[:2]), "2 lines, the deck prints 3"),
     (good() + "dc_gain_db = 90.0\n", "4 lines, the deck prints 3"),
     (good().replace("= 1.51", "= one"), "not a number"),
-    (good(ocm=float("nan")), "ocm_err_v is not finite"),
+    (good(ocm=float("nan")), "ocm_err_v = 'nan' is not finite"),
     (good().replace("ocm_err_v =", "ocm_err_v"), "is not the line of ocm_err_v"),
     (good(idd=0.0), "draws no current"),
     (good(idd=-1.51), "draws no current"),

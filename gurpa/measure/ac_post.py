@@ -16,6 +16,17 @@ NAMES = ("transfer_function", "ocm_err_v", "idd_ma")
 DEFAULT_PREDICT = "build/predict/stage1.csv"
 
 
+def number(text: str, where: str) -> float:
+    """A finite float, or PostError naming where it was read."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise PostError(f"{where} {text.strip()!r} is not a number") from None
+    if not math.isfinite(value):
+        raise PostError(f"{where} {text.strip()!r} is not finite")
+    return value
+
+
 def operating_point(path: Path) -> dict[str, float]:
     """The deck's print: one `name = value` line for each of NAMES, in that order."""
     lines = [ln for ln in read_text(path).splitlines() if ln.strip()]
@@ -26,12 +37,7 @@ def operating_point(path: Path) -> dict[str, float]:
         key, sep, text = line.partition("=")
         if not sep or key.strip() != name:
             raise PostError(f"{path}:{no}: {line.strip()!r} is not the line of {name}")
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise PostError(f"{path}:{no}: not a number in {line.strip()!r}") from None
-        if not math.isfinite(values[name]):
-            raise PostError(f"{path}:{no}: {name} is not finite")
+        values[name] = number(text, f"{path}:{no}: {name} =")
     if not values["idd_ma"] > 0:
         raise PostError(f"{path}: idd_ma = {values['idd_ma']:g}: the opamp draws no current from VDD")
     return values
@@ -66,16 +72,8 @@ def predicted(path: Path, corner: str, column: str = "dc_gain_db") -> float:
         found[name] = row
     if corner not in found:
         raise PostError(f"{path}: no row of corner {corner!r} (rows: {', '.join(found) or 'none'})")
-    values: dict[str, float] = {}
-    for key, text in zip(header, found[corner]):
-        if key == "corner":
-            continue
-        try:
-            values[key] = float(text)
-        except ValueError:
-            raise PostError(f"{path}: corner {corner}: {key} = {text!r} is not a number") from None
-        if not math.isfinite(values[key]):
-            raise PostError(f"{path}: corner {corner}: {key} = {text!r} is not finite")
+    values = {key: number(text, f"{path}: corner {corner}: {key} =")
+              for key, text in zip(header, found[corner]) if key != "corner"}
     return values[column]
 
 
