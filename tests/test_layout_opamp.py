@@ -1,11 +1,11 @@
 """The opamp's layout generator (gurpa/layout/opamp_gds.py) under KLayout with the kit's PCells: deterministic,
 every port labelled on metal, the input pair a common-centroid A B B A row in its guard ring, every transistor row
 ended by dummies, the passive elements as the netlist has them, the cell within its area bound, every shape on the
-5 nm grid.
+5 nm grid, and the row plan that the generator shares with the area model.
 
-One build of designs/stage1.toml serves every test but the first, which builds twice; the grid test also builds
-resized designs from tests/cases. The klayout binary runs with KLAYOUT_PATH set to the kit's klayout folder; a
-missing klayout or kit fails the tests: nothing is skipped.
+One build of designs/stage1.toml serves every layout test but the first, which builds twice; the grid test also
+builds resized designs from tests/cases, and the row plan test builds nothing. The klayout binary runs with
+KLAYOUT_PATH set to the kit's klayout folder; a missing klayout or kit fails the tests: nothing is skipped.
 """
 
 from collections import Counter
@@ -18,7 +18,7 @@ from gurpa import layers as L
 from gurpa.checks import guard_ring
 from gurpa.checks._gds import Nets, load, region
 from gurpa.design import load_design
-from gurpa.circuits.opamp import CELL, PORTS, ROWS, Cap, opamp_circuit
+from gurpa.circuits.opamp import CELL, PORTS, RAIL, ROWS, Cap, opamp_circuit, row_plan
 from gurpa.sizing.area import opamp_extent_m
 from klayout_build import build_layouts
 
@@ -225,3 +225,42 @@ def test_on_grid_resized(path, tmp_path):
     assert gds.is_file(), f"{gds} was not written"
     lines = off_grid(gds)
     assert not lines, "\n".join(lines)
+
+
+def test_row_plan(design):
+    plan = {row.name: row for row in row_plan(opamp_circuit(design))}
+    devices = design.opamp.devices
+
+    def names(row):
+        return [(a.name, b.name) for a, b in row.pairs if not a.dummy]
+
+    # input pair A B | B A, a pair on one gate A B | A B, halves of nf / 2
+    assert names(plan["pair"]) == [("MIN1.a", "MIN1.b"), ("MIN2.a", "MIN2.b")]
+    assert names(plan["ncas"]) == [("MNC1.a", "MNC2.b"), ("MNC2.a", "MNC1.b")]
+    for row, role in (("pair", "m_in"), ("ncas", "m_ncas")):
+        assert all(s.half and s.fingers == devices[role].nf // 2 for p in plan[row].pairs[1:] for s in p)
+
+    # gates on X1 and X2: whole devices, one each side
+    assert names(plan["cs"]) == [("MCS1", "MCS2")]
+    assert [s.fingers for s in plan["cs"].pairs[1]] == [devices["m_cs"].nf] * 2
+
+    # the tail has no twin
+    assert plan["sink"].centre[0].name == "MTAIL"
+    assert not any(s.name.startswith("MTAIL") for p in plan["sink"].pairs for s in p)
+
+    # two dummies on the rail in every transistor row, outermost, none in a passive row
+    assert [name for name, kind, _ in ROWS if kind in RAIL] == [name for name in plan if plan[name].kind in RAIL]
+    for row in plan.values():
+        dummies = [(s.name, s.fingers, s.nets) for p in row.pairs for s in p if s.dummy]
+        if row.kind in RAIL:
+            rail = (RAIL[row.kind],) * 3
+            assert dummies == [(f"DUMMY.{row.name}.L", 1, rail), (f"DUMMY.{row.name}.R", 1, rail)]
+            assert row.pairs[0][0].dummy and row.pairs[0][1].dummy
+        else:
+            assert dummies == []
+
+    # every element once, whole or as two halves
+    slots = [s for row in plan.values() for s in row.slots if not s.dummy]
+    drawn = Counter(s.element.name for s in slots)
+    assert sorted(drawn) == sorted(e.name for e in opamp_circuit(design))
+    assert all(drawn[s.element.name] == 1 + s.half for s in slots)

@@ -193,3 +193,104 @@ def mirror_map(circuit: list) -> tuple[dict, dict]:
                     changed = True
                     break
     return nm, em
+
+
+@dataclass(frozen=True)
+class Slot:
+    """One piece of a row: an element, a half of one, or an end dummy."""
+
+    name: str           # the element's, with .a or .b for a half, or DUMMY.<row>.L and .R
+    element: object     # for a dummy, the element whose model, finger width and L it takes
+    fingers: int        # ng of a MOS piece, 0 for a passive
+    nets: tuple         # as element_nets gives them, the rail three times for a dummy
+    half: bool = False
+    dummy: bool = False
+
+
+@dataclass(frozen=True)
+class Unit:
+    """An element on the axis or a mirror pair (side 1 first), with the slots it is drawn as."""
+
+    role: str
+    elements: tuple
+    split: bool         # a MOS pair on one shared gate net or in the ring row, halved when nf is even
+    slots: tuple
+
+
+@dataclass(frozen=True)
+class RowPlan:
+    """Placement of one row: slots on the axis, and slot pairs mirrored about it."""
+
+    name: str
+    kind: str
+    units: tuple        # every element and pair of the row, in circuit order
+    centre: tuple       # left to right
+    pairs: tuple        # (left, right), outermost first, the end dummies included
+
+    @property
+    def slots(self) -> tuple:
+        """Every slot once, unit by unit, then the dummies."""
+        return tuple(s for u in self.units for s in u.slots) + tuple(s for p in self.pairs for s in p if s.dummy)
+
+
+def _whole(e) -> Slot:
+    return Slot(e.name, e, e.dev.nf if isinstance(e, Mos) else 0, element_nets(e))
+
+
+def _halves(e) -> tuple[Slot, Slot]:
+    return tuple(Slot(f"{e.name}.{h}", e, e.dev.nf // 2, element_nets(e), half=True) for h in "ab")
+
+
+def row_plan(circuit: list) -> list[RowPlan]:
+    """The rows of ROWS that hold elements, bottom to top, each with its pieces in placement order."""
+    net_map, element_map = mirror_map(circuit)
+    by_role: dict[str, list] = {}
+    for e in circuit:
+        by_role.setdefault(element_role(e), []).append(e)
+    missing = sorted(set(by_role) - {r for _, _, roles in ROWS for r in roles})
+    if missing:
+        raise ValueError(f"{CELL} layout: no row for the roles {', '.join(missing)} (gurpa/circuits/opamp.py, ROWS)")
+
+    plan = []
+    for name, kind, roles in ROWS:
+        units, centre, pairs = [], [], []
+        done = set()
+        for role in roles:
+            for e in by_role.get(role, []):
+                if e.name in done:
+                    continue
+                done.add(e.name)
+                twin = next((f for f in by_role[role] if f.name == element_map.get(e.name)), None)
+                if twin is None:
+                    slot = _whole(e)
+                    units.append(Unit(role, (e,), False, (slot,)))
+                    centre.append(slot)
+                    continue
+
+                done.add(twin.name)
+                split = isinstance(e, Mos) and (net_map.get(e.g, e.g) == twin.g == e.g or kind == "ring")
+                if split and e.dev.nf % 2 == 0:
+                    a, b = _halves(e), _halves(twin)
+                    if kind == "ring":
+                        # A B | B A
+                        pairs += [(a[0], a[1]), (b[0], b[1])]
+                    else:
+                        # A B | A B
+                        pairs += [(a[0], b[1]), (b[0], a[1])]
+                    slots = a + b
+                else:
+                    a, b = _whole(e), _whole(twin)
+                    pairs.append((a, b))
+                    slots = (a, b)
+                units.append(Unit(role, (e, twin), split, slots))
+        if not units:
+            continue
+
+        # end dummies, drawn as the outermost pair or the first centred element
+        if kind in RAIL:
+            rail = (RAIL[kind],) * 3
+            left, right = pairs[0] if pairs else (centre[0], centre[0])
+            pairs.insert(0, (Slot(f"DUMMY.{name}.L", left.element, 1, rail, dummy=True),
+                             Slot(f"DUMMY.{name}.R", right.element, 1, rail, dummy=True)))
+        plan.append(RowPlan(name, kind, tuple(units), tuple(centre), tuple(pairs)))
+    return plan

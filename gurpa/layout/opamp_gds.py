@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from gurpa import layers as L
-from gurpa.circuits.opamp import (CELL, PORTS, RAIL, ROWS, Cap, Mos, Res, element_nets, element_role, mirror_map,
-                                  opamp_circuit)
+from gurpa.circuits.opamp import (CELL, PORTS, RAIL, Cap, Mos, Res, Slot, element_nets, mirror_map, opamp_circuit,
+                                  row_plan)
 from gurpa.design import StageDesign, resistor_ohm
 from gurpa.geometry.opamp import (BAR_HI, BAR_LO, CH_MARGIN, CNT, CNT_PITCH, GATE_DX, GRID, M1BAR_HI, M1BAR_LO,
                                   NW_IN, PAD, PIECE_GAP, RES_GAP, RES_SEG, RING_W, ROW_GAP, ROW_GAP_NP, ROW_GAP_R,
@@ -165,23 +165,16 @@ def _cap_piece(dr: Drawer, e: Cap) -> Piece:
     return Piece(e.name, "cmim", element_nets(e), params, width=_up10(m5.width()), stubs=stubs)
 
 
-def _split(e: Mos, halves: bool):
-    dv = e.dev
-    if halves:
-        return [(f"{e.name}.a", dv.nf // 2), (f"{e.name}.b", dv.nf // 2)]
-    return [(e.name, dv.nf)]
+def _piece(dr: Drawer, slot: Slot) -> Piece:
+    e = slot.element
+    if isinstance(e, Mos):
+        return _mos_piece(dr, slot.name, e.dev.model, _nm(e.dev.w) // e.dev.nf, _nm(e.dev.l), slot.fingers, slot.nets)
+    if isinstance(e, Res):
+        return _res_piece(dr, e)
+    return _cap_piece(dr, e)
 
 
 def build_rows(dr: Drawer, circuit: list, design: StageDesign) -> list[Row]:
-    nm, em = mirror_map(circuit)
-    by_role: dict[str, list] = {}
-    for e in circuit:
-        by_role.setdefault(element_role(e), []).append(e)
-    placed = {r for _, _, roles in ROWS for r in roles}
-    missing = sorted(set(by_role) - placed)
-    if missing:
-        raise ValueError(f"cfcs_opamp layout: no row for the roles {', '.join(missing)} (gurpa/circuits/opamp.py, "
-                         f"ROWS)")
     for e in circuit:
         if isinstance(e, Mos):
             if e.dev.m != 1:
@@ -191,85 +184,31 @@ def build_rows(dr: Drawer, circuit: list, design: StageDesign) -> list[Row]:
                 raise ValueError(f"cfcs_opamp layout: {e.name}: finger width {wf} nm is off the 5 nm grid")
 
     rows = []
-    for rname, kind, roles in ROWS:
-        left, centre = [], []     # pieces left of the axis (outside in) and on it
-        right_of = {}             # side-1 piece name -> its side-2 twin
-        done = set()
-        for role in roles:
-            for e in by_role.get(role, []):
-                if e.name in done:
-                    continue
-                done.add(e.name)
-                twin = next((f for f in by_role[role] if f.name == em.get(e.name)), None)
-                if twin is not None:
-                    done.add(twin.name)
-                if isinstance(e, Mos):
-                    mk = lambda el, nme, ng: _mos_piece(dr, nme, el.dev.model, _nm(el.dev.w) // el.dev.nf,  # noqa
-                                                        _nm(el.dev.l), ng, element_nets(el))
-                    if twin is None or twin.name == e.name:
-                        centre += [mk(e, n, ng) for n, ng in _split(e, False)]
-                        continue
-                    shared_gate = nm.get(e.g, e.g) == twin.g == e.g
-                    abba = kind == "ring"
-                    halves = (shared_gate or abba) and e.dev.nf % 2 == 0
-                    pa, pb = _split(e, halves), _split(twin, halves)
-                    if halves and abba:       # A B | B A
-                        left += [mk(e, *pa[0]), mk(twin, *pb[0])]
-                        right_of[pa[0][0]] = mk(e, *pa[1])
-                        right_of[pb[0][0]] = mk(twin, *pb[1])
-                    elif halves:              # A B | A B
-                        left += [mk(e, *pa[0]), mk(twin, *pb[0])]
-                        right_of[pa[0][0]] = mk(twin, *pb[1])
-                        right_of[pb[0][0]] = mk(e, *pa[1])
-                    else:                     # A | B
-                        left.append(mk(e, *pa[0]))
-                        right_of[pa[0][0]] = mk(twin, *pb[0])
-                else:
-                    mk = (lambda el: _res_piece(dr, el)) if isinstance(e, Res) else \
-                        (lambda el: _cap_piece(dr, el))
-                    if twin is None or twin.name == e.name:
-                        centre.append(mk(e))
-                    else:
-                        p = mk(e)
-                        left.append(p)
-                        right_of[p.name] = mk(twin)
-        if not (left or centre):
-            continue
-        row = Row(rname, kind, [])
-        if kind in RAIL:
-            rail = RAIL[kind]
-            ref = (left or centre)[0]
-            model = ref.params["model"]
-            dl = _mos_piece(dr, f"DUMMY.{rname}.L", model, ref.params["wf"], ref.params["l"], 1, (rail,) * 3)
-            refr = right_of[left[0].name] if left else ref
-            dright = _mos_piece(dr, f"DUMMY.{rname}.R", model, refr.params["wf"], refr.params["l"], 1, (rail,) * 3)
-            left = [dl] + left
-            right_of[dl.name] = dright
-        _place_row(row, left, centre, right_of, PIECE_GAP if kind in RAIL else ROW_GAP_R)
+    for plan in row_plan(circuit):
+        # pieces in circuit order, because the PCell variants are named in the order they are made
+        pieces = {s.name: _piece(dr, s) for s in plan.slots}
+        row = Row(plan.name, plan.kind, [])
+        _place_row(row, [(pieces[a.name], pieces[b.name]) for a, b in plan.pairs],
+                   [pieces[s.name] for s in plan.centre], PIECE_GAP if plan.kind in RAIL else ROW_GAP_R)
         rows.append(row)
     return rows
 
 
-def _place_row(row: Row, left: list, centre: list, right_of: dict, gap: int):
+def _place_row(row: Row, pairs: list, centre: list, gap: int):
     wc = sum(p.width for p in centre) + gap * max(len(centre) - 1, 0)
     x = -wc // 2
     for p in centre:
         p.x0, p.mirror = x, False
         x += p.width + gap
     x = -wc // 2 - (gap if centre else gap // 2)
-    lefts = []
-    for p in reversed(left):
+    for p, _ in reversed(pairs):
         x -= p.width
         p.x0, p.mirror = x, False
-        lefts.append(p)
         x -= gap
-    rights = []
-    for p in left:
-        q = right_of[p.name]
+    for p, q in pairs:
         assert q.width == p.width, (p.name, q.name)
         q.x0, q.mirror = -(p.x0 + p.width), True
-        rights.append(q)
-    row.pieces = list(reversed(lefts)) + centre + list(reversed(rights))
+    row.pieces = [p for p, _ in pairs] + centre + [q for _, q in reversed(pairs)]
 
 
 def _trans(p: Piece, y: int) -> db.Trans:

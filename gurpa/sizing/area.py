@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from gurpa.circuits.opamp import CAP_LARGE, RAIL, ROWS, Cap, Mos, Res, element_role, mirror_map, opamp_circuit
+from gurpa.circuits.opamp import (CAP_LARGE, RAIL, ROWS, Cap, Mos, Res, Slot, element_role, mirror_map, opamp_circuit,
+                                  row_plan)
 from gurpa.design import GRID_M, RES_MODEL, W_FINGER_RANGE_M, StageDesign, cmim_f, resistor_ohm
 from gurpa.geometry import caparray as ARRAY
 from gurpa.geometry import opamp as OPAMP
@@ -287,56 +288,30 @@ def _place(left: list, centre: list, gap: int) -> list:
     return pieces
 
 
+def _slot_piece(slot: Slot) -> _Piece:
+    e = slot.element
+    if isinstance(e, Mos):
+        return _mos_piece(slot.nets, slot.fingers, round(e.dev.l * 1e9))
+    return _passive_piece(e)
+
+
 def opamp_rows(design: StageDesign) -> OpampRows:
     """The row structure of the drawn cfcs_opamp for design, with the heights that the generator's router
     (gurpa.geometry.opamp.route on the pieces' stubs) gives each row's tracks."""
     circuit = opamp_circuit(design)
-    net_map, element_map = mirror_map(circuit)
-    by_role: dict[str, list] = {}
-    for e in circuit:
-        by_role.setdefault(element_role(e), []).append(e)
+    net_map, _ = mirror_map(circuit)
 
     groups, dummy, routed, names = {}, {}, [], []
-    for name, kind, roles in ROWS:
-        left, centre, row_groups = [], [], []
-        done = set()
-        for role in roles:
-            for e in by_role.get(role, []):
-                if e.name in done:
-                    continue
-                done.add(e.name)
-                twin = next((f for f in by_role[role] if f.name == element_map.get(e.name)), None)
-                paired = twin is not None and twin.name != e.name
-                if paired:
-                    done.add(twin.name)
-                if not isinstance(e, Mos):
-                    if paired:
-                        left.append((_passive_piece(e), _passive_piece(twin)))
-                    else:
-                        centre.append(_passive_piece(e))
-                    continue
-                nf, l_nm = e.dev.nf, round(e.dev.l * 1e9)
-                split = paired and (net_map.get(e.g, e.g) == twin.g == e.g or kind == "ring")
-                row_groups.append(Group(role, 2 if paired else 1, split))
-                if not paired:
-                    centre.append(_mos_piece((e.d, e.g, e.s), nf, l_nm))
-                elif split and nf % 2 == 0:
-                    a = [_mos_piece((e.d, e.g, e.s), nf // 2, l_nm) for _ in range(2)]
-                    b = [_mos_piece((twin.d, twin.g, twin.s), nf // 2, l_nm) for _ in range(2)]
-                    left += [(a[0], a[1]), (b[0], b[1])] if kind == "ring" else [(a[0], b[1]), (b[0], a[1])]
-                else:
-                    left.append((_mos_piece((e.d, e.g, e.s), nf, l_nm),
-                                 _mos_piece((twin.d, twin.g, twin.s), nf, l_nm)))
-        if not (left or centre):
-            continue
-
-        # end dummies, placement and the stubs that the router sees
+    for plan in row_plan(circuit):
+        name, kind = plan.name, plan.kind
         if kind in RAIL:
-            rail = RAIL[kind]
-            dummy[name] = next((g for g in row_groups if g.count == 2), row_groups[0]).role
-            l_nm = round(by_role[dummy[name]][0].dev.l * 1e9)
-            left.insert(0, (_mos_piece((rail,) * 3, 1, l_nm), _mos_piece((rail,) * 3, 1, l_nm)))
-            groups[name] = tuple(row_groups)
+            groups[name] = tuple(Group(u.role, len(u.elements), u.split) for u in plan.units
+                                 if isinstance(u.elements[0], Mos))
+            dummy[name] = element_role(plan.pairs[0][0].element)
+        left = [(_slot_piece(a), _slot_piece(b)) for a, b in plan.pairs]
+        centre = [_slot_piece(s) for s in plan.centre]
+
+        # placement and the stubs that the router sees
         pieces = _place(left, centre, OPAMP.PIECE_GAP if kind in RAIL else OPAMP.ROW_GAP_R)
         row = OPAMP.Row(name, kind, [])
         row.stubs = [(n, p.x0 + p.width - x if p.mirror else p.x0 + x, 0) for p in pieces for n, x in p.stubs]
