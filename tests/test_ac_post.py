@@ -172,12 +172,13 @@ def csv_with(*edits: tuple[int, str | None]) -> str:
     ("ss_hot", csv_with((4, HEAD[2].replace("92.0736", "91.0"))), "two rows of corner 'tt'"),
     ("tt", csv_with((1, HEAD[1].replace("dc_gain_db", "gain_db"))), "0 columns named 'dc_gain_db'"),
     ("tt", csv_with((1, HEAD[1].replace("corner", "name"))), "0 columns named 'corner'"),
+    ("tt", csv_with((1, HEAD[1].replace("idd_ma", "idd_a"))), "0 columns named 'idd_ma'"),
     ("tt", csv_with((2, HEAD[2].replace("92.0736", "92.07x6"))), "dc_gain_db = '92.07x6' is not a number"),
     ("tt", csv_with((2, HEAD[2].replace("71.264", "n/a"))), "pm_deg = 'n/a' is not a number"),
     ("tt", csv_with((2, HEAD[2].replace("92.0736", "nan"))), "is not finite"),
     ("tt", csv_with((2, HEAD[2] + ",1.0")), "a row has 13 fields, the header 12"),
     ("tt", "# only a comment\n", "no header line"),
-], ids=["corner-missing", "duplicate-corner", "duplicate-other-corner", "column-missing", "corner-column-missing",
+], ids=["corner-missing", "duplicate-corner", "duplicate-other-corner", "column-missing", "corner-column-missing", "current-column-missing",
         "gain-not-a-number", "other-value-not-a-number", "nan", "extra-field", "no-header"])
 def test_bad_predictions_fail(tmp_path, monkeypatch, capsys, corner, text, reason):
     predict = tmp_path / "predict.csv"

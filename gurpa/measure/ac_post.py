@@ -51,15 +51,15 @@ def dc_gain_db(transfer: float) -> float:
     return 20.0 * math.log10(1.0 / transfer - 1.0)
 
 
-def predicted(path: Path, corner: str, column: str = "dc_gain_db") -> float:
-    """The value of `column` in the row of `corner` in a CSV of gurpa predict."""
+def predicted(path: Path, corner: str, columns: tuple[str, ...] = ("dc_gain_db",)) -> dict[str, float]:
+    """The values of `columns` in the row of `corner` in a CSV of gurpa predict."""
     text = read_text(path, "the predictions ")
     lines = [ln for ln in text.splitlines() if ln.strip() and not ln.lstrip().startswith("#")]
     rows = list(csv.reader(lines))
     if not rows:
         raise PostError(f"{path}: no header line")
     header = [h.strip() for h in rows[0]]
-    for name in ("corner", column):
+    for name in ("corner", *columns):
         if header.count(name) != 1:
             raise PostError(f"{path}: the header has {header.count(name)} columns named {name!r}, not one")
     found: dict[str, list[str]] = {}
@@ -74,14 +74,15 @@ def predicted(path: Path, corner: str, column: str = "dc_gain_db") -> float:
         raise PostError(f"{path}: no row of corner {corner!r} (rows: {', '.join(found) or 'none'})")
     values = {key: number(text, f"{path}: corner {corner}: {key} =")
               for key, text in zip(header, found[corner]) if key != "corner"}
-    return values[column]
+    return {column: values[column] for column in columns}
 
 
 def figures(folder: Path, corner: str, predict_csv: Path) -> dict[str, float]:
     op = operating_point(folder / OUT_FILE)
     gain = dc_gain_db(op["transfer_function"])
-    return {"dc_gain_db": gain, "pred_delta_db": abs(predicted(predict_csv, corner) - gain),
-            "idd_pred_pct": 100 * (op["idd_ma"] / predicted(predict_csv, corner, "idd_ma") - 1)}
+    pred = predicted(predict_csv, corner, ("dc_gain_db", "idd_ma"))
+    return {"dc_gain_db": gain, "pred_delta_db": abs(pred["dc_gain_db"] - gain),
+            "idd_pred_pct": 100 * (op["idd_ma"] / pred["idd_ma"] - 1)}
 
 
 def main() -> int:
