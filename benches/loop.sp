@@ -17,11 +17,9 @@ xsfbn_p c1bp vdd ld_p vss sg13_hv_nmos w=71.7u l=0.45u ng=15 m=1
 xsfbp_p c1bp vss ld_p vdd sg13_hv_pmos w=179.28u l=0.4u ng=36 m=1
 xsfbn_n c1bn vdd ld_n vss sg13_hv_nmos w=71.7u l=0.45u ng=15 m=1
 xsfbp_n c1bn vss ld_n vdd sg13_hv_pmos w=179.28u l=0.4u ng=36 m=1
-* phi2 reference gates
-xsrfn_p c2bp vdd vrefp vss sg13_hv_nmos w=44.46u l=0.45u ng=9 m=1
-xsrfp_p c2bp vss vrefp vdd sg13_hv_pmos w=155.52u l=0.4u ng=32 m=1
-xsrfn_n c2bn vdd vrefn vss sg13_hv_nmos w=44.46u l=0.45u ng=9 m=1
-xsrfp_n c2bn vss vrefn vdd sg13_hv_pmos w=155.52u l=0.4u ng=32 m=1
+* phi2 reference switches, d = 1
+xsrfp_p c2bp vss vrefp vdd sg13_hv_pmos w=167.62u l=0.4u ng=34 m=1
+xsrfn_n c2bn vdd vrefn vss sg13_hv_nmos w=43.65u l=0.45u ng=9 m=1
 * next stage sampling capacitance
 xcnx_p vcmi ld_p cap_cmim w=26.16u l=26.16u
 xcnx_n vcmi ld_n cap_cmim w=26.16u l=26.16u

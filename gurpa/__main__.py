@@ -24,10 +24,16 @@ TABLES = "build/tables"
 
 def _build(args: argparse.Namespace) -> int:
     from gurpa.netlist.caparray_spice import write_caparray
+    from gurpa.netlist.network_spice import write_network, write_stage
     from gurpa.netlist.opamp_spice import write_opamp
 
     design = load_design(args.design)
-    for write in (write_caparray, write_opamp):
+    writers = [write_caparray, write_opamp]
+    if design.switches is not None and design.drivers is not None:
+        writers += [write_network, write_stage]
+    else:
+        print(f"cfcs_network, cfcs_stage1: not written: {args.design} has no [switches] and [logic]")
+    for write in writers:
         out = write(design, args.spice_dir)
         print(f"wrote {out}")
     return 0

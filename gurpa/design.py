@@ -190,6 +190,8 @@ class StageDesign:
     source: str = ""
     bias: Bias | None = None
     switches: dict | None = None   # role -> Device, the stage's switches (gurpa/sizing/switches.py)
+    switch_kinds: dict | None = None   # node -> "nmos", "pmos" or "tg"
+    drivers: dict | None = None    # driver -> [(nmos, pmos), ...] first inverter to last; "gate" -> [(nmos, pmos)]
 
 
 # key -> (type, kind) ; kind "length" is an SI length on the grid, "count" a positive integer
@@ -207,7 +209,7 @@ _CAPARRAY_KEYS: dict[str, tuple[type, str]] = {
 assert list(_CAPARRAY_KEYS) == [f.name for f in dataclasses.fields(CapArray)]
 
 _TOP_TABLES = {"caparray", "opamp"}
-_OPTIONAL_TABLES = {"bias", "switches"}
+_OPTIONAL_TABLES = {"bias", "switches", "logic"}
 _BIAS_KEYS: dict[str, tuple[type, str]] = {
     "ibias": (float, "current"),
     "i_branch": (float, "current"),
@@ -219,15 +221,17 @@ _RESISTOR_KEYS: dict[str, tuple[type, str]] = {
     "w": (float, "length"),
     "l": (float, "length"),
 }
-# The stage's switches: role -> model (gurpa/sizing/switches.py)
-SWITCH_DEVICES: dict[str, str] = {
-    "s_fb_n": "sg13_hv_nmos",   # PHI2: feedback capacitor's bottom plate to the output, NMOS of the gate
-    "s_fb_p": "sg13_hv_pmos",   # PHI2: the same, PMOS
-    "s_ref_n": "sg13_hv_nmos",  # PHI2: the other capacitor's bottom plate to VREFP or VREFN, NMOS
-    "s_ref_p": "sg13_hv_pmos",  # PHI2: the same, PMOS
-    "s_top_n": "sg13_hv_nmos",  # PHI1E: summing node to VCMI, NMOS
-    "s_top_p": "sg13_hv_pmos",  # PHI1E: the same, PMOS
-}
+# The stage's switches by node (gurpa/sizing/switches.py): each an NMOS, a PMOS or a transmission gate ("tg"),
+# whichever meets its R_on rule with the least gate area; the design names the kind and holds NODE_n, NODE_p.
+SWITCH_NODES = ("s_in", "s_top", "s_fb", "s_refp", "s_refn")
+SWITCH_KINDS = {"nmos": ("n",), "pmos": ("p",), "tg": ("n", "p")}
+SWITCH_DEVICES: dict[str, str] = {f"{node}_{t}": {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}[t]
+                                  for node in SWITCH_NODES for t in "np"}
+# The drivers of the switch gates: inverters first to last, each as DRIVER_k_n and DRIVER_k_p from 1.
+DRIVERS = ("drv_in", "drv_top", "drv_fb", "drv_ref")
+DRIVER_MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
+# the logic gates' devices (inverters, AOI22, NAND2, NAND3 at one size)
+LOGIC_GATES = {"gate_n": "sg13_hv_nmos", "gate_p": "sg13_hv_pmos"}
 
 _DEVICE_KEYS: dict[str, tuple[type, str]] = {
     "model": (str, "model"),
@@ -427,5 +431,48 @@ def load_design(path: str | Path) -> StageDesign:
     _check_caparray(path, caparray)
     opamp = _load_opamp(path, data["opamp"])
     bias = _load_bias(path, data["bias"]) if "bias" in data else None
-    switches = _load_devices(path, data["switches"], "switches", SWITCH_DEVICES) if "switches" in data else None
-    return StageDesign(caparray=caparray, opamp=opamp, source=str(path), bias=bias, switches=switches)
+    switches = kinds = drivers = None
+    if "switches" in data:
+        kinds, switches = _load_switches(path, data["switches"])
+    if "logic" in data:
+        drivers = _load_drivers(path, data["logic"])
+    return StageDesign(caparray=caparray, opamp=opamp, source=str(path), bias=bias, switches=switches,
+                       switch_kinds=kinds, drivers=drivers)
+
+
+def _load_switches(path: Path, raw: dict) -> tuple[dict, dict]:
+    kinds = {k: v for k, v in raw.items() if not isinstance(v, dict)}
+    tables = {k: v for k, v in raw.items() if isinstance(v, dict)}
+    for key in kinds:
+        if key not in SWITCH_NODES:
+            raise DesignError(path, f"switches.{key}", "unknown key")
+    roles = {}
+    for node in SWITCH_NODES:
+        if node not in kinds:
+            raise DesignError(path, f"switches.{node}", "missing key")
+        if kinds[node] not in SWITCH_KINDS:
+            raise DesignError(path, f"switches.{node}", f"{kinds[node]!r} is no switch kind: nmos, pmos or tg")
+        for t in SWITCH_KINDS[kinds[node]]:
+            roles[f"{node}_{t}"] = SWITCH_DEVICES[f"{node}_{t}"]
+    return kinds, _load_devices(path, tables, "switches", roles)
+
+
+def _load_drivers(path: Path, raw: dict) -> dict:
+    roles = dict(LOGIC_GATES)
+    for key in raw:
+        if key in LOGIC_GATES:
+            continue
+        drv, _, rest = key.rpartition("_")
+        if drv not in DRIVERS or rest[:-1] == "" or not rest[:-1].isdigit() or rest[-1] not in DRIVER_MODELS:
+            raise DesignError(path, f"logic.{key}", "unknown key")
+        roles[key] = DRIVER_MODELS[rest[-1]]
+    for drv in DRIVERS:
+        count = sum(1 for k in roles if k.startswith(drv + "_"))
+        want = {f"{drv}_{k}{t}" for k in range(1, count // 2 + 1) for t in "np"}
+        missing = sorted(want - set(roles)) or ([f"{drv}_1n"] if count == 0 else [])
+        if missing or count % 2:
+            raise DesignError(path, f"logic.{missing[0] if missing else drv}", "missing table")
+    devices = _load_devices(path, raw, "logic", roles)
+    gates = {"gate": [(devices["gate_n"], devices["gate_p"])]}
+    return gates | {drv: [(devices[f"{drv}_{k}n"], devices[f"{drv}_{k}p"])
+                  for k in range(1, sum(1 for r in roles if r.startswith(drv + "_")) // 2 + 1)] for drv in DRIVERS}

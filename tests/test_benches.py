@@ -102,8 +102,7 @@ def test_loop_references_and_feedback(spec):
 @pytest.mark.parametrize("inst, role, plate, other", [
     ("xsfbn_p", "s_fb_n", "c1bp", "ld_p"), ("xsfbp_p", "s_fb_p", "c1bp", "ld_p"),
     ("xsfbn_n", "s_fb_n", "c1bn", "ld_n"), ("xsfbp_n", "s_fb_p", "c1bn", "ld_n"),
-    ("xsrfn_p", "s_ref_n", "c2bp", "vrefp"), ("xsrfp_p", "s_ref_p", "c2bp", "vrefp"),
-    ("xsrfn_n", "s_ref_n", "c2bn", "vrefn"), ("xsrfp_n", "s_ref_p", "c2bn", "vrefn"),
+    ("xsrfp_p", "s_refp_p", "c2bp", "vrefp"), ("xsrfn_n", "s_refn_n", "c2bn", "vrefn"),
 ])
 def test_loop_switches_at_the_sizers_sizes(design, inst, role, plate, other):
     t = lines("loop")[inst]

@@ -161,7 +161,8 @@ def test_switches_meet_their_target_and_a_smaller_gate_does_not(design, spec):
     from gurpa.sizing.predict import predict
     fc = {r["corner"]: r["fc_mhz"] * 1e6 for r in predict(design, spec, TABLES)}
     c1 = design.caparray.c1_units * 1.5e-3 * design.caparray.unit_w * design.caparray.unit_l
-    devs, notes = S.size_switches(spec, TABLES, c1, fc, 2 * c1)
+    kinds, devs, notes = S.size_switches(spec, TABLES, c1, fc, 2 * c1)
+    assert kinds["s_fb"] == "tg"
     swing = 1.1 * spec.vref / 2
     volts = np.linspace(spec.vcmo - swing, spec.vcmo + swing, S.N_POINTS)
     worst = []
@@ -185,7 +186,7 @@ def test_no_gate_conducts_fails(spec):
     # a supply of 0 V and the channel at 0 V: neither device has a gate voltage, so no gate meets any target
     dead = dataclasses.replace(ss, vdd=0.0)
     with pytest.raises(S.SwitchError):
-        S.tg_size(TABLES, [dead], [0.0], [100.0])
+        S.switch_size(TABLES, [dead], [0.0], [100.0])
 
 
 # --- the design file ----------------------------------------------------------------------------------------------

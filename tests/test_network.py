@@ -21,7 +21,7 @@ def test_switch_c_adds_both_devices(design):
     sw = design.switches
     # hand calculation: 1.11 fF/um x W_n + 0.91 fF/um x W_p
     hand = 1.11e-9 * sw["s_fb_n"].w + 0.91e-9 * sw["s_fb_p"].w
-    assert switch_c(sw["s_fb_n"], sw["s_fb_p"]) == pytest.approx(hand, rel=1e-12)
+    assert switch_c([sw["s_fb_n"], sw["s_fb_p"]]) == pytest.approx(hand, rel=1e-12)
 
 
 def corner(res: str, temp: float) -> CornerSpec:

@@ -9,7 +9,7 @@ from gurpa.design import StageDesign
 from gurpa.netlist import si_um
 
 
-def _mos_line(m: Mos) -> str:
+def mos_line(m: Mos) -> str:
     dv = m.dev
     return (f"X{m.name} {m.d} {m.g} {m.s} {m.b} {dv.model} w={si_um(dv.w)} l={si_um(dv.l)} ng={dv.nf} "
             f"m={dv.m}")
@@ -24,7 +24,7 @@ def opamp_spice(design: StageDesign) -> str:
     ]
     for e in opamp_circuit(design):
         if isinstance(e, Mos):
-            lines.append(_mos_line(e))
+            lines.append(mos_line(e))
         elif isinstance(e, Res):
             lines.append(f"X{e.name} {e.a} {e.b} {e.bulk} {e.model} w={si_um(e.w)} l={si_um(e.l)} b=0 m=1")
         else:

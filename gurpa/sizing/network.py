@@ -7,7 +7,7 @@ from dataclasses import asdict, dataclass
 
 import numpy as np
 
-from gurpa.sizing.switches import N_POINTS, SW_TAU_SHARE, TOP_TAU_S, g_per_w
+from gurpa.sizing.switches import SW_TAU_SHARE, TOP_TAU_S, g_per_w, node_volts
 
 # Capacitance of a switch that is on, per metre of width, on one terminal with the other held (junction and its
 # share of the gate), at a channel of 1.5 V, tt (run sw-c, tests/cases/switch_cap.sp): 11.1 fF (nmos, 10 um, L
@@ -60,35 +60,42 @@ def bound_network(arr, corner, next_scale: float, fc_hz) -> dict:
             "r_top": r_top_bound(arr, corner, next_scale), "c_fb": SWITCH_RC_S / r_fb, "c_ref": SWITCH_RC_S / r_fb}
 
 
-def tg_ron(tables_root: str, corner, nmos, pmos, volts) -> float:
-    """Largest R_on (ohm) of a drawn transmission gate over the channel voltages volts at one corner."""
+def switch_ron(tables_root: str, corner, devices, volts) -> float:
+    """Largest R_on (ohm) of a drawn switch (its NMOS, its PMOS or both) over the channel voltages volts at one
+    corner."""
     worst = 0.0
     for v in volts:
-        g = nmos.w * nmos.m * g_per_w(tables_root, corner, nmos.model, corner.vdd - v, v) \
-            + pmos.w * pmos.m * g_per_w(tables_root, corner, pmos.model, v, corner.vdd - v)
+        g = 0.0
+        for d in devices:
+            vgs, vsb = (corner.vdd - v, v) if d.model == "sg13_hv_nmos" else (v, corner.vdd - v)
+            g += d.w * d.m * g_per_w(tables_root, corner, d.model, vgs, vsb)
         worst = math.inf if g <= 0 else max(worst, 1.0 / g)
     return worst
 
 
+def node_devices(sw: dict, node: str) -> list:
+    return [sw[f"{node}_{t}"] for t in "np" if f"{node}_{t}" in sw]
+
+
 def drawn_network(design, spec, tables_root: str, corner, arr) -> Network:
-    """The network of a sized design at one corner: its own PHI2 gates from the tables, the next stage's
-    bottom-plate switch as its s_fb scaled with the capacitors, its PHI1E gate at the bound."""
+    """The network of a sized design at one corner: its own PHI2 switches from the tables, the next stage's
+    bottom-plate switch as its s_fb scaled with the capacitors, its PHI1E gate at the bound. The reference
+    resistance is the worse of the VREFP and VREFN switches; every switch off on a bottom plate adds its
+    capacitance there."""
     sw = design.switches
     if not sw:
         raise ValueError(f"{design.source}: no [switches]: gurpa size writes them")
-    swing = 1.1 * spec.vref / 2
-    v_out = np.linspace(spec.vcmo - swing, spec.vcmo + swing, N_POINTS)
-    v_ref = (spec.vcm_in - spec.vref / 2, spec.vcm_in + spec.vref / 2)
-    r_fb = tg_ron(tables_root, corner, sw["s_fb_n"], sw["s_fb_p"], v_out)
-    r_ref = tg_ron(tables_root, corner, sw["s_ref_n"], sw["s_ref_p"], v_ref)
+    r_fb = switch_ron(tables_root, corner, node_devices(sw, "s_fb"), node_volts(spec, "s_fb"))
+    r_ref = max(switch_ron(tables_root, corner, node_devices(sw, n), node_volts(spec, n)) for n in ("s_refp", "s_refn"))
+    c_plate = sum(switch_c(node_devices(sw, n)) for n in ("s_refp", "s_refn", "s_in"))
     return Network(**caps(arr, corner, spec.next_scale), r_fb=r_fb, r_ref=r_ref, r_bot=r_fb / spec.next_scale,
-                   r_top=r_top_bound(arr, corner, spec.next_scale), c_fb=switch_c(sw["s_fb_n"], sw["s_fb_p"]),
-                   c_ref=switch_c(sw["s_ref_n"], sw["s_ref_p"]))
+                   r_top=r_top_bound(arr, corner, spec.next_scale), c_fb=switch_c(node_devices(sw, "s_fb")),
+                   c_ref=c_plate)
 
 
-def switch_c(nmos, pmos) -> float:
-    """A drawn transmission gate's capacitance on one terminal when it is on (F)."""
-    return sum(SWITCH_C_PER_W[d.model] * d.w * d.m for d in (nmos, pmos))
+def switch_c(devices) -> float:
+    """A drawn switch's capacitance on one terminal when it is on (F)."""
+    return sum(SWITCH_C_PER_W[d.model] * d.w * d.m for d in devices)
 
 
 # rppd at the kit's resistor corners (cornerRES.lib) and its temperature terms (resistors_mod.lib, res_rppd):

@@ -21,7 +21,8 @@ from gurpa.sizing import caps as CAPS
 from gurpa.sizing import opamp as OP
 from gurpa.sizing.area import cmim_side_for, grid_up
 from gurpa.sizing.bias import size_bias
-from gurpa.sizing.switches import size_switches
+from gurpa.sizing import bias as B, switches as SW
+from gurpa.sizing.switches import LOGIC_W_M, P_TO_N, size_drivers, size_switches
 
 PROBE_KTC_SHARES = (1 / 3, 1 / 2)   # the first pass's arrays: kT/C takes these shares of the noise power
 PHASE_A_KEEP = 3        # sets kept from each ranking
@@ -146,7 +147,9 @@ def size(spec, tables_root: str) -> Result:
     c_reset = opamp.cc_f + a.c1 + spec.next_scale * a.cs
     bias, bias_notes = size_bias(spec, tables_root, opamp, c_reset, OP.tt_index(spec))
     fc = {name: figs["fc_hz"] for name, figs in best_pt.corners.items()}
-    switches, switch_notes = size_switches(spec, tables_root, a.c1, fc, a.cs)
+    kinds, switches, switch_notes = size_switches(spec, tables_root, a.c1, fc, a.cs)
+    switch_notes["kinds"] = kinds
+    switch_notes["drivers"] = size_drivers(spec, tables_root, kinds, switches)
     return Result(point=best_pt, opamp=opamp, tg=tg, sigma_max=sigma_max, match_area_um2=match_area, stepped=stepped,
                   n_sets=len(sets), n_arrays=len(arrays), seconds=time.process_time() - t0, bias=bias,
                   bias_notes=bias_notes, switches=switches, switch_notes=switch_notes)
@@ -306,9 +309,22 @@ def _bias_text(res: Result) -> list[str]:
 def _switch_text(res: Result) -> list[str]:
     n = res.switch_notes
     out = ["", "[switches]",
-           f"# Transmission gates (gurpa/sizing/switches.py). PHI2 (s_fb, s_ref): R_on x C1 <= a tenth of 1/(2 pi fc) at "
-           f"every corner, {n['r_target_ohm']:.1f} ohm at the tightest;",
-           f"# PHI1E (s_top): R_on x Cs <= 1 ns at every corner, {n['r_top_ohm']:.1f} ohm at the tightest."]
+           "# Each switch node an NMOS, a PMOS or a transmission gate, whichever meets its rule with the least gate area",
+           f"# over its channel voltages at every corner (gurpa/sizing/switches.py). PHI2 (s_fb, s_refp, s_refn): R_on x C1 "
+           f"<= a tenth of 1/(2 pi fc), {n['r_target_ohm']:.1f} ohm at the tightest;",
+           f"# PHI1 (s_in): R_on x C1 <= 1 ns, {n['r_in_ohm']:.1f} ohm; PHI1E (s_top): R_on x (C1 + C2) <= 1 ns, "
+           f"{n['r_top_ohm']:.1f} ohm."]
+    out += [f'{node} = "{kind}"' for node, kind in n["kinds"].items()]
     for role, dev in res.switches.items():
         out += ["", f"[switches.{role}]"] + _dev_lines(dev)
+    out += ["", "[logic]",
+            f"# Logic gates at {LOGIC_W_M * 1e6:g} um (PMOS {P_TO_N:g} x); each driver's inverters, first to last, close its "
+            f"switches within {SW.EDGE_S * 1e12:.0f} ps (R_on C)",
+            f"# at every corner and taper by {SW.FANOUT:g} (gurpa/sizing/switches.py)."]
+    gate_n = B.draw(B.NMOS, LOGIC_W_M, B.L_MIN_UM[B.NMOS] * 1e-6)
+    gate_p = B.draw(B.PMOS, P_TO_N * LOGIC_W_M, B.L_MIN_UM[B.PMOS] * 1e-6)
+    out += ["", "[logic.gate_n]"] + _dev_lines(gate_n) + ["", "[logic.gate_p]"] + _dev_lines(gate_p)
+    for drv, stages in n["drivers"].items():
+        for k, (dn, dp) in enumerate(stages, 1):
+            out += ["", f"[logic.{drv}_{k}n]"] + _dev_lines(dn) + ["", f"[logic.{drv}_{k}p]"] + _dev_lines(dp)
     return out

@@ -1,11 +1,13 @@
-"""The stage's PHI2 and PHI1E transmission gates, sized from their share of the settling window."""
+"""The stage's switches, each of the least gate area that meets its R_on rule, and the drivers of their gates."""
 
 from __future__ import annotations
+
+import math
 
 import numpy as np
 
 from gurpa.design import Device
-from gurpa.sizing.bias import L_MIN_UM, NMOS, PMOS, RON_VDS_V, draw
+from gurpa.sizing.bias import L_MIN_UM, LOGIC_W_M, NMOS, PMOS, RON_VDS_V, draw
 from gurpa.sizing.devices import slice_of
 from gurpa.tables import VSB
 
@@ -14,6 +16,13 @@ TOP_TAU_S = 1e-9
 RATIOS = tuple(np.round(np.arange(0.25, 4.01, 0.25), 2))
 N_POINTS = 12          # channel voltages over the output swing
 VSB_MAX = max(VSB)
+KINDS = ("nmos", "pmos", "tg")
+
+# gate capacitance per metre of width of a device that is on, at the shortest L (run gate-cap, tt, 1 MHz)
+C_GATE_PER_W = {NMOS: 2.47e-9, PMOS: 2.0e-9}
+EDGE_S = 0.15e-9       # R_on C of a driver's last stages
+FANOUT = 4.0
+P_TO_N = 2.0           # inverter PMOS width over NMOS width
 
 
 class SwitchError(RuntimeError):
@@ -30,45 +39,150 @@ def g_per_w(tables, corner, model: str, vgs: float, vsb: float) -> float:
     return max(s.at_vgs(min(vgs, s.vgs[-1])).id_w, 0.0) / RON_VDS_V
 
 
-def tg_size(tables, corners, volts, r_target) -> tuple[Device, Device, float]:
-    """The transmission gate of least gate area whose R_on stays <= r_target[k] at every corner k and channel
-    voltage in volts. Returns (nmos, pmos, worst R_on x W_n factor)."""
+def switch_size(tables, corners, volts, r_target) -> tuple[str, dict, float]:
+    """The switch of least gate area, an NMOS, a PMOS or a transmission gate, whose R_on stays <= r_target[k] at
+    every corner k and channel voltage in volts. Returns (kind, {"n": Device, "p": Device} as the kind has them,
+    PMOS over NMOS width of a gate)."""
     g = []    # (corner index, g_n, g_p) per point
     for k, c in enumerate(corners):
         for v in volts:
             g.append((k, g_per_w(tables, c, NMOS, c.vdd - v, v), g_per_w(tables, c, PMOS, v, c.vdd - v)))
+    ln, lp = L_MIN_UM[NMOS], L_MIN_UM[PMOS]
     best = None
-    for r in RATIOS:
-        w_n = 0.0
-        for k, gn, gp in g:
-            cond = gn + r * gp
-            if cond <= 0:
-                w_n = np.inf
-                break
-            w_n = max(w_n, 1.0 / (r_target[k] * cond))
-        if not np.isfinite(w_n):
-            continue
-        area = w_n * (L_MIN_UM[NMOS] + r * L_MIN_UM[PMOS])
-        if best is None or area < best[0]:
-            best = (area, r, w_n)
+    for kind in KINDS:
+        for r in (RATIOS if kind == "tg" else (None,)):
+            # width of the NMOS (the PMOS alone for kind pmos) that meets every point
+            w = 0.0
+            for k, gn, gp in g:
+                cond = {"nmos": gn, "pmos": gp, "tg": gn + (r or 0) * gp}[kind]
+                if cond <= 0:
+                    w = math.inf
+                    break
+                w = max(w, 1.0 / (r_target[k] * cond))
+            if not math.isfinite(w):
+                continue
+            area = {"nmos": w * ln, "pmos": w * lp, "tg": w * (ln + (r or 0) * lp)}[kind]
+            if best is None or area < best[0] - 1e-24:
+                best = (area, kind, r, w)
     if best is None:
-        raise SwitchError("no transmission gate conducts at every corner and channel voltage")
-    _, r, w_n = best
-    return draw(NMOS, w_n, L_MIN_UM[NMOS] * 1e-6), draw(PMOS, r * w_n, L_MIN_UM[PMOS] * 1e-6), r
+        raise SwitchError("no switch conducts at every corner and channel voltage")
+    _, kind, r, w = best
+    devs = {}
+    if kind in ("nmos", "tg"):
+        devs["n"] = draw(NMOS, w, ln * 1e-6)
+    if kind == "pmos":
+        devs["p"] = draw(PMOS, w, lp * 1e-6)
+    if kind == "tg":
+        devs["p"] = draw(PMOS, r * w, lp * 1e-6)
+    return kind, devs, r or 0.0
 
 
-def size_switches(spec, tables, c1_typ: float, fc_hz: dict, cs_typ: float) -> tuple[dict, dict]:
-    """The PHI2 gates and the PHI1E top-plate gate. c1_typ, cs_typ: C1 and C1 + C2 at typical (F); fc_hz: corner
-    -> predicted crossover (Hz). Returns (role -> Device, notes)."""
-    corners = spec.corners
-    r_t = [SW_TAU_SHARE / (2 * np.pi * fc_hz[c.name]) / (c1_typ * c.cap_factor) for c in corners]
+# switch node -> what its channel sees, and which time-constant rule sizes it
+NODES = ("s_in", "s_top", "s_fb", "s_refp", "s_refn")
+
+
+def node_volts(spec, node: str) -> tuple:
     swing = 1.1 * spec.vref / 2
-    v_out = np.linspace(spec.vcmo - swing, spec.vcmo + swing, N_POINTS)
-    v_ref = (spec.vcm_in - spec.vref / 2, spec.vcm_in + spec.vref / 2)
-    fb_n, fb_p, r_fb = tg_size(tables, corners, v_out, r_t)
-    ref_n, ref_p, r_ref = tg_size(tables, corners, v_ref, r_t)
+    if node == "s_in":
+        return tuple(np.linspace(spec.vcm_in - spec.vref / 2, spec.vcm_in + spec.vref / 2, N_POINTS))
+    if node == "s_top":
+        return (spec.vcmi,)
+    if node == "s_fb":
+        return tuple(np.linspace(spec.vcmo - swing, spec.vcmo + swing, N_POINTS))
+    if node == "s_refp":
+        return (spec.vcm_in + spec.vref / 2,)
+    if node == "s_refn":
+        return (spec.vcm_in - spec.vref / 2,)
+    raise KeyError(node)
+
+
+def size_switches(spec, tables, c1_typ: float, fc_hz: dict, cs_typ: float) -> tuple[dict, dict, dict]:
+    """Every switch of the stage. c1_typ, cs_typ: C1 and C1 + C2 at typical (F); fc_hz: corner -> predicted
+    crossover (Hz). Returns (node -> kind, role -> Device, notes)."""
+    corners = spec.corners
+    r_phi2 = [SW_TAU_SHARE / (2 * np.pi * fc_hz[c.name]) / (c1_typ * c.cap_factor) for c in corners]
     r_top = [TOP_TAU_S / (cs_typ * c.cap_factor) for c in corners]
-    top_n, top_p, r_tp = tg_size(tables, corners, (spec.vcmi,), r_top)
-    devs = {"s_fb_n": fb_n, "s_fb_p": fb_p, "s_ref_n": ref_n, "s_ref_p": ref_p, "s_top_n": top_n, "s_top_p": top_p}
-    return devs, {"r_target_ohm": min(r_t), "r_top_ohm": min(r_top), "ratio_fb": r_fb, "ratio_ref": r_ref,
-                  "ratio_top": r_tp}
+    r_in = [TOP_TAU_S / (c1_typ * c.cap_factor) for c in corners]
+    target = {"s_in": r_in, "s_top": r_top, "s_fb": r_phi2, "s_refp": r_phi2, "s_refn": r_phi2}
+    kinds, devs, ratios = {}, {}, {}
+    for node in NODES:
+        kind, d, r = switch_size(tables, corners, node_volts(spec, node), target[node])
+        kinds[node], ratios[node] = kind, r
+        for t, dev in d.items():
+            devs[f"{node}_{t}"] = dev
+    return kinds, devs, {"r_target_ohm": min(r_phi2), "r_top_ohm": min(r_top), "r_in_ohm": min(r_in),
+                         "ratios": ratios}
+
+
+def gate_c(dev: Device) -> float:
+    """Gate capacitance of a device that is on (F)."""
+    return C_GATE_PER_W[dev.model] * dev.w * dev.m
+
+
+# the switch node each driver closes, and how many of its switches
+DRIVERS = ("drv_in", "drv_top", "drv_fb", "drv_ref")
+SOURCE_TRUE = ("drv_in", "drv_top")
+DRIVEN = {"drv_in": ("s_in", 4), "drv_top": ("s_top", 2), "drv_fb": ("s_fb", 2), "drv_ref": ("s_refp", 1)}
+
+
+def driver_load(kinds: dict, devs: dict, drv: str) -> tuple[float, float]:
+    """(F on the true line, F on the complement line) of one driver: the NMOS gates it closes on the true line,
+    the PMOS gates on the complement."""
+    if drv == "drv_ref":
+        # each reference control closes one VREFP and one VREFN switch (crossed on the N side)
+        gates = [d for node in ("s_refp", "s_refn") for t, d in devs.items() if t.startswith(node + "_")]
+        n = sum(gate_c(d) for d in gates if d.model == NMOS)
+        p = sum(gate_c(d) for d in gates if d.model == PMOS)
+        return n, p
+    node, count = DRIVEN[drv]
+    n = count * sum(gate_c(d) for t, d in devs.items() if t == f"{node}_n")
+    p = count * sum(gate_c(d) for t, d in devs.items() if t == f"{node}_p")
+    return n, p
+
+
+def inverter(tables, corners, c_load: float) -> tuple[Device, Device]:
+    """The inverter whose slower side charges c_load within EDGE_S (R_on C) at every corner; PMOS P_TO_N wider."""
+    w = LOGIC_W_M
+    for c in corners:
+        gn = g_per_w(tables, c, NMOS, c.vdd, 0.0)
+        gp = g_per_w(tables, c, PMOS, c.vdd, 0.0)
+        if gn <= 0 or gp <= 0:
+            raise SwitchError(f"an inverter does not conduct at {c.name}")
+        w = max(w, c_load / (EDGE_S * gn), c_load / (EDGE_S * P_TO_N * gp))
+    ln, lp = L_MIN_UM[NMOS] * 1e-6, L_MIN_UM[PMOS] * 1e-6
+    return draw(NMOS, w, ln), draw(PMOS, P_TO_N * w, lp)
+
+
+def _input_c(n: Device, p: Device) -> float:
+    return gate_c(n) + gate_c(p)
+
+
+def size_drivers(spec, tables, kinds: dict, devs: dict) -> dict:
+    """The inverters of each driver, first to last (driver -> [(nmos, pmos), ...]).
+
+    The last inverter gives the true line (NMOS gates), the one before it the complement (PMOS gates); a driver
+    whose switches have no NMOS ends on the complement. Earlier stages taper by FANOUT to the logic size, and one
+    more small stage is added where the count would give the last line the wrong sense: the clock ports are true,
+    the PHI2 gates (NAND) give the complement."""
+    corners = spec.corners
+    ln, lp = L_MIN_UM[NMOS] * 1e-6, L_MIN_UM[PMOS] * 1e-6
+    c_logic = _input_c(draw(NMOS, LOGIC_W_M, ln), draw(PMOS, P_TO_N * LOGIC_W_M, lp))
+    out = {}
+    for drv in DRIVERS:
+        c_true, c_bar = driver_load(kinds, devs, drv)
+        stages = []
+        if c_true > 0:
+            stages.append(inverter(tables, corners, c_true))
+        if c_bar > 0:
+            stages.append(inverter(tables, corners, c_bar + (_input_c(*stages[-1]) if stages else 0.0)))
+        if not stages:
+            raise SwitchError(f"{drv} drives no gate")
+        while _input_c(*stages[-1]) > FANOUT * c_logic:
+            stages.append(inverter(tables, corners, _input_c(*stages[-1]) / FANOUT))
+        last_true = c_true > 0
+        source_true = drv in SOURCE_TRUE
+        # n inverters invert when n is odd
+        if (len(stages) % 2 == 1) == (source_true == last_true):
+            stages.append(inverter(tables, corners, _input_c(*stages[-1]) / FANOUT))
+        out[drv] = list(reversed(stages))
+    return out

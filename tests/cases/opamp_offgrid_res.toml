@@ -222,49 +222,3 @@ l = 3.865e-6
 model = "cap_cmim"
 w = 8.145e-6
 l = 8.145e-6
-
-[switches]
-# Transmission gates (gurpa/sizing/switches.py). PHI2 (s_fb, s_ref): R_on x C1 <= a tenth of 1/(2 pi fc) at every corner, 62.0 ohm at the tightest;
-# PHI1E (s_top): R_on x Cs <= 1 ns at every corner, 588.0 ohm at the tightest.
-
-[switches.s_fb_n]
-model = "sg13_hv_nmos"
-w = 79.840e-6
-l = 0.450e-6
-nf = 16
-m = 1
-
-[switches.s_fb_p]
-model = "sg13_hv_pmos"
-w = 199.600e-6
-l = 0.400e-6
-nf = 40
-m = 1
-
-[switches.s_ref_n]
-model = "sg13_hv_nmos"
-w = 49.500e-6
-l = 0.450e-6
-nf = 10
-m = 1
-
-[switches.s_ref_p]
-model = "sg13_hv_pmos"
-w = 173.250e-6
-l = 0.400e-6
-nf = 35
-m = 1
-
-[switches.s_top_n]
-model = "sg13_hv_nmos"
-w = 12.930e-6
-l = 0.450e-6
-nf = 3
-m = 1
-
-[switches.s_top_p]
-model = "sg13_hv_pmos"
-w = 3.230e-6
-l = 0.400e-6
-nf = 1
-m = 1
