@@ -25,7 +25,7 @@ from gurpa.sizing.network import drawn_network, rppd_factor, rppd_ohm
 
 COLUMNS = ("corner", "dc_gain_db", "settle_error_pct", "settle_env_pct", "static_pct", "noise_uvrms",
            "noise_ktc_uvrms", "noise_opamp_uvrms", "pm_deg", "fc_mhz", "slew_ns", "beta", "supply_ma",
-           "idd_ma")
+           "idd_ma", "sigma_vos_mv")
 # the mc bench: 30 fixed-seed samples; the largest |x| of 30 normal draws is about 2.5 sigma (architecture, 6)
 MC_SIGMAS = 2.5
 # the settle row's conversion that mismatch hurts most: Vin = +/-0.02 Vref, the error (1 - 0.02) Vref Delta
@@ -175,6 +175,7 @@ def predict(design: StageDesign, spec, tables_root: str) -> list[dict]:
     o = design.opamp
     rows = []
     full = spec.gain_before * 2 * spec.vref
+    vos = sigma_vos(design, ops_at(design, tables_root, spec.corners[tt_index(spec)]), kit_mismatch())
     for c in spec.corners:
         m = corner_model(design, spec, tables_root, c)
         pr, s = m["pr"], m["settle"]
@@ -190,7 +191,7 @@ def predict(design: StageDesign, spec, tables_root: str) -> list[dict]:
                      "slew_ns": float(worst["t_slew"]), "beta": float(pr["beta"]),
                      "supply_ma": 1e3 * (2 * o.i1 + 2 * o.i2) * (1 + BIAS_SHARE),
                      "idd_ma": 1e3 * supply_current(design, spec, tables_root, c, m["mirror"]),
-                     "_err_out_v": abs(float(worst["err_w"]))})
+                     "sigma_vos_mv": 1e3 * vos, "_err_out_v": abs(float(worst["err_w"]))})
     return rows
 
 
