@@ -118,7 +118,7 @@ no longer sits on a noise bound: the envelope and the phase margin bind the curr
 
 ## Held to simulation
 
-Settle probe of this design (run probe-2, `tests/cases/settle_probe_33758d1.csv`), the model with ideal switches
+Settle probe of this design (run probe-3, `tests/cases/settle_probe_f852a8b.csv`; probe-2 on 33758d1 read every error within 0.4 uV and every noise within 0.3 uVrms of it), the model with ideal switches
 as the probe has them; the worst of the six cases at 18 ns and the envelope, uV at the output:
 
 | corner | next PHI1E | model at 18 ns | probe at 18 ns | ratio | model envelope | probe envelope | held, model / probe |
