@@ -130,3 +130,35 @@ def test_a_driver_of_the_wrong_sense_is_refused(tmp_path, design):
 
 def test_every_control_has_a_driver(design):
     assert {CONTROLS[c][0] for c in CONTROLS} <= set(design.drivers)
+
+
+def test_gate_capacitance_per_width_is_the_case_decks(run_case):
+    # 10 um devices at the shortest L, gate at the rail that turns them on, tt
+    _, printed = run_case("gate_cap.sp")
+    assert printed["c_nmos"] / 10e-6 == pytest.approx(S.C_GATE_PER_W["sg13_hv_nmos"], rel=0.02)
+    assert printed["c_pmos"] / 10e-6 == pytest.approx(S.C_GATE_PER_W["sg13_hv_pmos"], rel=0.02)
+
+
+def test_an_inverter_meets_its_edge_and_a_narrower_one_does_not(spec):
+    c_load = 400e-15
+    n, p = S.inverter(TABLES, spec.corners, c_load)
+
+    def rc(scale):
+        return max(c_load / (scale * d.w * S.g_per_w(TABLES, c, d.model, c.vdd, 0.0)) for c in spec.corners
+                   for d in (n, p))
+    assert rc(1.0) <= S.EDGE_S * (1 + 1e-9)
+    # 3 % narrower misses: the widths round up by at most 10 nm per finger
+    assert rc(0.97) > S.EDGE_S
+
+
+def test_driver_last_stages_close_their_switches_within_the_edge(design, spec):
+    from gurpa.circuits.network import lines_needed
+    for drv in ("drv_in", "drv_top", "drv_fb", "drv_ref"):
+        true, bar = lines_needed(design, drv)
+        c_true, c_bar = S.driver_load(design.switch_kinds, design.switches, drv)
+        stages = design.drivers[drv]
+        last = stages[-1]
+        load = c_true if true else c_bar
+        worst = max(load / (d.w * S.g_per_w(TABLES, c, d.model, c.vdd, 0.0)) for c in spec.corners for d in last)
+        assert worst <= S.EDGE_S * (1 + 1e-9), drv
+        assert len(stages) % 2 == (0 if drv in S.SOURCE_TRUE else 1) or not (true and bar), drv
