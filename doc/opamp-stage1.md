@@ -70,14 +70,15 @@ within 0.5 %.
 
 ### The stage's switches
 
-gurpa/sizing/switches.py sizes transmission gates at the shortest L; the loop bench instantiates s_fb and s_ref at
-these sizes.
+The loop bench instantiates the PHI2 switches of d = 1 at the sizes of gurpa/sizing/switches.py: s_fb on C1's
+bottom plates, s_refp from C2P to VREFP and s_refn from C2N to VREFN. Every switch of the stage, with its kind, is
+in doc/stage1.md.
 
-| gate | joins | target at every corner | NMOS W um (fingers) | PMOS W um (fingers) |
+| switch | joins | target at every corner | NMOS W um (fingers) | PMOS W um (fingers) |
 |---|---|---|---|---|
 | s_fb (PHI2) | C1's bottom plate to the output, VCMO +- 0.55 V | R_on C1 <= 0.1 / (2 pi fc); 69.8 ohm at the tightest corner | 71.70 (15) | 179.28 (36) |
-| s_ref (PHI2) | C2's bottom plate to VREFP 2.0 V or VREFN 1.0 V | the same | 44.46 (9) | 155.52 (32) |
-| s_top (PHI1E) | the summing node to VCMI 1.4 V | R_on Cs <= 1 ns; 441.0 ohm at the tightest corner | 17.24 (4) | 4.31 (1) |
+| s_refp (PHI2) | C2P's bottom plate to VREFP 2.0 V | the same | | 167.62 (34) |
+| s_refn (PHI2) | C2N's bottom plate to VREFN 1.0 V | the same | 43.65 (9) | |
 
 The targets and the R_on look-up are in doc/sizing-stage1.md, "Bias and switch rules". At ss_hot, 1.5 V, the
 drawn s_fb devices' R_on reads 242.3 ohm (NMOS) and 502.9 ohm (PMOS) from the tables against 237.9 and 534.4 ohm in

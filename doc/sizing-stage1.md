@@ -28,7 +28,7 @@ on the extracted cell; the comparison is below.
 | X | the cascode's current in, gm1 / A1 to ground, C_X (Cgg of m_cs, drains of both cascodes), Rz to z |
 | z | Rz from X, Cc to the output |
 | output | gm2 X out, gm2 / A2 to ground, the drains of m_cs and m_sink, the output CMFB's capacitor c_s, s_fb to b1, the next stage's bottom-plate switch to nb |
-| b1, b2 | C1 and C2 to the summing node; s_fb to the output, s_ref to the reference |
+| b1, b2 | C1 and C2 to the summing node; s_fb to the output, s_refp or s_refn to the reference (the worse of the two at each corner) |
 | summing node | C1, C2, the array's top-plate wiring and Cgg of the input pair; a 1 Gohm leak as the benches have |
 | nb, nt | the next stage's C1 + C2 between them, its top-plate wiring on nt, its PHI1E gate from nt to VCMI |
 
@@ -87,17 +87,28 @@ chose. gurpa/circuits/opamp.py names the circuit.
 | PHI1 reset switches | R_on (ID/W at VDS = 0.2 V, the chord) at the corner where it is largest, gate at that corner's supply (or 0 V), channel at VCMO (outputs) or VDD - VSG_cs (X), times the capacitance it discharges (Cc plus the amplifying phase's output load, C1 + the next stage's C1 + C2) is at most 18 ns / 10 |
 | PHI1 inverter | the smallest logic gate, 1 um wide at the shortest L |
 
-gurpa/sizing/switches.py sizes the PHI2 gates and the PHI1E top-plate gate as transmission gates of one
-sg13_hv_nmos and one sg13_hv_pmos at the shortest L. Of the ratios W_p / W_n from 0.25 to 4 in steps of 0.25, the
-one of least gate area W_n L_n + W_p L_p wins.
+gurpa/sizing/switches.py sizes every switch of the stage at the shortest L. Each switch node is drawn as one
+sg13_hv_nmos, one sg13_hv_pmos or a transmission gate of both, whichever meets its target at every corner and
+channel voltage with the least gate area W_n L_n + W_p L_p. For a transmission gate the ratios W_p / W_n from 0.25 to
+4 in steps of 0.25 are tried. The design file names the kind of each node.
 
-| gate | joins | target at every corner |
-|---|---|---|
-| s_fb (PHI2) | the feedback capacitor's bottom plate to the output, whose channel swings VCMO +- 1.1 Vref / 2 (the comparator-error residue) | R_on C1 <= 0.1 / (2 pi fc), fc the predicted crossover at that corner and C1 at its cap factor: a tenth of the loop's time constant |
-| s_ref (PHI2) | the other capacitor's bottom plate to VREFP = VCM_IN + Vref/2 or VREFN = VCM_IN - Vref/2 | the same |
-| s_top (PHI1E) | the summing node to VCMI while the stage samples | R_on (C1 + C2) <= 1 ns at the corner's cap factor: the 18 ns window holds 18 such time constants, half of the sampling path's (the other half belongs to the bootstrapped switch) |
+| switch | joins | target at every corner | kind |
+|---|---|---|---|
+| s_in (PHI1) | a bottom plate to VSP or VSN, whose channel spans VCM_IN +- Vref/2 | R_on C1 <= 1 ns at the corner's cap factor | tg |
+| s_top (PHI1E) | the summing node to VCMI while the stage samples | R_on (C1 + C2) <= 1 ns: the 18 ns window holds 18 such time constants, half of the sampling path's (the other half belongs to the bootstrapped switch) | nmos |
+| s_fb (PHI2) | the feedback capacitor's bottom plate to the output, whose channel swings VCMO +- 1.1 Vref / 2 (the comparator-error residue) | R_on C1 <= 0.1 / (2 pi fc), fc the predicted crossover at that corner and C1 at its cap factor: a tenth of the loop's time constant | tg |
+| s_refp (PHI2) | the other capacitor's bottom plate to VREFP = VCM_IN + Vref/2 | the same as s_fb | pmos |
+| s_refn (PHI2) | the other capacitor's bottom plate to VREFN = VCM_IN - Vref/2 | the same as s_fb | nmos |
 
-R_on of a gate at channel voltage V is 1 / (W_n g_n(V) + W_p g_p(V)), with g = ID/W / VDS at VDS = 0.2 V from the
+The gates of the switches are driven by inverter chains from the logic (gurpa/sizing/switches.py, size_drivers).
+The last inverter of a chain drives the NMOS gates (the true line) and the one before it the PMOS gates (the
+complement). Each is sized so that R_on C of its slower device on its load stays within 150 ps at every corner,
+with the PMOS twice as wide as the NMOS. The load is the gate capacitance of the devices it drives: 2.47 fF per um
+of NMOS width and 2.0 fF per um of PMOS width at the shortest L, on (run gate-cap, tests/cases/gate_cap.sp). Earlier
+stages carry the input of the next with the same rule down to the logic size (1 um NMOS, 2 um PMOS), and one small
+inverter more is put first where the count would give the last line the wrong sense.
+
+R_on of a switch at channel voltage V is 1 / (W_n g_n(V) + W_p g_p(V)) with the absent device's term left out, with g = ID/W / VDS at VDS = 0.2 V from the
 tables (the chord, above the small-signal on-resistance), the gate at the corner's supply (NMOS) or 0 V (PMOS),
 and VSB = V (NMOS) or VDD - V (PMOS), 12 points over the swing. The tables' VSB runs to 2.0 V, and a device
 beyond it is counted as off. Between the VSB points 1.0 V and 2.0 V the look-up is linear: at ss_hot, 1.5 V, it
@@ -175,9 +186,9 @@ tests/test_sizing.py holds the half circuit to closed forms on a near-ideal inte
 
 | case | closed form | held within |
 |---|---|---|
-| doublet: s_ref of 5 kohm puts a pole-zero pair in the feedback | poles of s^2/wp + s (1 + wu/wz) + wu; slow residue -(C2/C1) wu wp / (s2 (s2 - s1)) | 0.5 % on the slow term's amplitude and time constant |
+| doublet: a reference switch of 5 kohm puts a pole-zero pair in the feedback | poles of s^2/wp + s (1 + wu/wz) + wu; slow residue -(C2/C1) wu wp / (s2 (s2 - s1)) | 0.5 % on the slow term's amplitude and time constant |
 | phase margin with s_fb of 2 kohm in the feedback | wc from wc^2 (1 + wc^2/wf^2) = wu^2, PM = 90 - atan(wc/wf) | 0.2 deg, 0.5 % on fc |
-| switch noise alone | kT / C2 across s_ref | 1 % |
+| switch noise alone | kT / C2 across the reference switch | 1 % |
 | first stage noise | kT gamma / (beta Cc) per side (the thesis, eq. 3.4) | 2 % |
 | held error | r / (1 + A beta) | 2 % |
 
