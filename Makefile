@@ -9,14 +9,17 @@ DESIGN     ?= designs/stage1.toml
 BUILD      := build
 PREDICT    := $(BUILD)/predict/stage1.csv
 
-SPICE := $(BUILD)/spice/cfcs_caparray.spice $(BUILD)/spice/cfcs_opamp.spice
+SPICE := $(BUILD)/spice/cfcs_caparray.spice $(BUILD)/spice/cfcs_opamp.spice $(BUILD)/spice/cfcs_network.spice \
+         $(BUILD)/spice/cfcs_stage1.spice
 GDS_ARRAY := $(BUILD)/gds/cfcs_caparray.gds
 GDS_OPAMP := $(BUILD)/gds/cfcs_opamp.gds
-GDS   := $(GDS_ARRAY) $(GDS_OPAMP)
+GDS_STAGE := $(BUILD)/gds/cfcs_stage1.gds
+GDS   := $(GDS_ARRAY) $(GDS_OPAMP) $(BUILD)/gds/cfcs_network.gds $(GDS_STAGE)
+PICTURE := doc/figures/cfcs_stage1.png
 PY_SRC := $(wildcard gurpa/*.py gurpa/*/*.py)
 
-.PHONY: all install tools tables design predict check-design bench spice layout check-layout check-antenna test \
-        pytest signoff signoff-cfcs_stage1 lock clean
+.PHONY: all install tools tables design predict check-design bench spice layout check-layout check-antenna picture \
+        test pytest signoff signoff-cfcs_stage1 lock clean
 
 all: install tables design predict spice layout
 
@@ -66,7 +69,7 @@ bench: $(BUILD)/tables/.done
 check-design: design
 	@git diff --exit-code -- $(DESIGN) || { echo "check-design: $(DESIGN) differs from what gurpa size writes"; exit 1; }
 
-# Both cells' netlists come from one command; the stamp stands for the pair.
+# Every cell's netlist comes from one command; the stamp stands for them all.
 spice: $(BUILD)/spice/.done
 $(BUILD)/spice/.done: $(DESIGN) $(PY_SRC)
 	@rm -f $@
@@ -74,7 +77,7 @@ $(BUILD)/spice/.done: $(DESIGN) $(PY_SRC)
 	@for f in $(SPICE); do test -s $$f || { echo "spice: $$f was not written"; exit 1; }; done
 	@touch $@
 
-# Both cells' layouts come from one KLayout run; the stamp stands for the pair.
+# Every cell's layout comes from one KLayout run; the stamp stands for them all.
 layout: $(BUILD)/gds/.done
 $(BUILD)/gds/.done: $(DESIGN) $(PY_SRC)
 	@rm -f $@
@@ -94,6 +97,11 @@ check-layout: layout
 # The kit's antenna rules on every built cell, each in its own run folder under build/antenna.
 check-antenna: layout
 	$(PYTHON) -m gurpa.checks.antenna --out $(BUILD)/antenna $(GDS)
+
+# A picture of the stage's layout for the documents, drawn from its GDS.
+picture: $(PICTURE)
+$(PICTURE): $(BUILD)/gds/.done doc/figures/stage1_layout.py
+	$(KLAYOUT) -zz -rd gds=$(GDS_STAGE) -rd out=$@ -r doc/figures/stage1_layout.py
 
 pytest: install tables
 	$(PYTHON) -m pytest -q

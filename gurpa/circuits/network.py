@@ -166,3 +166,29 @@ def stage_circuit(design: StageDesign) -> list[Instance]:
     op = {"VINP": "TOPN", "VINN": "TOPP", "VOUTP": "VOUTP", "VOUTN": "VOUTN", "SENSEP": "VOUTP", "SENSEN": "VOUTN",
           "VCMO": "VCMO", "IBIAS": "IBIAS", "PHI1": "PHI1", "VDD": "VDD", "VSS": "VSS"}
     return [Instance("XNET", CELL, PORTS), Instance("XOP", OPAMP.CELL, tuple(op[p] for p in OPAMP.PORTS))]
+
+
+# layout of cfcs_network: the rows of switches, gates and drivers bottom to top, each as (name, kind, roles or
+# element names as shell patterns); an element goes to the first row that names it. The array stands right of the
+# rows with its bottom-plate buses level with the NMOS switch rows, and the PHI1 switches, which have a whole
+# phase to settle, sit furthest from them.
+ROWS = (
+    ("feedback_n", "N", ("s_fb_*",)),
+    ("reference_n", "N", ("s_ref*", "s_in_*", "STOPN_*")),
+    ("feedback_1p", "P", ("SFBC1*",)),
+    ("feedback_2p", "P", ("SFBC2*",)),
+    ("reference_1p", "P", ("SRC1*",)),
+    ("reference_2p", "P", ("SRC2*",)),
+    ("input_p", "P", ("s_in_*", "s_top_*", "drv_in_*", "drv_top_*")),
+    ("gates_n", "N", ("gate",)),
+    ("drivers_n", "N", ("drv_fb_*", "drv_ref_*")),
+    ("control_n", "N", ("drv_in_*", "drv_top_*", "STOPP_*")),
+    ("gates_p", "P", ("gate",)),
+    ("drivers_p", "P", ("drv_ref_*",)),
+    ("control_p", "P", ("drv_fb_*", "STOP*")),
+)
+# mirror seeds: the P and N side of the array and its switches
+SEED = (("VSP", "VSN"), ("TOPP", "TOPN"), ("VOUTP", "VOUTN"), ("C1BP", "C1BN"), ("C2BP", "C2BN"))
+# track and spine widths (nm) of the nets that carry the array's charge, the outputs widest
+WIDE = {"C1BP": 1000, "C2BP": 1000, "C1BN": 1000, "C2BN": 1000, "VREFP": 1000, "VREFN": 1000, "VOUTP": 2000,
+        "VOUTN": 2000}

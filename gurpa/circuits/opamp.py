@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
+from fnmatch import fnmatchcase
 
 from gurpa.design import DesignError, Device, StageDesign
 
@@ -160,10 +161,18 @@ def element_nets(e) -> tuple:
     return (e.top, e.bot)
 
 
-def mirror_map(circuit: list) -> tuple[dict, dict]:
-    """(net map, element map) of side 1 onto side 2; a net or element missing from a map is its own image."""
+def element_side(e) -> str:
+    """The row kind an element can go to: "N" for an NMOS, "P" for a PMOS, "R" for a passive."""
+    if isinstance(e, Mos):
+        return "P" if e.dev.model.endswith("pmos") else "N"
+    return "R"
+
+
+def mirror_map(circuit: list, seed: tuple = SEED) -> tuple[dict, dict]:
+    """(net map, element map) of side 1 onto side 2, grown from the seed pairs of nets; a net or element missing
+    from a map is its own image."""
     nm: dict[str, str] = {}
-    for a, b in SEED:
+    for a, b in seed:
         nm[a], nm[b] = b, a
     em: dict[str, str] = {}
     changed = True
@@ -241,34 +250,46 @@ def _halves(e) -> tuple[Slot, Slot]:
     return tuple(Slot(f"{e.name}.{h}", e, e.dev.nf // 2, element_nets(e), half=True) for h in "ab")
 
 
-def row_plan(circuit: list) -> list[RowPlan]:
-    """The rows of ROWS that hold elements, bottom to top, each with its pieces in placement order."""
-    net_map, element_map = mirror_map(circuit)
-    by_role: dict[str, list] = {}
-    for e in circuit:
-        by_role.setdefault(element_role(e), []).append(e)
-    missing = sorted(set(by_role) - {r for _, _, roles in ROWS for r in roles})
-    if missing:
-        raise ValueError(f"{CELL} layout: no row for the roles {', '.join(missing)} (gurpa/circuits/opamp.py, ROWS)")
+def row_plan(circuit: list, rows: tuple = ROWS, seed: tuple = SEED, halves: bool = True,
+             cell: str = CELL) -> list[RowPlan]:
+    """The rows of a row table that hold elements, bottom to top, each with its pieces in placement order.
 
-    plan = []
-    for name, kind, roles in ROWS:
+    A row names roles or element names, either as shell patterns; it takes the matching MOS of its own kind (the
+    ring row takes NMOS) or, as a passive row, the matching passives, each element in the first row that names
+    it. With halves, a mirror pair on one shared gate net is split as the opamp draws it; a pair in a ring row
+    always is."""
+    net_map, element_map = mirror_map(circuit, seed)
+    sides = {"N": "N", "ring": "N", "P": "P", "R": "R"}
+
+    def named(e, pattern: str) -> bool:
+        return fnmatchcase(element_role(e), pattern) or fnmatchcase(e.name, pattern)
+
+    missing = sorted({f"{element_role(e)} ({element_side(e)})" for e in circuit
+                      if not any(named(e, pattern) for _, kind, patterns in rows if sides[kind] == element_side(e)
+                                 for pattern in patterns)})
+    if missing:
+        raise ValueError(f"{cell} layout: no row for the roles {', '.join(missing)}")
+
+    plan, placed = [], set()
+    for name, kind, patterns in rows:
         units, centre, pairs = [], [], []
-        done = set()
-        for role in roles:
-            for e in by_role.get(role, []):
-                if e.name in done:
+        for pattern in patterns:
+            group = [e for e in circuit
+                     if element_side(e) == sides[kind] and e.name not in placed and named(e, pattern)]
+            for e in group:
+                if e.name in placed:
                     continue
-                done.add(e.name)
-                twin = next((f for f in by_role[role] if f.name == element_map.get(e.name)), None)
+                placed.add(e.name)
+                role = element_role(e)
+                twin = next((f for f in group if f.name == element_map.get(e.name)), None)
                 if twin is None:
                     slot = _whole(e)
                     units.append(Unit(role, (e,), False, (slot,)))
                     centre.append(slot)
                     continue
 
-                done.add(twin.name)
-                split = isinstance(e, Mos) and (net_map.get(e.g, e.g) == twin.g == e.g or kind == "ring")
+                placed.add(twin.name)
+                split = isinstance(e, Mos) and ((halves and net_map.get(e.g, e.g) == twin.g == e.g) or kind == "ring")
                 if split and e.dev.nf % 2 == 0:
                     a, b = _halves(e), _halves(twin)
                     if kind == "ring":

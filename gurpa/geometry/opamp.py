@@ -1,4 +1,4 @@
-"""Drawing rules of cfcs_opamp (dbu, 1 nm) and its track router."""
+"""Drawing rules of cfcs_opamp (dbu, 1 nm) and the track router of its rows and the network's."""
 
 from __future__ import annotations
 
@@ -8,6 +8,7 @@ from gurpa.circuits.opamp import SUPPLY
 
 # rules and choices, names from the kit's DRC deck
 V = 190            # Via1, Via2, Via3 size (V1.a, V2.a, V3.a)
+VIA_SPACE = 290    # between the vias of an array (V1.b1 to V4.b1, more than three neighbours)
 STUB = 260         # Metal2 stub width (M2.a 0.20, V1 and V2 enclosed)
 STUB_MIN = 560     # shortest Metal2 stub (M2.d 0.144 um2 at STUB wide)
 PAD = 290          # Metal1 pad under a Via1 (V1.c1 0.05 on all sides)
@@ -73,10 +74,17 @@ def _span(net: str, xs: list) -> tuple:
     return (net, x1, x2)
 
 
-def route(rows: list[Row], nm: dict) -> tuple[dict, list]:
+def route(rows: list[Row], nm: dict, widths: dict | None = None) -> tuple[dict, list]:
     """Spine x of each net in more than one channel, and the tracks of each channel.
 
+    A stub whose y is None has no Metal2 of its own: it only draws its net's track out to it. widths gives nets
+    that are wider than track_width's.
     Returns (spines {net: (x, c_lo, c_hi)}, channels [[(level, net, x1, x2)], ...])."""
+    widths = widths or {}
+
+    def width(net: str) -> int:
+        return widths.get(net, track_width(net))
+
     chans: dict[str, list] = {}
     xs: dict[str, list] = {}
     for c, row in enumerate(rows):
@@ -90,7 +98,7 @@ def route(rows: list[Row], nm: dict) -> tuple[dict, list]:
 
     def free(x, w, lo, hi):
         for m, (sx, slo, shi) in spines.items():
-            if slo <= hi and lo <= shi and abs(sx - x) < (w + track_width(m)) // 2 + TRACK_SPACE:
+            if slo <= hi and lo <= shi and abs(sx - x) < (w + width(m)) // 2 + TRACK_SPACE:
                 return False
         for r in range(lo + 1, hi + 1):
             for a, b in rows[r].obstacles:
@@ -105,7 +113,7 @@ def route(rows: list[Row], nm: dict) -> tuple[dict, list]:
         lo, hi = min(chans[n]), max(chans[n])
         v = sorted(xs[n])
         pref = 10 * (v[len(v) // 2] // 10)
-        w = track_width(n)
+        w = width(n)
         for k in range(0, 4000):
             for x in ((pref + k * SPINE_STEP, pref - k * SPINE_STEP) if k else (pref,)):
                 if twin != n and twin in chans:
@@ -127,8 +135,9 @@ def route(rows: list[Row], nm: dict) -> tuple[dict, list]:
     channels = []
     for c, row in enumerate(rows):
         spans: dict[str, list] = {}
-        for n, x, _ in row.stubs:
-            spans.setdefault(n, []).append(x)
+        for n, x, y in row.stubs:
+            if y is not None:
+                spans.setdefault(n, []).append(x)
         for n, (sx, lo, hi) in spines.items():
             if lo <= c <= hi and n in spans:
                 spans[n].append(sx)
@@ -137,6 +146,11 @@ def route(rows: list[Row], nm: dict) -> tuple[dict, list]:
             if t != n and t in spans and n < t:
                 both = spans[n] + [-x for x in spans[t]]
                 spans[n], spans[t] = both, [-x for x in both]
+        for n, x, y in row.stubs:                # a track out to a stub without Metal2 is not mirrored
+            if y is None:
+                spans.setdefault(n, []).append(x)
+                if n in spines and spines[n][1] <= c <= spines[n][2] and spines[n][0] not in spans[n]:
+                    spans[n].append(spines[n][0])
         items, seen = [], set()
         for n in sorted(spans, key=lambda n: (n not in SUPPLY, n)):
             if n in seen:

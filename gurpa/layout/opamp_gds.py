@@ -13,7 +13,8 @@ from gurpa.design import StageDesign, resistor_ohm
 from gurpa.geometry.opamp import (BAR_HI, BAR_LO, CH_MARGIN, CNT, CNT_PITCH, GATE_DX, GRID, M1BAR_HI, M1BAR_LO,
                                   NW_IN, PAD, PIECE_GAP, RES_GAP, RES_SEG, RING_W, ROW_GAP, ROW_GAP_NP, ROW_GAP_R,
                                   ROW_GAP_RING, STACK_TM1, STUB, STUB_MIN, TAP_EXT, TAP_STUB, TAPW, TGO_GAP,
-                                  TGO_PCELL, TGO_SIDE, TGO_TOP, TRACK_SPACE, V, Row, route, track_width)
+                                  TGO_PCELL, TGO_SIDE, TGO_TOP, TRACK_SPACE, V, VIA_SPACE, Row, route,
+                                  track_width)
 from gurpa.layout import write_gds
 
 LIB = "SG13_dev"
@@ -174,17 +175,19 @@ def _piece(dr: Drawer, slot: Slot) -> Piece:
     return _cap_piece(dr, e)
 
 
-def build_rows(dr: Drawer, circuit: list, design: StageDesign) -> list[Row]:
+def check_mos(circuit: list, cell: str) -> None:
     for e in circuit:
         if isinstance(e, Mos):
             if e.dev.m != 1:
-                raise ValueError(f"cfcs_opamp layout: {e.name} has m = {e.dev.m}; draw m > 1 as more fingers")
+                raise ValueError(f"{cell} layout: {e.name} has m = {e.dev.m}; draw m > 1 as more fingers")
             wf = _nm(e.dev.w) / e.dev.nf
             if wf != int(wf) or int(wf) % 5:
-                raise ValueError(f"cfcs_opamp layout: {e.name}: finger width {wf} nm is off the 5 nm grid")
+                raise ValueError(f"{cell} layout: {e.name}: finger width {wf} nm is off the 5 nm grid")
 
+
+def build_rows(dr: Drawer, plans: list) -> list[Row]:
     rows = []
-    for plan in row_plan(circuit):
+    for plan in plans:
         # pieces in circuit order, because the PCell variants are named in the order they are made
         pieces = {s.name: _piece(dr, s) for s in plan.slots}
         row = Row(plan.name, plan.kind, [])
@@ -387,29 +390,47 @@ def _row_gap(row: Row, above: Row | None) -> int:
     return ROW_GAP
 
 
-def write_opamp_gds(design: StageDesign, path: str) -> None:
-    write_gds(draw_opamp, design, path)
+@dataclass
+class Routed:
+    """A stack of rows as drawn: the rows at their y, the router's spines and channels, the y of every track
+    and the top of the stack."""
+
+    rows: list
+    spines: dict
+    channels: list
+    track_y: dict       # (channel, net) -> y of the track centre
+    top: int
+    widths: dict = field(default_factory=dict)
+
+    def tracks(self, net: str) -> list[db.Box]:
+        """The Metal3 tracks of net, lowest channel first."""
+        out = []
+        for c, channel in enumerate(self.channels):
+            for _, n, x1, x2 in channel:
+                if n == net:
+                    ty, hw = self.track_y[(c, n)], self.widths.get(n, track_width(n)) // 2
+                    out.append(db.Box(x1, ty - hw, x2, ty + hw))
+        return out
 
 
-def draw_opamp(layout: db.Layout, design: StageDesign) -> db.Cell:
-    circuit = opamp_circuit(design)
-    nm, _ = mirror_map(circuit)
-    top = layout.create_cell(CELL)
-    dr = Drawer(layout, top)
-    rows = build_rows(dr, circuit, design)
-    draw_rows(dr, rows)
-    spines, channels = route(rows, nm)
+def lay_rows(dr: Drawer, rows: list[Row], net_map: dict, widths: dict | None = None) -> Routed:
+    """Places the rows bottom up from y = 0, paints them and draws the wells, stubs, tracks and spines."""
+    spines, channels = route(rows, net_map, widths)
+    widths = widths or {}
+
+    def width(net: str) -> int:
+        return widths.get(net, track_width(net))
 
     # row positions and track levels
     # a transistor row's tracks run over its devices and the next row moves up when they need more height; a
     # passive row keeps its channel above it, because its via stacks hold Metal3 pads
     y = 0
-    track_y: dict[tuple, int] = {}    # (channel, net) -> y of the track centre
+    track_y: dict[tuple, int] = {}
     for c, row in enumerate(rows):
         row.y = y
         levels: dict[int, int] = {}
         for k, n, _, _ in channels[c]:
-            levels[k] = max(levels.get(k, 0), track_width(n))
+            levels[k] = max(levels.get(k, 0), width(n))
         need = sum(levels.values()) + TRACK_SPACE * (len(levels) - 1)
         if row.kind == "R":
             yc = y + row.height + CH_MARGIN
@@ -446,20 +467,62 @@ def draw_opamp(layout: db.Layout, design: StageDesign) -> db.Cell:
     # stubs, tracks, spines
     for c, row in enumerate(rows):
         for n, x, ys in row.stubs:
+            if ys is None:
+                continue
             ty = track_y[(c, n)]
             yv = row.y + ys                     # the Via1; a track over the row may lie below it
             y1 = min(yv, ty) - V // 2 - 50
             dr.box(L.METAL2, x - STUB // 2, y1, x + STUB // 2, max(max(yv, ty) + 150, y1 + STUB_MIN))
             dr.box(L.VIA2, x - V // 2, ty - V // 2, x + V // 2, ty + V // 2)
         for k, n, x1, x2 in channels[c]:
-            ty, hw = track_y[(c, n)], track_width(n) // 2
+            ty, hw = track_y[(c, n)], width(n) // 2
             dr.box(L.METAL3, x1, ty - hw, x2, ty + hw)
     for n, (sx, lo, hi) in spines.items():
         ys = [track_y[(c, n)] for c in range(lo, hi + 1) if (c, n) in track_y]
-        hw = track_width(n) // 2
+        hw = width(n) // 2
         dr.box(L.METAL4, sx - hw, min(ys) - max(hw, 150), sx + hw, max(ys) + max(hw, 150))
-        for ty in ys:
-            dr.box(L.VIA3, sx - V // 2, ty - V // 2, sx + V // 2, ty + V // 2)
+        for c in range(lo, hi + 1):
+            if (c, n) not in track_y:
+                continue
+            ty = track_y[(c, n)]
+            if n in widths:
+                x1, x2 = next((x1, x2) for _, m, x1, x2 in channels[c] if m == n)
+                cut_array(dr, L.VIA3, db.Box(max(sx - hw, x1), ty - hw, min(sx + hw, x2), ty + hw))
+            else:
+                dr.box(L.VIA3, sx - V // 2, ty - V // 2, sx + V // 2, ty + V // 2)
+    return Routed(rows, spines, channels, track_y, y, widths)
+
+
+def cut_array(dr: Drawer, layer: tuple, box: db.Box, size: int = V, space: int = VIA_SPACE, inset: int = 50):
+    """The most cuts of one size that fit in box, inset from its edges, centred; one at least."""
+    nx = max(1, (box.width() - 2 * inset + space) // (size + space))
+    ny = max(1, (box.height() - 2 * inset + space) // (size + space))
+    pitch = size + space
+    x0 = box.center().x - ((nx - 1) * pitch + size) // 2
+    y0 = box.center().y - ((ny - 1) * pitch + size) // 2
+    for i in range(nx):
+        for k in range(ny):
+            dr.box(layer, x0 + i * pitch, y0 + k * pitch, x0 + i * pitch + size, y0 + k * pitch + size)
+
+
+def write_opamp_gds(design: StageDesign, path: str) -> None:
+    write_gds(draw_opamp, design, path)
+
+
+def draw_opamp(layout: db.Layout, design: StageDesign) -> db.Cell:
+    return draw_opamp_routed(layout, design)[0]
+
+
+def draw_opamp_routed(layout: db.Layout, design: StageDesign) -> tuple[db.Cell, Routed]:
+    circuit = opamp_circuit(design)
+    check_mos(circuit, CELL)
+    nm, _ = mirror_map(circuit)
+    top = layout.create_cell(CELL)
+    dr = Drawer(layout, top)
+    rows = build_rows(dr, row_plan(circuit))
+    draw_rows(dr, rows)
+    routed = lay_rows(dr, rows, nm)
+    channels, track_y, y = routed.channels, routed.track_y, routed.top
 
     # port labels, on the net's lowest track or on a Metal3 pad of their own
     xmin = min(x1 for ch in channels for _, _, x1, _ in ch)
@@ -475,4 +538,4 @@ def draw_opamp(layout: db.Layout, design: StageDesign) -> db.Cell:
             dr.label(L.METAL3_PIN, L.METAL3_TEXT, port, db.Box(xmin - 3000, yb, xmin - 2000, yb + 600))
 
     top.shapes(layout.layer(*L.PR_BOUNDARY)).insert(top.bbox())
-    return top
+    return top, routed

@@ -1,0 +1,185 @@
+"""GDS writer of cfcs_stage1 (klayout.db with the kit's PCell library SG13_dev)."""
+
+from __future__ import annotations
+
+import klayout.db as db
+
+from gurpa import layers as L
+from gurpa.circuits import opamp as OPAMP
+from gurpa.circuits.network import STAGE, STAGE_PORTS, stage_circuit
+from gurpa.design import StageDesign
+from gurpa.layout import write_gds
+from gurpa.layout.caparray_gds import draw_caparray
+from gurpa.layout.network_gds import (SPACE, box_clear, draw_network_parts, draw_stack, label, port_boxes,
+                                      stack_clear)
+from gurpa.layout.opamp_gds import draw_opamp_routed
+
+GAP = 5000            # network to opamp
+STRAP = 3000          # the supply straps on TopMetal2
+SUMMING_W = 2000      # the summing nodes on TopMetal2
+WIRE_W = 1000         # outputs and PHI1 down the gap on Metal4
+WIRE_PITCH = 1500
+LAND = 1500           # an output's stack along its opamp track
+RISER = 500           # a sense track's Metal5 up to its output's track
+STEP = 50             # search step along a track
+
+
+def _box(cell: db.Cell, layer: tuple, x1: int, y1: int, x2: int, y2: int) -> None:
+    cell.shapes(cell.layout().layer(*layer)).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def _spots(cell: db.Cell, track: db.Box, top: tuple, skip=(), w: int = 0) -> list[int]:
+    """x of every point on a Metal3 track where a via stack up to metal top, w long at least, keeps its space to
+    what cell holds."""
+    y = track.center().y
+    out = []
+    x = track.left + max(w // 2, 250)
+    while x <= track.right - max(w // 2, 250):
+        if stack_clear(cell, x, y, L.METAL3, top, skip, w):
+            out.append(x)
+        x += STEP
+    return out
+
+
+def write_stage_gds(design: StageDesign, path: str) -> None:
+    write_gds(draw_stage, design, path)
+
+
+def draw_stage(layout: db.Layout, design: StageDesign) -> db.Cell:
+    array = draw_caparray(layout, design)
+    opamp, routed_op = draw_opamp_routed(layout, design)
+    net = draw_network_parts(layout, design, array)
+    network = net.cell
+    top = layout.create_cell(STAGE)
+
+    # placement: the opamp's top VDD track level with the network's
+    nb, ob = network.bbox(), opamp.bbox()
+    ports = port_boxes(network, L.METAL3)
+    vdd_op = max(routed_op.tracks("VDD"), key=lambda b: b.center().y)
+    ox = nb.right + GAP - ob.left
+    oy = ports["VDD"].center().y - vdd_op.center().y
+    top.insert(db.CellInstArray(network.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(opamp.cell_index(), db.Trans(ox, oy)))
+    gap = nb.right + GAP // 2
+
+    def tracks(port: str) -> list[db.Box]:
+        return [b.moved(db.Vector(ox, oy)) for b in routed_op.tracks(port)]
+
+    circuit = {e.name: e for e in stage_circuit(design)}
+    on = dict(zip(OPAMP.PORTS, circuit["XOP"].nets))
+
+    # summing nodes, TOPN from below and TOPP from above
+    vinp = [p for p in OPAMP.PORTS if on[p] == "TOPN"][0]
+    vinn = [p for p in OPAMP.PORTS if on[p] == "TOPP"][0]
+    ta, tb = tracks(vinp)[0], tracks(vinn)[0]
+    half = SUMMING_W // 2
+    apart = SUMMING_W + SPACE[L.TOPMETAL2]
+    pairs = [(max(xa, xb), xa, xb) for xa in _spots(top, ta, L.TOPMETAL2) for xb in _spots(top, tb, L.TOPMETAL2)
+             if abs(xa - xb) >= apart]
+    if not pairs:
+        raise RuntimeError(f"{STAGE} layout: no room for the input stacks on {vinp} and {vinn}")
+    _, xa, xb = min(pairs)
+    ya, yb = ta.center().y, tb.center().y
+    draw_stack(top, xa, ya, L.METAL3, L.TOPMETAL2)
+    draw_stack(top, xb, yb, L.METAL3, L.TOPMETAL2)
+    tm2 = port_boxes(network, L.TOPMETAL2)
+    low = min(ya, yb) - apart
+    high = max(ya, yb) + apart
+    for name, x, y, level in (("TOPN", xa, ya, low), ("TOPP", xb, yb, high)):
+        port = tm2[name]
+        _box(top, L.TOPMETAL2, port.left, port.bottom, gap + half, port.top)
+        _box(top, L.TOPMETAL2, gap - half, port.center().y, gap + half, level)
+        _box(top, L.TOPMETAL2, gap - half, level - half, x + half, level + half)
+        _box(top, L.TOPMETAL2, x - half, level, x + half, y)
+
+    # outputs and PHI1 down the gap
+    for k, name in enumerate(("VOUTP", "VOUTN", "PHI1")):
+        xg = nb.right + 1000 + k * WIRE_PITCH
+        port = ports[name]
+        wide = name != "PHI1"
+        track = min(tracks(name), key=lambda b: b.left) if wide else max(tracks(name), key=lambda b: b.center().y)
+        y = track.center().y
+        land = LAND if wide else 0
+        spots = _spots(top, track, L.METAL5, w=land)
+        if not spots:
+            raise RuntimeError(f"{STAGE} layout: no room for a stack on a {name} track")
+        x = spots[0]
+        draw_stack(top, x, y, L.METAL3, L.METAL5, land)
+        _box(top, L.METAL3, port.right - 1000, port.bottom, xg + WIRE_W // 2, port.top)
+        draw_stack(top, xg, port.center().y, L.METAL3, L.METAL4, WIRE_W, port.height())
+        draw_stack(top, xg, y, L.METAL4, L.METAL5, WIRE_W, 300)
+        _box(top, L.METAL4, xg - WIRE_W // 2, y - 150, xg + WIRE_W // 2, port.top)
+        _box(top, L.METAL5, xg - WIRE_W // 2, y - 150, x, y + 150)
+        if not wide:
+            continue
+
+        # the opamp senses its outputs where it drives them: a riser from each sense track to its output track
+        sense = tracks([p for p in OPAMP.PORTS if on[p] == name and p != name][0])[0]
+        ys = sense.center().y
+        for xr in _spots(top, sense, L.METAL5):
+            riser = db.Box(xr - RISER // 2, min(y, ys), xr + RISER // 2, max(y, ys))
+            if (track.left + 250 <= xr <= track.right - 250 and stack_clear(top, xr, y, L.METAL3, L.METAL5)
+                    and box_clear(top, L.METAL5, riser)):
+                break
+        else:
+            raise RuntimeError(f"{STAGE} layout: no riser from {name}'s sense track")
+        draw_stack(top, xr, ys, L.METAL3, L.METAL5)
+        draw_stack(top, xr, y, L.METAL3, L.METAL5)
+        _box(top, L.METAL5, riser.left, riser.bottom, riser.right, riser.top)
+
+    # supply straps, VDD at the top and VSS at the bottom
+    x1, x2 = nb.left, ob.right + ox
+    y_vdd = ports["VDD"].center().y
+    _box(top, L.TOPMETAL2, x1, y_vdd - STRAP // 2, x2, y_vdd + STRAP // 2)
+    y_vss = nb.bottom + STRAP // 2 + 500
+    _box(top, L.TOPMETAL2, x1, y_vss - STRAP // 2, x2, y_vss + STRAP // 2)
+    label(top, L.TOPMETAL2, "VDD", db.Box(x2 - 2000, y_vdd - STRAP // 2, x2, y_vdd + STRAP // 2))
+    label(top, L.TOPMETAL2, "VSS", db.Box(x2 - 2000, y_vss - STRAP // 2, x2, y_vss + STRAP // 2))
+
+    def tie(track: db.Box, every: int) -> int:
+        """Stacks from a supply track up to the strap over it, one each `every` nm at most; returns how many."""
+        count, last = 0, None
+        for x in _spots(top, track, L.TOPMETAL2, skip=(L.TOPMETAL2,)):
+            if last is None or x - last >= every:
+                draw_stack(top, x, track.center().y, L.METAL3, L.TOPMETAL2)
+                count, last = count + 1, x
+        return count
+
+    vdd_net = [b for b in net.routed.tracks("VDD") if b.right >= nb.right]
+    if not (tie(vdd_net[0], 10000) and tie(vdd_op.moved(db.Vector(ox, oy)), 10000)):
+        raise RuntimeError(f"{STAGE} layout: no room to tie VDD to its strap")
+    vss_net = min(net.routed.tracks("VSS"), key=lambda b: b.center().y)
+    if not tie(vss_net, 10000):
+        raise RuntimeError(f"{STAGE} layout: no room to tie the network's VSS to its strap")
+    vss_op = min(tracks("VSS"), key=lambda b: b.center().y)
+    spots = [x for x in _spots(top, vss_op, L.TOPMETAL2)
+             if box_clear(top, L.TOPMETAL2, db.Box(x - half, y_vss + STRAP // 2 + SPACE[L.TOPMETAL2], x + half,
+                                                   vss_op.center().y))]
+    if not spots:
+        raise RuntimeError(f"{STAGE} layout: no room to tie the opamp's VSS to its strap")
+    for x in sorted({spots[0], spots[-1]}):
+        draw_stack(top, x, vss_op.center().y, L.METAL3, L.TOPMETAL2)
+        _box(top, L.TOPMETAL2, x - half, y_vss, x + half, vss_op.center().y)
+
+    # ports on copies of the cells' pins
+    for name in STAGE_PORTS:
+        if name in ("VDD", "VSS"):
+            continue
+        pin = _pin(network, name) if name in ports else _pin(opamp, name).moved(db.Vector(ox, oy))
+        _box(top, L.METAL3, pin.left, pin.bottom, pin.right, pin.top)
+        label(top, L.METAL3, name, pin)
+
+    top.shapes(layout.layer(*L.PR_BOUNDARY)).insert(top.bbox())
+    return top
+
+
+def _pin(cell: db.Cell, name: str) -> db.Box:
+    """The pin box of a port labelled on Metal3 in cell."""
+    pins = cell.shapes(cell.layout().layer(*L.METAL3_PIN))
+    for sh in pins.each():
+        if sh.is_box():
+            c = sh.box.center()
+            for t in pins.each(db.Shapes.STexts):
+                if t.text.string == name and t.text.x == c.x and t.text.y == c.y:
+                    return sh.box
+    raise KeyError(f"{cell.name}: no Metal3 pin {name}")

@@ -1,0 +1,148 @@
+"""Layout tests of cfcs_network and cfcs_stage1, built once from designs/stage1.toml under KLayout."""
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from gurpa import layers as L
+from gurpa.checks._gds import Nets, load, region
+from gurpa.circuits import caparray as ARRAY
+from gurpa.circuits import opamp as OPAMP
+from gurpa.circuits.network import CELL, PORTS, ROWS, SEED, STAGE, STAGE_PORTS, network_circuit
+from gurpa.circuits.opamp import Mos, row_plan
+from klayout_build import build_layouts
+from test_layout_opamp import off_grid
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "stage1.toml"
+METALS = (("Metal1", L.METAL1), ("Metal2", L.METAL2), ("Metal3", L.METAL3), ("Metal4", L.METAL4),
+          ("Metal5", L.METAL5), ("TopMetal1", L.TOPMETAL1), ("TopMetal2", L.TOPMETAL2))
+PLATES = {"C1BP": "P", "C2BP": "P", "C1BN": "N", "C2BN": "N"}
+TGO = (44, 0)
+
+
+@pytest.fixture(scope="module")
+def out(tmp_path_factory) -> Path:
+    out = build_layouts(DESIGN, tmp_path_factory.mktemp("network"))
+    for cell in (ARRAY.CELL, OPAMP.CELL, CELL, STAGE):
+        assert (out / f"{cell}.gds").is_file(), f"{cell}.gds was not written"
+    return out
+
+
+def own_labels(path: Path):
+    """The flattened cell with the texts of its subcells removed: only its own labels name nets."""
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.top_cell()
+    for cell in ly.each_cell():
+        if cell.cell_index() != top.cell_index():
+            for li in ly.layer_indexes():
+                for sh in list(cell.shapes(li).each(db.Shapes.STexts)):
+                    cell.shapes(li).erase(sh)
+    top.flatten(-1, True)
+    return ly, top
+
+
+def labelled(ly, top) -> dict:
+    """port -> net under its label, for every text on a metal's pin or text datatype."""
+    nets = Nets(ly, top)
+    assert nets.problems == []
+    found = {}
+    for name, lp in METALS:
+        for dt in (2, 25):
+            li = ly.find_layer(lp[0], dt)
+            for sh in (top.shapes(li).each(db.Shapes.STexts) if li is not None else ()):
+                found.setdefault(sh.text.string, set()).add(nets.net(name, db.Point(sh.text.x, sh.text.y)))
+    return found
+
+
+def test_same_design_same_gds(out, tmp_path):
+    again = build_layouts(DESIGN, tmp_path)
+    for cell in (CELL, STAGE):
+        assert (again / f"{cell}.gds").read_bytes() == (out / f"{cell}.gds").read_bytes(), cell
+
+
+@pytest.mark.parametrize("cell, ports", [(CELL, PORTS), (STAGE, STAGE_PORTS)])
+def test_every_port_labelled_on_metal(out, cell, ports):
+    found = labelled(*own_labels(out / f"{cell}.gds"))
+    assert sorted(found) == sorted(ports)
+    assert all(found[p] == {p} for p in ports), found
+
+
+def test_array_joined_to_its_switches(out):
+    # with the array's own labels kept, its ports are the network's nets: the summing nodes and VSS under one
+    # name each, and the bottom plates apart from every port of the network
+    found = labelled(*load(str(out / f"{CELL}.gds")))
+    assert sorted(found) == sorted(set(PORTS) | set(ARRAY.PORTS))
+    assert all(found[p] == {p} for p in found), found
+
+
+def test_plates_switches_on_their_side(out):
+    # every Activ whose source or drain strip is on a bottom plate lies left of the rows' axis for side P and
+    # right of it for side N
+    ly, top = load(str(out / f"{CELL}.gds"))
+    nets = Nets(ly, top)
+    rows = db.Region(top.begin_shapes_rec(ly.layer(*TGO)))
+    stack = rows.bbox()
+    m1 = db.Region(top.begin_shapes_rec(ly.layer(*L.METAL1)))
+    seen = {p: 0 for p in PLATES}
+    for activ in region(ly, top, L.ACTIV).each():
+        bb = activ.bbox()
+        if not bb.inside(stack):
+            continue
+        for strip in m1.inside(db.Region(bb)).each():
+            net = nets.net("Metal1", strip.bbox().center())
+            if net in PLATES:
+                seen[net] += 1
+                assert (bb.center().x < 0) == (PLATES[net] == "P"), (net, bb)
+    assert all(seen.values()), seen
+
+
+def test_boxes(out):
+    # the network is its rows with the array to their right; the stage is the network with the opamp to its
+    # right, inside the stage's 40,000 um2
+    ly = db.Layout()
+    ly.read(str(out / f"{STAGE}.gds"))
+    stage = ly.cell(STAGE)
+    network, opamp, array = ly.cell(CELL), ly.cell(OPAMP.CELL), ly.cell(ARRAY.CELL)
+    for cell in (stage, network):
+        assert db.Region(cell.begin_shapes_rec(ly.layer(*L.PR_BOUNDARY))).bbox() == cell.bbox()
+    placed = {inst.cell.name: inst.bbox() for inst in stage.each_inst()}
+    inside = {inst.cell.name: inst.bbox() for inst in network.each_inst()}
+    assert placed[CELL].right < placed[OPAMP.CELL].left
+    assert placed[CELL].left == stage.bbox().left
+    assert placed[OPAMP.CELL].right == stage.bbox().right
+    assert inside[ARRAY.CELL].right == network.bbox().right
+    assert inside[ARRAY.CELL].left > db.Region(network.begin_shapes_rec(ly.layer(*TGO))).bbox().right
+    assert placed[OPAMP.CELL].width() == opamp.bbox().width() and inside[ARRAY.CELL].width() == array.bbox().width()
+    area = stage.dbbox().width() * stage.dbbox().height()
+    assert area <= 40000, (stage.dbbox().width(), stage.dbbox().height())
+
+
+@pytest.mark.parametrize("cell", [CELL, STAGE])
+def test_on_grid(out, cell):
+    lines = off_grid(out / f"{cell}.gds")
+    assert not lines, "\n".join(lines)
+
+
+def test_row_plan(design):
+    circuit = [e for e in network_circuit(design) if isinstance(e, Mos)]
+    plan = row_plan(circuit, ROWS, SEED, halves=False, cell=CELL)
+
+    # every element once, whole: the switches are not split into halves
+    slots = [s for row in plan for s in row.slots if not s.dummy]
+    assert sorted(s.name for s in slots) == sorted(e.name for e in circuit)
+
+    # each plate's switches pair with the other side's, P side left
+    for row in plan:
+        for a, b in row.pairs:
+            if a.dummy:
+                continue
+            sides = [PLATES.get(n) for n in a.nets], [PLATES.get(n) for n in b.nets]
+            if "P" in sides[0]:
+                assert "N" in sides[1], (a.name, b.name)
+
+    # the switch rows come first, from the feedback switches up
+    names = [row.name for row in plan]
+    assert names[:2] == ["feedback_n", "reference_n"]

@@ -22,7 +22,8 @@ Two commands do all the set-up on a fresh machine of this kind (Debian with the 
 | `make test` | what `.ci/run` runs: the tables, pytest, `make`, `make check-design` (the committed `designs/stage1.toml` must be what `gurpa size` writes), the project's own layout checks (`make check-layout`, `make check-antenna`), `signoff run signoff/cfcs_stage1.toml` (the only signoff configuration so far), then prints `signoff/pending` |
 
 Other targets: `make tables`, `make design`, `make predict`, `make bench` (the sizer's CPU time over three runs),
-`make spice`, `make layout`, `make check-layout`, `make check-antenna`, `make signoff-cfcs_stage1`, `make lock` (copies the locked corners and rows from `../shared/lock`,
+`make spice`, `make layout`, `make check-layout`, `make check-antenna`, `make picture` (the stage's layout as
+doc/figures/cfcs_stage1.png), `make signoff-cfcs_stage1`, `make lock` (copies the locked corners and rows from `../shared/lock`,
 `rsync -rl --exclude pending`), `make clean`.
 
 The sizer on its own: `python3 -m gurpa size specs/stage1.toml` prints what binds, the figures per corner, the
@@ -57,10 +58,10 @@ not built or not met yet, with its reason; there is no release while it holds a 
 | `gurpa/design.py` | the typed design (dataclasses), loaded from `designs/*.toml` and checked on load |
 | `gurpa/tables.py` | device tables of sg13_hv_nmos and sg13_hv_pmos: ngspice sweeps, build, loading, look-up |
 | `gurpa/sizing/` | the sizer: capacitors (`caps.py`), device look-ups (`devices.py`), the stage per corner (`model.py`) and its amplifying phase as a half circuit (`halfcircuit.py`), the switch network per corner (`network.py`), the search (`opamp.py`), bias and switches, area model, predictions, report |
-| `gurpa/circuits/` | each cell's circuit, read from the design: the array's ports, net table and unit placement (`caparray.py`), the opamp's ports, elements, rows and mirror map (`opamp.py`); the writers, checks and benches take them from here |
+| `gurpa/circuits/` | each cell's circuit, read from the design: the array's ports, net table and unit placement (`caparray.py`), the opamp's ports, elements, rows and mirror map (`opamp.py`), the network's and the stage's circuits with the network's rows (`network.py`); the writers, checks and benches take them from here |
 | `gurpa/geometry/` | the drawing rules that the GDS writers and the sizer's area model share, and the opamp's track router |
-| `gurpa/netlist/` | SPICE writers, one per cell (`caparray_spice.py`, `opamp_spice.py`) |
-| `gurpa/layout/` | klayout.db GDS writers (`caparray_gds.py`, `opamp_gds.py`; `build.py` is the entry under `klayout -zz -r`) |
+| `gurpa/netlist/` | SPICE writers (`caparray_spice.py`, `opamp_spice.py`, `network_spice.py` for the network and the stage) |
+| `gurpa/layout/` | klayout.db GDS writers (`caparray_gds.py`, `opamp_gds.py` with the row code that the network shares, `network_gds.py`, `stage_gds.py`; `build.py` is the entry under `klayout -zz -r`) |
 | `gurpa/checks/` | the project's own layout checks: guard ring (array and input pair), common centroid |
 | `gurpa/checks/antenna.py` | the antenna check, which runs the kit's KLayout deck with its antenna rules only on every built cell, each in its own folder under `build/antenna` (`make check-antenna`, also run by `make test`) |
 | `gurpa/measure/` | measurements that benches run: the ratio bench of the array; the post scripts of the ac and loop benches |
@@ -74,6 +75,7 @@ not built or not met yet, with its reason; there is no release while it holds a 
 | `doc/sizing-stage1.md` | the hand calculation of the first stage at tt beside the sizer's output |
 | `doc/opamp-stage1.md` | the opamp: devices, bias and CMFB, benches, gain, margins, output common mode and current per corner against GURPA, layout |
 | `doc/caparray.md` | the capacitor array: ports, nets, placement, layout and the wiring order |
+| `doc/stage1-layout.md` | the layout of `cfcs_network` and `cfcs_stage1`: rows, the array's wiring, the stage's wires, summing-node capacitance; `doc/figures/` holds the picture and its script |
 
 ## Status
 
@@ -87,7 +89,8 @@ What is built, and what is not:
 | antenna check of every built cell (`make check-antenna`, the kit's KLayout deck; signoff does not run antenna rules) | runs in CI |
 | typed specification, device tables, sizer for capacitors, opamp (bias and CMFB included) and the PHI2 and PHI1E switches, predictions | built; the amplifying phase is a linear half circuit (settling by residues after a slewing segment, loop gain, noise) held to the settle probe (doc/sizing-stage1.md); the CFCS matching tolerance is the thesis's first-order figure; the search budgets bias and CMFB as a 20 % current share |
 | sizer for the bootstrapped switch | not built |
-| network, logic, the stage's top cell, its settle, noise, supply and mc benches | not built |
+| network (switches, logic, drivers and the array) `cfcs_network` and the stage's top cell `cfcs_stage1`: SPICE, GDS | built; signoff drc, lvs and pex pass on both |
+| the stage's settle, noise, supply and mc benches | not built |
 | LEF, symbol, Verilog-A, datasheet | not built |
 | `cfcs_stage2`, `bootstrap_switch` and their signoff configurations | not built: `make test` runs signoff on `cfcs_stage1` only |
 | behavioural model, the FoM paper's methods | not built |

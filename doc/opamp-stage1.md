@@ -274,9 +274,10 @@ so-7). signoff: drc, lvs and pex pass (so-10); `make check-layout` passes the in
 planted fault no_pair_ring (tests/faults/no_pair_ring.patch, the ring left out) fails it in signoff's faults check.
 
 The devices are drawn element by element from the circuit, so a change of the design or of the circuit changes
-the layout. The kit PCells nmosHV and pmosHV are placed once per device or half device, with w equal to the
-finger count times the finger width. The resistors use the rppd and rhigh PCells, the capacitors cmim, the taps
-ptap1 and ntap1, and the via stacks via_stack. Everything else is drawn as boxes.
+the layout. The network draws its switches, gates and drivers with the same row code, from its own row table and
+mirror seeds (doc/stage1-layout.md). The kit PCells nmosHV and pmosHV are placed once per device or half device,
+with w equal to the finger count times the finger width. The resistors use the rppd and rhigh PCells, the
+capacitors cmim, the taps ptap1 and ntap1, and the via stacks via_stack. Everything else is drawn as boxes.
 
 ### Floorplan
 
