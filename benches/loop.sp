@@ -1,5 +1,7 @@
 * loop: loop gain of the amplifying phase, differential and common mode
 .option gminsteps=0
+* the summing nodes close their dc loop through 1 tohm only: start the operating point at the common modes
+.nodeset v(op_p)=1.5 v(op_n)=1.5 v(ld_p)=1.5 v(ld_n)=1.5 v(topp)=1.4 v(topn)=1.4
 * supplies and levels
 VDD vdd 0 {vdd}
 VSS vss 0 0
