@@ -16,7 +16,9 @@ TABLES = str(ROOT / "build" / "tables")
 
 
 def test_switch_kinds_follow_the_node_voltages(design):
-    assert design.switch_kinds == {"s_in": "tg", "s_top": "nmos", "s_fb": "tg", "s_refp": "pmos", "s_refn": "nmos"}
+    assert design.switch_kinds == {"s_in": "tg", "s_top": "tg", "s_fb": "tg", "s_refp": "pmos", "s_refn": "nmos"}
+    top = design.switches
+    assert top["s_top_p"].w == pytest.approx(S.TOP_PMOS_RATIO * top["s_top_n"].w, abs=10e-9 * top["s_top_p"].nf)
 
 
 @pytest.mark.parametrize("volts, kind", [((1.0,), "nmos"), ((2.0,), "pmos"), ((2.0, 1.0), "tg"), ((1.0, 2.0), "tg")])
@@ -107,7 +109,8 @@ def _design_copy(tmp_path, old: str, new: str) -> Path:
 
 @pytest.mark.parametrize("old, new, key", [
     ('s_refp = "pmos"', 's_refp = "nmos"', "switches.s_refp_p"),
-    ('s_top = "nmos"', 's_top = "npn"', "switches.s_top"),
+    ('s_top = "tg"', 's_top = "npn"', "switches.s_top"),
+    ('s_top = "tg"', 's_top = "nmos"', "switches.s_top_p"),
     ("[logic.drv_top_2p]", "[logic.drv_top_3p]", "logic.drv_top_2p"),
     ("[logic.gate_n]", "[logic.gate_x]", "logic.gate_x"),
 ])

@@ -17,6 +17,10 @@ RATIOS = tuple(np.round(np.arange(0.25, 4.01, 0.25), 2))
 N_POINTS = 12          # channel voltages over the output swing
 VSB_MAX = max(VSB)
 KINDS = ("nmos", "pmos", "tg")
+# The top-plate gate is a transmission gate whose PMOS takes up the NMOS's channel charge at the sampling instant:
+# an NMOS alone put 155 uV per volt of input into the residue, and a PMOS of half its width leaves 5 uV per volt
+# (run topq-1).
+TOP_PMOS_RATIO = 0.5
 
 # gate capacitance per metre of width of a device that is on, at the shortest L (run gate-cap, tt, 1 MHz)
 C_GATE_PER_W = {NMOS: 2.47e-9, PMOS: 2.0e-9}
@@ -39,7 +43,7 @@ def g_per_w(tables, corner, model: str, vgs: float, vsb: float) -> float:
     return max(s.at_vgs(min(vgs, s.vgs[-1])).id_w, 0.0) / RON_VDS_V
 
 
-def switch_size(tables, corners, volts, r_target) -> tuple[str, dict, float]:
+def switch_size(tables, corners, volts, r_target, kinds=KINDS, ratios=RATIOS) -> tuple[str, dict, float]:
     """The switch of least gate area, an NMOS, a PMOS or a transmission gate, whose R_on stays <= r_target[k] at
     every corner k and channel voltage in volts. Returns (kind, {"n": Device, "p": Device} as the kind has them,
     PMOS over NMOS width of a gate)."""
@@ -49,8 +53,8 @@ def switch_size(tables, corners, volts, r_target) -> tuple[str, dict, float]:
             g.append((k, g_per_w(tables, c, NMOS, c.vdd - v, v), g_per_w(tables, c, PMOS, v, c.vdd - v)))
     ln, lp = L_MIN_UM[NMOS], L_MIN_UM[PMOS]
     best = None
-    for kind in KINDS:
-        for r in (RATIOS if kind == "tg" else (None,)):
+    for kind in kinds:
+        for r in (ratios if kind == "tg" else (None,)):
             # width of the NMOS (the PMOS alone for kind pmos) that meets every point
             w = 0.0
             for k, gn, gp in g:
@@ -106,7 +110,8 @@ def size_switches(spec, tables, c1_typ: float, fc_hz: dict, cs_typ: float) -> tu
     target = {"s_in": r_in, "s_top": r_top, "s_fb": r_phi2, "s_refp": r_phi2, "s_refn": r_phi2}
     kinds, devs, ratios = {}, {}, {}
     for node in NODES:
-        kind, d, r = switch_size(tables, corners, node_volts(spec, node), target[node])
+        rule = {"kinds": ("tg",), "ratios": (TOP_PMOS_RATIO,)} if node == "s_top" else {}
+        kind, d, r = switch_size(tables, corners, node_volts(spec, node), target[node], **rule)
         kinds[node], ratios[node] = kind, r
         for t, dev in d.items():
             devs[f"{node}_{t}"] = dev
