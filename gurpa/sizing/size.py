@@ -313,7 +313,9 @@ def _switch_text(res: Result) -> list[str]:
            f"# over its channel voltages at every corner (gurpa/sizing/switches.py). PHI2 (s_fb, s_refp, s_refn): R_on x C1 "
            f"<= a tenth of 1/(2 pi fc), {n['r_target_ohm']:.1f} ohm at the tightest;",
            f"# PHI1 (s_in): R_on x C1 <= 1 ns, {n['r_in_ohm']:.1f} ohm; PHI1E (s_top): R_on x (C1 + C2) <= 1 ns, "
-           f"{n['r_top_ohm']:.1f} ohm."]
+           f"{n['r_top_ohm']:.1f} ohm, always a transmission gate",
+           f"# with its PMOS {SW.TOP_PMOS_RATIO:g} x the NMOS width, which takes up the NMOS's channel charge at the "
+           f"sampling instant."]
     out += [f'{node} = "{kind}"' for node, kind in n["kinds"].items()]
     for role, dev in res.switches.items():
         out += ["", f"[switches.{role}]"] + _dev_lines(dev)
