@@ -1,6 +1,6 @@
-"""The settling and noise model held to the settle probe of the sized design (tests/cases/settle_probe_f852a8b.csv,
-settle_probe_noise_f852a8b.csv: the schematic cfcs_opamp in a stage of ideal switches and capacitors). The probe
-ran on designs/stage1.toml of commit f852a8b; a changed design fails here until the probe is run again."""
+"""The settling and noise model held to the settle probe of the sized design (tests/cases/settle_probe_e496d60.csv,
+settle_probe_noise_e496d60.csv: the schematic cfcs_opamp in a stage of ideal switches and capacitors). The probe
+ran on designs/stage1.toml of commit e496d60; a changed design fails here until the probe is run again."""
 
 import csv
 import hashlib
@@ -14,9 +14,9 @@ from gurpa.sizing.model import conversion_cases, settle
 from gurpa.sizing.predict import corner_model
 
 ROOT = Path(__file__).resolve().parent.parent
-PROBE = ROOT / "tests" / "cases" / "settle_probe_f852a8b.csv"
-NOISE = ROOT / "tests" / "cases" / "settle_probe_noise_f852a8b.csv"
-DESIGN_SHA256 = "e3b54f2be727a203"
+PROBE = ROOT / "tests" / "cases" / "settle_probe_e496d60.csv"
+NOISE = ROOT / "tests" / "cases" / "settle_probe_noise_e496d60.csv"
+DESIGN_SHA256 = "90c9d19eeb7c92fb"
 NAMES = {0.98: "p098_d1", 0.02: "p002_d1", 0.05: "p005_d0"}
 
 

@@ -90,12 +90,16 @@ chose. gurpa/circuits/opamp.py names the circuit.
 gurpa/sizing/switches.py sizes every switch of the stage at the shortest L. Each switch node is drawn as one
 sg13_hv_nmos, one sg13_hv_pmos or a transmission gate of both, whichever meets its target at every corner and
 channel voltage with the least gate area W_n L_n + W_p L_p. For a transmission gate the ratios W_p / W_n from 0.25 to
-4 in steps of 0.25 are tried. The design file names the kind of each node.
+4 in steps of 0.25 are tried. The design file names the kind of each node. The top-plate gate is the exception: it
+is always a transmission gate with W_p = 0.5 W_n, because its channel charge at the sampling instant enters the
+residue. On the schematic stage at tt an NMOS alone made the error of the conversion at +0.98 Vref 154 uV larger
+than that of the conversion at -0.02 Vref with the same residue, and the gate with the half-width PMOS leaves 11 uV
+(run topq-1, doc/stage1.md).
 
 | switch | joins | target at every corner | kind |
 |---|---|---|---|
 | s_in (PHI1) | a bottom plate to VSP or VSN, whose channel spans VCM_IN +- Vref/2 | R_on C1 <= 1 ns at the corner's cap factor | tg |
-| s_top (PHI1E) | the summing node to VCMI while the stage samples | R_on (C1 + C2) <= 1 ns: the 18 ns window holds 18 such time constants, half of the sampling path's (the other half belongs to the bootstrapped switch) | nmos |
+| s_top (PHI1E) | the summing node to VCMI while the stage samples | R_on (C1 + C2) <= 1 ns: the 18 ns window holds 18 such time constants, half of the sampling path's (the other half belongs to the bootstrapped switch) | tg, its PMOS half the NMOS width |
 | s_fb (PHI2) | the feedback capacitor's bottom plate to the output, whose channel swings VCMO +- 1.1 Vref / 2 (the comparator-error residue) | R_on C1 <= 0.1 / (2 pi fc), fc the predicted crossover at that corner and C1 at its cap factor: a tenth of the loop's time constant | tg |
 | s_refp (PHI2) | the other capacitor's bottom plate to VREFP = VCM_IN + Vref/2 | the same as s_fb | pmos |
 | s_refn (PHI2) | the other capacitor's bottom plate to VREFN = VCM_IN - Vref/2 | the same as s_fb | nmos |
@@ -129,7 +133,7 @@ no longer sits on a noise bound: the envelope and the phase margin bind the curr
 
 ## Held to simulation
 
-Settle probe of this design (run probe-3, `tests/cases/settle_probe_f852a8b.csv`; probe-2 on 33758d1 read every error within 0.4 uV and every noise within 0.3 uVrms of it), the model with ideal switches
+Settle probe of this design (run probe-4, `tests/cases/settle_probe_e496d60.csv`; probe-2 on 33758d1 read every error within 0.4 uV and every noise within 0.3 uVrms of it), the model with ideal switches
 as the probe has them; the worst of the six cases at 18 ns and the envelope, uV at the output:
 
 | corner | next PHI1E | model at 18 ns | probe at 18 ns | ratio | model envelope | probe envelope | held, model / probe |
