@@ -19,6 +19,7 @@ PICTURE := doc/figures/cfcs_stage1.png
 PY_SRC := $(wildcard gurpa/*.py gurpa/*/*.py)
 
 .PHONY: all install tools tables design predict check-design bench spice layout check-layout check-antenna picture \
+        characterise \
         test pytest signoff signoff-cfcs_stage1 lock clean
 
 all: install tables design predict spice layout
@@ -110,6 +111,11 @@ signoff-cfcs_stage1: spice layout $(PREDICT)
 	signoff run signoff/cfcs_stage1.toml
 
 signoff: signoff-cfcs_stage1
+
+# The long forms outside CI: the settle and settle_offset benches with every conversion from both predecessors, on
+# the extracted stage at every corner, into build/characterise.
+characterise: spice layout $(PREDICT)
+	GURPA_FORM=full signoff sim signoff/cfcs_stage1.toml settle settle_offset --out $(BUILD)/characterise
 
 # What .ci/run runs: unit tests, every build from source, the own checks, signoff, and the open items.
 test: install tables

@@ -9,7 +9,7 @@ from gurpa import layers as L
 from gurpa.checks._gds import Nets, load, region
 from gurpa.circuits import caparray as ARRAY
 from gurpa.circuits import opamp as OPAMP
-from gurpa.circuits.network import CELL, PORTS, ROWS, SEED, STAGE, STAGE_PORTS, network_circuit
+from gurpa.circuits.network import BESIDE, CELL, PORTS, ROWS, SEED, STAGE, STAGE_PORTS, network_circuit
 from gurpa.circuits.opamp import Mos, row_plan
 from klayout_build import build_layouts
 from test_layout_opamp import off_grid
@@ -127,10 +127,10 @@ def test_on_grid(out, cell):
 
 
 def test_row_plan(design):
-    circuit = [e for e in network_circuit(design) if isinstance(e, Mos)]
+    circuit = [e for e in network_circuit(design) if isinstance(e, Mos) and e.name not in BESIDE.values()]
     plan = row_plan(circuit, ROWS, SEED, halves=False, cell=CELL)
 
-    # every element once, whole: the switches are not split into halves
+    # every element but the top-plate switches once, whole: the switches are not split into halves
     slots = [s for row in plan for s in row.slots if not s.dummy]
     assert sorted(s.name for s in slots) == sorted(e.name for e in circuit)
 
@@ -146,3 +146,80 @@ def test_row_plan(design):
     # the switch rows come first, from the feedback switches up
     names = [row.name for row in plan]
     assert names[:2] == ["feedback_n", "reference_n"]
+
+
+def net_shapes(nets: Nets, layer: str, point: db.Point) -> dict[str, db.Region]:
+    """Every metal's shapes of the net under point on layer."""
+    net = nets.l2n.probe_net(nets.layers[layer], point)
+    assert net is not None, (layer, point)
+    return {name: nets.l2n.shapes_of_net(net, nets.layers[name], True) for name, _ in METALS}
+
+
+def label_point(top, lp: tuple, name: str) -> db.Point:
+    ly = top.layout()
+    for sh in top.shapes(ly.layer(lp[0], 2)).each(db.Shapes.STexts):
+        if sh.text.string == name:
+            return db.Point(sh.text.x, sh.text.y)
+    raise AssertionError(f"no label {name}")
+
+
+def test_summing_nodes_alone_beside_the_array(out):
+    # outside the array, a summing node has no Metal3 or Metal4 but its switch's drain stack, and no net but VSS
+    # comes within 2 um of its Metal2 to TopMetal2
+    ly, top = load(str(out / f"{CELL}.gds"))
+    nets = Nets(ly, top)
+    lib = db.Layout()
+    lib.read(str(out / f"{CELL}.gds"))
+    array = db.Region([inst.bbox() for inst in lib.cell(CELL).each_inst() if inst.cell.name == ARRAY.CELL])
+    vss = net_shapes(nets, "Metal1", label_point(top, L.METAL1, "VSS"))
+    summing = {n: net_shapes(nets, "TopMetal2", label_point(top, L.TOPMETAL2, n)) for n in ("TOPP", "TOPN")}
+    near = {name: region(ly, top, lp) for name, lp in METALS[1:]}
+    for n, shapes in summing.items():
+        for name in ("Metal3", "Metal4"):
+            pads = list(shapes[name].each())
+            assert len(pads) == 1 and pads[0].bbox().width() <= 400 and pads[0].bbox().height() <= 400, (n, name)
+        own = db.Region()
+        for name, _ in METALS[1:]:
+            own += shapes[name] - array
+        keep = own.sized(2000)
+        for name, _ in METALS[1:]:
+            others = near[name] - shapes[name] - vss[name] - array
+            assert (others & keep).is_empty(), (n, name, (others & keep).bbox())
+
+
+def test_top_plate_switches_mirrored(out):
+    # the TOPP switch is the TOPN one turned upside down, so that their own gate's wiring couples alike into both
+    # summing nodes
+    ly, top = load(str(out / f"{CELL}.gds"))
+    nets = Nets(ly, top)
+    stacks = {n: net_shapes(nets, "TopMetal2", label_point(top, L.TOPMETAL2, n))["Metal3"].bbox().center()
+              for n in ("TOPP", "TOPN")}
+    axis = (stacks["TOPP"].y + stacks["TOPN"].y) // 2
+    x = stacks["TOPN"].x
+    assert stacks["TOPP"].x == x
+    for name, lp in METALS[:4] + (("GatPoly", L.GATPOLY), ("Activ", L.ACTIV)):
+        shapes = region(ly, top, lp)
+        lower = shapes & db.Region(db.Box(x - 4400, stacks["TOPN"].y - 3000, x + 4000, stacks["TOPN"].y + 7000))
+        upper = shapes & db.Region(db.Box(x - 4400, stacks["TOPP"].y - 7000, x + 4000, stacks["TOPP"].y + 3000))
+        assert not lower.is_empty(), name
+        assert (lower.transformed(db.Trans(db.Trans.M0, 0, 2 * axis)) ^ upper).is_empty(), name
+
+
+def test_summing_lanes_on_their_plane(out):
+    # over the opamp a summing node's TopMetal2 lies on the VSS plane of TopMetal1, but for the riser's last
+    # 2.6 um and the pad under its stack
+    ly, top = load(str(out / f"{STAGE}.gds"))
+    nets = Nets(ly, top)
+    lib = db.Layout()
+    lib.read(str(out / f"{STAGE}.gds"))
+    opamp = db.Region([inst.bbox() for inst in lib.cell(STAGE).each_inst() if inst.cell.name == OPAMP.CELL])
+    vss = net_shapes(nets, "TopMetal2", label_point(top, L.TOPMETAL2, "VSS"))["TopMetal1"]
+    assert not vss.is_empty()
+    for n in ("TOPP", "TOPN"):
+        shapes = net_shapes(nets, "TopMetal2", label_point(top, L.TOPMETAL2, n))
+        bare = ((shapes["TopMetal2"] & opamp) - vss).merged()
+        pieces = [p.bbox() for p in bare.each()]
+        assert len(pieces) == 1, (n, [str(b) for b in pieces])
+        stack = (shapes["TopMetal1"] & opamp).bbox()
+        assert pieces[0].width() <= 2000 and pieces[0].top <= stack.center().y + 1000, (n, str(pieces[0]))
+        assert stack.center().y - pieces[0].bottom <= 2600, (n, str(pieces[0]))

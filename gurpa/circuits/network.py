@@ -174,19 +174,21 @@ def stage_circuit(design: StageDesign) -> list[Instance]:
 # phase to settle, sit furthest from them.
 ROWS = (
     ("feedback_n", "N", ("s_fb_*",)),
-    ("reference_n", "N", ("s_ref*", "s_in_*", "STOPN_*")),
+    ("reference_n", "N", ("s_ref*", "s_in_*")),
     ("feedback_1p", "P", ("SFBC1*",)),
     ("feedback_2p", "P", ("SFBC2*",)),
     ("reference_1p", "P", ("SRC1*",)),
     ("reference_2p", "P", ("SRC2*",)),
-    ("input_p", "P", ("s_in_*", "s_top_*", "drv_in_*", "drv_top_*")),
+    ("input_p", "P", ("s_in_*", "drv_in_*", "drv_top_*")),
     ("gates_n", "N", ("gate",)),
     ("drivers_n", "N", ("drv_fb_*", "drv_ref_*")),
-    ("control_n", "N", ("drv_in_*", "drv_top_*", "STOPP_*")),
+    ("control_n", "N", ("drv_in_*", "drv_top_*")),
     ("gates_p", "P", ("gate",)),
     ("drivers_p", "P", ("drv_ref_*",)),
-    ("control_p", "P", ("drv_fb_*", "STOP*")),
+    ("control_p", "P", ("drv_fb_*",)),
 )
+# the top-plate switches stand outside the rows, between them and the array, each level with its summing node's bus
+BESIDE = {"TOPP": "STOPP_N", "TOPN": "STOPN_N"}
 # mirror seeds: the P and N side of the array and its switches
 SEED = (("VSP", "VSN"), ("TOPP", "TOPN"), ("VOUTP", "VOUTN"), ("C1BP", "C1BN"), ("C2BP", "C2BN"))
 # track and spine widths (nm) of the nets that carry the array's charge, the outputs widest

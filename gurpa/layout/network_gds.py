@@ -7,18 +7,31 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from gurpa import layers as L
-from gurpa.circuits.network import CELL, PORTS, ROWS, SEED, WIDE, network_circuit
+from gurpa.circuits.network import BESIDE, CELL, PORTS, ROWS, SEED, WIDE, network_circuit
 from gurpa.circuits.opamp import Mos, mirror_map, row_plan
 from gurpa.design import StageDesign
-from gurpa.geometry.opamp import NW_IN, TAP_EXT, TRACK_END, TRACK_SPACE, V, VIA_SPACE, track_width
+from gurpa.geometry.opamp import (BAR_HI, BAR_LO, CNT, CNT_PITCH, GATE_DX, M1BAR_HI, M1BAR_LO, NW_IN, PAD, STUB,
+                                  TAP_EXT, TAPW, TGO_GAP, TGO_PCELL, TGO_SIDE, TGO_TOP, TRACK_END, TRACK_SPACE,
+                                  TRACK_W, V, VIA_SPACE, track_width)
 from gurpa.layout import write_gds
 from gurpa.layout.caparray_gds import draw_caparray
-from gurpa.layout.opamp_gds import Drawer, Routed, build_rows, check_mos, cut_array, draw_rows, lay_rows
+from gurpa.layout.opamp_gds import (TGO, Drawer, Routed, _mos_pcell, _nm, _um, _up10, build_rows, check_mos,
+                                    cut_array, draw_rows, lay_rows)
 
-ARRAY_GAP = 3000      # rows' wells and taps to the array's guard ring
+ARRAY_GAP = 1500      # the top-plate switches' taps to the array's guard ring
 PLATE_W = 1000        # Metal5 from a bottom-plate spine to its bus
 PLATE_KEEP = 300      # a bus's Metal5 inside its spine's span
 RING_TIE = 2000       # Metal1 tie from the array's guard ring up to the VSS track
+SUMMING_W = 2000      # summing nodes on TopMetal2
+
+# the top-plate switches beside the array, in the frame of one switch: x from its gate via's side, y from its
+# Activ's bottom, the drains below and the gate and sources above
+SWITCH_IN = 2200      # rows' wells to the switch's frame, room for the K1E and VCMI runs
+SWITCH_VCMI = -1800   # the VCMI run on Metal4
+SWITCH_K1E = -1000    # the K1E run on Metal4
+SWITCH_DRAIN = -600   # the drains' Metal2 bar and the stack up to TopMetal2
+SOURCE_TRACK = 900    # the VCMI track above the Activ's top
+GATE_TRACK = 1500     # the K1E track above the Activ's top
 # nets that the rows take out to the cell's right edge over the array, on the top row's channel
 EDGE = ("VDD", "VSS", "VOUTP", "VOUTN", "PHI1")
 
@@ -98,11 +111,85 @@ def port_boxes(cell: db.Cell, metal: tuple) -> dict[str, db.Box]:
 
 
 @dataclass
+class Switch:
+    """A top-plate switch as drawn: its drains' stack, the ends of its K1E and VCMI tracks, and its VCMI track."""
+
+    drain: db.Point
+    gate: db.Point
+    source: db.Point
+    vcmi: db.Box
+
+
+def switch_pcell(dr: Drawer, e: Mos) -> tuple[db.Cell, int, list[int], int]:
+    """(PCell, finger width, strip x, piece width) of a top-plate switch."""
+    wf = _nm(e.dev.w) // e.dev.nf
+    cell = _mos_pcell(dr, e.dev.model, wf, _nm(e.dev.l), e.dev.nf)
+    strips = [b.center().x for b in dr.boxes(cell, L.METAL1)]
+    return cell, wf, strips, _up10(strips[-1] + GATE_DX + 200)
+
+
+def draw_switch(dr: Drawer, e: Mos, x0: int, y0: int, flip: bool, ring: int) -> Switch:
+    """One top-plate switch with its tap, its frame at (x0, y0), upside down when flip, the tap's Metal1 out to x
+    ring. The gate via is on the left and the tracks of its gate and sources leave to the left; the drains leave
+    downwards on their own stack."""
+    cell, wf, strips, width = switch_pcell(dr, e)
+    xg = strips[-1] + GATE_DX
+    t = db.Trans(db.Trans.M0 if flip else db.Trans.R0, x0, y0)
+    device = t * db.Trans(db.Trans.M90, width, 0)
+    dr.place(cell, device)
+
+    # gate bar, as the rows draw it
+    gx0 = min(b.left for b in dr.boxes(cell, L.GATPOLY))
+    dr.box(L.GATPOLY, gx0, wf + BAR_LO, xg + 200, wf + BAR_HI, device)
+    x = gx0 + 80
+    while x + CNT <= xg + 150 - 50:
+        dr.box(L.CONT, x, wf + 280, x + CNT, wf + 280 + CNT, device)
+        x += CNT_PITCH
+    dr.box(L.METAL1, gx0 + 20, wf + M1BAR_LO, xg + 150, wf + M1BAR_HI, device)
+    gate_y = wf + (M1BAR_LO + M1BAR_HI) // 2
+    dr.box(L.VIA1, xg - V // 2, gate_y - V // 2, xg + V // 2, gate_y + V // 2, device)
+
+    # sources up from the strips' tops, drains down from their bottoms
+    sources, drains = [], []
+    for k, sx in enumerate(strips):
+        yv = wf - PAD // 2 if k % 2 == 0 else PAD // 2
+        dr.box(L.METAL1, sx - PAD // 2, yv - PAD // 2, sx + PAD // 2, yv + PAD // 2, device)
+        dr.box(L.VIA1, sx - V // 2, yv - V // 2, sx + V // 2, yv + V // 2, device)
+        (sources if k % 2 == 0 else drains).append(width - sx)
+    source_y, gate_track = wf + SOURCE_TRACK, wf + GATE_TRACK
+    for x in sources:
+        dr.box(L.METAL2, x - STUB // 2, wf - PAD, x + STUB // 2, source_y + 150, t)
+        dr.box(L.VIA2, x - V // 2, source_y - V // 2, x + V // 2, source_y + V // 2, t)
+    gx = width - xg
+    dr.box(L.METAL2, gx - STUB // 2, gate_y - V // 2 - 50, gx + STUB // 2, gate_track + 150, t)
+    dr.box(L.VIA2, gx - V // 2, gate_track - V // 2, gx + V // 2, gate_track + V // 2, t)
+    for x in drains:
+        dr.box(L.METAL2, x - STUB // 2, SWITCH_DRAIN - STUB // 2, x + STUB // 2, PAD // 2 + 150, t)
+    dr.box(L.METAL2, min(drains) - STUB // 2, SWITCH_DRAIN - STUB // 2, max(drains) + STUB // 2,
+           SWITCH_DRAIN + STUB // 2, t)
+    hw = TRACK_W // 2
+    dr.box(L.METAL3, SWITCH_VCMI - TRACK_END, source_y - hw, max(sources) + TRACK_END, source_y + hw, t)
+    dr.box(L.METAL3, SWITCH_K1E - TRACK_END, gate_track - hw, gx + TRACK_END, gate_track + hw, t)
+
+    # thick oxide and tap
+    dr.box(TGO, -TGO_SIDE, -TGO_PCELL, width + TGO_SIDE, wf + BAR_HI + TGO_TOP, t)
+    tap = dr.pcell("ptap1", {"w": _um(TAPW), "l": _um(width + 2 * TAP_EXT)})
+    y = -(TGO_PCELL + TGO_GAP + TAPW)
+    dr.place(tap, t * db.Trans(db.Trans.R90, width + TAP_EXT, y))
+    dr.box(L.METAL1, 0, y + 80, ring - x0, y + TAPW - 80, t)
+
+    drain = t * db.Point((min(drains) + max(drains)) // 2, SWITCH_DRAIN)
+    vcmi = db.Box(SWITCH_VCMI - TRACK_END, source_y - hw, max(sources) + TRACK_END, source_y + hw).transformed(t)
+    return Switch(drain, t * db.Point(SWITCH_K1E, gate_track), t * db.Point(SWITCH_VCMI, source_y), vcmi)
+
+
+@dataclass
 class Network:
     """cfcs_network as drawn: the cell and its rows' tracks."""
 
     cell: db.Cell
     routed: Routed
+    plane: db.Box       # the TopMetal1 of the array's right dummy column, on VSS
 
 
 def write_network_gds(design: StageDesign, path: str) -> None:
@@ -116,34 +203,37 @@ def draw_network(layout: db.Layout, design: StageDesign) -> db.Cell:
 def draw_network_parts(layout: db.Layout, design: StageDesign, array: db.Cell | None = None) -> Network:
     circuit = [e for e in network_circuit(design) if isinstance(e, Mos)]
     check_mos(circuit, CELL)
+    tops = [e for e in circuit if e.role.startswith("s_top")]
+    switches = {n: e for n, name in BESIDE.items() for e in tops if e.name == name}
+    if len(switches) != len(BESIDE) or len(tops) != len(BESIDE):
+        raise ValueError(f"{CELL} layout: the top-plate switches are drawn as one NMOS each, and s_top is "
+                         f"{design.switch_kinds['s_top']}")
+    in_rows = [e for e in circuit if e not in tops]
     if array is None:
         array = draw_caparray(layout, design)
     top = layout.create_cell(CELL)
     dr = Drawer(layout, top)
-    net_map, _ = mirror_map(circuit, SEED)
-    rows = build_rows(dr, row_plan(circuit, ROWS, SEED, halves=False, cell=CELL))
+    net_map, _ = mirror_map(in_rows, SEED)
+    rows = build_rows(dr, row_plan(in_rows, ROWS, SEED, halves=False, cell=CELL))
     draw_rows(dr, rows)
 
-    # the array right of the rows
+    # the top-plate switches right of the rows, the array right of them
     edge = max(r.params["xr"] + TAP_EXT + (NW_IN if r.kind == "P" else 0) for r in rows)
+    x0 = edge + SWITCH_IN
+    reach = max(x0 + switch_pcell(dr, e)[3] + TAP_EXT for e in switches.values())
     ab = array.bbox()
-    dx = edge + ARRAY_GAP - ab.left
+    dx = reach + ARRAY_GAP - ab.left
     right = ab.right + dx
 
-    # edge nets and summing nodes out of the rows
-    gap_x = edge + ARRAY_GAP // 2
+    # edge nets out of the top row, K1E out of its driver's highest row to its run
     for n in EDGE:
         rows[-1].stubs.append((n, right - TRACK_END, None))
-    summing = {}
-    for c, row in enumerate(rows):
-        for n in ("TOPP", "TOPN"):
-            if any(s[0] == n for s in row.stubs):
-                row.stubs.append((n, gap_x, None))
-                summing[n] = c
+    k1e_row = max(c for c, row in enumerate(rows) if any(st[0] == "K1E" and st[2] is not None for st in row.stubs))
+    rows[k1e_row].stubs.append(("K1E", x0 + SWITCH_K1E, None))
     widths = dict(WIDE)
     routed = lay_rows(dr, rows, net_map, widths)
 
-    # array height: every bus inside its plate's spine, clear of the summing nodes' stacks
+    # array height: every bus inside its plate's spine
     buses = port_boxes(array, L.METAL3)
     plates = ("C1BP", "C2BP", "C1BN", "C2BN")
     lo, hi = [], []
@@ -152,12 +242,7 @@ def draw_network_parts(layout: db.Layout, design: StageDesign, array: db.Cell | 
         ys = [routed.track_y[(c, n)] for c in range(c1, c2 + 1) if (c, n) in routed.track_y]
         lo.append(min(ys) + PLATE_KEEP - buses[n].center().y)
         hi.append(max(ys) - PLATE_KEEP - buses[n].center().y)
-    taken = [routed.track_y[(c, n)] for n, c in summing.items()]
-    pad = max(pw for m, pw, _ in stack_pads(L.METAL3, L.TOPMETAL2) if m == L.METAL5)
-    keep = (PLATE_W + pad) // 2 + SPACE[L.METAL5]
     dy = max(lo)
-    while any(abs(buses[n].center().y + dy - t) < keep for n in plates for t in taken):
-        dy += 10
     if dy > min(hi):
         raise RuntimeError(f"{CELL} layout: no height of the array puts every bottom-plate bus inside its spine")
     at = db.Trans(dx, dy)
@@ -180,19 +265,43 @@ def draw_network_parts(layout: db.Layout, design: StageDesign, array: db.Cell | 
         draw_stack(top, sx, y, L.METAL4, L.METAL5, PLATE_W, PLATE_W)
         draw_stack(top, xb, y, L.METAL3, L.METAL5, 2000, bus.height())
 
-    # summing nodes
+    # top-plate switches level with their buses, the TOPP one upside down so that both face the K1E driver; each
+    # drain stack goes straight up to TopMetal2 and on to its bus, so that no other net runs beside a summing node
     tm2 = port_boxes(array, L.TOPMETAL2)
-    for n, c in summing.items():
-        y = routed.track_y[(c, n)]
-        if not stack_clear(top, gap_x, y, L.METAL3, L.TOPMETAL2):
-            raise RuntimeError(f"{CELL} layout: no room for the {n} stack in the gap at y = {y} nm")
-        draw_stack(top, gap_x, y, L.METAL3, L.TOPMETAL2)
+    ring_x = db.Region(array.begin_shapes_rec(layout.layer(*L.METAL1))).bbox().left + dx + 500
+    drawn = {}
+    half = SUMMING_W // 2
+    for n, e in switches.items():
         bus = tm2[n].moved(db.Vector(dx, dy))
-        half = bus.height() // 2
-        dr.box(L.TOPMETAL2, gap_x - 1000, min(y - 1000, bus.bottom), gap_x + 1000, max(y + 1000, bus.top))
-        dr.box(L.TOPMETAL2, gap_x - 1000, bus.center().y - half, bus.left + half, bus.center().y + half)
-        dr.box(L.TOPMETAL2, bus.right - half, bus.bottom, right, bus.top)
-        label(top, L.TOPMETAL2, n, db.Box(right - 2000, bus.bottom, right, bus.top))
+        flip = n == "TOPP"
+        y0 = bus.center().y + (SWITCH_DRAIN if flip else -SWITCH_DRAIN)
+        sw = drawn[n] = draw_switch(dr, e, x0, y0, flip, ring_x)
+        draw_stack(top, sw.drain.x, sw.drain.y, L.METAL2, L.TOPMETAL2)
+        dr.box(L.TOPMETAL2, sw.drain.x - half, sw.drain.y - half, bus.left + half, sw.drain.y + half)
+
+    # K1E and VCMI runs between the switches
+    k1e_y = routed.track_y[(k1e_row, "K1E")]
+    lo_sw, hi_sw = drawn["TOPN"], drawn["TOPP"]
+    if not lo_sw.gate.y < k1e_y < hi_sw.gate.y:
+        raise RuntimeError(f"{CELL} layout: the K1E track ({k1e_y} nm) is not between the top-plate switches")
+    for a, b in ((lo_sw.gate, hi_sw.gate), (lo_sw.source, hi_sw.source)):
+        hw = TRACK_W // 2
+        dr.box(L.METAL4, a.x - hw, a.y - hw, b.x + hw, b.y + hw)
+        for y in (a.y, b.y):
+            dr.box(L.VIA3, a.x - V // 2, y - V // 2, a.x + V // 2, y + V // 2)
+    x = lo_sw.gate.x
+    dr.box(L.VIA3, x - V // 2, k1e_y - V // 2, x + V // 2, k1e_y + V // 2)
+
+    # summing nodes straight out from their buses to the right edge
+    for n in ("TOPP", "TOPN"):
+        bus = tm2[n].moved(db.Vector(dx, dy))
+        yc = bus.center().y
+        dr.box(L.TOPMETAL2, bus.right - half, yc - half, right, yc + half)
+        label(top, L.TOPMETAL2, n, db.Box(right - 2000, yc - half, right, yc + half))
+
+    # the right dummy column's TopMetal1, the array's outermost on VSS
+    plane = max((sh.bbox() for sh in array.shapes(layout.layer(*L.TOPMETAL1)).each()),
+                key=lambda b: (b.right, b.height())).moved(db.Vector(dx, dy))
 
     # array's guard ring to VSS
     ring = port_boxes(array, L.METAL1)["VSS"].moved(db.Vector(dx, dy))
@@ -204,7 +313,11 @@ def draw_network_parts(layout: db.Layout, design: StageDesign, array: db.Cell | 
 
     # port labels
     for port in PORTS:
-        if port in summing:
+        if port in BESIDE:
+            continue
+        if port == "VCMI":
+            box = lo_sw.vcmi
+            label(top, L.METAL3, port, db.Box(box.left, box.bottom, box.left + 1000, box.top))
             continue
         if port in EDGE:
             box = [b for b in routed.tracks(port) if b.right >= right][0]
@@ -217,4 +330,4 @@ def draw_network_parts(layout: db.Layout, design: StageDesign, array: db.Cell | 
         label(top, L.METAL3, port, db.Box(box.left, box.bottom, min(box.right, box.left + 1000), box.top))
 
     top.shapes(layout.layer(*L.PR_BOUNDARY)).insert(top.bbox())
-    return Network(top, routed)
+    return Network(top, routed, plane)

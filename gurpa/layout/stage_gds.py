@@ -6,17 +6,20 @@ import klayout.db as db
 
 from gurpa import layers as L
 from gurpa.circuits import opamp as OPAMP
+from gurpa.circuits.caparray import column_side
 from gurpa.circuits.network import STAGE, STAGE_PORTS, stage_circuit
 from gurpa.design import StageDesign
 from gurpa.layout import write_gds
 from gurpa.layout.caparray_gds import draw_caparray
 from gurpa.layout.network_gds import (SPACE, box_clear, draw_network_parts, draw_stack, label, port_boxes,
-                                      stack_clear)
+                                      stack_clear, stack_pads)
 from gurpa.layout.opamp_gds import draw_opamp_routed
 
 GAP = 5000            # network to opamp
 STRAP = 3000          # the supply straps on TopMetal2
 SUMMING_W = 2000      # the summing nodes on TopMetal2
+SHIELD = 1000         # their TopMetal1 plane beyond their edges
+SHIELD_OUT = 5000     # and beyond the risers' outer edges, over the spines beside them
 WIRE_W = 1000         # outputs and PHI1 down the gap on Metal4
 WIRE_PITCH = 1500
 LAND = 1500           # an output's stack along its opamp track
@@ -68,29 +71,74 @@ def draw_stage(layout: db.Layout, design: StageDesign) -> db.Cell:
     circuit = {e.name: e for e in stage_circuit(design)}
     on = dict(zip(OPAMP.PORTS, circuit["XOP"].nets))
 
-    # summing nodes, TOPN from below and TOPP from above
+    # summing nodes: two lanes over the opamp on a VSS plane of TopMetal1, TOPN's lowest where the plane keeps its
+    # space to the opamp's TopMetal1 and TOPP's one pitch above it, both under the outputs' wires in the gap; each
+    # lane ends in a riser to a stack on its input track, at mirrored places about the opamp's axis, TOPP's on VINN
+    # left of it and TOPN's on VINP right of it
     vinp = [p for p in OPAMP.PORTS if on[p] == "TOPN"][0]
     vinn = [p for p in OPAMP.PORTS if on[p] == "TOPP"][0]
     ta, tb = tracks(vinp)[0], tracks(vinn)[0]
     half = SUMMING_W // 2
     apart = SUMMING_W + SPACE[L.TOPMETAL2]
-    pairs = [(max(xa, xb), xa, xb) for xa in _spots(top, ta, L.TOPMETAL2) for xb in _spots(top, tb, L.TOPMETAL2)
-             if abs(xa - xb) >= apart]
-    if not pairs:
-        raise RuntimeError(f"{STAGE} layout: no room for the input stacks on {vinp} and {vinn}")
-    _, xa, xb = min(pairs)
     ya, yb = ta.center().y, tb.center().y
-    draw_stack(top, xa, ya, L.METAL3, L.TOPMETAL2)
-    draw_stack(top, xb, yb, L.METAL3, L.TOPMETAL2)
+    reach = min(ox - max(ta.left, tb.left), min(ta.right, tb.right) - ox) - 250
+    clear = [d for d in range(apart // 2, reach + 1, STEP)
+             if stack_clear(top, ox + d, ya, L.METAL3, L.TOPMETAL2)
+             and stack_clear(top, ox - d, yb, L.METAL3, L.TOPMETAL2)]
+    if not clear:
+        raise RuntimeError(f"{STAGE} layout: no mirrored places for the input stacks on {vinp} and {vinn}")
+    # the middle of the nearest run of clear places, so that both stacks keep the most room to the spines
+    run = [clear[0]]
+    for d in clear[1:]:
+        if d != run[-1] + STEP:
+            break
+        run.append(d)
+    d = run[len(run) // 2]
+    xa, xb = ox + d, ox - d
+
+    # the plane reaches back under TOPP's descent on the array's right dummy column, whose TopMetal1 is on VSS too
+    tm1 = layout.layer(*L.TOPMETAL1)
+    margin = min(SHIELD, (2 * d - SUMMING_W - SPACE[L.TOPMETAL1]) // 2)
+    pad = max(pw for m, pw, _ in stack_pads(L.METAL3, L.TOPMETAL2) if m == L.TOPMETAL1)
+    x1 = net.plane.center().x
+
+    def plane(low: int) -> list[db.Box]:
+        high = low + apart
+        boxes = [db.Box(x1, low - half - margin, xa + half + SHIELD_OUT, high + half + margin)]
+        for x, y, a, b in ((xa, ya, margin, SHIELD_OUT), (xb, yb, SHIELD_OUT, margin)):
+            boxes.append(db.Box(x - half - a, high, x + half + b, y - pad // 2 - SPACE[L.TOPMETAL1]))
+        return boxes
+
+    def room(boxes: list[db.Box]) -> bool:
+        for box in boxes:
+            probe = box.enlarged(SPACE[L.TOPMETAL1], SPACE[L.TOPMETAL1])
+            near = db.Region(top.begin_shapes_rec_touching(tm1, probe)) - db.Region(net.plane)
+            if not (near & db.Region(probe)).is_empty():
+                return False
+        return True
+
     tm2 = port_boxes(network, L.TOPMETAL2)
-    low = min(ya, yb) - apart
-    high = max(ya, yb) + apart
-    for name, x, y, level in (("TOPN", xa, ya, low), ("TOPP", xb, yb, high)):
+    outputs = min(b.bottom for b in (min(tracks(n), key=lambda b: b.left) for n in ("VOUTP", "VOUTN")))
+    ceiling = outputs - SPACE[L.TOPMETAL2] - half - apart
+    low = tm2["TOPN"].top + SPACE[L.TOPMETAL2] + half
+    while low <= ceiling and not room(plane(low)):
+        low += STEP
+    if low > ceiling:
+        raise RuntimeError(f"{STAGE} layout: no room for the summing nodes' lanes under the outputs' wires")
+    lane = {"TOPN": low, "TOPP": low + apart}
+    top.shapes(tm1).insert(db.Region(plane(low)).merged())
+
+    # TOPP down the dummy column, TOPN up the gap: the array's last column, beside the dummy one, is of side P
+    if column_side(design.caparray, design.caparray.cols - 1) != "P":
+        raise RuntimeError(f"{STAGE} layout: the array's last column is not of side P")
+    for name, x, y, xv in (("TOPN", xa, ya, gap), ("TOPP", xb, yb, x1)):
         port = tm2[name]
-        _box(top, L.TOPMETAL2, port.left, port.bottom, gap + half, port.top)
-        _box(top, L.TOPMETAL2, gap - half, port.center().y, gap + half, level)
-        _box(top, L.TOPMETAL2, gap - half, level - half, x + half, level + half)
-        _box(top, L.TOPMETAL2, x - half, level, x + half, y)
+        ye, yl = port.center().y, lane[name]
+        _box(top, L.TOPMETAL2, min(port.left, xv - half), ye - half, max(port.left, xv + half), ye + half)
+        _box(top, L.TOPMETAL2, xv - half, min(ye, yl) - half, xv + half, max(ye, yl) + half)
+        _box(top, L.TOPMETAL2, xv - half, yl - half, x + half, yl + half)
+        _box(top, L.TOPMETAL2, x - half, yl, x + half, y)
+        draw_stack(top, x, y, L.METAL3, L.TOPMETAL2)
 
     # outputs and PHI1 down the gap
     for k, name in enumerate(("VOUTP", "VOUTN", "PHI1")):

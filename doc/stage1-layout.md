@@ -9,8 +9,8 @@ the opamp, and cfcs_stage1.gds holds all four.
 
 | cell | size (um) | area (um2) |
 |---|---|---|
-| cfcs_network | 158.88 x 107.89 | 17,142 |
-| cfcs_stage1 | 272.25 x 108.21 | 29,460 |
+| cfcs_network | 165.01 x 106.09 | 17,506 |
+| cfcs_stage1 | 278.38 x 106.66 | 29,692 |
 
 ## cfcs_network
 
@@ -27,7 +27,7 @@ plate switch left of the axis and its N-side twin right of it, and each plate's 
 | row | kind | devices | width (um) |
 |---|---|---|---|
 | feedback_n | N | s_fb NMOS | 60.42 |
-| reference_n | N | s_refn, s_in NMOS, the TOPN top-plate switch | 58.51 |
+| reference_n | N | s_refn, s_in NMOS | 53.58 |
 | feedback_1p | P | s_fb PMOS of C1P and C1N | 63.46 |
 | feedback_2p | P | s_fb PMOS of C2P and C2N | 63.46 |
 | reference_1p | P | s_refp of C1P and C1N | 60.34 |
@@ -35,14 +35,15 @@ plate switch left of the axis and its N-side twin right of it, and each plate's 
 | input_p | P | s_in PMOS, the PHI1 and PHI1E drivers' PMOS | 38.12 |
 | gates_n | N | XNOR, NAND gates | 60.30 |
 | drivers_n | N | the PHI2 drivers | 59.72 |
-| control_n | N | the PHI1 and PHI1E drivers, the TOPP top-plate switch | 23.75 |
+| control_n | N | the PHI1 and PHI1E drivers | 18.82 |
 | gates_p | P | XNOR, NAND gates | 59.05 |
 | drivers_p | P | the reference drivers | 45.24 |
 | control_p | P | the feedback drivers | 35.58 |
 
-The widths are device extents with the end dummies, for the design of this commit. The switch rows come first,
-because the array's bottom-plate buses lie at the bottom of the array; the PHI1 plate switches, which have a whole
-phase to settle, are the furthest of them. A PMOS row with an NMOS row above it needs no extra gap: the NWell
+The widths are device extents with the end dummies, for the design of this commit. The two top-plate switches are
+not in the table: they stand beside the array (BESIDE in gurpa/circuits/network.py), below. The switch rows come
+first, because the array's bottom-plate buses lie at the bottom of the array; the PHI1 plate switches, which have a
+whole phase to settle, are the furthest of them. A PMOS row with an NMOS row above it needs no extra gap: the NWell
 ends 0.3 um below the NMOS row's tap, which lies outside its ThickGateOx.
 
 The nets that carry the array's charge are wider than the 0.3 um tracks: the bottom plates and the references
@@ -50,16 +51,37 @@ The nets that carry the array's charge are wider than the 0.3 um tracks: the bot
 
 ### Array and its wiring
 
-The array stands 3 um right of the rows' wells. Its height is the lowest at which each bottom-plate bus (Metal3,
-at the array's lower left) lies inside its plate's spine, and each plate joins its bus on a 1 um Metal5 strap from
-the spine to the bus's left end, with via arrays at both ends. The buses then lie 5 to 10 um above the cell's
-bottom, and a PHI2 switch is at most 40 um of spine from its bus (reference_2p); the spines go on to the s_in
-PMOS in input_p, 50 um up.
+The array stands right of the top-plate switches, 1.5 um from their taps. Its height is the lowest at which each
+bottom-plate bus (Metal3, at the array's lower left) lies inside its plate's spine, and each plate joins its bus on
+a 1 um Metal5 strap from the spine to the bus's left end, with via arrays at both ends. The buses then lie 5 to 10
+um above the cell's bottom, and a PHI2 switch is at most 40 um of spine from its bus (reference_2p); the spines go
+on to the s_in PMOS in input_p, 50 um up.
 
-The top-plate switches sit near their buses: the TOPN switch in reference_n, level with the TOPN bus under the
-array, and the TOPP switch in control_n, 13 um under the TOPP bus. Each summing node's track runs into the gap
-between rows and array, rises there on a Metal3-TopMetal2 stack and reaches the array's TopMetal2 bus on a 2 um
-TopMetal2 wire. The buses go on to the cell's right edge on TopMetal2, where TOPP and TOPN are labelled.
+### Top-plate switches and summing nodes
+
+A summing node must meet no net that switches between the sampling instant (PHI1E falling) and the read: what
+such a net couples into it is charge that the stage amplifies. In the rows it could not avoid them. TOPN ran on a
+Metal3 track of reference_n's channel beside KR1H and under a dozen Metal4 spines, and KR1H, which rises 3.3 V in
+PHI2 when d = 1 and s = 0, put about 10 fC into it: the extracted stage read +9.4 mV on p098_s0 against a row
+limit of 0.5 mV.
+
+So the two top-plate switches stand outside the rows, in a column between the rows' wells and the array, each
+level with its bus: TOPN's with the TOPN bus under the array, TOPP's with the TOPP bus over it. Each is one PCell
+with its own gate bar, a tap strip tied to the array's guard ring on Metal1, and ThickGateOx as the rows draw it.
+The gate and the sources leave towards the rows, the gate on a K1E track and the sources on a VCMI track; the
+drains leave the other way, on a Metal2 bar under the device and one stack from Metal2 to TopMetal2, and a 2 um
+TopMetal2 wire takes them over the guard ring and the left dummy column to the bus's left end. A summing node
+therefore has no Metal3 or Metal4 but that stack's pads, and no net but VSS comes within 2 um of it outside the
+array.
+
+The TOPP switch is the TOPN one turned upside down, so that both face control_n, where K1E's driver is, and K1E
+reaches each gate without passing its drains. K1E, the one switching net left beside a summing node, then couples
+into TOPP and TOPN alike: 0.454 fF each. K1E leaves its driver's row on a track out to a Metal4 run between the
+two switches, and VCMI, which has no device left in the rows, runs beside it on Metal4 and is labelled on the TOPN
+switch's track.
+
+Both summing nodes leave the network straight from their buses' right ends, on TopMetal2 at the right edge, where
+they are labelled.
 
 VDD, VSS, VOUTP, VOUTN and PHI1 take tracks on the top row's channel, above the array, out to the right edge,
 where they are labelled on Metal3. The array's guard ring joins the VSS track by a Metal1 tie and two
@@ -72,34 +94,92 @@ network's VDD track. The stage draws only wires and labels of its own. A via sta
 goes where its pads keep their space to every shape already there, so the opamp is reached at points clear of its
 Metal4 spines and of Metal5, and the opamp's GDS is the one that cfcs_opamp.gds holds.
 
-- Summing nodes: a Metal3-TopMetal2 stack on each input track, the pair nearest the gap whose pads keep the
-  TopMetal2 space, and a 2 um TopMetal2 wire from each of the network's ports: TOPN into VINP from below,
-  TOPP into VINN from above.
+- Summing nodes: two 2 um TopMetal2 lanes across the gap and over the opamp, TOPN's below TOPP's, both below the
+  outputs' Metal4 in the gap. TOPP comes down from its port over the array's right dummy column, whose TopMetal1
+  is a VSS plate; TOPN comes up the gap, because the column beside the dummy one is of side P and its bottom-plate
+  wires would couple into TOPN. Each lane ends in a riser to a stack on its input track, TOPP's on VINN and
+  TOPN's on VINP, at mirrored places about the opamp's axis (3.3 um either side, the middle of the nearest places
+  that keep the stacks' space to the opamp's spines).
+- Under the lanes and risers lies a VSS plane of TopMetal1, from the dummy column's plate to 1 um beyond the lanes
+  and 5 um beyond the risers' outer sides, where it covers the PHI1 and PHI1B spines; it stops the TopMetal1 space
+  short of each stack's pad, so a riser's last 2.6 um and its stack are bare. TOPN's lane sits as low as the plane
+  can keep its space to the opamp's MIM plates.
 - Outputs and PHI1: Metal3 from the network's port into the gap, 1 um of Metal4 down the gap and Metal5 onto the
   opamp's track nearest the gap (the sink row's output tracks, with three cuts at each level; PHI1 on its pcas
   track). A Metal5 riser joins each sense track to its output's track, so the opamp senses its outputs where it
   drives them.
 - Supplies: two 3 um TopMetal2 straps over both cells, VDD along the VDD tracks at the top and VSS along the
   bottom. Stacks tie the VDD strap to both cells' VDD tracks every 10 um where there is room, and the VSS strap to
-  the network's bottom VSS track; two TopMetal2 risers take the VSS strap up to the opamp's lowest VSS track.
+  the network's bottom VSS track; two TopMetal2 risers, right of the summing nodes' lanes, take the VSS strap up
+  to the opamp's lowest VSS track.
 - Ports: VDD and VSS on the straps; the others on copies of the network's and the opamp's Metal3 pins.
 
 ## Checks and figures
 
 signoff drc, lvs and pex pass on all four cells (`signoff run signoff/cfcs_stage1.toml --only drc,lvs,pex`), and
-so does `make check-antenna`. tests/test_layout_network.py holds the ports, the boxes, the plates' sides, the grid
-and a second build byte for byte.
+so do `make check-layout` and `make check-antenna`. tests/test_layout_network.py holds the ports, the boxes, the
+plates' sides, the grid and a second build byte for byte, and what the summing nodes' wiring guarantees: no net but
+VSS within 2 um of them beside the array, the TOPP switch the mirror image of the TOPN one, and every lane on the
+VSS plane but the risers' last 2.6 um.
 
 The extracted wiring capacitance of the summing nodes (pex, Magic, wires only), fF:
 
 | net | cfcs_caparray | cfcs_network | cfcs_stage1 | cfcs_opamp's input alone |
 |---|---|---|---|---|
-| TOPP | 70.4 | 82.2 | 103.1 | 12.9 (VINN) |
-| TOPN | 61.3 | 76.6 | 97.8 | 11.6 (VINP) |
+| TOPP | 70.4 | 75.7 | 105.2 | 12.9 (VINN) |
+| TOPN | 61.3 | 66.6 | 92.5 | 11.6 (VINP) |
 
-The stage's own wires add about 8 fF to TOPP and 10 fF to TOPN; the network's switches and TopMetal2 add 12 and
-15 fF to the array's. The array's own buses make most of the difference between the two sides (TOPP's bus runs over
-the top dummy row, TOPN's over the bottom one).
+The network now adds only its switches' wiring to the array's; the stage adds the lanes and the plane, about
+30 fF on TOPP and 26 fF on TOPN, most of it to VSS.
+
+Couplings of the summing nodes in the extracted cfcs_stage1, fF, with the switches in the rows (before) and beside
+the array (after):
+
+| net | TOPP before | TOPN before | TOPP after | TOPN after |
+|---|---|---|---|---|
+| KR1H | 0 | 3.060 | 0 | 0 |
+| K1E | 0.621 | 0.538 | 0.454 | 0.454 |
+| K1 | 0.003 | 0.153 | 0 | 0 |
+| other control and logic nets, each at most | 0.088 | 0.072 | 0 | 0 |
+| PHI1 | 0.009 | 0.032 | 0.003 | 0.044 |
+| C1BP | 12.773 | 1.585 | 12.794 | 1.182 |
+| C2BP | 12.773 | 1.203 | 12.802 | 1.161 |
+| C1BN | 1.009 | 13.668 | 1.009 | 13.348 |
+| C2BN | 1.009 | 13.459 | 1.009 | 13.342 |
+| VOUTP | 0.117 | 0.141 | 0.116 | 0.045 |
+| VOUTN | 0.367 | 0.277 | 0.086 | 0.048 |
+| VCMI | 3.452 | 1.202 | 0.997 | 0.997 |
+| opamp's A1 | 0.316 | 2.324 | 0.181 | 2.392 |
+| opamp's A2 | 4.619 | 0.377 | 4.638 | 0.392 |
+| opamp's TAIL | 1.573 | 1.990 | 1.591 | 1.897 |
+| opamp's PHI1B | 0.058 | 0.056 | 0.050 | 0.082 |
+
+What is left is not the stage's wiring:
+
+- Of PHI1's 0.044 fF on TOPN, 0.032 fF is the opamp's own (VINP to PHI1 in cfcs_opamp alone, against 0.003 on
+  VINN).
+- A summing node to the other side's bottom plates: the array alone holds 1.009 fF (TOPP to C1BN and C2BN) and
+  1.104 and 1.111 fF (TOPN to C1BP and C2BP), from its interleaved columns; the network adds 0.078 and 0.050 fF
+  to TOPN, about 0.02 fF of it from TOPN's exit past the last column and 0.01 fF from its switch.
+- TOPP to A2 against TOPN to A1, 4.64 against 2.39 fF: cfcs_opamp alone has 4.47 against 2.27, from VINN's track
+  running beside A2's. The stage adds 0.17 and 0.12 fF, and 0.04 (TOPP to A1) and 0.07 fF (TOPN to A2).
+
+The settle bench on the extracted stage, short form, at tt (`signoff sim signoff/cfcs_stage1.toml settle --corner
+tt`), error against the ideal residue:
+
+| conversion | before (uV) | after (uV) | after (%) |
+|---|---|---|---|
+| p098_s0_opposite | +9405 | -11 | 0.0006 |
+| n098_s1_opposite | +113 | +295 | 0.0148 |
+| n002_s0_opposite | -193 | -81 | 0.0040 |
+| p002_s1_opposite | -79 | +199 | 0.0099 |
+| p005_s0_opposite | -204 | -113 | 0.0056 |
+
+The worst is now 0.0148 %, inside the settle row's 0.025 %. Fitted as an offset and a gain error, the four
+conversions that KR1H did not spoil went from -87 uV and -1.1e-4 to +81 uV and -1.7e-4. Both moves are wiring
+that used to mask the rest: K1E's imbalance (0.083 fF, about 0.27 mV at the output) pulled the offset down, and the
+couplings of each summing node to the other side's output (0.37 and 0.14 fF, against 0.12 and 0.28 fF to its own)
+added about 0.07 fF of negative feedback capacitance, which is 7e-5 of gain.
 
 The opamp's outputs inside the opamp run on its 0.3 um Metal4 spines with single vias, and single vias join its
 tracks; the stage reaches them on the sink row, where both output devices meet. signoff's pex extracts no wire

@@ -106,3 +106,74 @@ The settle row reads the residue at 38.0 ns, 18.0 ns after PHI2 rises, where the
 The settle bench finds both edges in each run's own waveforms and fails unless the read instant is the next
 stage's PHI1E fall and PHI2's rise plus 18.0 ns within 1 ps (tests/test_settle.py, which also shifts each edge
 by 0.5 ns and sees the bench fail).
+
+## Benches
+
+Three benches drive the extracted cfcs_stage1 from its ports: settle and settle_offset are command benches
+(`python3 -m gurpa.measure.settle settle` and `... offset`), because the offset runs need a copy of the netlist
+with a source in series with the input pair's gates; supply is the plain deck `benches/supply.sp`. All hold the
+levels of `specs/stage1.toml`, swing D, S and the clocks between 0 V and the corner's VDD with 100 ps edges, and
+run one ngspice thread each.
+
+### The next stage's load
+
+Each output drives C_next = 0.5 (C1 + C2) behind the next stage's bottom-plate switch, with the top-plate
+parasitic of the settle probe on the far plate and the next stage's PHI1E gate from there to VCMI. The switches
+are conductances that follow their clock over the edge, with the values of `gurpa.sizing.network.drawn_network`
+at the corner: r_bot is this stage's s_fb scaled by 1 / next_scale, and r_top the PHI1E gate at its sizing bound.
+During the next stage's PHI2 (this stage's PHI1) its bottom plates are held through 1 mohm at VCMO +/- p/2 and its
+top plates at VCMI, p being the predecessor: 0 V or the opposite of the coming residue. The load keeps that charge
+until it reconnects at PHI2.
+
+### settle
+
+| conversion | Vin / Vref | d | ideal residue, V |
+|---|---|---|---|
+| p098 | +0.98 | 1 | +0.96 |
+| n098 | -0.98 | 0 | -0.96 |
+| p002 | +0.02 | 1 | -0.96 |
+| n002 | -0.02 | 0 | +0.96 |
+| p005 | +0.05 | 0 | +1.10, a comparator error |
+
+The full form runs every conversion with s = 0 and 1 and both predecessors, 20 cases named like p098_s1_zero,
+in one continuous transient with the full-scale residues alternating in sign. CI runs the short form: p098_s0,
+n098_s1, p002_s1, n002_s0 and p005_s0, all from the opposite residue, which covers every (d, s) with both residue
+signs and the comparator error. `make characterise` runs the full form (GURPA_FORM=full).
+
+error_pct is 100 |v_out - v_ideal| / (G_before x 2 V) at the read instant, v_out = VOUTP - VOUTN and v_ideal
+= 2 Vin - (2d - 1) Vref, the worst case. pred_log2_ratio is |log2(settle_error_pct / error_pct)| with the
+prediction of `gurpa predict` for the corner. Every case is written to settle_cases.csv in the run folder, and the
+worst is named in the log.
+
+Numerics: reltol 1e-5 and a 200 ps maximum step. On the schematic stage the reads lie within 0.52 uV (tt) and
+1.78 uV (ss_hot) of the same run at a 5 ps step, and within 0.26 uV of reltol 3e-6 at 20 ps. A conversion reads
+the same within 0.35 uV after any other and as the first period from the operating point, so the transient needs
+no warm-up period.
+
+### settle_offset
+
+The same conversions with a source of +3 and -3 sigma(Vos) in series with the gate of every MOS whose gate is on
+TOPP. sigma(Vos) is the column sigma_vos_mv of build/predict/stage1.csv, 2.293 mV, so the source is +/-6.879 mV.
+`gurpa.measure.stage_netlist.add_gate_offset` makes the copy; in a flat extracted netlist the wiring pieces
+TOPP__* count as TOPP, and a netlist in which no such gate is found fails the bench. Each case has a held twin,
+PHI2 held 60 ns (the output moves by under 0.15 uV over the last 10 ns of the hold), and the nominal stage has its
+own twins. offset_dyn_pct is 100 (|v_read - v_held| + |v_held,nom - v_ideal|) / (G_before x 2 V), the worst over
+both offsets and the cases: the PHI2 recovery from the offset plus the nominal static error. The short form takes
+p098_s0 and p005_s0 from the opposite residue. The full form runs every conversion and s from the opposite residue
+and the nominal run from both predecessors, and fails if the nominal run is worse from the predecessor that the
+offset runs leave out by more than 2 uV.
+
+Before it reads a run, the bench finds the edges of PHI2 and of the next stage's PHI1E in the run's waveform file
+and checks the read instant against them. A run fails the bench when ngspice exits non-zero or prints an error,
+when a file is missing or holds a word where a number belongs, when the edges are not one per period, when a held
+output still moves by more than 2 uV over its last 10 ns, or when sigma_vos_mv is missing.
+
+Every netlist that the bench simulates has its parallel MOS instances merged first (`merge_parallel`): instances
+of one subcircuit with the same nets, model and parameters become one instance whose m is their sum. On the
+extracted cfcs_opamp this turns 404 instances into 87, and the ac bench reads the same to every printed digit.
+
+### supply
+
+Three conversions (Vin +0.98, -0.98, +0.98 Vref with d = 1, 0, 1 and s = 0, 1, 0) with the next stage's network
+at its tt values; idd_ma is the average current from the VDD source over the last two periods, the 10 uA into
+IBIAS included. The row holds at tt.
