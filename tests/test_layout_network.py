@@ -127,7 +127,8 @@ def test_on_grid(out, cell):
 
 
 def test_row_plan(design):
-    circuit = [e for e in network_circuit(design) if isinstance(e, Mos) and e.name not in BESIDE.values()]
+    beside = {name for pair in BESIDE.values() for name in pair}
+    circuit = [e for e in network_circuit(design) if isinstance(e, Mos) and e.name not in beside]
     plan = row_plan(circuit, ROWS, SEED, halves=False, cell=CELL)
 
     # every element but the top-plate switches once, whole: the switches are not split into halves
@@ -164,14 +165,15 @@ def label_point(top, lp: tuple, name: str) -> db.Point:
 
 
 def test_summing_nodes_alone_beside_the_array(out):
-    # outside the array, a summing node has no Metal3 or Metal4 but its switch's drain stack, and no net but VSS
-    # comes within 2 um of its Metal2 to TopMetal2
+    # outside the array, a summing node has no Metal3 or Metal4 but its gate's drain stack, and no net but the
+    # supplies comes within 2 um of its Metal2 to TopMetal2
     ly, top = load(str(out / f"{CELL}.gds"))
     nets = Nets(ly, top)
     lib = db.Layout()
     lib.read(str(out / f"{CELL}.gds"))
     array = db.Region([inst.bbox() for inst in lib.cell(CELL).each_inst() if inst.cell.name == ARRAY.CELL])
     vss = net_shapes(nets, "Metal1", label_point(top, L.METAL1, "VSS"))
+    vdd = net_shapes(nets, "Metal3", label_point(top, L.METAL3, "VDD"))
     summing = {n: net_shapes(nets, "TopMetal2", label_point(top, L.TOPMETAL2, n)) for n in ("TOPP", "TOPN")}
     near = {name: region(ly, top, lp) for name, lp in METALS[1:]}
     for n, shapes in summing.items():
@@ -183,13 +185,13 @@ def test_summing_nodes_alone_beside_the_array(out):
             own += shapes[name] - array
         keep = own.sized(2000)
         for name, _ in METALS[1:]:
-            others = near[name] - shapes[name] - vss[name] - array
+            others = near[name] - shapes[name] - vss[name] - vdd[name] - array
             assert (others & keep).is_empty(), (n, name, (others & keep).bbox())
 
 
 def test_top_plate_switches_mirrored(out):
-    # the TOPP switch is the TOPN one turned upside down, so that their own gate's wiring couples alike into both
-    # summing nodes
+    # the TOPP gate is the TOPN one turned upside down, both devices, their wells and their runs from the rows'
+    # wells on, so that their own gates' wiring couples alike into both summing nodes
     ly, top = load(str(out / f"{CELL}.gds"))
     nets = Nets(ly, top)
     stacks = {n: net_shapes(nets, "TopMetal2", label_point(top, L.TOPMETAL2, n))["Metal3"].bbox().center()
@@ -197,10 +199,19 @@ def test_top_plate_switches_mirrored(out):
     axis = (stacks["TOPP"].y + stacks["TOPN"].y) // 2
     x = stacks["TOPN"].x
     assert stacks["TOPP"].x == x
-    for name, lp in METALS[:4] + (("GatPoly", L.GATPOLY), ("Activ", L.ACTIV)):
+    rows = (region(ly, top, L.NWELL) + region(ly, top, L.ACTIV)).merged()
+    left = max(p.bbox().right for p in rows.each() if p.bbox().left < 0) + 1
+    assert left < x - 8000
+    lib = db.Layout()
+    lib.read(str(out / f"{CELL}.gds"))
+    beside = sorted(inst.cell.name.split("$")[0] for inst in lib.cell(CELL).each_inst()
+                    if inst.cell.name.startswith(("nmosHV", "pmosHV")) and inst.bbox().left > left)
+    assert beside == ["nmosHV", "nmosHV", "pmosHV", "pmosHV"], beside
+    for name, lp in METALS[:4] + (("GatPoly", L.GATPOLY), ("Activ", L.ACTIV), ("NWell", L.NWELL),
+                                  ("ThickGateOx", TGO)):
         shapes = region(ly, top, lp)
-        lower = shapes & db.Region(db.Box(x - 4400, stacks["TOPN"].y - 3000, x + 4000, stacks["TOPN"].y + 7000))
-        upper = shapes & db.Region(db.Box(x - 4400, stacks["TOPP"].y - 7000, x + 4000, stacks["TOPP"].y + 3000))
+        lower = shapes & db.Region(db.Box(left, stacks["TOPN"].y - 3000, x + 4000, stacks["TOPN"].y + 7000))
+        upper = shapes & db.Region(db.Box(left, stacks["TOPP"].y - 7000, x + 4000, stacks["TOPP"].y + 3000))
         assert not lower.is_empty(), name
         assert (lower.transformed(db.Trans(db.Trans.M0, 0, 2 * axis)) ^ upper).is_empty(), name
 

@@ -219,7 +219,8 @@ def test_a_run_without_its_held_twin_fails(spec):
 # inputs that must fail
 
 @pytest.mark.parametrize("mode, reason", [("crash", "ngspice exited 1"), ("missing", "cannot read the waveform"),
-                                          ("garbled", "not a number")])
+                                          ("garbled", "not a number"),
+                                          ("unsolved", "operating point was not found")])
 def test_failed_run_fails(monkeypatch, capsys, tmp_path, mode, reason):
     fake_ngspice(monkeypatch, tmp_path, mode=mode)
     signoff_env(monkeypatch, tmp_path / "run", CASES / "ideal_stage.spice")
@@ -250,6 +251,14 @@ def test_corner_other_than_the_spec_fails(monkeypatch, capsys, tmp_path):
     code, values, err = run_main(capsys)
     assert code == 1 and values == {}
     assert "SIGNOFF_VDD" in err
+
+
+def test_a_singular_matrix_that_gmin_stepping_gets_past_passes(monkeypatch, capsys, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, mode="singular", error_v=1e-4)
+    signoff_env(monkeypatch, tmp_path / "run", CASES / "ideal_stage.spice")
+    code, values, err = run_main(capsys)
+    assert code == 0, err
+    assert values["error_pct"] == pytest.approx(100 * 1e-4 / 2.0, rel=1e-5)
 
 
 # gate rewrite

@@ -187,8 +187,9 @@ ROWS = (
     ("drivers_p", "P", ("drv_ref_*",)),
     ("control_p", "P", ("drv_fb_*",)),
 )
-# the top-plate switches stand outside the rows, between them and the array, each level with its summing node's bus
-BESIDE = {"TOPP": "STOPP_N", "TOPN": "STOPN_N"}
+# the top-plate gates stand outside the rows, between them and the array, each level with its summing node's bus:
+# (NMOS, PMOS) of each
+BESIDE = {"TOPP": ("STOPP_N", "STOPP_P"), "TOPN": ("STOPN_N", "STOPN_P")}
 # mirror seeds: the P and N side of the array and its switches
 SEED = (("VSP", "VSN"), ("TOPP", "TOPN"), ("VOUTP", "VOUTN"), ("C1BP", "C1BN"), ("C2BP", "C2BN"))
 # track and spine widths (nm) of the nets that carry the array's charge, the outputs widest

@@ -24,14 +24,17 @@ PLATE_KEEP = 300      # a bus's Metal5 inside its spine's span
 RING_TIE = 2000       # Metal1 tie from the array's guard ring up to the VSS track
 SUMMING_W = 2000      # summing nodes on TopMetal2
 
-# the top-plate switches beside the array, in the frame of one switch: x from its gate via's side, y from its
-# Activ's bottom, the drains below and the gate and sources above
-SWITCH_IN = 2200      # rows' wells to the switch's frame, room for the K1E and VCMI runs
-SWITCH_VCMI = -1800   # the VCMI run on Metal4
-SWITCH_K1E = -1000    # the K1E run on Metal4
+# the top-plate gates beside the array, in the frame of the NMOS: x from its gate via's side, y from its Activ's
+# bottom; the PMOS left of it and the runs left of the PMOS, the drains below and the gates and sources above
+SWITCH_IN = 400       # rows' wells to the outermost run
+RUNS = ("K1EB", "K1E", "VCMI", "VDD")   # the runs on Metal4, from the PMOS's well outwards
+RUN_IN = 500          # the PMOS's well to the first run
+RUN_PITCH = 600
+WELL_OUT = 300        # the PMOS's NWell beyond its ThickGateOx and its tap
+WELL_TAP = 400        # the PMOS's NWell to the NMOS's tap (NW.f 0.24)
 SWITCH_DRAIN = -600   # the drains' Metal2 bar and the stack up to TopMetal2
 SOURCE_TRACK = 900    # the VCMI track above the Activ's top
-GATE_TRACK = 1500     # the K1E track above the Activ's top
+GATE_TRACK = {"K1E": 1500, "K1EB": 2100}   # the gate tracks above the Activ's top
 # nets that the rows take out to the cell's right edge over the array, on the top row's channel
 EDGE = ("VDD", "VSS", "VOUTP", "VOUTN", "PHI1")
 
@@ -112,11 +115,10 @@ def port_boxes(cell: db.Cell, metal: tuple) -> dict[str, db.Box]:
 
 @dataclass
 class Switch:
-    """A top-plate switch as drawn: its drains' stack, the ends of its K1E and VCMI tracks, and its VCMI track."""
+    """A top-plate gate as drawn: its drains' stack, the end of each run at this gate, and its VCMI track."""
 
     drain: db.Point
-    gate: db.Point
-    source: db.Point
+    runs: dict
     vcmi: db.Box
 
 
@@ -128,14 +130,26 @@ def switch_pcell(dr: Drawer, e: Mos) -> tuple[db.Cell, int, list[int], int]:
     return cell, wf, strips, _up10(strips[-1] + GATE_DX + 200)
 
 
-def draw_switch(dr: Drawer, e: Mos, x0: int, y0: int, flip: bool, ring: int) -> Switch:
-    """One top-plate switch with its tap, its frame at (x0, y0), upside down when flip, the tap's Metal1 out to x
-    ring. The gate via is on the left and the tracks of its gate and sources leave to the left; the drains leave
-    downwards on their own stack."""
+def switch_frame(dr: Drawer, pmos: Mos) -> tuple[int, dict]:
+    """(x of the PMOS, x of each run) in the NMOS's frame."""
+    pmos_width = switch_pcell(dr, pmos)[3]
+    at = -TAP_EXT - WELL_TAP - WELL_OUT - TGO_SIDE - pmos_width
+    x = at - TGO_SIDE - WELL_OUT - RUN_IN
+    runs = {}
+    for net in RUNS:
+        runs[net] = x
+        x -= RUN_PITCH
+    return at, runs
+
+
+def draw_device(dr: Drawer, e: Mos, t: db.Trans, at: int, gate_track: int) -> tuple[list, list, int, int]:
+    """One device of a top-plate gate, at x in the gate's frame t, with its thick oxide and its gate bar, its
+    sources up to the VCMI track, its gate up to gate_track and its drains down to the drain bar. Returns (sources,
+    drains, gate x, width) in the frame."""
     cell, wf, strips, width = switch_pcell(dr, e)
     xg = strips[-1] + GATE_DX
-    t = db.Trans(db.Trans.M0 if flip else db.Trans.R0, x0, y0)
-    device = t * db.Trans(db.Trans.M90, width, 0)
+    local = t * db.Trans(at, 0)
+    device = local * db.Trans(db.Trans.M90, width, 0)
     dr.place(cell, device)
 
     # gate bar, as the rows draw it
@@ -156,31 +170,65 @@ def draw_switch(dr: Drawer, e: Mos, x0: int, y0: int, flip: bool, ring: int) -> 
         dr.box(L.METAL1, sx - PAD // 2, yv - PAD // 2, sx + PAD // 2, yv + PAD // 2, device)
         dr.box(L.VIA1, sx - V // 2, yv - V // 2, sx + V // 2, yv + V // 2, device)
         (sources if k % 2 == 0 else drains).append(width - sx)
-    source_y, gate_track = wf + SOURCE_TRACK, wf + GATE_TRACK
+    source_y = wf + SOURCE_TRACK
     for x in sources:
-        dr.box(L.METAL2, x - STUB // 2, wf - PAD, x + STUB // 2, source_y + 150, t)
-        dr.box(L.VIA2, x - V // 2, source_y - V // 2, x + V // 2, source_y + V // 2, t)
+        dr.box(L.METAL2, x - STUB // 2, wf - PAD, x + STUB // 2, source_y + 150, local)
+        dr.box(L.VIA2, x - V // 2, source_y - V // 2, x + V // 2, source_y + V // 2, local)
     gx = width - xg
-    dr.box(L.METAL2, gx - STUB // 2, gate_y - V // 2 - 50, gx + STUB // 2, gate_track + 150, t)
-    dr.box(L.VIA2, gx - V // 2, gate_track - V // 2, gx + V // 2, gate_track + V // 2, t)
+    dr.box(L.METAL2, gx - STUB // 2, gate_y - V // 2 - 50, gx + STUB // 2, gate_track + 150, local)
+    dr.box(L.VIA2, gx - V // 2, gate_track - V // 2, gx + V // 2, gate_track + V // 2, local)
     for x in drains:
-        dr.box(L.METAL2, x - STUB // 2, SWITCH_DRAIN - STUB // 2, x + STUB // 2, PAD // 2 + 150, t)
+        dr.box(L.METAL2, x - STUB // 2, SWITCH_DRAIN - STUB // 2, x + STUB // 2, PAD // 2 + 150, local)
+    dr.box(TGO, -TGO_SIDE, -TGO_PCELL, width + TGO_SIDE, wf + BAR_HI + TGO_TOP, local)
+    return [at + x for x in sources], [at + x for x in drains], at + gx, width
+
+
+def draw_switch(dr: Drawer, nmos: Mos, pmos: Mos, x0: int, y0: int, flip: bool, ring: int) -> Switch:
+    """One top-plate gate with its taps, the NMOS's frame at (x0, y0), upside down when flip, the NMOS's tap out to
+    x ring on Metal1. Both gate vias are on the left, the PMOS left of the NMOS and the runs left of both; the gates
+    and sources leave to the left on Metal3 tracks over the devices, and the drains leave downwards on one Metal2
+    bar under both."""
+    t = db.Trans(db.Trans.M0 if flip else db.Trans.R0, x0, y0)
+    wf = _nm(nmos.dev.w) // nmos.dev.nf
+    if _nm(pmos.dev.w) // pmos.dev.nf != wf:
+        raise ValueError(f"{CELL} layout: the top-plate gate's devices have fingers of different widths")
+    at, runs = switch_frame(dr, pmos)
+    gate_y = {net: wf + y for net, y in GATE_TRACK.items()}
+    n_sources, n_drains, n_gate, width = draw_device(dr, nmos, t, 0, gate_y[nmos.g])
+    p_sources, p_drains, p_gate, pmos_width = draw_device(dr, pmos, t, at, gate_y[pmos.g])
+
+    # drain bar under both, its stack over the NMOS's drains
+    drains = n_drains + p_drains
     dr.box(L.METAL2, min(drains) - STUB // 2, SWITCH_DRAIN - STUB // 2, max(drains) + STUB // 2,
            SWITCH_DRAIN + STUB // 2, t)
-    hw = TRACK_W // 2
-    dr.box(L.METAL3, SWITCH_VCMI - TRACK_END, source_y - hw, max(sources) + TRACK_END, source_y + hw, t)
-    dr.box(L.METAL3, SWITCH_K1E - TRACK_END, gate_track - hw, gx + TRACK_END, gate_track + hw, t)
 
-    # thick oxide and tap
-    dr.box(TGO, -TGO_SIDE, -TGO_PCELL, width + TGO_SIDE, wf + BAR_HI + TGO_TOP, t)
-    tap = dr.pcell("ptap1", {"w": _um(TAPW), "l": _um(width + 2 * TAP_EXT)})
+    # VCMI and gate tracks out to their runs
+    hw = TRACK_W // 2
+    source_y = wf + SOURCE_TRACK
+    vcmi = db.Box(runs["VCMI"] - TRACK_END, source_y - hw, max(n_sources + p_sources) + TRACK_END, source_y + hw)
+    dr.box(L.METAL3, vcmi.left, vcmi.bottom, vcmi.right, vcmi.top, t)
+    for net, gx in ((nmos.g, n_gate), (pmos.g, p_gate)):
+        dr.box(L.METAL3, runs[net] - TRACK_END, gate_y[net] - hw, gx + TRACK_END, gate_y[net] + hw, t)
+
+    # taps: the NMOS's out to the array's guard ring, the PMOS's in its own well out to the VDD run
     y = -(TGO_PCELL + TGO_GAP + TAPW)
+    tap = dr.pcell("ptap1", {"w": _um(TAPW), "l": _um(width + 2 * TAP_EXT)})
     dr.place(tap, t * db.Trans(db.Trans.R90, width + TAP_EXT, y))
     dr.box(L.METAL1, 0, y + 80, ring - x0, y + TAPW - 80, t)
+    x1, x2 = at - TGO_SIDE, at + pmos_width
+    tap = dr.pcell("ntap1", {"w": _um(TAPW), "l": _um(x2 - x1)})
+    dr.place(tap, t * db.Trans(db.Trans.R90, x2, y))
+    dr.box(L.METAL1, runs["VDD"] - 190, y + 80, x1 + 500, y + TAPW - 80, t)
+    vdd = t * db.Point(runs["VDD"], y + TAPW // 2)
+    draw_stack(dr.top, vdd.x, vdd.y, L.METAL1, L.METAL4)
+    dr.box(L.NWELL, x1 - WELL_OUT, y - WELL_OUT, at + pmos_width + TGO_SIDE + WELL_OUT,
+           wf + BAR_HI + TGO_TOP + WELL_OUT, t)
 
-    drain = t * db.Point((min(drains) + max(drains)) // 2, SWITCH_DRAIN)
-    vcmi = db.Box(SWITCH_VCMI - TRACK_END, source_y - hw, max(sources) + TRACK_END, source_y + hw).transformed(t)
-    return Switch(drain, t * db.Point(SWITCH_K1E, gate_track), t * db.Point(SWITCH_VCMI, source_y), vcmi)
+    ends = {net: t * db.Point(runs[net], gate_y[net]) for net in GATE_TRACK}
+    ends["VCMI"] = t * db.Point(runs["VCMI"], source_y)
+    ends["VDD"] = vdd
+    drain = t * db.Point((min(n_drains) + max(n_drains)) // 2, SWITCH_DRAIN)
+    return Switch(drain, ends, vcmi.transformed(t))
 
 
 @dataclass
@@ -203,12 +251,12 @@ def draw_network(layout: db.Layout, design: StageDesign) -> db.Cell:
 def draw_network_parts(layout: db.Layout, design: StageDesign, array: db.Cell | None = None) -> Network:
     circuit = [e for e in network_circuit(design) if isinstance(e, Mos)]
     check_mos(circuit, CELL)
-    tops = [e for e in circuit if e.role.startswith("s_top")]
-    switches = {n: e for n, name in BESIDE.items() for e in tops if e.name == name}
-    if len(switches) != len(BESIDE) or len(tops) != len(BESIDE):
-        raise ValueError(f"{CELL} layout: the top-plate switches are drawn as one NMOS each, and s_top is "
+    tops = {e.name: e for e in circuit if e.role.startswith("s_top")}
+    if sorted(tops) != sorted(name for pair in BESIDE.values() for name in pair):
+        raise ValueError(f"{CELL} layout: the top-plate switches are drawn as transmission gates, and s_top is "
                          f"{design.switch_kinds['s_top']}")
-    in_rows = [e for e in circuit if e not in tops]
+    switches = {n: tuple(tops[name] for name in pair) for n, pair in BESIDE.items()}
+    in_rows = [e for e in circuit if e.name not in tops]
     if array is None:
         array = draw_caparray(layout, design)
     top = layout.create_cell(CELL)
@@ -217,19 +265,27 @@ def draw_network_parts(layout: db.Layout, design: StageDesign, array: db.Cell | 
     rows = build_rows(dr, row_plan(in_rows, ROWS, SEED, halves=False, cell=CELL))
     draw_rows(dr, rows)
 
-    # the top-plate switches right of the rows, the array right of them
+    # the top-plate gates right of the rows, the array right of them
     edge = max(r.params["xr"] + TAP_EXT + (NW_IN if r.kind == "P" else 0) for r in rows)
-    x0 = edge + SWITCH_IN
-    reach = max(x0 + switch_pcell(dr, e)[3] + TAP_EXT for e in switches.values())
+    _, runs = switch_frame(dr, switches["TOPN"][1])
+    x0 = edge + SWITCH_IN - runs[RUNS[-1]]
+    reach = max(x0 + switch_pcell(dr, nmos)[3] + TAP_EXT for nmos, _ in switches.values())
     ab = array.bbox()
     dx = reach + ARRAY_GAP - ab.left
     right = ab.right + dx
 
-    # edge nets out of the top row, K1E out of its driver's highest row to its run
+    # edge nets out of the top row; K1E and K1EB out of their driver's highest row to their runs, VDD out of the
+    # PMOS row nearest K1E's
     for n in EDGE:
         rows[-1].stubs.append((n, right - TRACK_END, None))
-    k1e_row = max(c for c, row in enumerate(rows) if any(st[0] == "K1E" and st[2] is not None for st in row.stubs))
-    rows[k1e_row].stubs.append(("K1E", x0 + SWITCH_K1E, None))
+
+    def drawn_in(net: str) -> list[int]:
+        return [c for c, row in enumerate(rows) if any(st[0] == net and st[2] is not None for st in row.stubs)]
+
+    hooks = {n: max(drawn_in(n)) for n in GATE_TRACK}
+    hooks["VDD"] = min(drawn_in("VDD"), key=lambda c: (abs(c - hooks["K1E"]), c))
+    for n, c in hooks.items():
+        rows[c].stubs.append((n, x0 + runs[n], None))
     widths = dict(WIDE)
     routed = lay_rows(dr, rows, net_map, widths)
 
@@ -265,32 +321,35 @@ def draw_network_parts(layout: db.Layout, design: StageDesign, array: db.Cell | 
         draw_stack(top, sx, y, L.METAL4, L.METAL5, PLATE_W, PLATE_W)
         draw_stack(top, xb, y, L.METAL3, L.METAL5, 2000, bus.height())
 
-    # top-plate switches level with their buses, the TOPP one upside down so that both face the K1E driver; each
+    # top-plate gates level with their buses, the TOPP one upside down so that both face their drivers; each
     # drain stack goes straight up to TopMetal2 and on to its bus, so that no other net runs beside a summing node
     tm2 = port_boxes(array, L.TOPMETAL2)
     ring_x = db.Region(array.begin_shapes_rec(layout.layer(*L.METAL1))).bbox().left + dx + 500
     drawn = {}
     half = SUMMING_W // 2
-    for n, e in switches.items():
+    for n, (nmos, pmos) in switches.items():
         bus = tm2[n].moved(db.Vector(dx, dy))
         flip = n == "TOPP"
         y0 = bus.center().y + (SWITCH_DRAIN if flip else -SWITCH_DRAIN)
-        sw = drawn[n] = draw_switch(dr, e, x0, y0, flip, ring_x)
+        sw = drawn[n] = draw_switch(dr, nmos, pmos, x0, y0, flip, ring_x)
         draw_stack(top, sw.drain.x, sw.drain.y, L.METAL2, L.TOPMETAL2)
         dr.box(L.TOPMETAL2, sw.drain.x - half, sw.drain.y - half, bus.left + half, sw.drain.y + half)
 
-    # K1E and VCMI runs between the switches
-    k1e_y = routed.track_y[(k1e_row, "K1E")]
+    # runs between the gates, each joined to its track in the rows
     lo_sw, hi_sw = drawn["TOPN"], drawn["TOPP"]
-    if not lo_sw.gate.y < k1e_y < hi_sw.gate.y:
-        raise RuntimeError(f"{CELL} layout: the K1E track ({k1e_y} nm) is not between the top-plate switches")
-    for a, b in ((lo_sw.gate, hi_sw.gate), (lo_sw.source, hi_sw.source)):
-        hw = TRACK_W // 2
+    hw = TRACK_W // 2
+    for n in RUNS:
+        a, b = lo_sw.runs[n], hi_sw.runs[n]
         dr.box(L.METAL4, a.x - hw, a.y - hw, b.x + hw, b.y + hw)
+        if n == "VDD":
+            continue
         for y in (a.y, b.y):
             dr.box(L.VIA3, a.x - V // 2, y - V // 2, a.x + V // 2, y + V // 2)
-    x = lo_sw.gate.x
-    dr.box(L.VIA3, x - V // 2, k1e_y - V // 2, x + V // 2, k1e_y + V // 2)
+    for n, c in hooks.items():
+        y, x = routed.track_y[(c, n)], lo_sw.runs[n].x
+        if not lo_sw.runs[n].y < y < hi_sw.runs[n].y:
+            raise RuntimeError(f"{CELL} layout: the {n} track ({y} nm) is not between the top-plate gates")
+        dr.box(L.VIA3, x - V // 2, y - V // 2, x + V // 2, y + V // 2)
 
     # summing nodes straight out from their buses to the right edge
     for n in ("TOPP", "TOPN"):

@@ -40,8 +40,11 @@ HELD_SETTLED_S = 10e-9
 HELD_DRIFT_V = 2e-6
 CORNER_TOL = 1e-9
 
-_ERROR = re.compile(r"^\s*(error|fatal)\b|aborted|singular matrix|timestep too small|no such vector|"
+# a singular matrix that gmin or source stepping then gets past is only a warning; one that stops the analysis
+# comes with an error line
+_ERROR = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|no such vector|"
                     r"not available|can't find|could not find|unknown subckt|unable to find", re.I)
+_STOPPED = re.compile(r"stepping failed", re.I)
 
 
 @dataclass(frozen=True)
@@ -79,6 +82,8 @@ def run_ngspice(deck: Path) -> float:
     for line in text.splitlines():
         if _ERROR.search(line):
             raise PostError(f"{log_path}: ngspice reported: {line.strip()}")
+    if _STOPPED.search(text) and not re.search(r"stepping completed", text, re.I):
+        raise PostError(f"{log_path}: the operating point was not found")
     return usage.ru_utime + usage.ru_stime
 
 

@@ -19,6 +19,11 @@ def main() -> int:
     if mode == "crash":
         print("fake ngspice: simulated crash")
         return 1
+    if mode in ("singular", "unsolved"):
+        print("Warning: singular matrix:  check node xdut.net_1")
+        print("Note: Starting dynamic gmin stepping")
+        print("Note: Dynamic gmin stepping completed" if mode == "singular" else
+              "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed")
     deck = Path(sys.argv[-1]).read_text()
     stop = float(re.search(r"^tran\s+\S+\s+(\S+)", deck, re.M).group(1))
     wave, *vectors = re.search(r"^wrdata\s+(.*)$", deck, re.M).group(1).split()

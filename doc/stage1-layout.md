@@ -9,8 +9,8 @@ the opamp, and cfcs_stage1.gds holds all four.
 
 | cell | size (um) | area (um2) |
 |---|---|---|
-| cfcs_network | 165.01 x 106.09 | 17,506 |
-| cfcs_stage1 | 278.38 x 106.66 | 29,692 |
+| cfcs_network | 171.58 x 106.09 | 18,203 |
+| cfcs_stage1 | 284.95 x 106.66 | 30,393 |
 
 ## cfcs_network
 
@@ -40,8 +40,9 @@ plate switch left of the axis and its N-side twin right of it, and each plate's 
 | drivers_p | P | the reference drivers | 45.24 |
 | control_p | P | the feedback drivers | 35.58 |
 
-The widths are device extents with the end dummies, for the design of this commit. The two top-plate switches are
-not in the table: they stand beside the array (BESIDE in gurpa/circuits/network.py), below. The switch rows come
+The widths are device extents with the end dummies, for the design of this commit. The two top-plate gates, an
+NMOS and a PMOS each, are not in the table: they stand beside the array (BESIDE in gurpa/circuits/network.py),
+below. The switch rows come
 first, because the array's bottom-plate buses lie at the bottom of the array; the PHI1 plate switches, which have a
 whole phase to settle, are the furthest of them. A PMOS row with an NMOS row above it needs no extra gap: the NWell
 ends 0.3 um below the NMOS row's tap, which lies outside its ThickGateOx.
@@ -51,7 +52,7 @@ The nets that carry the array's charge are wider than the 0.3 um tracks: the bot
 
 ### Array and its wiring
 
-The array stands right of the top-plate switches, 1.5 um from their taps. Its height is the lowest at which each
+The array stands right of the top-plate gates, 1.5 um from their NMOS's taps. Its height is the lowest at which each
 bottom-plate bus (Metal3, at the array's lower left) lies inside its plate's spine, and each plate joins its bus on
 a 1 um Metal5 strap from the spine to the bus's left end, with via arrays at both ends. The buses then lie 5 to 10
 um above the cell's bottom, and a PHI2 switch is at most 40 um of spine from its bus (reference_2p); the spines go
@@ -66,19 +67,41 @@ PHI2 when d = 1 and s = 0, put about 10 fC into it: the extracted stage read +9.
 limit of 0.5 mV.
 
 So the two top-plate switches stand outside the rows, in a column between the rows' wells and the array, each
-level with its bus: TOPN's with the TOPN bus under the array, TOPP's with the TOPP bus over it. Each is one PCell
-with its own gate bar, a tap strip tied to the array's guard ring on Metal1, and ThickGateOx as the rows draw it.
-The gate and the sources leave towards the rows, the gate on a K1E track and the sources on a VCMI track; the
-drains leave the other way, on a Metal2 bar under the device and one stack from Metal2 to TopMetal2, and a 2 um
-TopMetal2 wire takes them over the guard ring and the left dummy column to the bus's left end. A summing node
-therefore has no Metal3 or Metal4 but that stack's pads, and no net but VSS comes within 2 um of it outside the
-array.
+level with its bus: TOPN's with the TOPN bus under the array, TOPP's with the TOPP bus over it. Each is a
+transmission gate, s_top_n (4 fingers, K1E) and s_top_p (2 fingers, K1EB) side by side with their fingers equally
+long (4.22 um), the PMOS on the rows' side. Each device has its own gate bar and ThickGateOx as the rows draw it,
+the two oxides 1.2 um apart. The NMOS's tap strip is tied to the array's guard ring on Metal1; the PMOS stands in
+an NWell of its own with an ntap strip under it, the well 0.4 um from the NMOS's tap (NW.f 0.24 um) and the tap's
+nBuLay 1.16 um from it (NBL.f 0.5 um). Gates and sources leave towards the rows: both devices' sources on one VCMI
+track over them, the gates on a K1E track and a K1EB track above it. The drains leave the other way, on one Metal2
+bar under both devices and one stack from Metal2 to TopMetal2 over the NMOS's drains, and a 2 um TopMetal2 wire
+takes them over the guard ring and the left dummy column to the bus's left end. A summing node therefore has no
+Metal3 or Metal4 but that stack's pads, and no net but VSS comes within 2 um of its Metal2 and above outside the
+array: the PMOS's tap is VDD on Metal1 only.
 
-The TOPP switch is the TOPN one turned upside down, so that both face control_n, where K1E's driver is, and K1E
-reaches each gate without passing its drains. K1E, the one switching net left beside a summing node, then couples
-into TOPP and TOPN alike: 0.454 fF each. K1E leaves its driver's row on a track out to a Metal4 run between the
-two switches, and VCMI, which has no device left in the rows, runs beside it on Metal4 and is labelled on the TOPN
-switch's track.
+The TOPP gate is the TOPN one turned upside down, wells and runs included, so that both face control_n, where the
+drivers of K1E and K1EB are, and neither gate line passes a drain. Four Metal4 runs join the two gates left of the
+PMOS: K1EB, K1E, VCMI and, outermost, VDD. K1E and K1EB leave control_n on tracks out to their runs, and VDD leaves
+gates_p the same way; the PMOS's tap reaches the VDD run on Metal1 and a stack to Metal4. VCMI, which has no device
+left in the rows, is labelled on the TOPN gate's track.
+
+K1E and K1EB, the only switching nets of the network beside a summing node, couple into TOPP and TOPN alike. The
+extracted cfcs_stage1 with the NMOS alone (before) and with the gate (after), fF:
+
+| net | TOPP before | TOPN before | TOPP after | TOPN after |
+|---|---|---|---|---|
+| K1E | 0.454 | 0.454 | 0.456 | 0.456 |
+| K1EB | - | - | 0.190 | 0.190 |
+| other control and logic nets of the network | 0 | 0 | 0 | 0 |
+| PHI1 | 0.003 | 0.044 | 0.003 | 0.044 |
+| opamp's PHI1B | 0.050 | 0.082 | 0.050 | 0.082 |
+| VCMI | 0.997 | 0.997 | 1.473 | 1.473 |
+| VDD | 3.369 | 0.070 | 3.610 | 0.213 |
+| VSS | 40.890 | 31.848 | 41.133 | 32.159 |
+
+K1EB has half of K1E's gate bar beside the drain strips' ends, two fingers against four, and couples 0.19 fF. The
+PMOS's sources add 0.48 fF of VCMI to each node. PHI1 and PHI1B couple mostly inside the opamp: cfcs_opamp alone
+has 0.032 and 0.056 fF on VINP (TOPN), 0.003 and 0.050 fF on VINN (TOPP).
 
 Both summing nodes leave the network straight from their buses' right ends, on TopMetal2 at the right edge, where
 they are labelled.
@@ -119,8 +142,8 @@ Metal4 spines and of Metal5, and the opamp's GDS is the one that cfcs_opamp.gds 
 signoff drc, lvs and pex pass on all four cells (`signoff run signoff/cfcs_stage1.toml --only drc,lvs,pex`), and
 so do `make check-layout` and `make check-antenna`. tests/test_layout_network.py holds the ports, the boxes, the
 plates' sides, the grid and a second build byte for byte, and what the summing nodes' wiring guarantees: no net but
-VSS within 2 um of them beside the array, the TOPP switch the mirror image of the TOPN one, and every lane on the
-VSS plane but the risers' last 2.6 um.
+the supplies within 2 um of them beside the array, the TOPP gate (both devices, their wells and the runs) the
+mirror image of the TOPN one, and every lane on the VSS plane but the risers' last 2.6 um.
 
 The extracted wiring capacitance of the summing nodes (pex, Magic, wires only), fF:
 
@@ -132,8 +155,8 @@ The extracted wiring capacitance of the summing nodes (pex, Magic, wires only), 
 The network now adds only its switches' wiring to the array's; the stage adds the lanes and the plane, about
 30 fF on TOPP and 26 fF on TOPN, most of it to VSS.
 
-Couplings of the summing nodes in the extracted cfcs_stage1, fF, with the switches in the rows (before) and beside
-the array (after):
+Couplings of the summing nodes in the extracted cfcs_stage1, fF, with the switches in the rows (before) and their
+NMOS alone beside the array (after); the transmission gates' are in their section above:
 
 | net | TOPP before | TOPN before | TOPP after | TOPN after |
 |---|---|---|---|---|
@@ -165,7 +188,8 @@ What is left is not the stage's wiring:
   running beside A2's. The stage adds 0.17 and 0.12 fF, and 0.04 (TOPP to A1) and 0.07 fF (TOPN to A2).
 
 The settle bench on the extracted stage, short form, at tt (`signoff sim signoff/cfcs_stage1.toml settle --corner
-tt`), error against the ideal residue:
+tt`), error against the ideal residue, with the switches in the rows (before) and their NMOS alone beside the array
+(after):
 
 | conversion | before (uV) | after (uV) | after (%) |
 |---|---|---|---|
