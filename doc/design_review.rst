@@ -44,23 +44,25 @@ First round (R1-R12)
      - high
      - Settle runs full-scale residues and a comparator-error conversion. The sizer's half circuit holds the
        held error \|r\| / (1 + A beta) with its sign (gurpa/sizing/halfcircuit.py).
-     - tests/test_sizing.py::test_held_error_is_the_residue_over_one_plus_a_beta passes, and so does its twin
-       in tests/test_predict_hand.py. The settle bench and the fault are not built (cfcs_stage1:spec:settle,
-       gurpa:faults:half_input_pair).
+     - The settle bench runs p098, n098, p002, n002 and p005 on the extracted stage (doc/stage1.md): settle
+       0.0088 to 0.0235 %, met at every corner (so-12). The fault half_input_pair is caught at ss_hot (0.0331 %),
+       drop_c1_unit at every corner (1.76 to 1.80 %).
    * - R2
      - The settle row was read at 38.0 ns, after the next stage had sampled at 37.5 ns. The delivered error is
        1.42 times the printed one.
      - high
      - The clocking is moved so that the next stage samples at 38.0 ns, where the row reads.
-     - The settle probe's post script fails when its read instant is not the next stage's PHI1E fall
-       (tests/test_settle_probe.py::test_read_instant_from_clock passes). The settle bench is not built
-       (cfcs_stage1:spec:settle).
+     - The settle bench finds PHI2's rise and the next stage's PHI1E fall in each run's waveform and fails
+       unless it reads at both, within 1 ps; tests/test_settle.py::test_clock_off_by_one_edge_fails shifts each
+       edge by 0.5 ns and sees the bench fail, and test_read_instant_is_the_next_stage_sampling_edge holds the
+       instant to the clock definition. Both pass.
    * - R3
      - The opamp ran open loop in PHI1, so any offset over 0.43 mV rails the output and PHI2 starts from triode.
      - high
      - In PHI1 cfcs_opamp shorts the outputs (MSO) and X (MSX). The row settle_mc reads each mismatch sample.
-     - tests/test_opamp_netlist.py::test_phi1_reset_shorts_x_and_the_outputs passes. The mc bench is not built
-       (cfcs_stage1:spec:settle_mc), see S1 and S2.
+     - tests/test_opamp_netlist.py::test_phi1_reset_shorts_x_and_the_outputs passes, and the extracted stage
+       takes the reset from its PHI1 port (so-12). The mc bench is not built (cfcs_stage1:spec:settle_mc), see
+       S1 and S2.
    * - R4
      - No corner had slow devices with large capacitors. At ss, 125 C, 3.0 V and cap wcs a design at 8.3 tau
        gets 6.8 tau (0.11 %).
@@ -69,7 +71,7 @@ First round (R1-R12)
        and rppd section.
      - tests/test_spec.py holds the corners to the lock and tests/test_size_run.py the worst-corner picks in
        both orders. In size-3 and predict-3 the envelope (0.0100 % against 0.0125 %) and the margin (60.0 deg)
-       bind at tt_hot.
+       bind at tt_hot. On the extracted stage ss_hot is the settle row's worst corner, 0.0235 % (so-12).
    * - R5
      - The straddle row failed on numerical resolution, with a 54 % to 93 % chance that one fixed-seed sample
        fails for reasons other than the capacitors.
@@ -167,16 +169,17 @@ Second review of the plan (S1-S5)
      - high
      - boot.sfdr_db is read on the charge behind the extracted PHI1 bottom-plate switches at every corner, and
        those switches are boosted if 74 dB needs it.
-     - Not built. The switch stands under bootstrap_switch:\*, and the PHI1 bottom-plate switches, which no code
-       sizes, under gurpa:sizing:switches.
+     - Not built. The switch stands under bootstrap_switch:\*; the PHI1 bottom-plate switches are sized
+       (R_on C1 <= 1 ns, transmission gates), and whether they are boosted is the boot bench's to decide.
    * - S5
      - A fixed load lets the PHI1 reset hide the worst step, as the next stage's capacitors return holding the
        previous residue.
      - high
      - The settle and mc benches load the stage with the next stage's network behind switches clocked as its PHI1 and
        PHI1E, keeping their charge (W1).
-     - The settle probe loads the output this way (probe-2). The settle and mc benches are not built
-       (cfcs_stage1:spec:settle, settle_mc).
+     - The settle bench loads the extracted stage this way, from the opposite residue in its short form and
+       from both predecessors in its full form (doc/stage1.md); so-12 meets the row. The mc bench is not built
+       (cfcs_stage1:spec:settle_mc).
 
 probe-B reads sigma(Vos) of an sg13_hv_nmos pair as 5.46 mV at 10u/0.45u and 1.69 mV at 40u/1u (A_VT 10.7 to
 11.6 mV um). Three sigma under 0.5 mV at the output needs sigma(Vos) of 75 uV, about 20 400 um2 of gate per device.
@@ -204,8 +207,10 @@ Third reading (T1-T5)
      - high
      - cfcs_opamp shorts X1 to X2 (MSX) in PHI1 as well. The own row settle_offset is written in
        signoff/cfcs_stage1.toml and stands open.
-     - tests/test_opamp_netlist.py::test_phi1_reset_shorts_x_and_the_outputs passes. The settle bench with
-       offset sources is not built (cfcs_stage1:spec:settle_offset).
+     - The settle_offset bench puts +/-6.879 mV (3 sigma(Vos) from gurpa predict) in series with the gates on
+       TOPP and reads each case against its held twin. On the extracted stage it stops at every corner on its
+       hold check, a held output moving 16 to 33 uV over the last 10 ns (so-12, C4);
+       cfcs_stage1:spec:settle_offset stands open.
    * - T2
      - settle_dyn could not be measured as written. Without held twins it fails every sample falsely (pairing by
        input) or passes falsely (reading held runs at 18 ns).
@@ -674,6 +679,60 @@ caught, one survivor). Each mend has a test that fails on the mutation named.
      - antenna-1: cfcs_caparray and cfcs_opamp, 0 violations of 31 rules; tests/test_antenna.py (a gate on Metal1
        at ratio 600 fails, at 198 passes).
 
+The whole stage (C1-C5)
+-----------------------
+
+Found while drawing cfcs_network and cfcs_stage1 and running the settle benches on the extracted stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 31 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, last result
+   * - C1
+     - With the top-plate switches in the rows, TOPN ran on a Metal3 track beside KR1H and coupled 3.06 fF to
+       it. KR1H rises 3.3 V in PHI2 when d = 1 and s = 0, and those conversions read +9.4 mV (0.47 %).
+     - high
+     - The top-plate gates stand in a column between the rows and the array, level with their buses, and the
+       summing nodes leave on one stack to TopMetal2 and cross to the opamp over a TopMetal1 VSS plane. No
+       switching net but K1E and K1EB couples to them, and those two equally (0.456 and 0.190 fF each).
+     - shield-1 and so-12: p098_s0 reads +44 uV at tt. tests/test_layout_network.py holds the keep-out round
+       the summing nodes, the two gates as mirror images and the lanes on the plane.
+   * - C2
+     - An NMOS alone as the top-plate gate put its channel charge into the residue in proportion to the input:
+       155 uV per volt of input on the schematic stage at tt.
+     - medium
+     - The gate is a transmission gate with its PMOS half the NMOS width (gurpa/sizing/switches.py,
+       TOP_PMOS_RATIO).
+     - topq-1: 11 uV between p098_s0 and n002_s0 (the same residue), against 154 uV with the NMOS alone.
+       tests/test_network_circuit.py holds the ratio in the design.
+   * - C3
+     - The loop bench's operating point failed at ff_cold once the reference switches became a PMOS and an NMOS
+       of their own (source stepping and the transient operating point both failed).
+     - medium
+     - The deck sets the outputs and summing nodes to their common modes as a nodeset.
+     - so-12: phase_margin 57.75 to 65.31 deg and cm_phase_margin 76.39 to 83.52 deg at every corner.
+   * - C4
+     - In the extracted stage the output falls by about 30 uV per 10 ns at 60 ns of a held PHI2, a 31 ns tail
+       of about 260 uV at the read that neither the schematic stage nor the model has.
+     - high
+     - Not mended. The summing nodes hold 106.4 fF (TOPP) and 93.7 fF (TOPN), the array alone 70.4 and
+       61.3 fF; 12.7 fF more on TOPN removes the tail, and so does leaving out the capacitance of the output
+       CMFB's sense resistors. The summing nodes' capacitance is to be balanced in the layout.
+     - bis-1. settle is met (0.0235 % at ss_hot), predict_settle misses at tt, ss_hot and ff_cold (1.38 to
+       1.45), settle_offset stops on its hold check at every corner (so-12); both rows stand open.
+   * - C5
+     - The settle benches on the extracted stage cost more than their budget: a 40 ns period takes 18 to 26 s
+       of CPU.
+     - low
+     - The parallel devices of the netlist are merged before the run (989 into 259), and CI runs the short
+       forms (five periods for settle); the long forms run under ``make characterise``.
+     - so-12: settle 89.7 to 127.7 s per corner against 60 s, settle_offset 144.4 to 208.6 s against 120 s.
+
 Runs
 ----
 
@@ -817,4 +876,42 @@ Every run named in the tables above is defined here with its date.
      - 2026-12-21
    * - fault-tail-1
      - the same in a clone with tests/faults/tail_5pct_narrow.patch applied (m_tail 254.07 um against 267.57 um): idd_ma 1.7612 to 1.8045 mA, idd_pred_pct -3.72 to -3.15 %
+     - 2026-12-21
+   * - gate-cap
+     - tests/cases/gate_cap.sp at tt, ngspice: gate capacitance of hv devices that are on, 2.47 fF per um (NMOS,
+       L 0.45 um) and 2.0 fF per um (PMOS, L 0.4 um)
+     - 2026-12-21
+   * - probe-3
+     - ``make -C benches/probes settle-probe`` on the design of commit f852a8b (switches by node kind), 106 runs,
+       325 s ngspice CPU on 2 jobs (tests/cases/settle_probe_f852a8b.csv, since replaced by probe-4)
+     - 2026-12-21
+   * - probe-4
+     - the same on the design of commit e496d60 (the top-plate gate a transmission gate), 366 s ngspice CPU on
+       2 jobs (tests/cases/settle_probe_e496d60.csv, settle_probe_noise_e496d60.csv); every error within 0.4 uV
+       and every noise within 0.3 uVrms of probe-2
+     - 2026-12-21
+   * - topq-1
+     - the settle deck's short form on the schematic cfcs_stage1 at tt, in a scratch folder, with the top-plate
+       gate as an NMOS alone, as an ideal switch, and as transmission gates of PMOS width 10, 12, 14.3 and
+       40 um beside the NMOS; then the design of commit e496d60. p098_s0 against n002_s0, uV: -245.9 and -91.8
+       (NMOS), -86.8 and -92.3 (ideal), -82.1 and -93.0 (the design)
+     - 2026-12-21
+   * - shield-1
+     - ``signoff extract`` and the settle bench's short form at tt on the extracted stage, the top-plate
+       switches in the rows and beside the array (working tree of commit 6e31280, never committed as such):
+       TOPN to KR1H 3.06 fF and p098_s0 +9405 uV in the rows, 0 fF and -11 uV beside the array
+     - 2026-12-21
+   * - bis-1
+     - the held twins' deck of settle_offset at tt from so-12, in a scratch folder. The schematic stage and the
+       extracted network with the schematic opamp settle by 45 ns, the extracted opamp with the schematic
+       network drifts by 6 uV in 20 ns. Of the extracted stage without the summing nodes' couplings, without
+       IBIAS's, without the sense resistors' and with 12.7 fF from TOPN to VSS, only the last two settle (p098_s0
+       -144.9, -139.9, -146.5 uV at 38, 45, 60 ns with the 12.7 fF, against +50.4, -9.1, -108.6 uV)
+     - 2026-12-21
+   * - so-12
+     - ``signoff run signoff/cfcs_stage1.toml`` on commit 04822b3, 8 cores: 650.7 s wall, 36.9 CPU-min; drc, lvs,
+       pex and lock pass on all four cells; settle 0.0088 to 0.0235 %, supply 2.069 mA, area 30,393 um2,
+       predict_settle 0.68 to 1.45, settle_offset stopped on its hold check; opamp_gain 88.19 to 89.74 dB,
+       phase_margin 57.75 to 65.31 deg; faults drop_c1_unit, half_input_pair, tail_5pct_narrow, no_guard_ring
+       and no_pair_ring caught, c2p_wire_3um open
      - 2026-12-21

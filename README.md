@@ -76,6 +76,8 @@ not built or not met yet, with its reason; there is no release while it holds a 
 | `doc/sizing-stage1.md` | the hand calculation of the first stage at tt beside the sizer's output |
 | `doc/opamp-stage1.md` | the opamp: devices, bias and CMFB, benches, gain, margins, output common mode and current per corner against GURPA, layout |
 | `doc/caparray.md` | the capacitor array: ports, nets, placement, layout and the wiring order |
+| `doc/stage1.md` | the whole first stage: ports, switches, logic and drivers, clocks, layout, the settle, settle_offset and supply benches, figures per corner, faults |
+| `doc/stage1-layout.md` | the layout of cfcs_network and cfcs_stage1: rows, the top-plate gates and summing nodes, the stage's wiring, extracted couplings |
 | `doc/stage1-layout.md` | the layout of `cfcs_network` and `cfcs_stage1`: rows, the array's wiring, the stage's wires, summing-node capacitance; `doc/figures/` holds the picture and its script |
 
 ## Status
@@ -86,12 +88,13 @@ What is built, and what is not:
 |---|---|
 | typed design, capacitor array `cfcs_caparray`: SPICE, GDS, own layout checks, ratio bench | built; the array is the sized one |
 | opamp `cfcs_opamp`: SPICE, GDS, guard ring round the input pair, benches ac and loop | built |
-| signoff of `cfcs_stage1` (the array and the opamp: drc, lvs, pex, rows array_ratio, opamp_gain, phase_margin, cm_phase_margin, predict_gain and the own rows ocm_err and idd_pred; faults no_guard_ring, no_pair_ring, c2p_wire_3um and tail_5pct_narrow) | runs in CI, ends SIGNOFF OPEN; c2p_wire_3um is a listed miss |
+| signoff of `cfcs_stage1` (the array, the opamp, the network and the stage: drc, lvs, pex, rows array_ratio, opamp_gain, phase_margin, cm_phase_margin, predict_gain, settle, supply, area, predict_settle and the own rows ocm_err, idd_pred and settle_offset; faults no_guard_ring, no_pair_ring, c2p_wire_3um, tail_5pct_narrow, drop_c1_unit and half_input_pair) | runs in CI, ends SIGNOFF OPEN; c2p_wire_3um is a listed miss |
 | antenna check of every built cell (`make check-antenna`, the kit's KLayout deck; signoff does not run antenna rules) | runs in CI |
 | typed specification, device tables, sizer for capacitors, opamp (bias and CMFB included), every switch of the stage and the drivers of their gates, predictions | built; the amplifying phase is a linear half circuit (settling by residues after a slewing segment, loop gain, noise) held to the settle probe (doc/sizing-stage1.md); the CFCS matching tolerance is the thesis's first-order figure; the search budgets bias and CMFB as a 20 % current share |
 | sizer for the bootstrapped switch | not built |
-| network (switches, logic, drivers and the array) `cfcs_network` and the stage's top cell `cfcs_stage1`: SPICE, GDS | built; signoff drc, lvs and pex pass on both |
-| the stage's settle, noise, supply and mc benches | not built |
+| network (switches, logic, drivers and the array) `cfcs_network` and the stage's top cell `cfcs_stage1`: SPICE, GDS | built; signoff drc, lvs and pex pass on both (doc/stage1.md, doc/stage1-layout.md) |
+| the stage's settle, settle_offset and supply benches, faults drop_c1_unit and half_input_pair | built, in CI: settle, supply and area met, both faults caught; predict_settle misses at three corners and settle_offset stops on its hold check, both on the extracted stage's 31 ns tail (doc/stage1.md) |
+| the stage's noise and mc benches | not built |
 | LEF, symbol, Verilog-A, datasheet | not built |
 | `cfcs_stage2`, `bootstrap_switch` and their signoff configurations | not built: `make test` runs signoff on `cfcs_stage1` only |
 | behavioural model, the FoM paper's methods | not built |

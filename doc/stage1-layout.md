@@ -199,7 +199,8 @@ tt`), error against the ideal residue, with the switches in the rows (before) an
 | p002_s1_opposite | -79 | +199 | 0.0099 |
 | p005_s0_opposite | -204 | -113 | 0.0056 |
 
-The worst is now 0.0148 %, inside the settle row's 0.025 %. Fitted as an offset and a gain error, the four
+The worst was then 0.0148 %, inside the settle row's 0.025 %; the figures of the stage as drawn now, with the
+transmission gates, are in doc/stage1.md (run so-12). Fitted as an offset and a gain error, the four
 conversions that KR1H did not spoil went from -87 uV and -1.1e-4 to +81 uV and -1.7e-4. Both moves are wiring
 that used to mask the rest: K1E's imbalance (0.083 fF, about 0.27 mV at the output) pulled the offset down, and the
 couplings of each summing node to the other side's output (0.37 and 0.14 fF, against 0.12 and 0.28 fF to its own)

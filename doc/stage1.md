@@ -107,6 +107,26 @@ The settle bench finds both edges in each run's own waveforms and fails unless t
 stage's PHI1E fall and PHI2's rise plus 18.0 ns within 1 ps (tests/test_settle.py, which also shifts each edge
 by 0.5 ns and sees the bench fail).
 
+## Layout
+
+![cfcs_stage1](figures/cfcs_stage1.png)
+
+The network on the left, its switch, gate and driver rows beside the array, and the opamp on the right, drawn
+from designs/stage1.toml (`make picture`, doc/figures/stage1_layout.py). The two top-plate gates stand in a column
+between the rows and the array, each level with its summing node's bus, so that no switching net runs beside TOPP
+or TOPN. The summing nodes reach the opamp on TopMetal2 over a TopMetal1 VSS plane, and VDD and VSS run as
+TopMetal2 straps over both cells. doc/stage1-layout.md gives the rows, the wiring and the extracted couplings.
+
+| cell | size um | area um2 |
+|---|---|---|
+| cfcs_caparray | 88.62 x 94.92 | 8,412 |
+| cfcs_opamp | 108.37 x 105.90 | 11,476 |
+| cfcs_network | 171.58 x 106.09 | 18,203 |
+| cfcs_stage1 | 284.95 x 106.66 | 30,393 |
+
+signoff drc, lvs and pex pass on all four cells (run so-12); LVS compares every device of the stage with its size,
+the array and the opamp included, and `make check-antenna` passes on all four.
+
 ## Benches
 
 Three benches drive the extracted cfcs_stage1 from its ports: settle and settle_offset are command benches
@@ -177,3 +197,62 @@ extracted cfcs_opamp this turns 404 instances into 87, and the ac bench reads th
 Three conversions (Vin +0.98, -0.98, +0.98 Vref with d = 1, 0, 1 and s = 0, 1, 0) with the next stage's network
 at its tt values; idd_ma is the average current from the VDD source over the last two periods, the 10 uA into
 IBIAS included. The row holds at tt.
+
+## Figures per corner
+
+Run so-12: `signoff run signoff/cfcs_stage1.toml` on the extracted cfcs_stage1 of commit 04822b3, the settle
+bench in its short form. Errors against the ideal residue, uV (positive: the output is above it):
+
+| corner | p098_s0 | n098_s1 | n002_s0 | p002_s1 | p005_s0 | error_pct | worst | predicted % | pred_log2_ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | +44.0 | +268.0 | -64.5 | +212.4 | -94.9 | 0.01340 | n098_s1 | 0.00516 | 1.377 |
+| ss_hot | +59.7 | +344.3 | -259.1 | +470.3 | -264.1 | 0.02352 | p002_s1 | 0.00861 | 1.449 |
+| ff_cold | -24.4 | +345.8 | -37.1 | +193.3 | -63.8 | 0.01729 | n098_s1 | 0.00647 | 1.418 |
+| tt_hot | -55.6 | +68.6 | -158.7 | +72.3 | -175.9 | 0.00880 | p005_s0 | 0.00549 | 0.681 |
+| row | | | | | | <= 0.025 | | | <= 1 |
+
+settle holds at every corner, with 6 % of the row left at ss_hot. predict_settle misses at three corners. In the
+held twins of the settle_offset bench the output still falls by about 30 uV per 10 ns at 60 ns, an exponential
+tail of 31 ns that the schematic stage does not show (its held output moves by 0.15 uV over the same 10 ns).
+Run bis-1 took the held deck at tt apart: the schematic stage and the extracted network with the schematic opamp
+settle by 45 ns, the extracted opamp with the schematic network drifts by 6 uV in 20 ns, and in the extracted
+stage the tail goes when the capacitors of the output CMFB's sense resistors are left out, or when 12.7 fF is
+added from TOPN to VSS. The extracted summing nodes
+hold 106.4 fF (TOPP) and 93.7 fF (TOPN), of which the array alone gives 70.4 and 61.3 fF, so the output common
+mode's slow settling through its sense network reaches the differential output. The tail is about 260 uV at the
+read and makes most of the difference to the prediction. settle_offset stops on its hold check at every corner
+(the held output must move by less than 2 uV over the last 10 ns) and stands open with predict_settle.
+
+| figure | value | row |
+|---|---|---|
+| supply.idd_ma, tt | 2.069 mA | <= 3 mA |
+| cfcs_stage1.area_um2 | 30,393 | <= 40,000 |
+| cfcs_stage1.wiring_fF | 3,060.7 (pex) | |
+
+The top-plate gate was sized by run topq-1: the short settle deck on the schematic stage at tt with the gate as an
+NMOS alone read -245.9 uV on p098_s0 and -91.8 uV on n002_s0 (the same residue), with an ideal switch -86.8 and
+-92.3 uV, and with the transmission gate of the design -82.1 and -93.0 uV.
+
+## Faults
+
+| fault | patch | result (so-12) |
+|---|---|---|
+| drop_c1_unit | tests/faults/drop_c1_unit.patch: one C1P unit left out of the array's netlist and layout | caught: settle 1.764 to 1.796 % at every corner |
+| half_input_pair | tests/faults/half_input_pair.patch: the sizer draws m_in at half its width | caught at ss_hot only: settle 0.0331 %, against 0.0177 (tt), 0.0213 (ff_cold) and 0.0232 % (tt_hot) |
+
+half_input_pair is caught because the stage keeps 6 % of the settle row at ss_hot. The sizer's settling envelope
+is 0.0100 % at tt_hot against its 0.0125 % target, while the extracted stage reads twice the prediction, so the
+margin that catches the fault is the one that the tail above takes away.
+
+## CPU time
+
+ngspice CPU per corner in so-12 (8 cores, 650.7 s wall, 36.9 CPU-min for the whole run with the faults):
+
+| bench | tt | ss_hot | ff_cold | tt_hot | budget |
+|---|---|---|---|---|---|
+| settle, 5 periods | 105.5 s | 89.7 s | 127.7 s | 91.5 s | 60 s |
+| settle_offset, 4 periods and 6 held twins | 189.7 s | 153.7 s | 208.6 s | 144.4 s | 120 s |
+
+One 40 ns period of the extracted stage takes 18 to 26 s, against about 10 s on the schematic: the parallel
+MOS instances are merged (989 into 259), and the 1,576 wiring capacitors remain. Both benches are over their
+budget, settle by a factor of 1.5 to 2.1.
