@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, replace
 
-from gurpa.measure.settle_probe import EDGE_S, SHORT_OHM, Clock, _switch
+from gurpa.measure.settle_probe import EDGE_S, Clock, next_stage, next_stage_hold
 
 CELL = "cfcs_stage1"
 PORTS = ("VSP", "VSN", "VOUTP", "VOUTN", "VREFP", "VREFN", "VCMI", "VCMO", "D", "S", "PHI1", "PHI1E", "PHI2",
@@ -166,22 +166,12 @@ def deck(title: str, header: str, netlist: str, ports: tuple[str, ...], levels: 
         f"XDUT {nodes} {CELL}",
         "",
         "* next stage's sampling network",
-        _switch("BP", "voutp", "nbp", "kn1", net.r_bot),
-        _switch("BN", "voutn", "nbn", "kn1", net.r_bot),
-        f"CNP nbp ntp {net.c_next:.6g}",
-        f"CNN nbn ntn {net.c_next:.6g}",
-        f"CQP ntp 0 {net.cp_next:.6g}",
-        f"CQN ntn 0 {net.cp_next:.6g}",
-        _switch("UP", "ntp", "vcmi", "kn1e", net.r_top),
-        _switch("UN", "ntn", "vcmi", "kn1e", net.r_top),
+        *next_stage(net, net.r_top, "voutp", "voutn"),
         "",
         "* predecessor held on the next stage during its phi2",
         f"VPP predp 0 {period_wave(clock, periods, lambda c: lv.vcmo + c.predecessor_v / 2, -GAP_LEAD_S)}",
         f"VPN predn 0 {period_wave(clock, periods, lambda c: lv.vcmo - c.predecessor_v / 2, -GAP_LEAD_S)}",
-        _switch("HP", "nbp", "predp", "kn2", SHORT_OHM),
-        _switch("HN", "nbn", "predn", "kn2", SHORT_OHM),
-        _switch("GP", "ntp", "vcmi", "kn2", SHORT_OHM),
-        _switch("GN", "ntn", "vcmi", "kn2", SHORT_OHM),
+        *next_stage_hold(),
         "",
         ".control",
         "set num_threads=1",

@@ -86,6 +86,31 @@ def _switch(name: str, a: str, b: str, clk: str, r_on: float) -> str:
     return f"B{name} {a} {b} I = V({a},{b})*(V({clk})*{1 / r_on:.9g}+{G_OFF:g})"
 
 
+def next_stage(net, r_top: float, outp: str, outn: str) -> list[str]:
+    """The next stage's sampling network on the outputs: its bottom-plate switches (kn1), capacitors with their
+    top-plate parasitic and its PHI1E gate to VCMI (kn1e)."""
+    return [
+        _switch("BP", outp, "nbp", "kn1", net.r_bot),
+        _switch("BN", outn, "nbn", "kn1", net.r_bot),
+        f"CNP nbp ntp {net.c_next:.6g}",
+        f"CNN nbn ntn {net.c_next:.6g}",
+        f"CQP ntp 0 {net.cp_next:.6g}",
+        f"CQN ntn 0 {net.cp_next:.6g}",
+        _switch("UP", "ntp", "vcmi", "kn1e", r_top),
+        _switch("UN", "ntn", "vcmi", "kn1e", r_top),
+    ]
+
+
+def next_stage_hold() -> list[str]:
+    """The next stage's plates held at the predecessor (predp, predn) and VCMI in its PHI2 (kn2)."""
+    return [
+        _switch("HP", "nbp", "predp", "kn2", SHORT_OHM),
+        _switch("HN", "nbn", "predn", "kn2", SHORT_OHM),
+        _switch("GP", "ntp", "vcmi", "kn2", SHORT_OHM),
+        _switch("GN", "ntn", "vcmi", "kn2", SHORT_OHM),
+    ]
+
+
 def _head(title: str, corner) -> list[str]:
     return [
         f"* {title}",
@@ -181,19 +206,9 @@ def tran_deck(design, spec, corner, net, r_top_own: float, r_top_case: str, conv
         _switch("RN", "c2bn", ref_n, "k2", net.r_ref),
         "",
         "* next stage",
-        _switch("BP", "outp", "nbp", "kn1", net.r_bot),
-        _switch("BN", "outn", "nbn", "kn1", net.r_bot),
-        f"CNP nbp ntp {net.c_next:.6g}",
-        f"CNN nbn ntn {net.c_next:.6g}",
-        f"CQP ntp 0 {net.cp_next:.6g}",
-        f"CQN ntn 0 {net.cp_next:.6g}",
-        _switch("UP", "ntp", "vcmi", "kn1e", r_top),
-        _switch("UN", "ntn", "vcmi", "kn1e", r_top),
+        *next_stage(net, r_top, "outp", "outn"),
         "* predecessor held on the next stage until its phi2 ends",
-        _switch("HP", "nbp", "predp", "kn2", SHORT_OHM),
-        _switch("HN", "nbn", "predn", "kn2", SHORT_OHM),
-        _switch("GP", "ntp", "vcmi", "kn2", SHORT_OHM),
-        _switch("GN", "ntn", "vcmi", "kn2", SHORT_OHM),
+        *next_stage_hold(),
         "",
         ".control",
         "set num_threads=1",

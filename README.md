@@ -22,7 +22,7 @@ Two commands do all the set-up on a fresh machine of this kind (Debian with the 
 | `make test` | what `.ci/run` runs: the tables, pytest, `make`, `make check-design` (the committed `designs/stage1.toml` must be what `gurpa size` writes), the project's own layout checks (`make check-layout`, `make check-antenna`), `signoff run signoff/cfcs_stage1.toml` (the only signoff configuration so far), then prints `signoff/pending` |
 
 Other targets: `make tables`, `make design`, `make predict`, `make bench` (the sizer's CPU time over three runs),
-`make characterise` (the settle benches' full form at every corner, outside CI), `make picture` (doc/figures/cfcs_stage1.png),
+`make characterise` (the settle benches' full form at every corner, outside CI),
 `make spice`, `make layout`, `make check-layout`, `make check-antenna`, `make picture` (the stage's layout as
 doc/figures/cfcs_stage1.png), `make signoff-cfcs_stage1`, `make lock` (copies the locked corners and rows from `../shared/lock`,
 `rsync -rl --exclude pending`), `make clean`.
