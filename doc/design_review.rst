@@ -915,3 +915,8 @@ Every run named in the tables above is defined here with its date.
        phase_margin 57.75 to 65.31 deg; faults drop_c1_unit, half_input_pair, tail_5pct_narrow, no_guard_ring
        and no_pair_ring caught, c2p_wire_3um open
      - 2026-12-21
+   * - char-1
+     - ``make characterise`` (GURPA_FORM=full, the settle bench only) on the extracted stage of commit 15a1379,
+       8 cores: settle 0.01346, 0.02380, 0.01771 and 0.01077 % at tt, ss_hot, ff_cold and tt_hot (worst
+       n098_s0_zero, p002_s0_opposite, n098_s0_zero, p005_s1_opposite), 365.7 to 508.0 s ngspice CPU per corner
+     - 2026-12-21

@@ -211,7 +211,21 @@ bench in its short form. Errors against the ideal residue, uV (positive: the out
 | tt_hot | -55.6 | +68.6 | -158.7 | +72.3 | -175.9 | 0.00880 | p005_s0 | 0.00549 | 0.681 |
 | row | | | | | | <= 0.025 | | | <= 1 |
 
-settle holds at every corner, with 6 % of the row left at ss_hot. predict_settle misses at three corners. In the
+The full form (run char-1, `make characterise`: every conversion and s from both predecessors, 20 cases per
+corner) reads a little more at every corner:
+
+| corner | error_pct, full | worst case | worst from 0 V | worst from the opposite residue | short form (so-12) | pred_log2_ratio, full | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 0.01346 | n098_s0_zero | 0.01346 | 0.01167 | 0.01340 | 1.453 | 508.0 s |
+| ss_hot | 0.02380 | p002_s0_opposite | 0.01995 | 0.02380 | 0.02352 | 1.467 | 365.7 s |
+| ff_cold | 0.01771 | n098_s0_zero | 0.01771 | 0.01614 | 0.01729 | 1.383 | 439.0 s |
+| tt_hot | 0.01077 | p005_s1_opposite | 0.01042 | 0.01077 | 0.00880 | 0.973 | 370.9 s |
+
+Neither predecessor is the worse at every corner: 0 V at tt and ff_cold, the opposite residue at ss_hot and
+tt_hot, where the short form takes it. The short form reads up to 0.0020 % under the full one (tt_hot, whose
+worst case, p005_s1, it does not run) and 0.0003 % under it at ss_hot.
+
+settle holds at every corner, in both forms, with 5 % of the row left at ss_hot in the full form. predict_settle misses at three corners. In the
 held twins of the settle_offset bench the output still falls by about 30 uV per 10 ns at 60 ns, an exponential
 tail of 31 ns that the schematic stage does not show (its held output moves by 0.15 uV over the same 10 ns).
 Run bis-1 took the held deck at tt apart: the schematic stage and the extracted network with the schematic opamp
