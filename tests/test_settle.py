@@ -138,7 +138,8 @@ def test_short_form_covers_every_d_and_s_with_both_signs(spec):
     full_scale = [c for c in short if abs(abs(c.residue) - spec.vref) < 0.05]
     assert {c.residue > 0 for c in full_scale} == {True, False}
     assert any(abs(c.residue) > 1.05 * spec.vref for c in short)
-    assert set(settle.SHORT_OFFSET) <= set(settle.SHORT_SETTLE)
+    offset = [cases[name] for name in settle.SHORT_OFFSET]
+    assert {c.predecessor for c in offset} == set(SD.PREDECESSORS) == set(settle.OFFSET_PREDECESSORS)
 
 
 @pytest.mark.parametrize("part, args", [("settle", ["settle", "extra"]), ("settle", ["mc"])])

@@ -26,12 +26,12 @@ TABLES = "build/tables"
 TABLE_FILE = "settle_cases.csv"
 SUMMING_NET = "TOPP"
 OFFSET_SIGMAS = 3.0
-# the opposite residue leaves the larger dynamic error in every nominal conversion measured; the full form checks it
-OFFSET_PREDECESSORS = ("opposite",)
+# neither predecessor is the worse at every corner of the extracted stage, so the offset runs take both
+OFFSET_PREDECESSORS = ("zero", "opposite")
 # the short form that CI runs: every (d, s) once with both residue signs and the comparator-error conversion, and for
 # the offset the largest full-scale step and the comparator error
 SHORT_SETTLE = ("p098_s0_opposite", "n098_s1_opposite", "p002_s1_opposite", "n002_s0_opposite", "p005_s0_opposite")
-SHORT_OFFSET = ("p098_s0_opposite", "p005_s0_opposite")
+SHORT_OFFSET = ("p098_s0_zero", "p005_s0_opposite")
 PARTS = ("settle", "offset")
 FORMS = ("short", "full")
 EDGE_TOL_S = 1e-12
@@ -331,7 +331,7 @@ def compute(part: str = "settle", form: str = "short") -> dict[str, float]:
         print(f"settle: {form} form, with an offset {shifted['conversion']} at {shifted['offset_mv']:+.3f} mV, "
               f"{shifted['dyn_pct']:.6f} %", file=sys.stderr)
         if form == "short":
-            print("settle: the offset runs start from the opposite residue, the worse predecessor in the full form",
+            print("settle: the short form takes p098_s0 from 0 V and p005_s0 from the opposite residue only",
                   file=sys.stderr)
         out["held_drift_uv"] = 1e6 * drift
     out["cpu_s"] = cpu

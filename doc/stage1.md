@@ -179,9 +179,8 @@ TOPP__* count as TOPP, and a netlist in which no such gate is found fails the be
 PHI2 held 60 ns (the output moves by under 0.15 uV over the last 10 ns of the hold), and the nominal stage has its
 own twins. offset_dyn_pct is 100 (|v_read - v_held| + |v_held,nom - v_ideal|) / (G_before x 2 V), the worst over
 both offsets and the cases: the PHI2 recovery from the offset plus the nominal static error. The short form takes
-p098_s0 and p005_s0 from the opposite residue. The full form runs every conversion and s from the opposite residue
-and the nominal run from both predecessors, and fails if the nominal run is worse from the predecessor that the
-offset runs leave out by more than 2 uV.
+p098_s0 from 0 V and p005_s0 from the opposite residue, because neither predecessor is the worse at every corner
+(run char-1). The full form runs every conversion and s from both predecessors.
 
 Before it reads a run, the bench finds the edges of PHI2 and of the next stage's PHI1E in the run's waveform file
 and checks the read instant against them. A run fails the bench when ngspice exits non-zero or prints an error,
