@@ -920,3 +920,7 @@ Every run named in the tables above is defined here with its date.
        8 cores: settle 0.01346, 0.02380, 0.01771 and 0.01077 % at tt, ss_hot, ff_cold and tt_hot (worst
        n098_s0_zero, p002_s0_opposite, n098_s0_zero, p005_s1_opposite), 365.7 to 508.0 s ngspice CPU per corner
      - 2026-12-21
+   * - ci-7
+     - ``.ci/run`` on a clean clone of main at commit 37cdb4b, beside ../shared, 8 cores, empty HOME: 704 tests
+       passed, SIGNOFF OPEN with the figures of so-12, 1238 s wall, 53.5 CPU-min
+     - 2026-12-21

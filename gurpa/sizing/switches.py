@@ -17,9 +17,9 @@ RATIOS = tuple(np.round(np.arange(0.25, 4.01, 0.25), 2))
 N_POINTS = 12          # channel voltages over the output swing
 VSB_MAX = max(VSB)
 KINDS = ("nmos", "pmos", "tg")
-# The top-plate gate is a transmission gate whose PMOS takes up the NMOS's channel charge at the sampling instant:
-# an NMOS alone put 155 uV per volt of input into the residue, and a PMOS of half its width leaves 5 uV per volt
-# (run topq-1).
+# The top-plate gate is a transmission gate whose PMOS takes up the NMOS's channel charge at the sampling instant.
+# With an NMOS alone the conversion at +0.98 Vref read 154 uV further below its residue than the one at -0.02 Vref
+# with the same residue; with a PMOS of half its width 11 uV, and 5.5 uV with an ideal switch (run topq-1).
 TOP_PMOS_RATIO = 0.5
 
 # gate capacitance per metre of width of a device that is on, at the shortest L (run gate-cap, tt, 1 MHz)
