@@ -158,7 +158,7 @@ def test_driver_last_stages_close_their_switches_within_the_edge(design, spec):
     from gurpa.circuits.network import lines_needed
     for drv in ("drv_in", "drv_top", "drv_fb", "drv_ref"):
         true, bar = lines_needed(design, drv)
-        c_true, c_bar = S.driver_load(design.switch_kinds, design.switches, drv)
+        c_true, c_bar = S.driver_load(design.switches, drv)
         stages = design.drivers[drv]
         last = stages[-1]
         load = c_true if true else c_bar

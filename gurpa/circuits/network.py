@@ -8,6 +8,7 @@ from gurpa.circuits import caparray as ARRAY
 from gurpa.circuits import opamp as OPAMP
 from gurpa.circuits.opamp import Mos
 from gurpa.design import DesignError, StageDesign
+from gurpa.sizing.switches import DRIVER_NODES
 
 CELL = "cfcs_network"
 PORTS = ("VSP", "VSN", "TOPP", "TOPN", "VOUTP", "VOUTN", "VREFP", "VREFN", "VCMI", "D", "S", "PHI1", "PHI1E", "PHI2",
@@ -69,8 +70,7 @@ def _inv(name: str, role: str, a: str, y: str, devs) -> list[Mos]:
 
 def lines_needed(design: StageDesign, driver: str) -> tuple[bool, bool]:
     """(true line, complement line) that a driver's switches take."""
-    nodes = {"drv_in": ("s_in",), "drv_top": ("s_top",), "drv_fb": ("s_fb",), "drv_ref": ("s_refp", "s_refn")}[driver]
-    kinds = [design.switch_kinds[n] for n in nodes]
+    kinds = [design.switch_kinds[node] for node, _ in DRIVER_NODES[driver]]
     return any(k in ("nmos", "tg") for k in kinds), any(k in ("pmos", "tg") for k in kinds)
 
 

@@ -4,11 +4,10 @@ from __future__ import annotations
 
 from dataclasses import dataclass, replace
 
+from gurpa.circuits.network import STAGE, STAGE_PORTS
 from gurpa.measure.settle_probe import EDGE_S, Clock, next_stage, next_stage_hold
 
-CELL = "cfcs_stage1"
-PORTS = ("VSP", "VSN", "VOUTP", "VOUTN", "VREFP", "VREFN", "VCMI", "VCMO", "D", "S", "PHI1", "PHI1E", "PHI2",
-         "IBIAS", "VDD", "VSS")
+CELL, PORTS = STAGE, STAGE_PORTS
 WAVE_VECTORS = ("time", "clock_phi2", "clock_next_phi1e", "vout")
 
 # name: (vin / vref, d)

@@ -149,7 +149,7 @@ def size(spec, tables_root: str) -> Result:
     fc = {name: figs["fc_hz"] for name, figs in best_pt.corners.items()}
     kinds, switches, switch_notes = size_switches(spec, tables_root, a.c1, fc, a.cs)
     switch_notes["kinds"] = kinds
-    switch_notes["drivers"] = size_drivers(spec, tables_root, kinds, switches)
+    switch_notes["drivers"] = size_drivers(spec, tables_root, switches)
     return Result(point=best_pt, opamp=opamp, tg=tg, sigma_max=sigma_max, match_area_um2=match_area, stepped=stepped,
                   n_sets=len(sets), n_arrays=len(arrays), seconds=time.process_time() - t0, bias=bias,
                   bias_notes=bias_notes, switches=switches, switch_notes=switch_notes)

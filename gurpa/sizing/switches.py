@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from gurpa.design import Device
+from gurpa.design import DRIVERS, Device
 from gurpa.sizing.bias import L_MIN_UM, LOGIC_W_M, NMOS, PMOS, RON_VDS_V, draw
 from gurpa.sizing.devices import slice_of
 from gurpa.tables import VSB
@@ -124,24 +124,19 @@ def gate_c(dev: Device) -> float:
     return C_GATE_PER_W[dev.model] * dev.w * dev.m
 
 
-# the switch node each driver closes, and how many of its switches
-DRIVERS = ("drv_in", "drv_top", "drv_fb", "drv_ref")
+# the switch nodes that one control of each driver closes, with the count of each
 SOURCE_TRUE = ("drv_in", "drv_top")
-DRIVEN = {"drv_in": ("s_in", 4), "drv_top": ("s_top", 2), "drv_fb": ("s_fb", 2), "drv_ref": ("s_refp", 1)}
+DRIVER_NODES = {"drv_in": (("s_in", 4),), "drv_top": (("s_top", 2),), "drv_fb": (("s_fb", 2),),
+                "drv_ref": (("s_refp", 1), ("s_refn", 1))}
 
 
-def driver_load(kinds: dict, devs: dict, drv: str) -> tuple[float, float]:
-    """(F on the true line, F on the complement line) of one driver: the NMOS gates it closes on the true line,
-    the PMOS gates on the complement."""
-    if drv == "drv_ref":
-        # each reference control closes one VREFP and one VREFN switch (crossed on the N side)
-        gates = [d for node in ("s_refp", "s_refn") for t, d in devs.items() if t.startswith(node + "_")]
-        n = sum(gate_c(d) for d in gates if d.model == NMOS)
-        p = sum(gate_c(d) for d in gates if d.model == PMOS)
-        return n, p
-    node, count = DRIVEN[drv]
-    n = count * sum(gate_c(d) for t, d in devs.items() if t == f"{node}_n")
-    p = count * sum(gate_c(d) for t, d in devs.items() if t == f"{node}_p")
+def driver_load(devs: dict, drv: str) -> tuple[float, float]:
+    """(F on the true line, F on the complement line) of one control of a driver: the NMOS gates it closes on the
+    true line, the PMOS gates on the complement. A reference control closes one VREFP and one VREFN switch."""
+    n = p = 0.0
+    for node, count in DRIVER_NODES[drv]:
+        n += count * sum(gate_c(d) for t, d in devs.items() if t == f"{node}_n")
+        p += count * sum(gate_c(d) for t, d in devs.items() if t == f"{node}_p")
     return n, p
 
 
@@ -162,7 +157,7 @@ def _input_c(n: Device, p: Device) -> float:
     return gate_c(n) + gate_c(p)
 
 
-def size_drivers(spec, tables, kinds: dict, devs: dict) -> dict:
+def size_drivers(spec, tables, devs: dict) -> dict:
     """The inverters of each driver, first to last (driver -> [(nmos, pmos), ...]).
 
     The last inverter gives the true line (NMOS gates), the one before it the complement (PMOS gates); a driver
@@ -174,7 +169,7 @@ def size_drivers(spec, tables, kinds: dict, devs: dict) -> dict:
     c_logic = _input_c(draw(NMOS, LOGIC_W_M, ln), draw(PMOS, P_TO_N * LOGIC_W_M, lp))
     out = {}
     for drv in DRIVERS:
-        c_true, c_bar = driver_load(kinds, devs, drv)
+        c_true, c_bar = driver_load(devs, drv)
         stages = []
         if c_true > 0:
             stages.append(inverter(tables, corners, c_true))
