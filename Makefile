@@ -82,7 +82,8 @@ $(BUILD)/spice/.done: $(DESIGN) $(PY_SRC)
 layout: $(BUILD)/gds/.done
 $(BUILD)/gds/.done: $(DESIGN) $(PY_SRC)
 	@rm -f $@
-	KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) $(KLAYOUT) -zz -rd design=$(DESIGN) -rd out=$(BUILD)/gds \
+	@mkdir -p $(BUILD)/gds/tmp
+	TMPDIR=$(abspath $(BUILD)/gds/tmp) KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) $(KLAYOUT) -zz -rd design=$(DESIGN) -rd out=$(BUILD)/gds \
 	  -r gurpa/layout/build.py
 	@for f in $(GDS); do test -s $$f || { echo "layout: $$f was not written"; exit 1; }; done
 	@touch $@

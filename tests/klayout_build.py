@@ -14,7 +14,10 @@ def build_layouts(design: Path, out: Path) -> Path:
     assert shutil.which("klayout"), "klayout is not on PATH"
     kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout"
     assert kit.is_dir(), f"the kit's klayout folder is missing: {kit}"
-    env = dict(os.environ, KLAYOUT_PATH=str(kit))
+    # the kit's PCell library writes fixed names into the temporary folder: one folder per run
+    tmp = Path(out) / "tmp"
+    tmp.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=str(kit), TMPDIR=str(tmp.resolve()))
     r = subprocess.run(["klayout", "-zz", "-rd", f"design={design}", "-rd", f"out={out}",
                         "-r", "gurpa/layout/build.py"], cwd=ROOT, env=env, capture_output=True, text=True,
                        timeout=300)
