@@ -19,7 +19,7 @@ PICTURE := doc/figures/cfcs_stage1.png
 PY_SRC := $(wildcard gurpa/*.py gurpa/*/*.py)
 
 .PHONY: all install tools tables design predict check-design bench spice layout check-layout check-antenna picture \
-        characterise \
+        characterise characterise-mc \
         test pytest signoff signoff-cfcs_stage1 lock clean
 
 all: install tables design predict spice layout
@@ -57,6 +57,7 @@ $(PREDICT): $(DESIGN) $(SPEC) $(BUILD)/tables/.done $(SIZE_SRC)
 # CPU time of the sizer with the tables built: whole-process user + sys time of BENCH_RUNS runs, each into a
 # scratch file.
 BENCH_RUNS ?= 3
+MC_RUN ?= mc-1
 bench: $(BUILD)/tables/.done
 	@mkdir -p $(BUILD)/bench
 	@for k in $$(seq $(BENCH_RUNS)); do \
@@ -117,6 +118,12 @@ signoff: signoff-cfcs_stage1
 # the extracted stage at every corner, into build/characterise.
 characterise: spice layout $(PREDICT)
 	GURPA_FORM=full signoff sim signoff/cfcs_stage1.toml settle settle_offset --out $(BUILD)/characterise
+
+# The mc bench's full form over its 30 samples, and the tables of its samples for the documents.
+characterise-mc: spice layout $(PREDICT)
+	GURPA_FORM=full signoff sim signoff/cfcs_stage1.toml mc --samples 30 --out $(BUILD)/characterise-mc
+	$(PYTHON) -m gurpa.measure.mc_report $(BUILD)/characterise-mc/spec/mc --run $(MC_RUN) > $(BUILD)/mc-samples.md
+	cp $(BUILD)/mc-samples.md doc/mc-samples.md
 
 # What .ci/run runs: unit tests, every build from source, the own checks, signoff, and the open items.
 test: install tables

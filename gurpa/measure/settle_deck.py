@@ -21,10 +21,18 @@ HELD_PREDECESSORS = ("zero",)
 GAP_LEAD_S = 0.75e-9
 LOGIC_DELAY_S = 2e-9
 
-RELTOL = 1e-5
-VNTOL = 1e-6
-MAX_STEP_S = 200e-12
-NUMERICS_LABEL = "* reltol 1e-5, 200 ps step: reads within 2 uV of a 5 ps step and of reltol 3e-6, so 10 uV is resolved"
+
+
+@dataclass(frozen=True)
+class Numerics:
+    reltol: float
+    vntol: float
+    max_step: float
+    label: str
+
+
+SETTLE_NUMERICS = Numerics(1e-5, 1e-6, 200e-12, "* reltol 1e-5, 200 ps step: reads within 2 uV of a 5 ps step and of "
+                                                "reltol 3e-6, so 10 uV is resolved")
 
 
 @dataclass(frozen=True)
@@ -126,17 +134,18 @@ class Levels:
 
 
 def deck(title: str, header: str, netlist: str, ports: tuple[str, ...], levels: Levels, net, clock: Clock,
-         periods: list[Case], wave: str) -> str:
+         periods: list[Case], wave: str, numerics: Numerics = SETTLE_NUMERICS) -> str:
     """One continuous transient over the periods; net holds the next stage's c_next, cp_next, r_bot and r_top."""
     count = len(periods)
     lv = levels
+    nm = numerics
     nodes = " ".join("0" if p.upper() == "VSS" else p.lower() for p in ports)
     lines = [
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
-        NUMERICS_LABEL,
-        f".options reltol={RELTOL:g} vntol={VNTOL:g}",
+        nm.label,
+        f".options reltol={nm.reltol:g} vntol={nm.vntol:g}",
         "",
         "* supplies and levels",
         f"VDD vdd 0 {lv.vdd:g}",
@@ -177,7 +186,7 @@ def deck(title: str, header: str, netlist: str, ports: tuple[str, ...], levels: 
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        f"tran 10p {count * clock.period:.12g} 0 {MAX_STEP_S:g}",
+        f"tran 10p {count * clock.period:.12g} 0 {nm.max_step:g}",
         f"let {WAVE_VECTORS[1]} = v(phi2)",
         f"let {WAVE_VECTORS[2]} = v(kn1e)",
         f"let {WAVE_VECTORS[3]} = v(voutp)-v(voutn)",

@@ -1,4 +1,6 @@
-"""Stand-in for `ngspice -b DECK` on the settle bench's decks: writes the wrdata file from the deck's own sources."""
+"""Stand-in for `ngspice -b DECK` on the settle and mc benches' decks: writes the wrdata file from the deck's own
+sources. Under a header with mismatch sections, FAKE_MC_DELTA adds delta |vin| with the sign of s (a capacitor
+error that the swap alternates) and FAKE_MC_OFFSET a fixed shift."""
 
 import os
 import re
@@ -33,9 +35,15 @@ def main() -> int:
     corners = np.concatenate([pwl(deck, name)[0] for name in ("VPHI2", "VKN1E", "VSP", "VD")])
     t = np.unique(np.round(np.concatenate([corners, np.linspace(0, stop, int(stop / 1e-9) + 1)]), 15))
     t = t[t <= stop]
-    level = {name: np.interp(t, *pwl(deck, name)) for name in ("VPHI2", "VKN1E", "VSP", "VSN", "VD")}
+    level = {name: np.interp(t, *pwl(deck, name)) for name in ("VPHI2", "VKN1E", "VSP", "VSN", "VD", "VS")}
     d = np.round(level["VD"] / vdd)
-    vout = 2 * (level["VSP"] - level["VSN"]) - (2 * d - 1) * vref + float(os.environ.get("FAKE_SETTLE_ERROR_V", "0"))
+    vin = level["VSP"] - level["VSN"]
+    vout = 2 * vin - (2 * d - 1) * vref + float(os.environ.get("FAKE_SETTLE_ERROR_V", "0"))
+    header = Path(re.search(r"^\.include\s+(\S+)", deck, re.M).group(1))
+    if header.is_file() and "_mismatch" in header.read_text():
+        sign = 1 - 2 * np.round(level["VS"] / vdd)
+        vout = vout + float(os.environ.get("FAKE_MC_DELTA", "0")) * np.abs(vin) * sign + \
+            float(os.environ.get("FAKE_MC_OFFSET", "0"))
     if mode == "missing":
         return 0
     lines = [" ".join(["time", *vectors])]
