@@ -129,11 +129,13 @@ the array and the opamp included, and `make check-antenna` passes on all four.
 
 ## Benches
 
-Three benches drive the extracted cfcs_stage1 from its ports: settle and settle_offset are command benches
-(`python3 -m gurpa.measure.settle settle` and `... offset`), because the offset runs need a copy of the netlist
-with a source in series with the input pair's gates; supply is the plain deck `benches/supply.sp`. All hold the
-levels of `specs/stage1.toml`, swing D, S and the clocks between 0 V and the corner's VDD with 100 ps edges, and
-run one ngspice thread each.
+Four benches drive the extracted cfcs_stage1 from its ports. settle, settle_offset and noise are command benches
+(`python3 -m gurpa.measure.settle settle`, `... offset` and `python3 -m gurpa.measure.noise`), because the offset
+runs need a copy of the netlist with a source in series with the input pair's gates, and the noise bench takes the
+next stage's load at the corner from the sizer and sizes its sampled draws from a capacitance that its first deck
+measures. supply is the plain deck `benches/supply.sp`. All hold the levels of `specs/stage1.toml` and run one
+ngspice thread each. settle, settle_offset and supply swing D, S and the clocks between 0 V and the corner's VDD
+with 100 ps edges, while noise holds the stage in PHI1 or PHI2.
 
 ### The next stage's load
 
@@ -197,6 +199,47 @@ Three conversions (Vin +0.98, -0.98, +0.98 Vref with d = 1, 0, 1 and s = 0, 1, 0
 at its tt values; idd_ma is the average current from the VDD source over the last two periods, the 10 uA into
 IBIAS included. The row holds at tt.
 
+### noise
+
+noise.input_uvrms is the noise that the next stage samples, referred to the converter input: the stage's own
+kT/C, sampled at the PHI1E fall, and the amplified noise of the PHI2 configuration, added in power. The bench runs
+three decks in turn on the extracted netlist with its parallel MOS merged. The summing nodes are reached as
+xdut.topp and xdut.topn, and a noiseless 1 Gohm to VCMI and 1 Tohm from each output set their operating point
+where no switch does.
+
+| deck | stage | gives |
+|---|---|---|
+| tracking.sp | PHI1 and PHI1E on, the bottom plates of C1 and C2 tied to VSP and VSN | C_top, the capacitance of each summing node at 1 MHz (a differential current into TOPP and TOPN); Cs, the part of it that C1 and C2 hold (PHI1E off, a differential input); the .noise of v(TOPP, TOPN) |
+| phi2.sp | PHI2 on, d = 1, s = 0 | the .noise across the next stage's capacitors, each device's share of it and the operating point of every MOS |
+| sampling.sp | 201 periods of the stage's clock | 200 held samples: each summing node's C_top behind a top-plate switch whose far end carries one Gaussian draw of rms sqrt(kT / C_top) per conversion, constant from the start of its tracking phase |
+
+The next stage's load in phi2.sp is c_next and cp_next behind r_bot and r_top of
+`gurpa.sizing.network.drawn_network` at the corner, as in settle, and its resistors are noiseless because their
+noise is the next stage's own kT/C. Tying the bottom plates in tracking.sp leaves the sampled charge as it is,
+because the bottom-plate switches open after PHI1E. Both .noise analyses run from 1 kHz to 100 GHz at 50 points
+per decade.
+
+Each held sample is (C_top / Cs) (v_TOPP - VCMI) - (C_top / Cs) (v_TOPN - VCMI) with each side's own
+capacitances, divided by G_before. ktc_uvrms is their rms and its 95 % half-width is 1.96 ktc_uvrms /
+sqrt(2 N), 9.8 % for N = 200. amplified_uvrms is the rms of the phi2 .noise divided by 2 G_before, and
+input_uvrms = sqrt(ktc_uvrms^2 + amplified_uvrms^2) with the half-width input_halfwidth_uvrms = ktc half-width x
+ktc_uvrms / input_uvrms. pred_delta_pct is 100 |noise_uvrms - input_uvrms| / input_uvrms with noise_uvrms of
+`gurpa predict` for the corner, and row_margin_uvrms is 150 uVrms less input_uvrms and its half-width.
+
+The draws are trrandom sources, which repeat with the seed of the run (signoff's `.option seed=1` at every corner),
+so every corner reads the same 200 normalized draws. A trnoise source gave other values on every run with the same
+seed, under `.option seed`, `set rndseed` and `setseed` alike and under signoff's start-up file (ngspice-45, run
+seed-1), so it cannot give a figure with a fixed seed. The draws are sampled by the stage's network rebuilt from its
+measured capacitance rather than by the extracted stage, because one conversion of the extracted stage takes 5.4 s
+CPU at reltol 1e-4 and 9.7 s at 1e-5 (run tran-1: six conversions at tt_hot, 200 ps steps), so 200 conversions
+would cost 18 to 32 CPU-min per corner.
+
+A run fails the bench when ngspice exits non-zero or prints an error, when a file is missing or holds a word where
+a number belongs, when a device noise source in either .noise is negative or not finite, when the sources do not
+add up to onoise_total within 1 %, when C_top is not above Cs, when a summing node has no cap_cmim, or when the
+sampled part and the tracking network's .noise differ by more than x1.19, which a factor of 2 in power (x1.41)
+exceeds. `python3 -m gurpa.measure.noise_post FOLDER CORNER` reads a finished run folder again.
+
 ## Figures per corner
 
 Run so-12: `signoff run signoff/cfcs_stage1.toml` on the extracted cfcs_stage1 of commit 04822b3, the settle
@@ -245,6 +288,77 @@ read and makes most of the difference to the prediction. settle_offset stops on 
 The top-plate gate was sized by run topq-1: the short settle deck on the schematic stage at tt with the gate as an
 NMOS alone read -245.9 uV on p098_s0 and -91.8 uV on n002_s0 (the same residue), with an ideal switch -86.8 and
 -92.3 uV, and with the transmission gate of the design -82.1 and -93.0 uV.
+
+## Noise
+
+Run noise-1: `signoff sim signoff/cfcs_stage1.toml noise --corner CORNER` at each corner in turn on the extracted
+stage of 685b88f with this bench, seed 1, uVrms at the converter input. sampled is ktc_uvrms and input_uvrms is
+given with input_halfwidth_uvrms, both +/- their 95 % half-width, and margin is row_margin_uvrms:
+
+| corner | C_top fF | Cs fF | sampled | tracking .noise | amplified | input_uvrms | predicted | pred_delta_pct | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2287.0 | 2085.2 | 68.11 +/- 6.67 | 67.15 | 66.67 | 95.31 +/- 4.77 | 90.28 | 5.27 | 49.92 |
+| ss_hot | 2485.6 | 2288.9 | 74.50 +/- 7.30 | 73.64 | 80.69 | 109.82 +/- 4.95 | 103.02 | 6.19 | 35.22 |
+| ff_cold | 2090.1 | 1882.0 | 63.58 +/- 6.23 | 62.65 | 57.45 | 85.69 +/- 4.62 | 82.82 | 3.35 | 59.69 |
+| tt_hot | 2082.8 | 1883.1 | 82.90 +/- 8.12 | 82.02 | 86.07 | 119.49 +/- 5.64 | 112.39 | 5.94 | 24.87 |
+| row | | | | | | <= 150 | | <= 15 | |
+
+The noise row holds at every corner with more than its half-width to spare, 24.9 uVrms at tt_hot, and
+predict_noise holds at every corner. `signoff run signoff/cfcs_stage1.toml -j 2 --only spec` (run spec-1) read the
+same figures and passed both rows, and every other row that it failed is on signoff/pending. At tt_hot gurpa
+predict gives 79.9 uVrms sampled and 79.0 uVrms amplified, so the model reads the amplified part 8.2 % under the
+extracted stage and the sampled part 2.5 % under the tracking network.
+
+The sampled part and the tracking network's .noise are two simulations of the same kT/C. At tt_hot the measured
+capacitances give sqrt(2 kT C_top) / Cs = 80.36 uVrms. The 200 draws of seed 1 read 1.032 times the rms they are
+drawn with, the same factor at every corner, and the .noise reads 1.021 times kT/C. The top-plate gates give 97.5 %
+of its power, 1.6 % above kT/C, and the opamp's input pair the rest. The two differ by 1.1 % at tt_hot and by at
+most 1.5 % at any corner, well inside the 9.8 % half-width.
+
+Shares of the amplified noise power at tt_hot, from phi2.sp's device noise in noise-1 (`noise_devices.csv` in the
+run folder):
+
+| devices | share |
+|---|---|
+| input pair m_in | 45.8 % |
+| first-stage loads m_load | 35.5 % |
+| nulling resistor Rz | 5.9 % |
+| second stage m_cs | 3.9 % |
+| second-stage sinks | 3.6 % |
+| PHI1E gates, off | 2.3 % |
+| PHI2 reference gates | 1.8 % |
+| PHI2 feedback gates | 0.8 % |
+| cascodes and bias | 0.5 % |
+
+The input pair and its loads give 81 % of the power. The loads give nearly as much as the pair, because their gm is
+0.76 of the pair's and their excess-noise factor (sid / 4kT gm) 1.05 against the pair's 0.82. The share of the off
+PHI1E gates is the shot noise of their junctions on TOPP and TOPN. A current into a summing node reaches the output
+through the feedback capacitor and rises as 1/f, so this share comes from the band's 1 kHz start, while the stage
+resets its summing nodes every 40 ns. No device gives a
+negative or undefined noise in either deck at any corner, the fully-on hv gates included: at tt_hot the channel
+noise of each top-plate NMOS is 1.28e-9 V^2 at v(TOPP, TOPN), and at the next stage's capacitors the s_fb NMOS
+gives 7.4e-11, the s_refp PMOS 2.7e-10 and the s_refn NMOS 2.0e-10 V^2.
+
+The hand calculation at tt_hot takes the opamp term of the thesis's eq. 3.4 (section 3.3.3) for the fully
+differential stage with each device's own noise from the operating point of noise-1, in the band of the closed
+loop (f1 = beta gm1 / (2 pi Cc)) and of the next stage's switches and capacitors (f2 = 1 / (2 pi (r_bot + r_top)
+c_next)). tests/test_noise_hand.py repeats it.
+
+| term | formula | inputs | V^2 at the output |
+|---|---|---|---|
+| pair and loads | S1 / (2 beta gm1 Cc) x f2 / (f1 + f2) | S1 = 8.175e-23 A^2/Hz per side (pair 4.130e-23, loads 4.045e-23), gm1 2.300 mS, beta 0.455 (Cs / 2 over the summing node's 2068 fF), Cc 902.7 fF (1003 fF at cap bcs), f1 184.6 MHz, f2 139.6 MHz | 1.862e-8 |
+| second stage and sinks | 2 (S2 / gm2^2) (pi / 2) f2^2 / (f1 + f2) | S2 = 9.25e-23 A^2/Hz per side, gm2 2.330 mS | 3.22e-9 |
+| PHI2 gates | 2 x 4 kT (R_ref + R_fb) (pi / 2) f1 f2 / (f1 + f2) | 86.6 and 75.7 ohm | 8.9e-10 |
+| total | | | 2.273e-8 |
+
+The total is 150.7 uVrms at the output and 75.4 uVrms at the input against 86.07 uVrms from .noise: 0.876 in rms,
+where a factor of 2 either way would read 0.44 or 1.75. Rz, the off PHI1E gates and the bias devices, 8.7 % of the
+power, are left out of the hand calculation.
+
+The bench took 25.1, 19.1, 38.3 and 19.4 s of ngspice CPU at tt, ss_hot, ff_cold and tt_hot (tracking.sp 11.6 to
+17.0 s, phi2.sp 6.2 to 20.6 s, sampling.sp 0.6 to 0.8 s), and the whole `signoff sim` process 33.9, 29.6, 48.9 and
+30.0 s of user CPU, against the 2 CPU-min budget. The machine was shared with other runs, and an earlier run of the
+same decks took 15.8 to 32.6 s of ngspice CPU per corner.
 
 ## Faults
 
