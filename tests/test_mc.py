@@ -3,6 +3,7 @@ nominal header, and the bench on tests/cases/settle/fake_ngspice.py, whose misma
 the sign of s."""
 
 import math
+import re
 
 import pytest
 
@@ -12,6 +13,11 @@ from gurpa.measure._post_io import PostError
 from test_settle import CASES, fake_ngspice, signoff_env
 
 MC_CASES = CASES.parent / "mc"
+
+
+def spec_of():
+    from gurpa.spec import load_spec
+    return load_spec(CASES.parent.parent.parent / "specs" / "stage1.toml")
 SHORT = ["settle_error_pct", "settle_dyn_pct", "held_drift_uv", "cpu_s"]
 FULL = ["settle_error_pct", "settle_dyn_pct", "straddle", "d0_uv", "d1_uv", "resolution_uv", "held_drift_uv",
         "cpu_s"]
@@ -157,7 +163,7 @@ def test_failed_run_fails(monkeypatch, capsys, tmp_path, mode, reason):
 
 @pytest.mark.parametrize("name, value, reason", [("GURPA_FORM", "long", "GURPA_FORM is 'long'"),
                                                  ("GURPA_NUMERICS", "loose", "GURPA_NUMERICS is 'loose'"),
-                                                 ("GURPA_HOLD_NS", "40", "shorter than the bench's 60 ns")])
+                                                 ("GURPA_HOLD_FACTOR", "0.5", "shorter than the bench's holds")])
 def test_bad_setting_fails(monkeypatch, capsys, tmp_path, name, value, reason):
     fake_ngspice(monkeypatch, tmp_path)
     signoff_env(monkeypatch, tmp_path / "run", CASES / "ideal_stage.spice")
@@ -168,6 +174,16 @@ def test_bad_setting_fails(monkeypatch, capsys, tmp_path, name, value, reason):
     assert reason in err
 
 
-def test_hold_doubled_moves_the_read(spec):
-    clock = SD.held_clock(mc.clock_of(spec), 120e-9)
-    assert clock.read - clock.phi2_rise == pytest.approx(120e-9, abs=1e-15)
+@pytest.mark.parametrize("factor", ["1", "2"])
+def test_holds_of_the_runs(monkeypatch, capsys, tmp_path, factor):
+    monkeypatch.setenv("GURPA_HOLD_FACTOR", factor)
+    code, values, err = run_mc(monkeypatch, capsys, tmp_path, form="full")
+    assert code == 0, err
+    decks = {name: (tmp_path / "run" / f"mc_{name}.sp").read_text() for name in ("held", "straddle", "settle")}
+    stop = {name: float(re.search(r"^tran \S+ (\S+)", text, re.M).group(1)) for name, text in decks.items()}
+    clock = mc.clock_of(spec_of())
+    assert stop["settle"] == pytest.approx(5 * clock.period, rel=1e-9)
+    for name, periods, hold in (("held", 5, mc.TWIN_HOLD_S), ("straddle", 8, mc.STRADDLE_HOLD_S)):
+        held = SD.held_clock(clock, hold * float(factor))
+        assert stop[name] == pytest.approx(periods * held.period, rel=1e-9)
+    assert "reltol=1e-06" in decks["straddle"] and "reltol=1e-05" in decks["held"]

@@ -23,12 +23,17 @@ FORMS = ("short", "full")
 # the short form reads the settle bench's largest step from reset at 18 ns in its own held twin, and leaves the
 # straddle conversions to the full form
 SHORT_SETTLE = ("n098_s1_opposite",)
-# the settle conversions and their twins are read to the settle bench's 10 uV, the straddle conversions to 0.3 uV
+# the settle conversions and their twins are read to the settle bench's 10 uV, the straddle conversions to 0.3 uV;
+# reltol 1e-7 stops on a time step too small at a clock edge of the extracted stage
 NUMERICS = {
-    "mc": SD.Numerics(1e-7, 1e-9, 200e-12, "* reltol 1e-7, 200 ps step: D_s within 0.3 uV of reltol 1e-8 with a "
-                                           "50 ps step"),
-    "tight": SD.Numerics(1e-8, 1e-10, 50e-12, "* reltol 1e-8, 50 ps step: the resolution rerun"),
+    "mc": SD.Numerics(1e-6, 1e-8, 1e-9, "* reltol 1e-6, 1 ns step: D_s within 0.03 uV of reltol 3e-7 and of a "
+                                        "50 ps step"),
+    "tight": SD.Numerics(3e-7, 3e-9, 200e-12, "* reltol 3e-7, 200 ps step: the resolution rerun"),
 }
+# the output common mode settles with a tail of about 34 ns, which mismatch turns differential: the twins are held
+# 120 ns, the straddle conversions 240 ns
+TWIN_HOLD_S = 120e-9
+STRADDLE_HOLD_S = 240e-9
 RESOLUTION_V = 0.3e-6
 # name: (vin / vref, d); D_s = E_s(vref / 2) - E_s(vref)
 STRADDLE = {"p050": (0.5, 1), "n050": (-0.5, 0), "p100": (1.0, 1), "n100": (-1.0, 0)}
@@ -189,12 +194,13 @@ def compute(form: str = "short") -> dict[str, float]:
     levels = SD.Levels(vdd=corner.vdd, vcmi=spec.vcmi, vcmo=spec.vcmo, vcm_in=spec.vcm_in, vref=spec.vref,
                        ibias=design.bias.ibias)
     numerics = NUMERICS[os.environ.get("GURPA_NUMERICS") or "mc"]
-    hold = float(os.environ.get("GURPA_HOLD_NS") or SD.HOLD_S * 1e9) * 1e-9
-    if hold < SD.HOLD_S:
-        raise PostError(f"a hold of {hold * 1e9:g} ns is shorter than the bench's {SD.HOLD_S * 1e9:g} ns")
+    factor = float(os.environ.get("GURPA_HOLD_FACTOR") or 1)
+    if not factor >= 1:
+        raise PostError(f"GURPA_HOLD_FACTOR {factor:g} would hold PHI2 shorter than the bench's holds")
 
     clock = clock_of(spec)
-    held_clock = SD.held_clock(clock, hold)
+    held_clock = SD.held_clock(clock, TWIN_HOLD_S * factor)
+    straddle_clock = SD.held_clock(clock, STRADDLE_HOLD_S * factor)
     settle = settle_cases(spec.vref, form)
     straddle = straddle_cases(spec.vref)
     if form == "short":
@@ -213,7 +219,7 @@ def compute(form: str = "short") -> dict[str, float]:
         runs.append(("nominal", folder / "nominal_header.spice", held_clock, settle, SD.SETTLE_NUMERICS))
     if form == "full":
         runs.insert(0, ("settle", header_path, clock, settle, SD.SETTLE_NUMERICS))
-        runs.append(("straddle", header_path, held_clock, straddle, numerics))
+        runs.append(("straddle", header_path, straddle_clock, straddle, numerics))
     cpu = 0.0
     reads: dict[str, Reads] = {}
     for name, head, run_clock, periods, run_numerics in runs:
@@ -229,7 +235,7 @@ def compute(form: str = "short") -> dict[str, float]:
             values, _ = ST.read_run(folder / wave, ST.Run(name, clock, spec.settle_window, periods))
             reads[name] = Reads(values, [], [])
         else:
-            reads[name] = read_held(folder / wave, held_clock, spec.settle_window, len(periods))
+            reads[name] = read_held(folder / wave, run_clock, spec.settle_window, len(periods))
 
     settle_names = [c.name for c in settle]
     drift = check_drift(settle_names, reads["held"].drift, TWIN_DRIFT_V, "a held twin")
