@@ -720,11 +720,15 @@ Found while drawing cfcs_network and cfcs_stage1 and running the settle benches 
      - In the extracted stage the output falls by about 30 uV per 10 ns at 60 ns of a held PHI2, a 31 ns tail
        of about 260 uV at the read that neither the schematic stage nor the model has.
      - high
-     - Not mended. The summing nodes hold 106.4 fF (TOPP) and 93.7 fF (TOPN), the array alone 70.4 and
-       61.3 fF; 12.7 fF more on TOPN removes the tail, and so does leaving out the capacitance of the output
-       CMFB's sense resistors. The summing nodes' capacitance is to be balanced in the layout.
-     - bis-1. settle is met (0.0235 % at ss_hot), predict_settle misses at tt, ss_hot and ff_cold (1.38 to
-       1.45), settle_offset stops on its hold check at every corner (so-12); both rows stand open.
+     - The summing nodes held 106.4 fF (TOPP) and 93.7 fF (TOPN), the array alone 70.4 and 61.3 fF, and
+       12.7 fF more on TOPN removed the tail (bis-1). The array's right half is now its left half turned about
+       the centre with the sides exchanged, both summing nodes come down the dummy column on equally long wires,
+       the VDD strap keeps the VSS strap's distance from TOPP, and a 38 um dead end on TOPN makes up the
+       opamp's own 1.3 fF (doc/caparray.md, doc/stage1-layout.md).
+     - bal-3: TOPP 106.09 fF, TOPN 106.11 fF. settle 0.0092 to 0.0209 %, predict_settle met at tt and tt_hot
+       and missed at ss_hot (1.28) and ff_cold (1.08), settle_offset met at tt, ff_cold and tt_hot (held drift
+       0.82 to 1.21 uV) and stopped on its hold check at ss_hot (3.06 uV), a drift that hold-1 finds with the
+       summing nodes' wiring left out as well.
    * - C5
      - The settle benches on the extracted stage cost more than their budget: a 40 ns period takes 18 to 26 s
        of CPU.

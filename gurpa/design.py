@@ -34,8 +34,9 @@ class CapArray:
     """The CFCS capacitor array of one stage: C1 and C2 per side as cap_cmim units in common centroid.
 
     The active units fill a rows x cols grid; one ring of dummy units surrounds it. Columns are assigned
-    to the sides P N N P (repeated, mirrored about the centre), and each unit pairs with its point mirror
-    through the array centre, so every capacitor's centroid is the centre.
+    to the sides P N N P over the left half, and the right half is the point mirror of the left with the
+    sides exchanged. Each capacitor's units in a half are point-mirrored pairs about that half's centre, so
+    every capacitor's centroid is the array centre.
     """
 
     unit_w: float  # m, cap_cmim width
@@ -291,12 +292,13 @@ def _check_caparray(path: Path, c: CapArray) -> None:
         raise DesignError(path, p + "dummy_rings", f"{c.dummy_rings} rings: the generator and the common-centroid "
                                                    f"check draw and check exactly one ring")
     for key in ("c1_units", "c2_units"):
-        if getattr(c, key) % 2:
+        if getattr(c, key) % 4:
             raise DesignError(path, p + key, f"{getattr(c, key)} units cannot make a common centroid: each "
-                                             f"capacitor is built from point-mirrored pairs, so the count must be even")
-    if c.cols % 4:
+                                             f"capacitor is built from point-mirrored pairs in both halves, so "
+                                             f"the count must be a multiple of 4")
+    if c.cols % 8:
         raise DesignError(path, p + "cols", f"{c.cols} columns cannot make a common centroid: the side pattern "
-                                            f"P N N P needs a multiple of 4 columns")
+                                            f"P N N P in each half needs a multiple of 8 columns")
     if c.rows * c.cols != 2 * (c.c1_units + c.c2_units):
         raise DesignError(path, p + "rows", f"{c.rows} x {c.cols} = {c.rows * c.cols} positions cannot hold "
                                             f"2 x ({c.c1_units} + {c.c2_units}) = "

@@ -189,8 +189,9 @@ def test_cmim_maximum_area_just_past(tmp_path):
 
 
 @pytest.mark.parametrize("values,key,reason", [
-    ({"c1_units": "7", "c2_units": "9"}, "caparray.c1_units", "count must be even"),
-    ({"cols": "6", "rows": "4", "c1_units": "6", "c2_units": "6"}, "caparray.cols", "multiple of 4"),
+    ({"c1_units": "7", "c2_units": "9"}, "caparray.c1_units", "must be a multiple of 4"),
+    ({"c1_units": "6", "c2_units": "10"}, "caparray.c1_units", "must be a multiple of 4"),
+    ({"cols": "12", "rows": "4", "c1_units": "12", "c2_units": "12"}, "caparray.cols", "multiple of 8"),
     ({"rows": "5"}, "caparray.rows", "cannot hold"),
     ({"dummy_rings": "2"}, "caparray.dummy_rings", "exactly one ring"),
 ])

@@ -128,3 +128,30 @@ def test_c1_wire_left_of_c2_wire_in_every_column(design, tmp_path):
         side = column_side(c, k)
         got = (nets.net("Metal4", left.center()), nets.net("Metal4", right.center()))
         assert got == (f"C1B{side}", f"C2B{side}"), (k, got)
+
+
+def turned_apart(a: db.Region, b: db.Region, centre: db.Point) -> db.Region:
+    """What differs between a turned by 180 degrees about centre and b."""
+    return a.transformed(db.Trans(db.Trans.R180, 2 * centre.x, 2 * centre.y)) ^ b
+
+
+@pytest.mark.parametrize("design", [ROOT / "designs" / "stage1.toml", CASES / "caparray_4_12.toml"])
+def test_summing_nodes_turned_alike(design, tmp_path):
+    # TOPN's top plates, straps, stacks and bus are TOPP's turned about the array's centre, so that both summing
+    # nodes see the same neighbours; a 5 nm shift of one TOPP strap is caught
+    ly, top = load(str(build(design, tmp_path)))
+    nets = Nets(ly, top)
+    centre = region(ly, top, L.MIM).bbox().center()
+    shapes = {}
+    for net in ("TOPP", "TOPN"):
+        pin = next(sh for sh in top.shapes(ly.find_layer(*L.TOPMETAL2_PIN)).each(db.Shapes.STexts)
+                   if sh.text.string == net)
+        probe = nets.l2n.probe_net(nets.layers["TopMetal2"], db.Point(pin.text.x, pin.text.y))
+        shapes[net] = {layer: nets.l2n.shapes_of_net(probe, nets.layers[layer], True)
+                       for layer in ("MIM", "TopMetal1", "TopMetal2")}
+    for layer in ("MIM", "TopMetal1", "TopMetal2"):
+        assert not shapes["TOPP"][layer].is_empty(), layer
+        assert turned_apart(shapes["TOPP"][layer], shapes["TOPN"][layer], centre).is_empty(), layer
+    strap = max(shapes["TOPP"]["TopMetal1"].each(), key=lambda p: p.bbox().height())
+    shifted = (shapes["TOPP"]["TopMetal1"] - db.Region(strap)) + db.Region(strap.moved(5, 0))
+    assert not turned_apart(shifted, shapes["TOPN"]["TopMetal1"], centre).is_empty()

@@ -11,6 +11,7 @@ from gurpa.circuits import caparray as ARRAY
 from gurpa.circuits import opamp as OPAMP
 from gurpa.circuits.network import BESIDE, CELL, PORTS, ROWS, SEED, STAGE, STAGE_PORTS, network_circuit
 from gurpa.circuits.opamp import Mos, row_plan
+from gurpa.layout.stage_gds import BALANCE, SUMMING_W
 from klayout_build import build_layouts
 from test_layout_opamp import off_grid
 
@@ -234,3 +235,55 @@ def test_summing_lanes_on_their_plane(out):
         stack = (shapes["TopMetal1"] & opamp).bbox()
         assert pieces[0].width() <= 2000 and pieces[0].top <= stack.center().y + 1000, (n, str(pieces[0]))
         assert stack.center().y - pieces[0].bottom <= 2600, (n, str(pieces[0]))
+
+
+def summing_wires(out) -> tuple[dict[str, float], db.Box]:
+    """The stage's own TopMetal2 area of each summing node in um2, TOPN's dead end left out, and that dead end."""
+    ly, top = load(str(out / f"{STAGE}.gds"))
+    nets = Nets(ly, top)
+    lib = db.Layout()
+    lib.read(str(out / f"{STAGE}.gds"))
+    stage = lib.cell(STAGE)
+    own = db.Region(stage.shapes(lib.layer(*L.TOPMETAL2)))
+    boxes = {inst.cell.name: inst.bbox() for inst in stage.each_inst()}
+    wires = {n: (own & net_shapes(nets, "TopMetal2", label_point(top, L.TOPMETAL2, n))["TopMetal2"]).merged()
+             for n in ("TOPP", "TOPN")}
+    lane = (wires["TOPN"] & db.Region(boxes[OPAMP.CELL])).bbox().bottom
+    gap = db.Box(boxes[CELL].right, boxes[CELL].bottom, boxes[OPAMP.CELL].left, lane)
+    dead = wires["TOPN"] & db.Region(gap)
+    areas = {"TOPP": wires["TOPP"].area() / 1e6, "TOPN": (wires["TOPN"] - dead).area() / 1e6}
+    return areas, dead.bbox()
+
+
+def alike(areas: dict[str, float], limit_um2: float = 1.0) -> bool:
+    return abs(areas["TOPP"] - areas["TOPN"]) <= limit_um2
+
+
+def test_summing_wires_equally_long(out):
+    # the lanes' height gives both summing nodes the same length of TopMetal2 in the stage, within 0.5 um of
+    # 2 um wire; TOPN's dead end down the gap is the one difference
+    areas, dead = summing_wires(out)
+    assert alike(areas), areas
+    assert (dead.width(), dead.height()) == (SUMMING_W, BALANCE - SUMMING_W // 2), str(dead)
+    assert alike({"TOPP": areas["TOPN"] + 0.9, "TOPN": areas["TOPN"]})
+    assert not alike({"TOPP": areas["TOPN"] + 1.1, "TOPN": areas["TOPN"]})
+
+
+def test_supply_straps_as_far_from_both_summing_nodes(out):
+    # over the network the VDD strap keeps from TOPP's TopMetal2 the distance that lies between TOPN's, its dead
+    # end aside, and the VSS strap
+    ly, top = load(str(out / f"{STAGE}.gds"))
+    nets = Nets(ly, top)
+    lib = db.Layout()
+    lib.read(str(out / f"{STAGE}.gds"))
+    network = db.Region([inst.bbox() for inst in lib.cell(STAGE).each_inst() if inst.cell.name == CELL])
+    tm2 = {n: net_shapes(nets, "TopMetal2", label_point(top, L.TOPMETAL2, n))["TopMetal2"]
+           for n in ("TOPP", "TOPN", "VDD", "VSS")}
+    for n in ("TOPP", "TOPN"):
+        tm2[n] &= network
+    strap = max(tm2["VSS"].each(), key=lambda p: p.bbox().width()).bbox()
+    apart = min(p.bbox().bottom for p in tm2["TOPN"].each()) - strap.top
+    assert apart > 10000, apart
+    for near, far in (("VDD", "TOPP"), ("VSS", "TOPN")):
+        assert (tm2[near].sized(apart - 10) & tm2[far]).is_empty(), near
+    assert not (tm2["VDD"].sized(apart + 2000) & tm2["TOPP"]).is_empty()

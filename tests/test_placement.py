@@ -1,11 +1,11 @@
-"""Unit placement of the capacitor array: counts, point symmetry and exact centroids."""
+"""Unit placement of the capacitor array: counts, point symmetry with the sides exchanged, exact centroids."""
 
 from fractions import Fraction
 
 import pytest
 
 from gurpa.design import CapArray
-from gurpa.circuits.caparray import CAPS, DUMMY, column_side, counts, placement
+from gurpa.circuits.caparray import CAPS, DUMMY, OTHER, column_side, counts, placement
 
 
 def array(c1=8, c2=8, rows=4, cols=8):
@@ -13,7 +13,7 @@ def array(c1=8, c2=8, rows=4, cols=8):
 
 
 @pytest.mark.parametrize("c1,c2,rows,cols", [(8, 8, 4, 8), (4, 12, 4, 8), (12, 4, 4, 8), (4, 4, 2, 8),
-                                              (8, 8, 8, 4), (6, 10, 2, 16)])
+                                              (16, 16, 8, 8), (12, 12, 6, 8), (8, 8, 2, 16), (4, 12, 2, 16)])
 def test_counts_and_exact_centroids(c1, c2, rows, cols):
     c = array(c1, c2, rows, cols)
     g = placement(c)
@@ -27,20 +27,41 @@ def test_counts_and_exact_centroids(c1, c2, rows, cols):
         assert centroid == centre, cap
 
 
-def test_point_mirror_holds_the_same_capacitor():
+def test_point_mirror_holds_the_same_capacitor_of_the_other_side():
     c = array()
     g = placement(c)
     for r in range(c.rows):
         for j in range(c.cols):
-            assert g[(r, j)] == g[(c.rows - 1 - r, c.cols - 1 - j)]
+            cap = g[(c.rows - 1 - r, c.cols - 1 - j)]
+            assert g[(r, j)] == cap[:2] + OTHER[cap[2]]
+
+
+@pytest.mark.parametrize("cols", [8, 16])
+def test_each_half_is_point_symmetric(cols):
+    c = array(rows=2, cols=cols, c1=cols // 2, c2=cols // 2)
+    g = placement(c)
+    half = cols // 2
+    for r in range(c.rows):
+        for j in range(half):
+            assert g[(r, j)] == g[(c.rows - 1 - r, half - 1 - j)]
 
 
 def test_columns_carry_one_side_each():
     c = array()
-    assert "".join(column_side(c, j) for j in range(c.cols)) == "PNNPPNNP"
+    assert "".join(column_side(c, j) for j in range(c.cols)) == "PNNPNPPN"
     g = placement(c)
     for j in range(c.cols):
         assert {g[(r, j)][-1] for r in range(c.rows)} == {column_side(c, j)}
+
+
+@pytest.mark.parametrize("cols", [8, 16, 24])
+def test_each_side_has_one_edge_column_and_as_many_own_neighbours(cols):
+    # the columns beside the dummy ring and beside a column of the same side, per side
+    c = array(rows=2, cols=cols, c1=cols // 2, c2=cols // 2)
+    sides = "".join(column_side(c, j) for j in range(cols))
+    assert {sides[0], sides[-1]} == {"P", "N"}
+    pairs = [sides[j:j + 2] for j in range(cols - 1)]
+    assert pairs.count("PP") == pairs.count("NN")
 
 
 def test_c1_and_c2_alternate_in_each_column():

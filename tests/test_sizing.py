@@ -66,12 +66,18 @@ def test_cmim_side():
 
 
 def test_arrangement_picks_the_smallest_area_in_both_orders():
-    # 8 units per capacitor: 32 active units as 4 x 8 or 8 x 4 (cols a multiple of 4); the area model decides
-    rows, cols = CAPS.arrangement(8, 7e-6)
+    # 16 units per capacitor: 64 active units as 8 x 8 or 4 x 16 (cols a multiple of 8); the area model decides
+    rows, cols = CAPS.arrangement(16, 7e-6)
     a = array_area_m2(7e-6, 7e-6, rows, cols, 0.78e-6, 1e-6)
-    other = array_area_m2(7e-6, 7e-6, cols, rows, 0.78e-6, 1e-6) if rows % 4 == 0 else math.inf
+    other = array_area_m2(7e-6, 7e-6, cols, rows, 0.78e-6, 1e-6) if rows % 8 == 0 else math.inf
     assert a <= other
-    assert (rows, cols) in ((4, 8), (8, 4), (2, 16), (1, 32))
+    assert (rows, cols) in ((8, 8), (4, 16), (2, 32))
+
+
+def test_arrangement_keeps_cols_a_multiple_of_8():
+    # 32 units: 8 x 4 is the smaller box, but 4 columns cannot give each side one edge column
+    assert CAPS.arrangement(8, 7e-6) == (4, 8)
+    assert array_area_m2(7e-6, 7e-6, 8, 4, 0.78e-6, 1e-6) < array_area_m2(7e-6, 7e-6, 4, 8, 0.78e-6, 1e-6)
 
 
 # --- the model at one point against hand formulas --------------------------------------------------------------
@@ -203,10 +209,11 @@ def test_noisiest_corner_sets_the_noise_in_both_orders():
 
 def test_arrangement_rows_are_even_or_none():
     # each column alternates C1 and C2, so rows must be even (run so-3: the 5 x 8 array missed array_ratio)
-    for n in (4, 6, 8, 10, 12, 16):
+    for n in (4, 8, 12, 16):
         rows, cols = CAPS.arrangement(n, 8e-6)
-        assert rows % 2 == 0 and cols % 4 == 0 and rows * cols == 4 * n
-    assert CAPS.arrangement(1, 8e-6) is None        # 4 units: 1 x 4 only, an odd row count
+        assert rows % 2 == 0 and cols % 8 == 0 and rows * cols == 4 * n
+    assert CAPS.arrangement(2, 8e-6) is None        # 8 units: 1 x 8 only, an odd row count
+    assert CAPS.arrangement(6, 8e-6) is None        # 24 units: 3 x 8 or 1 x 24
 
 
 def test_infeasible_names_the_nearest_row_and_its_best_value_in_both_orders():

@@ -10,6 +10,7 @@ PORTS = ("TOPP", "C1BP", "C2BP", "TOPN", "C1BN", "C2BN", "VSS")
 
 CAPS = ("C1P", "C2P", "C1N", "C2N")
 DUMMY = "D"
+OTHER = {"P": "N", "N": "P"}
 
 # capacitor -> (top-plate net, bottom-plate net)
 NETS = {
@@ -24,18 +25,19 @@ NETS = {
 def column_side(c: CapArray, col: int) -> str:
     """Side ('P' or 'N') of active column col."""
     half = c.cols // 2
-    j = col if col < half else c.cols - 1 - col
-    return "PNNP"[j % 4]
+    if col < half:
+        return "PNNP"[col % 4]
+    return OTHER[column_side(c, c.cols - 1 - col)]
 
 
 def placement(c: CapArray) -> dict[tuple[int, int], str]:
     """Map every grid position (row, col), dummies included, to C1P, C2P, C1N, C2N or D."""
-    half = c.cols // 2
+    half, quarter = c.cols // 2, c.cols // 4
     grid: dict[tuple[int, int], str] = {}
     for side in "PN":
-        cols = [j for j in range(half) if column_side(c, j) == side]
-        total = len(cols) * c.rows          # left-half positions of this side
-        n1 = c.c1_units // 2                # C1 units among them
+        cols = [j for j in range(quarter) if column_side(c, j) == side]
+        total = len(cols) * c.rows          # first-quarter positions of this side
+        n1 = c.c1_units // 4                # C1 units among them
         acc = 0
         for k, j in enumerate(cols):
             # serpentine walk, every other column top-down
@@ -48,8 +50,12 @@ def placement(c: CapArray) -> dict[tuple[int, int], str]:
                 else:
                     cap = "C2" + side
                 grid[(r, j)] = cap
-                # point mirror into the right half
-                grid[(c.rows - 1 - r, c.cols - 1 - j)] = cap
+                # point mirror into the second quarter
+                grid[(c.rows - 1 - r, half - 1 - j)] = cap
+
+    # point mirror into the right half, on the other side, so that each side has one edge column
+    for (r, j), cap in list(grid.items()):
+        grid[(c.rows - 1 - r, c.cols - 1 - j)] = cap[:2] + OTHER[cap[2]]
 
     # dummy ring
     for r in range(-1, c.rows + 1):

@@ -6,7 +6,6 @@ import klayout.db as db
 
 from gurpa import layers as L
 from gurpa.circuits import opamp as OPAMP
-from gurpa.circuits.caparray import column_side
 from gurpa.circuits.network import STAGE, STAGE_PORTS, stage_circuit
 from gurpa.design import StageDesign
 from gurpa.layout import write_gds
@@ -24,6 +23,7 @@ WIRE_W = 1000         # outputs and PHI1 down the gap on Metal4
 WIRE_PITCH = 1500
 LAND = 1500           # an output's stack along its opamp track
 RISER = 500           # a sense track's Metal5 up to its output's track
+BALANCE = 38000       # TOPN's dead-end TopMetal2 down the gap
 STEP = 50             # search step along a track
 
 
@@ -42,6 +42,12 @@ def _spots(cell: db.Cell, track: db.Box, top: tuple, skip=(), w: int = 0) -> lis
             out.append(x)
         x += STEP
     return out
+
+
+def summing_length(y_port: int, y_lane: int, x_riser: int, y_riser: int, x_column: int) -> int:
+    """Centre-line length of a summing node's wire from its port's level, down the dummy column at x_column, along
+    its lane and up its riser."""
+    return abs(y_port - y_lane) + abs(x_riser - x_column) + abs(y_riser - y_lane)
 
 
 def write_stage_gds(design: StageDesign, path: str) -> None:
@@ -63,7 +69,6 @@ def draw_stage(layout: db.Layout, design: StageDesign) -> db.Cell:
     oy = ports["VDD"].center().y - vdd_op.center().y
     top.insert(db.CellInstArray(network.cell_index(), db.Trans()))
     top.insert(db.CellInstArray(opamp.cell_index(), db.Trans(ox, oy)))
-    gap = nb.right + GAP // 2
 
     def tracks(port: str) -> list[db.Box]:
         return [b.moved(db.Vector(ox, oy)) for b in routed_op.tracks(port)]
@@ -96,15 +101,16 @@ def draw_stage(layout: db.Layout, design: StageDesign) -> db.Cell:
     d = run[len(run) // 2]
     xa, xb = ox + d, ox - d
 
-    # the plane reaches back under TOPP's descent on the array's right dummy column, whose TopMetal1 is on VSS too
+    # the plane reaches back to the array's right dummy column, whose TopMetal1 is on VSS too and carries both
+    # summing nodes down to their lanes
     tm1 = layout.layer(*L.TOPMETAL1)
     margin = min(SHIELD, (2 * d - SUMMING_W - SPACE[L.TOPMETAL1]) // 2)
     pad = max(pw for m, pw, _ in stack_pads(L.METAL3, L.TOPMETAL2) if m == L.TOPMETAL1)
-    x1 = net.plane.center().x
+    column = net.plane.center().x
 
     def plane(low: int) -> list[db.Box]:
         high = low + apart
-        boxes = [db.Box(x1, low - half - margin, xa + half + SHIELD_OUT, high + half + margin)]
+        boxes = [db.Box(column, low - half - margin, xa + half + SHIELD_OUT, high + half + margin)]
         for x, y, a, b in ((xa, ya, margin, SHIELD_OUT), (xb, yb, SHIELD_OUT, margin)):
             boxes.append(db.Box(x - half - a, high, x + half + b, y - pad // 2 - SPACE[L.TOPMETAL1]))
         return boxes
@@ -120,25 +126,35 @@ def draw_stage(layout: db.Layout, design: StageDesign) -> db.Cell:
     tm2 = port_boxes(network, L.TOPMETAL2)
     outputs = min(b.bottom for b in (min(tracks(n), key=lambda b: b.left) for n in ("VOUTP", "VOUTN")))
     ceiling = outputs - SPACE[L.TOPMETAL2] - half - apart
-    low = tm2["TOPN"].top + SPACE[L.TOPMETAL2] + half
-    while low <= ceiling and not room(plane(low)):
-        low += STEP
-    if low > ceiling:
+    ends = {"TOPN": (tm2["TOPN"].center().y, xa, ya), "TOPP": (tm2["TOPP"].center().y, xb, yb)}
+    lows = [low for low in range(tm2["TOPN"].top + SPACE[L.TOPMETAL2] + half, ceiling + 1, STEP)
+            if room(plane(low))]
+    if not lows:
         raise RuntimeError(f"{STAGE} layout: no room for the summing nodes' lanes under the outputs' wires")
+
+    # TOPN's wire is as long at every lane height and TOPP's shortens as its lane rises. The lanes go where the two
+    # are nearest in length, so that both summing nodes carry the same wiring.
+    def lengths(low: int) -> dict[str, int]:
+        return {name: summing_length(ye, yl, x, y, column)
+                for (name, (ye, x, y)), yl in zip(ends.items(), (low, low + apart))}
+
+    low = min(lows, key=lambda v: abs(lengths(v)["TOPP"] - lengths(v)["TOPN"]))
     lane = {"TOPN": low, "TOPP": low + apart}
     top.shapes(tm1).insert(db.Region(plane(low)).merged())
 
-    # TOPP down the dummy column, TOPN up the gap: the array's last column, beside the dummy one, is of side P
-    if column_side(design.caparray, design.caparray.cols - 1) != "P":
-        raise RuntimeError(f"{STAGE} layout: the array's last column is not of side P")
-    for name, x, y, xv in (("TOPN", xa, ya, gap), ("TOPP", xb, yb, x1)):
-        port = tm2[name]
-        ye, yl = port.center().y, lane[name]
-        _box(top, L.TOPMETAL2, min(port.left, xv - half), ye - half, max(port.left, xv + half), ye + half)
-        _box(top, L.TOPMETAL2, xv - half, min(ye, yl) - half, xv + half, max(ye, yl) + half)
-        _box(top, L.TOPMETAL2, xv - half, yl - half, x + half, yl + half)
+    # both down the array's right dummy column, TOPP from its port above the lanes and TOPN from below them
+    for name, (ye, x, y) in ends.items():
+        port, yl = tm2[name], lane[name]
+        _box(top, L.TOPMETAL2, min(port.left, column - half), ye - half, max(port.left, column + half), ye + half)
+        _box(top, L.TOPMETAL2, column - half, min(ye, yl) - half, column + half, max(ye, yl) + half)
+        _box(top, L.TOPMETAL2, column - half, yl - half, x + half, yl + half)
         _box(top, L.TOPMETAL2, x - half, yl, x + half, y)
         draw_stack(top, x, y, L.METAL3, L.TOPMETAL2)
+
+    # a dead end down the empty gap balances TOPN against TOPP and carries no signal. cfcs_opamp alone holds 1.3 fF
+    # more on VINN than on VINP, and with 38 um the extracted summing nodes agree within 0.03 fF.
+    xg = nb.right + SPACE[L.TOPMETAL2] + half
+    _box(top, L.TOPMETAL2, xg - half, lane["TOPN"] - BALANCE, xg + half, lane["TOPN"])
 
     # outputs and PHI1 down the gap
     for k, name in enumerate(("VOUTP", "VOUTN", "PHI1")):
@@ -178,9 +194,21 @@ def draw_stage(layout: db.Layout, design: StageDesign) -> db.Cell:
     # supply straps, VDD at the top and VSS at the bottom
     x1, x2 = nb.left, ob.right + ox
     y_vdd = ports["VDD"].center().y
-    _box(top, L.TOPMETAL2, x1, y_vdd - STRAP // 2, x2, y_vdd + STRAP // 2)
     y_vss = nb.bottom + STRAP // 2 + 500
     _box(top, L.TOPMETAL2, x1, y_vss - STRAP // 2, x2, y_vss + STRAP // 2)
+
+    # the VDD strap steps up over TOPP's wire and lies as far from it as the VSS strap lies from TOPN's. On the VDD
+    # track it ran 4.6 um above TOPP's bus and gave TOPP 3.2 fF that TOPN did not have.
+    apart_vss = tm2["TOPN"].bottom - (y_vss + STRAP // 2)
+    band = db.Box(nb.left, tm2["TOPP"].bottom, nb.right, tm2["TOPP"].top)
+    wire = db.Region(network.begin_shapes_rec_overlapping(layout.layer(*L.TOPMETAL2), band)) & db.Region(band)
+    step = (wire.bbox().left - apart_vss - STRAP, wire.bbox().right + apart_vss + STRAP)
+    y_step = tm2["TOPP"].top + apart_vss + STRAP // 2
+    _box(top, L.TOPMETAL2, x1, y_vdd - STRAP // 2, step[0], y_vdd + STRAP // 2)
+    _box(top, L.TOPMETAL2, step[1], y_vdd - STRAP // 2, x2, y_vdd + STRAP // 2)
+    _box(top, L.TOPMETAL2, step[0], y_step - STRAP // 2, step[1], y_step + STRAP // 2)
+    for x in step:
+        _box(top, L.TOPMETAL2, x - STRAP // 2, y_vdd - STRAP // 2, x + STRAP // 2, y_step + STRAP // 2)
     label(top, L.TOPMETAL2, "VDD", db.Box(x2 - 2000, y_vdd - STRAP // 2, x2, y_vdd + STRAP // 2))
     label(top, L.TOPMETAL2, "VSS", db.Box(x2 - 2000, y_vss - STRAP // 2, x2, y_vss + STRAP // 2))
 
@@ -188,6 +216,8 @@ def draw_stage(layout: db.Layout, design: StageDesign) -> db.Cell:
         """Stacks from a supply track up to the strap over it, one each `every` nm at most; returns how many."""
         count, last = 0, None
         for x in _spots(top, track, L.TOPMETAL2, skip=(L.TOPMETAL2,)):
+            if track.center().y == y_vdd and step[0] - STRAP < x < step[1] + STRAP:
+                continue                    # the strap is stepped up there
             if last is None or x - last >= every:
                 draw_stack(top, x, track.center().y, L.METAL3, L.TOPMETAL2)
                 count, last = count + 1, x

@@ -89,12 +89,13 @@ class ArrayChoice:
 def arrangement(n: int, unit: float) -> tuple[int, int] | None:
     """(rows, cols) of 4n active units with the smallest drawn area, or None when none fits.
 
-    cols is a multiple of 4 (sides P N N P). rows is even: the placement then alternates C1 and C2 down each
-    column, so each column holds as many C1 as C2 units and their bottom-plate wiring is alike. The 5 x 8 array
-    of 10 + 10 units (run so-3, doc/design_review.rst) read 0.0107 % to 0.0130 % on array_ratio against its 0.005 % row.
+    cols is a multiple of 8 (sides P N N P in each half). rows is even: the placement then alternates C1 and C2
+    down each column, so each column holds as many C1 as C2 units and their bottom-plate wiring is alike. The
+    5 x 8 array of 10 + 10 units (run so-3, doc/design_review.rst) read 0.0107 % to 0.0130 % on array_ratio
+    against its 0.005 % row.
     """
     best = None
-    for cols in range(4, 4 * n + 1, 4):
+    for cols in range(8, 4 * n + 1, 8):
         if (4 * n) % cols or (4 * n // cols) % 2:
             continue
         rows = 4 * n // cols
@@ -139,7 +140,7 @@ def cfcs_sigma_delta_max(sndr_min_db: float, noise_max_v: float, full_scale_vpp:
     return delta_max / SIGMAS_OF_DELTA_MAX
 
 
-def candidates(cap_area_min_um2: float, unit_max: float = 60e-6, n_set=(4, 6, 8, 10, 12, 16)) -> list[ArrayChoice]:
+def candidates(cap_area_min_um2: float, unit_max: float = 60e-6, n_set=(4, 8, 12, 16)) -> list[ArrayChoice]:
     """Arrays whose capacitors meet the matching area, on a 0.5 um step of the unit side."""
     out = []
     for n in n_set:

@@ -10,7 +10,7 @@ the opamp, and cfcs_stage1.gds holds all four.
 | cell | size (um) | area (um2) |
 |---|---|---|
 | cfcs_network | 171.58 x 106.09 | 18,203 |
-| cfcs_stage1 | 284.95 x 106.66 | 30,393 |
+| cfcs_stage1 | 284.95 x 107.03 | 30,498 |
 
 ## cfcs_network
 
@@ -118,23 +118,32 @@ goes where its pads keep their space to every shape already there, so the opamp 
 Metal4 spines and of Metal5, and the opamp's GDS is the one that cfcs_opamp.gds holds.
 
 - Summing nodes: two 2 um TopMetal2 lanes across the gap and over the opamp, TOPN's below TOPP's, both below the
-  outputs' Metal4 in the gap. TOPP comes down from its port over the array's right dummy column, whose TopMetal1
-  is a VSS plate; TOPN comes up the gap, because the column beside the dummy one is of side P and its bottom-plate
-  wires would couple into TOPN. Each lane ends in a riser to a stack on its input track, TOPP's on VINN and
-  TOPN's on VINP, at mirrored places about the opamp's axis (3.3 um either side, the middle of the nearest places
-  that keep the stacks' space to the opamp's spines).
+  outputs' Metal4 in the gap. Both come down the array's right dummy column, whose TopMetal1 is a VSS plate, TOPP
+  from its port above the lanes and TOPN from its port below them. Each lane ends in a riser to a stack on its
+  input track, TOPP's on VINN and TOPN's on VINP, at mirrored places about the opamp's axis (3.3 um either side,
+  the middle of the nearest places that keep the stacks' space to the opamp's spines).
 - Under the lanes and risers lies a VSS plane of TopMetal1, from the dummy column's plate to 1 um beyond the lanes
   and 5 um beyond the risers' outer sides, where it covers the PHI1 and PHI1B spines; it stops the TopMetal1 space
-  short of each stack's pad, so a riser's last 2.6 um and its stack are bare. TOPN's lane sits as low as the plane
-  can keep its space to the opamp's MIM plates.
+  short of each stack's pad, so a riser's last 2.6 um and its stack are bare.
+- Lane height: TOPN's wire only rises and is as long at every height, while TOPP's shortens as its lane rises.
+  The lanes are placed where the two are nearest in length (`summing_length` in gurpa/layout/stage_gds.py), which
+  makes them equal within the 50 nm search step. The height must also let the plane keep its space to the opamp's
+  MIM plates, and TOPN's lane lies 0.4 um above the lowest such height.
+- TOPN's dead end: a 38 um TopMetal2 stub from TOPN's lane down the empty gap between the cells. It is a balancing
+  capacitance and nothing else. cfcs_opamp alone holds 1.29 fF more on VINN (TOPP) than on VINP, most of it from
+  VINN's track beside A2's, an asymmetry of the opamp's router. The stub is as long as it had to be for the
+  extracted stage to read the two summing nodes equal (run bal-2).
 - Outputs and PHI1: Metal3 from the network's port into the gap, 1 um of Metal4 down the gap and Metal5 onto the
   opamp's track nearest the gap (the sink row's output tracks, with three cuts at each level; PHI1 on its pcas
   track). A Metal5 riser joins each sense track to its output's track, so the opamp senses its outputs where it
   drives them.
 - Supplies: two 3 um TopMetal2 straps over both cells, VDD along the VDD tracks at the top and VSS along the
   bottom. Stacks tie the VDD strap to both cells' VDD tracks every 10 um where there is room, and the VSS strap to
-  the network's bottom VSS track; two TopMetal2 risers, right of the summing nodes' lanes, take the VSS strap up
+  the network's bottom VSS track. Two TopMetal2 risers, right of the summing nodes' lanes, take the VSS strap up
   to the opamp's lowest VSS track.
+- The VDD strap steps up over TOPP's wire, so that it lies as far from TOPP's TopMetal2 as the VSS strap from
+  TOPN's (11.63 um), and has no ties there. At the track's level it ran 4.56 um above TOPP's bus and gave TOPP
+  3.2 fF of VDD that TOPN had no counterpart for. The step grows the stage by 0.37 um in height.
 - Ports: VDD and VSS on the straps; the others on copies of the network's and the opamp's Metal3 pins.
 
 ## Checks and figures
@@ -143,49 +152,63 @@ signoff drc, lvs and pex pass on all four cells (`signoff run signoff/cfcs_stage
 so do `make check-layout` and `make check-antenna`. tests/test_layout_network.py holds the ports, the boxes, the
 plates' sides, the grid and a second build byte for byte, and what the summing nodes' wiring guarantees: no net but
 the supplies within 2 um of them beside the array, the TOPP gate (both devices, their wells and the runs) the
-mirror image of the TOPN one, and every lane on the VSS plane but the risers' last 2.6 um.
+mirror image of the TOPN one, every lane on the VSS plane but the risers' last 2.6 um, the stage's TopMetal2 of
+both summing nodes equal in area within 1 um2 (0.5 um of wire) once TOPN's dead end is left out, and the supply
+straps as far from TOPP and TOPN over the network. tests/test_layout.py holds the array's top-plate wiring of
+TOPN to be that of TOPP turned by 180 degrees about the array's centre.
 
-The extracted wiring capacitance of the summing nodes (pex, Magic, wires only), fF:
+The extracted wiring capacitance of the summing nodes (pex, Magic, wires only, every C element on the net), fF,
+for commit 685b88f (run bal-0) and as drawn now (run bal-3):
 
 | net | cfcs_caparray | cfcs_network | cfcs_stage1 | cfcs_opamp's input alone |
 |---|---|---|---|---|
-| TOPP | 70.4 | 75.7 | 105.2 | 12.9 (VINN) |
-| TOPN | 61.3 | 66.6 | 92.5 | 11.6 (VINP) |
+| TOPP, bal-0 | 70.36 | | 106.38 | 12.88 (VINN) |
+| TOPN, bal-0 | 61.28 | | 93.68 | 11.60 (VINP) |
+| TOPP, bal-3 | 70.37 | 76.81 | 106.09 | 12.88 (VINN) |
+| TOPN, bal-3 | 70.55 | 76.95 | 106.11 | 11.60 (VINP) |
 
-The network now adds only its switches' wiring to the array's; the stage adds the lanes and the plane, about
-30 fF on TOPP and 26 fF on TOPN, most of it to VSS.
+In bal-0 the array alone gave TOPP 9.1 fF more than TOPN, because both its edge columns were of side P and faced
+the dummies, and the stage added 3.6 fF more, 3.2 fF of it from the VDD strap over TOPP's bus. Now the array
+reads 0.25 % apart, the network 0.17 % and the stage 0.02 %. The stage, with the opamp's inputs, adds 29.3 fF
+to TOPP and 29.2 fF to TOPN, TOPN's dead end included.
 
-Couplings of the summing nodes in the extracted cfcs_stage1, fF, with the switches in the rows (before) and their
-NMOS alone beside the array (after); the transmission gates' are in their section above:
+Couplings of the summing nodes in the extracted cfcs_stage1, fF:
 
-| net | TOPP before | TOPN before | TOPP after | TOPN after |
+| net | TOPP bal-0 | TOPN bal-0 | TOPP bal-3 | TOPN bal-3 |
 |---|---|---|---|---|
-| KR1H | 0 | 3.060 | 0 | 0 |
-| K1E | 0.621 | 0.538 | 0.454 | 0.454 |
-| K1 | 0.003 | 0.153 | 0 | 0 |
-| other control and logic nets, each at most | 0.088 | 0.072 | 0 | 0 |
-| PHI1 | 0.009 | 0.032 | 0.003 | 0.044 |
-| C1BP | 12.773 | 1.585 | 12.794 | 1.182 |
-| C2BP | 12.773 | 1.203 | 12.802 | 1.161 |
-| C1BN | 1.009 | 13.668 | 1.009 | 13.348 |
-| C2BN | 1.009 | 13.459 | 1.009 | 13.342 |
-| VOUTP | 0.117 | 0.141 | 0.116 | 0.045 |
-| VOUTN | 0.367 | 0.277 | 0.086 | 0.048 |
-| VCMI | 3.452 | 1.202 | 0.997 | 0.997 |
-| opamp's A1 | 0.316 | 2.324 | 0.181 | 2.392 |
-| opamp's A2 | 4.619 | 0.377 | 4.638 | 0.392 |
-| opamp's TAIL | 1.573 | 1.990 | 1.591 | 1.897 |
-| opamp's PHI1B | 0.058 | 0.056 | 0.050 | 0.082 |
+| VSS | 41.133 | 32.159 | 38.402 | 39.858 |
+| VDD | 3.610 | 0.213 | 0.373 | 0.213 |
+| the other summing node | 24.629 | 24.629 | 29.809 | 29.809 |
+| C1BP | 12.794 | 1.189 | 12.773 | 1.437 |
+| C2BP | 12.802 | 1.163 | 12.773 | 1.413 |
+| C1BN | 1.009 | 13.348 | 1.282 | 12.889 |
+| C2BN | 1.009 | 13.342 | 1.271 | 12.873 |
+| VCMI | 1.473 | 1.473 | 1.473 | 1.473 |
+| K1E | 0.456 | 0.456 | 0.456 | 0.456 |
+| K1EB | 0.190 | 0.190 | 0.190 | 0.190 |
+| PHI1 | 0.003 | 0.044 | 0.003 | 0.044 |
+| VOUTP | 0.116 | 0.045 | 0.116 | 0.043 |
+| VOUTN | 0.086 | 0.048 | 0.088 | 0.047 |
+| opamp's A1 | 0.181 | 2.392 | 0.181 | 2.392 |
+| opamp's A2 | 4.638 | 0.392 | 4.638 | 0.392 |
+| opamp's TAIL | 1.591 | 1.897 | 1.594 | 1.897 |
+| opamp's PHI1B | 0.050 | 0.082 | 0.050 | 0.082 |
 
-What is left is not the stage's wiring:
+The array's columns of opposite sides now meet at five edges against four, and the two summing nodes couple 5.2 fF
+more to each other. What is left apart:
 
+- A summing node to its own bottom plates: TOPN holds 0.09 fF (0.7 %) more than TOPP in the array alone, because
+  every Metal4 wire runs down under the bottom dummy row and TOPN's bus to the Metal3 buses, while at the top the
+  wires end in the last active row (run wire-2, doc/caparray.md).
+- A summing node to the other side's bottom plates: 1.44 and 1.41 fF (TOPN to C1BP and C2BP) against 1.28 and
+  1.27 fF (TOPP to C1BN and C2BN). The array alone gives 1.35 and 1.36 against 1.26 and 1.24 fF, with all four
+  buses and the wires' lower ends under TOPN's side. The network and the stage add 0.06 to 0.09 fF to TOPN and
+  0.02 to 0.04 fF to TOPP.
+- TOPP to A2 against TOPN to A1, 4.64 against 2.39 fF, and TAIL, 1.59 against 1.90 fF: cfcs_opamp alone has 4.47
+  against 2.27 and 1.47 against 1.81, from VINN's track running beside A2's. TOPN's dead end makes up the sum, not
+  the nets.
 - Of PHI1's 0.044 fF on TOPN, 0.032 fF is the opamp's own (VINP to PHI1 in cfcs_opamp alone, against 0.003 on
   VINN).
-- A summing node to the other side's bottom plates: the array alone holds 1.009 fF (TOPP to C1BN and C2BN) and
-  1.104 and 1.111 fF (TOPN to C1BP and C2BP), from its interleaved columns; the network adds 0.078 and 0.050 fF
-  to TOPN, about 0.02 fF of it from TOPN's exit past the last column and 0.01 fF from its switch.
-- TOPP to A2 against TOPN to A1, 4.64 against 2.39 fF: cfcs_opamp alone has 4.47 against 2.27, from VINN's track
-  running beside A2's. The stage adds 0.17 and 0.12 fF, and 0.04 (TOPP to A1) and 0.07 fF (TOPN to A2).
 
 The settle bench on the extracted stage, short form, at tt (`signoff sim signoff/cfcs_stage1.toml settle --corner
 tt`), error against the ideal residue, with the switches in the rows (before) and their NMOS alone beside the array
@@ -200,7 +223,7 @@ tt`), error against the ideal residue, with the switches in the rows (before) an
 | p005_s0_opposite | -204 | -113 | 0.0056 |
 
 The worst was then 0.0148 %, inside the settle row's 0.025 %; the figures of the stage as drawn now, with the
-transmission gates, are in doc/stage1.md (run so-12). Fitted as an offset and a gain error, the four
+transmission gates, are in doc/stage1.md (run bal-3). Fitted as an offset and a gain error, the four
 conversions that KR1H did not spoil went from -87 uV and -1.1e-4 to +81 uV and -1.7e-4. Both moves are wiring
 that used to mask the rest: K1E's imbalance (0.083 fF, about 0.27 mV at the output) pulled the offset down, and the
 couplings of each summing node to the other side's output (0.37 and 0.14 fF, against 0.12 and 0.28 fF to its own)

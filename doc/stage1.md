@@ -114,17 +114,21 @@ by 0.5 ns and sees the bench fail).
 The network on the left, its switch, gate and driver rows beside the array, and the opamp on the right, drawn
 from designs/stage1.toml (`make picture`, doc/figures/stage1_layout.py). The two top-plate gates stand in a column
 between the rows and the array, each level with its summing node's bus, so that no switching net runs beside TOPP
-or TOPN. The summing nodes reach the opamp on TopMetal2 over a TopMetal1 VSS plane, and VDD and VSS run as
-TopMetal2 straps over both cells. doc/stage1-layout.md gives the rows, the wiring and the extracted couplings.
+or TOPN. The summing nodes come down the array's right dummy column and reach the opamp on TopMetal2 over a
+TopMetal1 VSS plane, their wires equally long, and VDD and VSS run as TopMetal2 straps over both cells, each as far
+from its summing node's wire as the other. The array's right half is its left half turned about the centre with
+the sides exchanged (doc/caparray.md, section Unit placement), so its top-plate wiring is alike on both sides. TOPN
+carries one dead end that makes up the opamp's own input asymmetry. doc/stage1-layout.md gives the rows, the
+wiring and the extracted couplings.
 
 | cell | size um | area um2 |
 |---|---|---|
 | cfcs_caparray | 88.62 x 94.92 | 8,412 |
 | cfcs_opamp | 108.37 x 105.90 | 11,476 |
 | cfcs_network | 171.58 x 106.09 | 18,203 |
-| cfcs_stage1 | 284.95 x 106.66 | 30,393 |
+| cfcs_stage1 | 284.95 x 107.03 | 30,498 |
 
-signoff drc, lvs and pex pass on all four cells (run so-12); LVS compares every device of the stage with its size,
+signoff drc, lvs and pex pass on all four cells (run bal-3); LVS compares every device of the stage with its size,
 the array and the opamp included, and `make check-antenna` passes on all four.
 
 ## Benches
@@ -242,19 +246,22 @@ exceeds. `python3 -m gurpa.measure.noise_post FOLDER CORNER` reads a finished ru
 
 ## Figures per corner
 
-Run so-12: `signoff run signoff/cfcs_stage1.toml` on the extracted cfcs_stage1 of commit 04822b3, the settle
-bench in its short form. Errors against the ideal residue, uV (positive: the output is above it):
+Run bal-3: `signoff sim signoff/cfcs_stage1.toml settle --corner C` and `... settle_offset --corner C` at each
+corner on the extracted cfcs_stage1 drawn from commit 685b88f with the summing nodes balanced, the settle bench
+in its short form. Errors against the ideal residue, uV (positive: the output is above it):
 
 | corner | p098_s0 | n098_s1 | n002_s0 | p002_s1 | p005_s0 | error_pct | worst | predicted % | pred_log2_ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | +44.0 | +268.0 | -64.5 | +212.4 | -94.9 | 0.01340 | n098_s1 | 0.00516 | 1.377 |
-| ss_hot | +59.7 | +344.3 | -259.1 | +470.3 | -264.1 | 0.02352 | p002_s1 | 0.00861 | 1.449 |
-| ff_cold | -24.4 | +345.8 | -37.1 | +193.3 | -63.8 | 0.01729 | n098_s1 | 0.00647 | 1.418 |
-| tt_hot | -55.6 | +68.6 | -158.7 | +72.3 | -175.9 | 0.00880 | p005_s0 | 0.00549 | 0.681 |
+| tt | -198.2 | +121.5 | -185.4 | +118.3 | -203.4 | 0.01017 | p005_s0 | 0.00516 | 0.979 |
+| ss_hot | -191.3 | +185.1 | -418.3 | +343.8 | -413.5 | 0.02091 | n002_s0 | 0.00861 | 1.280 |
+| ff_cold | -272.6 | +194.7 | -163.2 | +91.0 | -181.5 | 0.01363 | p098_s0 | 0.00647 | 1.075 |
+| tt_hot | -159.0 | +42.6 | -171.1 | +79.4 | -183.6 | 0.00918 | p005_s0 | 0.00549 | 0.742 |
 | row | | | | | | <= 0.025 | | | <= 1 |
 
-The full form (run char-1, `make characterise`: every conversion and s from both predecessors, 20 cases per
-corner) reads a little more at every corner:
+Run so-12 read the stage before the summing nodes were balanced (commit 04822b3) at 0.01340, 0.02352, 0.01729
+and 0.00880 % in the same order, with pred_log2_ratio 1.377, 1.449, 1.418 and 0.681. The full form (run char-1,
+`make characterise`: every conversion and s from both predecessors, 20 cases per corner) was run on that stage
+only:
 
 | corner | error_pct, full | worst case | worst from 0 V | worst from the opposite residue | short form (so-12) | pred_log2_ratio, full | CPU |
 |---|---|---|---|---|---|---|---|
@@ -263,27 +270,44 @@ corner) reads a little more at every corner:
 | ff_cold | 0.01771 | n098_s0_zero | 0.01771 | 0.01614 | 0.01729 | 1.383 | 439.0 s |
 | tt_hot | 0.01077 | p005_s1_opposite | 0.01042 | 0.01077 | 0.00880 | 0.973 | 370.9 s |
 
-Neither predecessor is the worse at every corner: 0 V at tt and ff_cold, the opposite residue at ss_hot and
-tt_hot, where the short form takes it. The short form reads up to 0.0020 % under the full one (tt_hot, whose
+There, neither predecessor was the worse at every corner: 0 V at tt and ff_cold, the opposite residue at ss_hot
+and tt_hot, where the short form takes it. The short form read up to 0.0020 % under the full one (tt_hot, whose
 worst case, p005_s1, it does not run) and 0.0003 % under it at ss_hot.
 
-settle holds at every corner, in both forms, with 5 % of the row left at ss_hot in the full form. predict_settle misses at three corners. In the
-held twins of the settle_offset bench the output still falls by about 30 uV per 10 ns at 60 ns, an exponential
-tail of 31 ns that the schematic stage does not show (its held output moves by 0.15 uV over the same 10 ns).
-Run bis-1 took the held deck at tt apart: the schematic stage and the extracted network with the schematic opamp
+In so-12 the held twins of the settle_offset bench still fell by 16 to 33 uV per 10 ns at 60 ns, an exponential
+tail of 31 ns that the schematic stage does not show (its held output moves by 0.15 uV over the same 10 ns). Run
+bis-1 took the held deck at tt apart: the schematic stage and the extracted network with the schematic opamp
 settle by 45 ns, the extracted opamp with the schematic network drifts by 6 uV in 20 ns, and in the extracted
 stage the tail goes when the capacitors of the output CMFB's sense resistors are left out, or when 12.7 fF is
-added from TOPN to VSS. The extracted summing nodes
-hold 106.4 fF (TOPP) and 93.7 fF (TOPN), of which the array alone gives 70.4 and 61.3 fF, so the output common
-mode's slow settling through its sense network reaches the differential output. The tail is about 260 uV at the
-read and makes most of the difference to the prediction. settle_offset stops on its hold check at every corner
-(the held output must move by less than 2 uV over the last 10 ns) and stands open with predict_settle.
+added from TOPN to VSS. The extracted summing nodes held 106.4 fF (TOPP) and 93.7 fF (TOPN), so the output common
+mode's slow settling through its sense network reached the differential output, about 260 uV of it at the read.
+They now hold 106.09 and 106.11 fF (doc/stage1-layout.md, section Checks and figures). At tt, ss_hot and ff_cold
+the residues moved down by 94 to 251 uV, at tt_hot by at most 103 uV. What is left, fitted on p098_s0 and
+n098_s1, is a gain error of -1.0e-4 (tt_hot) to -2.4e-4 (ff_cold) with an offset of -3 to -58 uV.
+
+settle_offset in run bal-3:
+
+| corner | held drift over the last 10 ns | offset_dyn_pct | result |
+|---|---|---|---|
+| tt | 1.21 uV | 0.01039 | met |
+| ss_hot | 3.06 uV | | stops on its hold check |
+| ff_cold | 1.16 uV | 0.01394 | met |
+| tt_hot | 0.82 uV | 0.00928 | met |
+| limit | < 2 uV | <= 0.025 | |
+
+The drift that is left at ss_hot does not come from the summing nodes. Run hold-1 reran the nominal held deck of
+bal-3 at ss_hot and read the first hold's last 10 ns from the middle of the next stage's PHI1E fall: 3.73 uV as
+drawn, 4.05 uV with every wiring capacitor on TOPP and TOPN left out, and 3.97 uV with TOPN's couplings replaced
+by TOPP's, net for mirrored net.
+
+Other figures of the balanced stage (run bal-3, the supply current from the clean pass of its faults run):
 
 | figure | value | row |
 |---|---|---|
 | supply.idd_ma, tt | 2.069 mA | <= 3 mA |
-| cfcs_stage1.area_um2 | 30,393 | <= 40,000 |
-| cfcs_stage1.wiring_fF | 3,060.7 (pex) | |
+| cfcs_stage1.area_um2 | 30,498 | <= 40,000 |
+| cfcs_stage1.wiring_fF | 3,067.8 (pex) | |
+| ratio.sys_delta_pct | 0.00052 to 0.00058 | <= 0.005 |
 
 The top-plate gate was sized by run topq-1: the short settle deck on the schematic stage at tt with the gate as an
 NMOS alone read -245.9 uV on p098_s0 and -91.8 uV on n002_s0 (the same residue), with an ideal switch -86.8 and
@@ -362,24 +386,29 @@ same decks took 15.8 to 32.6 s of ngspice CPU per corner.
 
 ## Faults
 
-| fault | patch | result (so-12) |
+| fault | patch | result (bal-3) |
 |---|---|---|
-| drop_c1_unit | tests/faults/drop_c1_unit.patch: one C1P unit left out of the array's netlist and layout | caught: settle 1.764 to 1.796 % at every corner |
-| half_input_pair | tests/faults/half_input_pair.patch: the sizer draws m_in at half its width | caught at ss_hot only: settle 0.0331 %, against 0.0177 (tt), 0.0213 (ff_cold) and 0.0232 % (tt_hot) |
+| drop_c1_unit | tests/faults/drop_c1_unit.patch: one C1P unit left out of the array's netlist and layout | caught: settle 1.763 to 1.789 % at every corner |
+| half_input_pair | tests/faults/half_input_pair.patch: the sizer draws m_in at half its width | caught at ss_hot only: settle 0.0286 %, against 0.0136 (tt), 0.0143 (ff_cold) and 0.0225 % (tt_hot) |
 
-half_input_pair is caught because the stage keeps 6 % of the settle row at ss_hot. The sizer's settling envelope
-is 0.0100 % at tt_hot against its 0.0125 % target, while the extracted stage reads twice the prediction, so the
-margin that catches the fault is the one that the tail above takes away.
+The faults were run by `signoff run signoff/cfcs_stage1.toml --only faults -j 2` on the balanced stage. In so-12,
+before the balance, half_input_pair read 0.0331 % at ss_hot and drop_c1_unit 1.764 to 1.796 %. half_input_pair is
+caught because the stage keeps 16 % of the settle row at ss_hot, where so-12 kept 6 %. The sizer's settling
+envelope is 0.0100 % at tt_hot against its 0.0125 % target, while the extracted stage still reads up to twice the
+prediction, so that margin is what catches the fault.
 
 ## CPU time
 
-ngspice CPU per corner in so-12 (8 cores, 650.7 s wall, 36.9 CPU-min for the whole run with the faults):
+ngspice CPU per corner in so-12 (8 cores, 650.7 s wall, 36.9 CPU-min for the whole run with the faults) and in
+bal-3 (one bench at a time per corner, two benches at once on 8 shared cores):
 
 | bench | tt | ss_hot | ff_cold | tt_hot | budget |
 |---|---|---|---|---|---|
 | settle, 5 periods | 105.5 s | 89.7 s | 127.7 s | 91.5 s | 60 s |
 | settle_offset, 4 periods and 6 held twins | 189.7 s | 153.7 s | 208.6 s | 144.4 s | 120 s |
+| settle, 5 periods (bal-3) | 98.9 s | 80.6 s | 104.6 s | 83.5 s | 60 s |
+| settle_offset, 4 periods and 6 held twins (bal-3) | 197.8 s | 169.9 s | 274.1 s | 197.4 s | 120 s |
 
 One 40 ns period of the extracted stage takes 18 to 26 s, against about 10 s on the schematic: the parallel
 MOS instances are merged (989 into 259), and the 1,576 wiring capacitors remain. Both benches are over their
-budget, settle by a factor of 1.5 to 2.1.
+budget, settle by a factor of 1.3 to 2.1.
