@@ -30,10 +30,10 @@ NUMERICS = {
                                         "50 ps step"),
     "tight": SD.Numerics(3e-7, 3e-9, 200e-12, "* reltol 3e-7, 200 ps step: the resolution rerun"),
 }
-# the output common mode settles with a tail of about 34 ns, which mismatch turns differential: the twins are held
-# 120 ns, the straddle conversions 240 ns
-TWIN_HOLD_S = 120e-9
-STRADDLE_HOLD_S = 240e-9
+# the output common mode settles with a tail of about 34 ns, which mismatch turns differential, so the straddle
+# conversions are held twice as long as the twins
+TWIN_HOLD_S = SD.HOLD_S
+STRADDLE_HOLD_S = 2 * SD.HOLD_S
 RESOLUTION_V = 0.3e-6
 # name: (vin / vref, d); D_s = E_s(vref / 2) - E_s(vref)
 STRADDLE = {"p050": (0.5, 1), "n050": (-0.5, 0), "p100": (1.0, 1), "n100": (-1.0, 0)}

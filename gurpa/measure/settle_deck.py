@@ -13,7 +13,7 @@ WAVE_VECTORS = ("time", "clock_phi2", "clock_next_phi1e", "vout")
 # name: (vin / vref, d)
 CONVERSIONS = {"p098": (0.98, 1), "n098": (-0.98, 0), "p002": (0.02, 1), "n002": (-0.02, 0), "p005": (0.05, 0)}
 PREDECESSORS = ("zero", "opposite")
-HOLD_S = 60e-9
+HOLD_S = 120e-9
 # the predecessor moves a held output by under 0.3 uV, so one twin serves both
 HELD_PREDECESSORS = ("zero",)
 
