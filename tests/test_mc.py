@@ -10,7 +10,7 @@ import pytest
 from gurpa.measure import mc
 from gurpa.measure import settle_deck as SD
 from gurpa.measure._post_io import PostError
-from test_settle import CASES, fake_ngspice, signoff_env
+from test_settle import CASES, fake_ngspice, printed, signoff_env
 
 MC_CASES = CASES.parent / "mc"
 
@@ -30,13 +30,7 @@ def run_mc(monkeypatch, capsys, tmp_path, form="short", header=MC_CASES / "heade
     signoff_env(monkeypatch, tmp_path / "run", CASES / "ideal_stage.spice")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("GURPA_FORM", form)
-    code = mc.main([])
-    out, err = capsys.readouterr()
-    values = {}
-    for line in out.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return code, values, err
+    return printed(capsys, mc.main([]))
 
 
 # the straddle rule

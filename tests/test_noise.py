@@ -2,8 +2,6 @@
 row either side of 150 uVrms, and runs and inputs that must fail."""
 
 import math
-import os
-import sys
 from pathlib import Path
 
 import pytest
@@ -12,6 +10,7 @@ from gurpa.measure import noise
 from gurpa.measure import noise_deck as ND
 from gurpa.measure import noise_post as NP
 from gurpa.measure._post_io import PostError
+from test_settle import printed, stand_in
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "noise"
@@ -32,24 +31,13 @@ def signoff_env(monkeypatch, folder, netlist=CASES / "stage.spice"):
 
 
 def fake_ngspice(monkeypatch, tmp_path, amplified_uv, mode="ok"):
-    folder = tmp_path / "bin"
-    folder.mkdir(exist_ok=True)
-    script = folder / "ngspice"
-    script.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "fake_ngspice.py"}" "$@"\n')
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    stand_in(monkeypatch, tmp_path, CASES / "fake_ngspice.py")
     monkeypatch.setenv("FAKE_NOISE_MODE", mode)
     monkeypatch.setenv("FAKE_NOISE_AMPLIFIED_UV", repr(amplified_uv))
 
 
 def run_main(capsys):
-    code = noise.main([])
-    out, err = capsys.readouterr()
-    values = {}
-    for line in out.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return code, values, err
+    return printed(capsys, noise.main([]))
 
 
 def scaled(path, factor):

@@ -35,25 +35,34 @@ def signoff_env(monkeypatch, folder, netlist, predict=CASES / "predict.csv"):
     monkeypatch.chdir(ROOT)
 
 
-def fake_ngspice(monkeypatch, tmp_path, mode="ok", error_v=0.0):
+def stand_in(monkeypatch, tmp_path, fake):
+    """An ngspice on PATH that runs the stand-in script fake."""
     folder = tmp_path / "bin"
     folder.mkdir(exist_ok=True)
     script = folder / "ngspice"
-    script.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{FAKE}" "$@"\n')
+    script.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{fake}" "$@"\n')
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def fake_ngspice(monkeypatch, tmp_path, mode="ok", error_v=0.0):
+    stand_in(monkeypatch, tmp_path, FAKE)
     monkeypatch.setenv("FAKE_NGSPICE_MODE", mode)
     monkeypatch.setenv("FAKE_SETTLE_ERROR_V", repr(error_v))
 
 
-def run_main(capsys, part="settle"):
-    code = settle.main([part])
+def printed(capsys, code):
+    """The exit code, the `name = value` figures printed and the error text of a bench's main."""
     out, err = capsys.readouterr()
     values = {}
     for line in out.splitlines():
         name, _, value = line.partition(" = ")
         values[name] = float(value)
     return code, values, err
+
+
+def run_main(capsys, part="settle"):
+    return printed(capsys, settle.main([part]))
 
 
 # clock and read instant

@@ -80,14 +80,14 @@ def read_wrdata(path: Path, nvec: int) -> tuple[np.ndarray, np.ndarray]:
 
 
 def finish(tag: str, compute: Callable[[], dict[str, float]], fmt: str) -> int:
-    """Run compute(); print its figures as `name = value` in the format spec fmt (".6f"), or on PostError print the
+    """Run compute(); print its figures as `name = value` in the format spec fmt (".6f"), or on a failure print the
     reason on stderr, no figure, and return 1. Every measurement script of the project ends here."""
     try:
         figures = compute()
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise PostError(f"{name} is {value!r}")
-    except PostError as exc:
+    except (PostError, OSError, ValueError, KeyError) as exc:
         print(f"{tag}: FAIL: {exc}", file=sys.stderr)
         return 1
     for name, value in figures.items():

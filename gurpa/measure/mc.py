@@ -14,7 +14,7 @@ import numpy as np
 
 from gurpa.measure import settle as ST
 from gurpa.measure import settle_deck as SD
-from gurpa.measure._post_io import PostError, env, read_text, run_dir
+from gurpa.measure._post_io import PostError, finish, read_text
 from gurpa.measure.settle_probe import Clock, clock_of
 from gurpa.measure.stage_netlist import merge_parallel
 
@@ -177,22 +177,9 @@ def write_table(rows: list[dict], straddle: list[SD.Case], held: dict[str, float
 # the bench
 
 def compute(form: str = "short") -> dict[str, float]:
-    from gurpa.design import load_design
-    from gurpa.sizing.network import drawn_network
-    from gurpa.sizing.predict import array_of
-    from gurpa.spec import load_spec
-
-    folder = run_dir()
-    header_path, netlist_path = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST"))
-    netlist = read_text(netlist_path, "the netlist ")
+    st = ST.stage_inputs()
+    folder, header_path, spec, corner = st.folder, st.header, st.spec, st.corner
     header = read_text(header_path, "the header ")
-    ports = ST.stage_ports(netlist)
-    spec = load_spec(os.environ.get("GURPA_SPEC") or ST.SPEC)
-    design = load_design(os.environ.get("GURPA_DESIGN") or ST.DESIGN)
-    corner = ST.corner_of(spec)
-    net = drawn_network(design, spec, os.environ.get("GURPA_TABLES") or ST.TABLES, corner, array_of(design))
-    levels = SD.Levels(vdd=corner.vdd, vcmi=spec.vcmi, vcmo=spec.vcmo, vcm_in=spec.vcm_in, vref=spec.vref,
-                       ibias=design.bias.ibias)
     numerics = NUMERICS[os.environ.get("GURPA_NUMERICS") or "mc"]
     factor = float(os.environ.get("GURPA_HOLD_FACTOR") or 1)
     if not factor >= 1:
@@ -206,7 +193,7 @@ def compute(form: str = "short") -> dict[str, float]:
     if form == "short":
         print("mc: the short form leaves the straddle conversions out", file=sys.stderr)
     nominal_text, swapped = nominal_header(header)
-    merged, before, after = merge_parallel(netlist)
+    merged, before, after = merge_parallel(st.netlist)
     (folder / "mc_cells.spice").write_text(merged)
     print(f"mc: {before} MOS instances, {after} once parallel ones are merged", file=sys.stderr)
     if swapped:
@@ -226,8 +213,8 @@ def compute(form: str = "short") -> dict[str, float]:
         deck = folder / f"mc_{name}.sp"
         wave = f"mc_{name}.txt"
         deck.write_text(SD.deck(f"mc: {corner.name} seed {os.environ.get('SIGNOFF_SEED') or 'none'}, {name}",
-                                str(head), str(folder / "mc_cells.spice"), ports, levels, net, run_clock, periods,
-                                wave, run_numerics))
+                                str(head), str(folder / "mc_cells.spice"), st.ports, st.levels, st.net, run_clock,
+                                periods, wave, run_numerics))
         seconds = ST.run_ngspice(deck)
         cpu += seconds
         print(f"mc: {name}: {len(periods)} periods, ngspice cpu {seconds:.1f} s", file=sys.stderr)
@@ -257,23 +244,18 @@ def compute(form: str = "short") -> dict[str, float]:
 def main(argv: list[str] | None = None) -> int:
     args = sys.argv[1:] if argv is None else argv
     form = os.environ.get("GURPA_FORM") or "short"
-    try:
+    numerics = os.environ.get("GURPA_NUMERICS") or "mc"
+
+    def run() -> dict[str, float]:
         if args:
             raise PostError("usage: python3 -m gurpa.measure.mc")
         if form not in FORMS:
             raise PostError(f"GURPA_FORM is {form!r}: {' or '.join(FORMS)}")
-        if (os.environ.get("GURPA_NUMERICS") or "mc") not in NUMERICS:
-            raise PostError(f"GURPA_NUMERICS is {os.environ['GURPA_NUMERICS']!r}: {' or '.join(NUMERICS)}")
-        values = compute(form)
-        for name, value in values.items():
-            if not math.isfinite(value):
-                raise PostError(f"{name} is {value!r}")
-    except (PostError, OSError, ValueError) as exc:
-        print(f"mc: FAIL: {exc}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        if numerics not in NUMERICS:
+            raise PostError(f"GURPA_NUMERICS is {numerics!r}: {' or '.join(NUMERICS)}")
+        return compute(form)
+
+    return finish("mc", run, ".6g")
 
 
 if __name__ == "__main__":

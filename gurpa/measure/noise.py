@@ -3,16 +3,16 @@
 from __future__ import annotations
 
 import json
-import math
 import os
 import sys
 from pathlib import Path
 
 from gurpa.measure import noise_deck as ND
 from gurpa.measure import noise_post as NP
-from gurpa.measure._post_io import PostError, env, read_text, run_dir
+from gurpa.measure._post_io import PostError, finish, read_text
 from gurpa.measure.ac_post import DEFAULT_PREDICT, predicted
-from gurpa.measure.settle import DESIGN, SPEC, TABLES, corner_of, run_ngspice, stage_ports
+from gurpa.measure import settle as ST
+from gurpa.measure.settle import run_ngspice
 from gurpa.measure.settle_probe import clock_of
 from gurpa.measure.stage_netlist import cards, instance, merge_parallel, subckts
 
@@ -64,7 +64,7 @@ def read_folder(folder: Path, corner_name: str) -> tuple[dict[str, float], list[
     """Figures of a run folder that the bench has filled, from its files alone."""
     from gurpa.spec import load_spec
 
-    spec = load_spec(os.environ.get("GURPA_SPEC") or SPEC)
+    spec = load_spec(os.environ.get("GURPA_SPEC") or ST.SPEC)
     spec.corner(corner_name)
     pred = predicted(Path(os.environ.get("GURPA_PREDICT") or DEFAULT_PREDICT), corner_name, ("noise_uvrms",))
     limit = NP.noise_limit(Path(os.environ.get("GURPA_LIMITS") or NP.LIMITS))
@@ -76,22 +76,9 @@ def read_folder(folder: Path, corner_name: str) -> tuple[dict[str, float], list[
 
 
 def compute() -> dict[str, float]:
-    from gurpa.design import load_design
-    from gurpa.sizing.network import drawn_network
-    from gurpa.sizing.predict import array_of
-    from gurpa.spec import load_spec
-
-    folder = run_dir()
-    header, netlist_path = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST"))
-    netlist = read_text(netlist_path, "the netlist ")
-    read_text(header, "the header ")
-    ports = stage_ports(netlist)
-    spec = load_spec(os.environ.get("GURPA_SPEC") or SPEC)
-    design = load_design(os.environ.get("GURPA_DESIGN") or DESIGN)
-    corner = corner_of(spec)
-    net = drawn_network(design, spec, os.environ.get("GURPA_TABLES") or TABLES, corner, array_of(design))
-    levels = ND.Levels(vdd=corner.vdd, vcmi=spec.vcmi, vcmo=spec.vcmo, vcm_in=spec.vcm_in, vref=spec.vref,
-                       ibias=design.bias.ibias)
+    st = ST.stage_inputs()
+    folder, header, netlist, ports, spec, design, corner, net, levels = (
+        st.folder, st.header, st.netlist, st.ports, st.spec, st.design, st.corner, st.net, st.levels)
 
     merged, before, after = merge_parallel(netlist)
     cells = folder / "noise_cells.spice"
@@ -134,19 +121,13 @@ def compute() -> dict[str, float]:
 
 def main(argv: list[str] | None = None) -> int:
     args = sys.argv[1:] if argv is None else argv
-    try:
+
+    def run() -> dict[str, float]:
         if args:
             raise PostError("usage: python3 -m gurpa.measure.noise")
-        values = compute()
-        for name, value in values.items():
-            if not math.isfinite(value):
-                raise PostError(f"{name} is {value!r}")
-    except (PostError, OSError, ValueError, KeyError) as exc:
-        print(f"noise: FAIL: {exc}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return compute()
+
+    return finish("noise", run, ".6g")
 
 
 if __name__ == "__main__":

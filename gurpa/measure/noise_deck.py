@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from gurpa.circuits.network import STAGE
-from gurpa.measure.settle_deck import Levels
+from gurpa.measure.settle_deck import Levels, supplies
 from gurpa.measure.settle_probe import C_FREQ_HZ, EDGE_S, G_OFF, NOISE_BAND_HZ, R_DC_FEEDBACK_OHM, R_DC_OHM
 
 CELL = STAGE
@@ -34,18 +34,6 @@ def _inner(net: str) -> str:
 def _stage(ports: tuple[str, ...]) -> str:
     nodes = " ".join("0" if p.upper() == "VSS" else p.lower() for p in ports)
     return f"XDUT {nodes} {CELL}"
-
-
-def _supplies(lv: Levels) -> list[str]:
-    return [
-        "* supplies and levels",
-        f"VDD vdd 0 {lv.vdd:g}",
-        f"VCMI vcmi 0 {lv.vcmi:g}",
-        f"VCMO vcmo 0 {lv.vcmo:g}",
-        f"VREFP vrefp 0 {lv.vcm_in + lv.vref / 2:g}",
-        f"VREFN vrefn 0 {lv.vcm_in - lv.vref / 2:g}",
-        f"IB vdd ibias dc {lv.ibias:g}",
-    ]
 
 
 def _summing_dc() -> list[str]:
@@ -84,7 +72,7 @@ def tracking_deck(title: str, header: str, netlist: str, ports: tuple[str, ...],
         f".include {header}",
         f".include {netlist}",
         "",
-        *_supplies(lv),
+        *supplies(lv),
         f"VSP vsp 0 {lv.vcm_in:g} ac 0",
         f"VSN vsn 0 {lv.vcm_in:g} ac 0",
         "VD d 0 0",
@@ -153,7 +141,7 @@ def phi2_deck(title: str, header: str, netlist: str, ports: tuple[str, ...], lv:
         f".include {header}",
         f".include {netlist}",
         "",
-        *_supplies(lv),
+        *supplies(lv),
         f"VSP vsp 0 {lv.vcm_in:g}",
         f"VSN vsn 0 {lv.vcm_in:g}",
         f"VD d 0 {lv.vdd:g}",

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from gurpa.measure import noise_deck as ND
-from gurpa.measure._post_io import PostError, numeric_rows, read_text
+from gurpa.measure._post_io import PostError, finish, numeric_rows, read_text
 from gurpa.measure.settle_probe_post import read_printed
 
 BOLTZMANN = 1.380649e-23
@@ -228,16 +228,13 @@ def main(argv: list[str] | None = None) -> int:
     """Read a finished run folder again: python3 -m gurpa.measure.noise_post FOLDER CORNER."""
     from gurpa.measure import noise
     args = sys.argv[1:] if argv is None else argv
-    try:
+
+    def run() -> dict[str, float]:
         if len(args) != 2:
             raise PostError("usage: python3 -m gurpa.measure.noise_post FOLDER CORNER")
-        values, _ = noise.read_folder(Path(args[0]), args[1])
-    except (PostError, OSError, ValueError) as exc:
-        print(f"noise: FAIL: {exc}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return noise.read_folder(Path(args[0]), args[1])[0]
+
+    return finish("noise", run, ".6g")
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from gurpa.measure import settle_deck as SD
-from gurpa.measure._post_io import PostError, env, numeric_rows, read_text, run_dir
+from gurpa.measure._post_io import PostError, env, finish, numeric_rows, read_text, run_dir
 from gurpa.measure.ac_post import DEFAULT_PREDICT, predicted
 from gurpa.measure.stage_netlist import add_gate_offset, cards, merge_parallel, subckts
 from gurpa.measure.settle_probe import Clock, clock_of
@@ -266,7 +266,22 @@ def predictions(path: Path, corner: str) -> dict[str, float]:
 
 # the bench
 
-def compute(part: str = "settle", form: str = "short") -> dict[str, float]:
+@dataclass(frozen=True)
+class Stage:
+    folder: Path
+    header: Path
+    netlist: str
+    ports: tuple[str, ...]
+    spec: object
+    design: object
+    corner: object
+    net: object
+    levels: SD.Levels
+
+
+def stage_inputs() -> Stage:
+    """What every command bench of the stage reads: signoff's run folder, header and netlist, the specification and
+    design, the corner, the next stage's network at the corner and the levels."""
     from gurpa.design import load_design
     from gurpa.sizing.network import drawn_network
     from gurpa.sizing.predict import array_of
@@ -280,10 +295,17 @@ def compute(part: str = "settle", form: str = "short") -> dict[str, float]:
     spec = load_spec(os.environ.get("GURPA_SPEC") or SPEC)
     design = load_design(os.environ.get("GURPA_DESIGN") or DESIGN)
     corner = corner_of(spec)
-    pred = predictions(Path(os.environ.get("GURPA_PREDICT") or DEFAULT_PREDICT), corner.name)
     net = drawn_network(design, spec, os.environ.get("GURPA_TABLES") or TABLES, corner, array_of(design))
     levels = SD.Levels(vdd=corner.vdd, vcmi=spec.vcmi, vcmo=spec.vcmo, vcm_in=spec.vcm_in, vref=spec.vref,
                        ibias=design.bias.ibias)
+    return Stage(folder, header, netlist, ports, spec, design, corner, net, levels)
+
+
+def compute(part: str = "settle", form: str = "short") -> dict[str, float]:
+    st = stage_inputs()
+    folder, header, netlist, ports, spec, corner, net, levels = (st.folder, st.header, st.netlist, st.ports, st.spec,
+                                                                 st.corner, st.net, st.levels)
+    pred = predictions(Path(os.environ.get("GURPA_PREDICT") or DEFAULT_PREDICT), corner.name)
 
     clock = clock_of(spec)
     held = SD.held_clock(clock)
@@ -364,21 +386,15 @@ def main(argv: list[str] | None = None) -> int:
     args = sys.argv[1:] if argv is None else argv
     part = args[0] if args else "settle"
     form = os.environ.get("GURPA_FORM") or "short"
-    try:
+
+    def run() -> dict[str, float]:
         if len(args) > 1 or part not in PARTS:
             raise PostError(f"usage: python3 -m gurpa.measure.settle [{'|'.join(PARTS)}]")
         if form not in FORMS:
             raise PostError(f"GURPA_FORM is {form!r}: {' or '.join(FORMS)}")
-        values = compute(part, form)
-        for name, value in values.items():
-            if not math.isfinite(value):
-                raise PostError(f"{name} is {value!r}")
-    except (PostError, OSError, ValueError) as exc:
-        print(f"settle: FAIL: {exc}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return compute(part, form)
+
+    return finish("settle", run, ".6g")
 
 
 if __name__ == "__main__":

@@ -133,6 +133,18 @@ class Levels:
     ibias: float
 
 
+def supplies(lv: Levels) -> list[str]:
+    return [
+        "* supplies and levels",
+        f"VDD vdd 0 {lv.vdd:g}",
+        f"VCMI vcmi 0 {lv.vcmi:g}",
+        f"VCMO vcmo 0 {lv.vcmo:g}",
+        f"VREFP vrefp 0 {lv.vcm_in + lv.vref / 2:g}",
+        f"VREFN vrefn 0 {lv.vcm_in - lv.vref / 2:g}",
+        f"IB vdd ibias dc {lv.ibias:g}",
+    ]
+
+
 def deck(title: str, header: str, netlist: str, ports: tuple[str, ...], levels: Levels, net, clock: Clock,
          periods: list[Case], wave: str, numerics: Numerics = SETTLE_NUMERICS) -> str:
     """One continuous transient over the periods; net holds the next stage's c_next, cp_next, r_bot and r_top."""
@@ -147,13 +159,7 @@ def deck(title: str, header: str, netlist: str, ports: tuple[str, ...], levels: 
         nm.label,
         f".options reltol={nm.reltol:g} vntol={nm.vntol:g}",
         "",
-        "* supplies and levels",
-        f"VDD vdd 0 {lv.vdd:g}",
-        f"VCMI vcmi 0 {lv.vcmi:g}",
-        f"VCMO vcmo 0 {lv.vcmo:g}",
-        f"VREFP vrefp 0 {lv.vcm_in + lv.vref / 2:g}",
-        f"VREFN vrefn 0 {lv.vcm_in - lv.vref / 2:g}",
-        f"IB vdd ibias dc {lv.ibias:g}",
+        *supplies(lv),
         "",
         "* sampled input and decision bits",
         f"VSP vsp 0 {period_wave(clock, periods, lambda c: lv.vcm_in + c.vin / 2, -GAP_LEAD_S)}",
