@@ -119,9 +119,10 @@ signoff: signoff-cfcs_stage1
 characterise: spice layout $(PREDICT)
 	GURPA_FORM=full signoff sim signoff/cfcs_stage1.toml settle settle_offset --out $(BUILD)/characterise
 
-# The mc bench's full form over its 30 samples, and the tables of its samples for the documents.
+# The mc bench's full form over its 30 samples, and the tables of its samples for the documents. signoff sim exits
+# non-zero on a missed row (settle_mc), while the report fails on any sample without all its figures.
 characterise-mc: spice layout $(PREDICT)
-	GURPA_FORM=full signoff sim signoff/cfcs_stage1.toml mc --samples 30 --out $(BUILD)/characterise-mc
+	-GURPA_FORM=full signoff sim signoff/cfcs_stage1.toml mc --samples 30 --out $(BUILD)/characterise-mc
 	$(PYTHON) -m gurpa.measure.mc_report $(BUILD)/characterise-mc/spec/mc --run $(MC_RUN) > $(BUILD)/mc-samples.md
 	cp $(BUILD)/mc-samples.md doc/mc-samples.md
 

@@ -145,8 +145,10 @@ Second review of the plan (S1-S5)
      - high
      - None in the base design, which keeps open-loop sampling with the PHI1 reset (architecture, section 7).
        The offset counts in settle_mc and cancels in straddle, and auto-zero is settle_mc attempts 2 and 3.
-     - gurpa predict gives 0.622 % with the offset binding (size-3). Not built (cfcs_stage1:spec:settle_mc,
-       settle_offset).
+     - gurpa predict gives 0.623 % with the offset binding (size-3). Run mc-1 (the mc bench's full form, 30
+       samples on the extracted stage) reads settle_error_pct from 0.0083 to 0.8727 %, 29 of 30 over
+       the row, the offset's shift of the residue (doc/settle-mc-attempts.md, attempt 1).
+       cfcs_stage1:spec:settle_mc stands open.
    * - S2
      - Capacitors sized by kT/C fail settle_mc through mismatch alone. In probe-A the error exceeds 0.5 mV in 13
        (P) and 15 (N) of 30 samples.
@@ -154,8 +156,10 @@ Second review of the plan (S1-S5)
      - None by sizing (architecture, section 6). The sizer prints the capacitance, area and current settle_mc
        would need, and the row stays unmet after three attempts, while the own row settle_dyn gates settling.
      - size-3 needs sigma(Delta) 0.0226 %, or 32527 um2 of array, from the capacitors alone
-       (doc/sizing-stage1.md). The attempts (doc/settle-mc-attempts.md) are not run (cfcs_stage1:spec:settle_mc,
-       settle_dyn).
+       (doc/sizing-stage1.md). In mc-1 the capacitors' part D_s has a sigma of 199 uV over the 30 samples,
+       and D_s of seeds 2 and 5 lies within 4 uV of the first-order charge-transfer value from the kit's drawn
+       capacitor scales of the same samples (run dcheck-1). settle_dyn holds in every sample (worst
+       0.01387 %). Attempt 1 is recorded; attempts 2 and 3 are not run (cfcs_stage1:spec:settle_mc).
    * - S3
      - Resetting VS in the gap does not protect the boosted switch, because the bottom plates still hold the
        residue and a reference and pull VS there.
@@ -217,9 +221,9 @@ Third reading (T1-T5)
      - high
      - A held twin per settle conversion. The own row settle_dyn is written in signoff/cfcs_stage1.toml and
        stands open.
-     - The settle probe runs a held twin per transient, and its post script fails on a twin that still moves
-       (tests/test_settle_probe.py::test_held_still_moving passes). The mc bench is not built
-       (cfcs_stage1:spec:settle_dyn).
+     - The mc bench holds a twin and a nominal twin for each settle conversion, PHI2 held 120 ns
+       (tests/test_mc.py::test_dyn_adds_the_nominal_static_error passes). settle_dyn_pct in mc-1 reads at most
+       0.01387 % over 30 samples, and in the short form of so-13 at most 0.01090 %; the row is met.
    * - T3
      - Boosted plate switches can exceed 3.3 V. After r = -1.1 V a boost of 2.3 V gives Vgd = 3.37 V.
      - high
@@ -231,16 +235,20 @@ Third reading (T1-T5)
      - low
      - The mc hold is at least 40 tau, checked by a double-hold rerun, and the per-bench ceilings are set
        bottom up (architecture, section 13).
-     - ci-10 took 6.41 CPU-min. The ac and loop benches take 5.6 to 28.2 s per corner against 15 s and 60 s
-       (doc/opamp-stage1.md, Budget). The mc hold is not built.
+     - The mc bench holds the straddle conversions 240 ns, because mismatch turns the output common mode's 34 ns
+       tail differential. Run mc-hold reran seeds 1 and 2 with both holds doubled: D_s moved by at most 0.046 uV
+       (under 0.1 uV). Run mc-probe reran seed 1 at reltol 3e-7 and at a 50 ps step: D_s moved by at most
+       0.03 uV, against the stated 0.3 uV. The mc short form costs 57 s a sample against 18 s, and CI run
+       @CI_RUN@ took @CI_CPU@ CPU-min (doc/stage1.md, CPU time).
    * - T5
      - The settle_mc prediction and attempts ignored the offset, whose term (0.5 to 1.5 % at worst) dwarfs the
        capacitors' (about 0.075 %).
      - medium
      - gurpa.sizing.predict.mc_terms predicts both terms and names the binding one. Attempts 2 and 3 auto-zero
        the offset.
-     - tests/test_predict_mc.py passes. size-3 predicts 0.622 %, the offset binding (12.29 mV against 0.94 mV
-       at the output). The attempts are not run (cfcs_stage1:spec:settle_mc).
+     - tests/test_predict_mc.py passes. gurpa predict gives 0.623 %, the offset binding (12.33 mV against
+       0.94 mV at the output). Attempt 1 (mc-1) reads 0.8727 % at worst (doc/settle-mc-attempts.md).
+       Attempts 2 and 3 are not run (cfcs_stage1:spec:settle_mc).
 
 Fourth reading (U1-U5, V1-V5, W1-W2)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -927,4 +935,77 @@ Every run named in the tables above is defined here with its date.
    * - ci-7
      - ``.ci/run`` on a clean clone of main at commit 37cdb4b, beside ../shared, 8 cores, empty HOME: 704 tests
        passed, SIGNOFF OPEN with the figures of so-12, 1238 s wall, 53.5 CPU-min
+     - 2026-12-21
+   * - bal-0
+     - ``signoff run signoff/cfcs_stage1.toml --only pex`` on commit 685b88f and each summing-node strap of the array
+       extracted as a net of its own: TOPP 106.38 fF, TOPN 93.68 fF in the stage, 70.36 and 61.28 fF in the array;
+       an edge column's strap 6.3 fF to VSS against 1.4 fF for an inner one
+     - 2026-12-21
+   * - bal-1
+     - the balanced array with TOPN's stub drawn down to the VSS strap (working tree, never committed as such):
+       TOPN 0.22 % under TOPP; settle_offset's hold drift 1.44 uV at tt (202.1 s), settle 0.02117 % at ss_hot
+     - 2026-12-21
+   * - bal-2
+     - the same with the 38 um stub of the design: hold drift 1.21 uV at tt (220.8 s), settle 0.01016 % at tt
+     - 2026-12-21
+   * - bal-3
+     - the balanced stage as committed in cef25d1: drc, lvs and pex on all four cells; TOPP 106.09 fF, TOPN 106.11 fF;
+       ``signoff sim`` of settle and settle_offset at each corner (settle 0.00918 to 0.02091 %, settle_offset met
+       at tt, ff_cold and tt_hot, stopped on its 60 ns hold check at ss_hot with 3.06 uV), ratio 0.00052 to
+       0.00058 %, and ``signoff run --only faults -j 2`` (1905 s wall): every fault caught but c2p_wire_3um
+     - 2026-12-21
+   * - hold-1
+     - the nominal held deck of bal-3 at ss_hot in a scratch folder, as drawn, without every wiring capacitor on
+       TOPP and TOPN, and with TOPN's couplings replaced by TOPP's: 3.73, 4.05 and 3.97 uV over the last 10 ns
+     - 2026-12-21
+   * - wire-2
+     - an extraction of the array alone with every Metal4 bottom-plate wire drawn up to the top dummy row (working
+       tree, never committed): the summing nodes' couplings to their bottom plates within 0.03 fF
+     - 2026-12-21
+   * - noise-1
+     - ``signoff sim signoff/cfcs_stage1.toml noise --corner C`` at each corner on the extracted stage of 685b88f,
+       seed 1: input_uvrms 95.31, 109.82, 85.69 and 119.49 uVrms at tt, ss_hot, ff_cold and tt_hot, half-widths
+       4.62 to 5.64 uVrms, pred_delta_pct 3.35 to 6.19 %, 19.1 to 38.3 s ngspice CPU
+     - 2026-12-21
+   * - seed-1
+     - a deck with one trnoise source run twice with ``.option seed=1``, with ``set rndseed`` and ``setseed`` and
+       under signoff's start-up file: a different value every run; a trrandom source repeats
+     - 2026-12-21
+   * - noisecost-1
+     - six conversions of the extracted stage at tt_hot with 200 ps steps: 5.4 s CPU a conversion at reltol 1e-4
+       and 9.7 s at 1e-5
+     - 2026-12-21
+   * - spec-1
+     - ``signoff run signoff/cfcs_stage1.toml -j 2 --only spec`` on 685b88f with the noise bench: noise and
+       predict_noise met with the figures of noise-1, 26.7 CPU-min
+     - 2026-12-21
+   * - mc-probe
+     - the mc bench's decks for seed 1 on the netlist of bal-3 in a scratch folder. The straddle conversions at
+       reltol 1e-7 stop on a time step too small at 246 ns (also with a 100 ps step and with gear); at reltol 1e-6,
+       D_0 and D_1 read 8.437 and -2.346 uV with 60 ns holds, 0.025 uV from a 50 ps step and 0.015 uV from
+       reltol 3e-7; with holds of 120, 240 and 480 ns D_0 reads 5.022, 4.342 and 4.352 uV, the last 10 ns moving
+       0.84, 0.017 and 0.003 uV; a 1 ns step at 240 ns reads within 0.015 uV of 200 ps. The nominal stage reads
+       D_0 = 9.591 and D_1 = -3.492 uV at 60 ns
+     - 2026-12-21
+   * - so-13
+     - ``signoff run signoff/cfcs_stage1.toml`` on commit 14380c2 (twins held 120 ns), beside mc-1 on 8 cores: drc,
+       lvs, pex and lock pass; settle 0.00918 to 0.02091 %, settle_offset 0.00928 to 0.01927 %, noise 85.99 to
+       119.91 uVrms, settle_dyn 0.00526 to 0.01090 % and settle_mc 0.00917 to 0.827 % over the mc short form's
+       30 samples (1708 s ngspice CPU), predict_settle missed at ss_hot and ff_cold; faults as in bal-3
+     - 2026-12-21
+   * - mc-1
+     - ``make characterise-mc`` on commit 14380c2: the mc bench's full form on seeds 1 to 30, 18,110 s ngspice CPU (301.8 CPU-min), 504 to 765 s a sample;
+       settle_mc 0.0083 to 0.8727 %, settle_dyn at most 0.01387 %, 30 of 30 samples straddle
+       (doc/mc-samples.md)
+     - 2026-12-21
+   * - mc-hold
+     - ``GURPA_FORM=full GURPA_HOLD_FACTOR=2 signoff sim signoff/cfcs_stage1.toml mc --samples 2`` on commit
+       14380c2: D_0 and D_1 of seeds 1 and 2 within 0.046 uV of mc-1 (4.352 and -2.060, 254.448 and -251.664 uV)
+     - 2026-12-21
+   * - dcheck-1
+     - ngspice ``listing e`` of the extracted stage under the headers of mc-1's seeds 2 and 5: the mean cap_cmim
+       scales of the 16 units of each capacitor give Delta_P + Delta_N = -0.0995 % and +0.0680 %, so the
+       first-order charge transfer D_0 = -D_1 = -(Delta_P + Delta_N) Vref / 4 reads +248.8 and -170.0 uV. mc-1
+       reads D_0 = 254.5 and -159.4 uV, D_1 = -251.7 and +165.3 uV, the rest being about the nominal stage's D_0
+       of +9.6 uV and D_1 of -3.5 uV (mc-probe, 60 ns holds)
      - 2026-12-21

@@ -133,13 +133,14 @@ the array and the opamp included, and `make check-antenna` passes on all four.
 
 ## Benches
 
-Four benches drive the extracted cfcs_stage1 from its ports. settle, settle_offset and noise are command benches
-(`python3 -m gurpa.measure.settle settle`, `... offset` and `python3 -m gurpa.measure.noise`), because the offset
-runs need a copy of the netlist with a source in series with the input pair's gates, and the noise bench takes the
-next stage's load at the corner from the sizer and sizes its sampled draws from a capacitance that its first deck
-measures. supply is the plain deck `benches/supply.sp`. All hold the levels of `specs/stage1.toml` and run one
-ngspice thread each. settle, settle_offset and supply swing D, S and the clocks between 0 V and the corner's VDD
-with 100 ps edges, while noise holds the stage in PHI1 or PHI2.
+Five benches drive the extracted cfcs_stage1 from its ports. settle, settle_offset, noise and mc are command
+benches (`python3 -m gurpa.measure.settle settle`, `... offset`, `python3 -m gurpa.measure.noise` and
+`python3 -m gurpa.measure.mc`), because the offset runs need a copy of the netlist with a source in series with
+the input pair's gates, the noise bench takes the next stage's load at the corner from the sizer and sizes its
+sampled draws from a capacitance that its first deck measures, and the mc bench needs the nominal twins of each
+sample. supply is the plain deck `benches/supply.sp`. All hold the levels of `specs/stage1.toml` and run one
+ngspice thread each. settle, settle_offset, mc and supply swing D, S and the clocks between 0 V and the corner's
+VDD with 100 ps edges, while noise holds the stage in PHI1 or PHI2.
 
 ### The next stage's load
 
@@ -182,8 +183,9 @@ The same conversions with a source of +3 and -3 sigma(Vos) in series with the ga
 TOPP. sigma(Vos) is the column sigma_vos_mv of build/predict/stage1.csv, 2.293 mV, so the source is +/-6.879 mV.
 `gurpa.measure.stage_netlist.add_gate_offset` makes the copy; in a flat extracted netlist the wiring pieces
 TOPP__* count as TOPP, and a netlist in which no such gate is found fails the bench. Each case has a held twin,
-PHI2 held 60 ns (the output moves by under 0.15 uV over the last 10 ns of the hold), and the nominal stage has its
-own twins. offset_dyn_pct is 100 (|v_read - v_held| + |v_held,nom - v_ideal|) / (G_before x 2 V), the worst over
+PHI2 held 120 ns, and the nominal stage has its own twins. The output common mode of the extracted opamp settles
+with a tail of about 34 ns, so a 60 ns hold still moved by 3.06 uV over its last 10 ns at ss_hot (run bal-3), over
+the bench's 2 uV. offset_dyn_pct is 100 (|v_read - v_held| + |v_held,nom - v_ideal|) / (G_before x 2 V), the worst over
 both offsets and the cases: the PHI2 recovery from the offset plus the nominal static error. The short form takes
 p098_s0 from 0 V and p005_s0 from the opposite residue, because neither predecessor is the worse at every corner
 (run char-1). The full form runs every conversion and s from both predecessors.
@@ -196,6 +198,40 @@ output still moves by more than 2 uV over its last 10 ns, or when sigma_vos_mv i
 Every netlist that the bench simulates has its parallel MOS instances merged first (`merge_parallel`): instances
 of one subcircuit with the same nets, model and parameters become one instance whose m is their sum. On the
 extracted cfcs_opamp this turns 404 instances into 87, and the ac bench reads the same to every printed digit.
+
+### mc
+
+A command bench (`python3 -m gurpa.measure.mc`) that signoff runs once per mismatch sample at tt, seeds 1 to 30,
+with the kit's mismatch sections for the MOS devices, resistors and cap_cmim in its header. Each sample runs:
+
+| run | clock | conversions | numerics |
+|---|---|---|---|
+| settle | the stage's | the settle bench's short form (p098_s0, n098_s1, n002_s0, p002_s1, p005_s0, from the opposite residue) | the settle bench's |
+| held | PHI2 held 120 ns | the same conversions, each with the same predecessor | the settle bench's |
+| nominal | PHI2 held 120 ns | the same, with the header's mismatch sections swapped for the nominal ones | the settle bench's |
+| straddle | PHI2 held 240 ns | Vin = +/-Vref/2 and +/-Vref with d = 1 for the positive input, s = 0 and 1, from 0 V | reltol 1e-6, 1 ns step |
+
+The twins are held as long as the settle_offset bench's. The straddle conversions are held twice as long, because
+the sample's mismatch turns the output common mode's 34 ns tail differential: in run mc-probe (seed 1 on the
+balanced layout) a straddle output still moved by 0.84 uV over the last 10 ns of a 120 ns hold and D_0 moved by
+0.67 uV between holds of 120 and 240 ns. At reltol 1e-7 the straddle run stops on a time step too small at a clock
+edge, with a 100 ps step and with gear integration too, so it runs at 1e-6, where D_s reads within 0.03 uV of
+reltol 3e-7 and of a 50 ps step (mc-probe). The bench states 0.3 uV as its resolution.
+
+settle_error_pct is the settle bench's error_pct under the sample, the worst conversion. settle_dyn_pct is the
+worst of 100 (|v_read - v_held| + |v_held,nom - v_ideal|) / (G_before x 2 V): the settling under mismatch with
+the nominal static error, the sample's own static shift left out. The straddle conversions give the residue
+error r_s(x) = v_held - v_ideal, its even part E_s(x) = (r_s(x) + r_s(-x)) / 2 and D_s = E_s(Vref/2) - E_s(Vref),
+printed as d0_uv and d1_uv. straddle is 1 when D_0 and D_1 have opposite signs and each is at least resolution_uv
+(0.3 uV), and 0 otherwise, so an undecided sample counts as not straddling. Each held output must move by less
+than 2 uV (twins) or 0.1 uV (straddle conversions) over its last 10 ns, or the sample fails.
+
+CI runs the short form, which costs two periods: n098_s1 from the opposite residue as the first period from
+reset, read at the next stage's sampling instant and at the end of the same held run, and its nominal twin. Up to
+the read the held clock is the stage's, and a first period has no predecessor in the stage, so the read is the
+settle bench's (in mc-probe the first period read 0.01 uV from the settle run's). It prints settle_error_pct and settle_dyn_pct of that
+conversion only, and no straddle figures. `make characterise-mc` runs the full form of all 30 samples and
+writes the tables of doc/mc-samples.md with `python3 -m gurpa.measure.mc_report`.
 
 ### supply
 
@@ -235,7 +271,7 @@ so every corner reads the same 200 normalized draws. A trnoise source gave other
 seed, under `.option seed`, `set rndseed` and `setseed` alike and under signoff's start-up file (ngspice-45, run
 seed-1), so it cannot give a figure with a fixed seed. The draws are sampled by the stage's network rebuilt from its
 measured capacitance rather than by the extracted stage, because one conversion of the extracted stage takes 5.4 s
-CPU at reltol 1e-4 and 9.7 s at 1e-5 (run tran-1: six conversions at tt_hot, 200 ps steps), so 200 conversions
+CPU at reltol 1e-4 and 9.7 s at 1e-5 (run noisecost-1: six conversions at tt_hot, 200 ps steps), so 200 conversions
 would cost 18 to 32 CPU-min per corner.
 
 A run fails the bench when ngspice exits non-zero or prints an error, when a file is missing or holds a word where
@@ -285,20 +321,22 @@ They now hold 106.09 and 106.11 fF (doc/stage1-layout.md, section Checks and fig
 the residues moved down by 94 to 251 uV, at tt_hot by at most 103 uV. What is left, fitted on p098_s0 and
 n098_s1, is a gain error of -1.0e-4 (tt_hot) to -2.4e-4 (ff_cold) with an offset of -3 to -58 uV.
 
-settle_offset in run bal-3:
+settle_offset with its held twins at 60 ns (run bal-3) and at 120 ns (run so-13, `signoff run
+signoff/cfcs_stage1.toml` at commit 14380c2, the same layout):
 
-| corner | held drift over the last 10 ns | offset_dyn_pct | result |
-|---|---|---|---|
-| tt | 1.21 uV | 0.01039 | met |
-| ss_hot | 3.06 uV | | stops on its hold check |
-| ff_cold | 1.16 uV | 0.01394 | met |
-| tt_hot | 0.82 uV | 0.00928 | met |
-| limit | < 2 uV | <= 0.025 | |
+| corner | drift at 60 ns | offset_dyn_pct, 60 ns | drift at 120 ns | offset_dyn_pct, 120 ns | held_error_pct, 120 ns | CPU, 120 ns |
+|---|---|---|---|---|---|---|
+| tt | 1.21 uV | 0.01039 | 0.17 uV | 0.01039 | 0.00927 | 217.2 s |
+| ss_hot | 3.06 uV | stops on its hold check | 0.42 uV | 0.01927 | 0.00657 | 192.7 s |
+| ff_cold | 1.16 uV | 0.01394 | 0.13 uV | 0.01417 | 0.01392 | 253.9 s |
+| tt_hot | 0.82 uV | 0.00928 | 0.15 uV | 0.00928 | 0.00826 | 193.2 s |
+| limit | < 2 uV | <= 0.025 | < 2 uV | <= 0.025 | | |
 
-The drift that is left at ss_hot does not come from the summing nodes. Run hold-1 reran the nominal held deck of
-bal-3 at ss_hot and read the first hold's last 10 ns from the middle of the next stage's PHI1E fall: 3.73 uV as
-drawn, 4.05 uV with every wiring capacitor on TOPP and TOPN left out, and 3.97 uV with TOPN's couplings replaced
-by TOPP's, net for mirrored net.
+The drift left at ss_hot with the 60 ns hold does not come from the summing nodes. Run hold-1 reran the nominal
+held deck of bal-3 at ss_hot and read the first hold's last 10 ns from the middle of the next stage's PHI1E fall:
+3.73 uV as drawn, 4.05 uV with every wiring capacitor on TOPP and TOPN left out, and 3.97 uV with TOPN's couplings
+replaced by TOPP's, net for mirrored net. It is the output common mode's own tail of about 34 ns, and settle_offset
+holds at every corner with the twins held 120 ns.
 
 Other figures of the balanced stage (run bal-3, the supply current from the clean pass of its faults run):
 
@@ -326,6 +364,15 @@ given with input_halfwidth_uvrms, both +/- their 95 % half-width, and margin is 
 | ff_cold | 2090.1 | 1882.0 | 63.58 +/- 6.23 | 62.65 | 57.45 | 85.69 +/- 4.62 | 82.82 | 3.35 | 59.69 |
 | tt_hot | 2082.8 | 1883.1 | 82.90 +/- 8.12 | 82.02 | 86.07 | 119.49 +/- 5.64 | 112.39 | 5.94 | 24.87 |
 | row | | | | | | <= 150 | | <= 15 | |
+
+Run so-13 read the balanced stage (commit 14380c2) within 0.5 uVrms of noise-1:
+
+| corner | sampled | amplified | input_uvrms | pred_delta_pct | ngspice CPU |
+|---|---|---|---|---|---|
+| tt | 68.31 | 66.91 | 95.62 +/- 4.78 | 5.58 | 26.7 s |
+| ss_hot | 74.70 | 80.95 | 110.15 +/- 4.96 | 6.47 | 18.1 s |
+| ff_cold | 63.78 | 57.67 | 85.99 +/- 4.64 | 3.69 | 37.4 s |
+| tt_hot | 83.16 | 86.38 | 119.91 +/- 5.65 | 6.27 | 22.4 s |
 
 The noise row holds at every corner with more than its half-width to spare, 24.9 uVrms at tt_hot, and
 predict_noise holds at every corner. `signoff run signoff/cfcs_stage1.toml -j 2 --only spec` (run spec-1) read the
@@ -384,6 +431,28 @@ The bench took 25.1, 19.1, 38.3 and 19.4 s of ngspice CPU at tt, ss_hot, ff_cold
 30.0 s of user CPU, against the 2 CPU-min budget. The machine was shared with other runs, and an earlier run of the
 same decks took 15.8 to 32.6 s of ngspice CPU per corner.
 
+## Mismatch
+
+Run mc-1 is `make characterise-mc` on commit 14380c2: the mc bench's full form on seeds 1 to 30 at tt. The short
+form is the one of so-13, which CI runs. doc/mc-samples.md lists every sample.
+
+| figure | short form (so-13) | full form (mc-1) | row |
+|---|---|---|---|
+| settle_error_pct, worst of 30 | 0.827 % (seed 29) | 0.8727 % (seed 29) | settle_mc <= 0.025 %, open |
+| samples over 0.025 % | 27 | 29 | |
+| settle_dyn_pct, worst of 30 | 0.01090 % | 0.01387 % (seed 29) | settle_dyn <= 0.025 %, met |
+| straddle | not run | 30 of 30 | straddle, open in CI |
+| sigma of D_0 and D_1 | | 198.8 and 199.2 uV | |
+| least abs(D_s) | | 2.07 uV (D_1, seed 1) | resolution 0.3 uV |
+| output offset, sigma over 30 | | 7.77 mV (predicted sigma(Vos) / beta 4.93 mV) | |
+
+settle_mc is out of reach with the offset uncancelled, as predicted (doc/settle-mc-attempts.md, attempt 1). Every
+sample straddles, the least of its D_s seven times the resolution, while D_0 and D_1 of the nominal stage are
+9.6 and -3.5 uV (run mc-probe). The holds were checked by run mc-hold, which doubled both on seeds 1 and 2 and moved
+D_s by at most 0.046 uV, and the numerics by mc-probe, where reltol 3e-7 and a 50 ps step moved D_s by at most
+0.03 uV. D_s was held to the first-order charge transfer of the kit's capacitor draws of seeds 2 and 5 (run
+dcheck-1): D_0 = -(Delta_P + Delta_N) Vref / 4 gives +248.8 and -170.0 uV, where mc-1 reads 254.5 and -159.4 uV.
+
 ## Faults
 
 | fault | patch | result (bal-3) |
@@ -399,16 +468,26 @@ prediction, so that margin is what catches the fault.
 
 ## CPU time
 
-ngspice CPU per corner in so-12 (8 cores, 650.7 s wall, 36.9 CPU-min for the whole run with the faults) and in
-bal-3 (one bench at a time per corner, two benches at once on 8 shared cores):
+ngspice CPU per corner in so-12 (8 cores, 650.7 s wall, 36.9 CPU-min for the whole run with the faults), in
+bal-3 (one bench at a time per corner, two benches at once on 8 shared cores) and in so-13 (the whole run, with
+the mc bench's full form of run mc-1 beside it on the same 8 cores):
 
 | bench | tt | ss_hot | ff_cold | tt_hot | budget |
 |---|---|---|---|---|---|
-| settle, 5 periods | 105.5 s | 89.7 s | 127.7 s | 91.5 s | 60 s |
-| settle_offset, 4 periods and 6 held twins | 189.7 s | 153.7 s | 208.6 s | 144.4 s | 120 s |
+| settle, 5 periods (so-12) | 105.5 s | 89.7 s | 127.7 s | 91.5 s | 60 s |
+| settle_offset, 4 periods and 6 held twins of 60 ns (so-12) | 189.7 s | 153.7 s | 208.6 s | 144.4 s | 120 s |
 | settle, 5 periods (bal-3) | 98.9 s | 80.6 s | 104.6 s | 83.5 s | 60 s |
-| settle_offset, 4 periods and 6 held twins (bal-3) | 197.8 s | 169.9 s | 274.1 s | 197.4 s | 120 s |
+| settle_offset, 4 periods and 6 held twins of 60 ns (bal-3) | 197.8 s | 169.9 s | 274.1 s | 197.4 s | 120 s |
+| settle, 5 periods (so-13) | 124.2 s | 94.4 s | 143.5 s | 93.2 s | 60 s |
+| settle_offset, 4 periods and 6 held twins of 120 ns (so-13) | 217.2 s | 192.7 s | 253.9 s | 193.2 s | 120 s |
+| noise, three decks (so-13) | 26.7 s | 18.1 s | 37.4 s | 22.4 s | 120 s |
+
+The mc bench runs at tt alone, once per sample. Its short form (two held periods) took 1708 s for the 30
+samples of so-13, 57 s a sample on average and 65.6 s at most. The full form took 18,110 s for the 30 samples of mc-1, 604 s a sample on average and 765 s at most. Both are over the
+0.3 CPU-min (18 s) a sample of the budget, the short form by a factor of 3.2. One held period of the extracted
+stage costs about as much as a 40 ns period, 18 to 27 s, because its cost is in the clock edges, so no form that
+reads a held twin and its nominal twin fits 18 s.
 
 One 40 ns period of the extracted stage takes 18 to 26 s, against about 10 s on the schematic: the parallel
-MOS instances are merged (989 into 259), and the 1,576 wiring capacitors remain. Both benches are over their
-budget, settle by a factor of 1.3 to 2.1.
+MOS instances are merged (989 into 259), and the 1,576 wiring capacitors remain. settle and settle_offset are over
+their budget, settle by a factor of 1.3 to 2.4.
