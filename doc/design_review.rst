@@ -239,7 +239,7 @@ Third reading (T1-T5)
        tail differential. Run mc-hold reran seeds 1 and 2 with both holds doubled: D_s moved by at most 0.046 uV
        (under 0.1 uV). Run mc-probe reran seed 1 at reltol 3e-7 and at a 50 ps step: D_s moved by at most
        0.03 uV, against the stated 0.3 uV. The mc short form costs 57 s a sample against 18 s, and CI run
-       @CI_RUN@ took @CI_CPU@ CPU-min (doc/stage1.md, CPU time).
+       ci-8 took 83.3 CPU-min (doc/stage1.md, CPU time).
    * - T5
      - The settle_mc prediction and attempts ignored the offset, whose term (0.5 to 1.5 % at worst) dwarfs the
        capacitors' (about 0.075 %).
@@ -1008,4 +1008,8 @@ Every run named in the tables above is defined here with its date.
        first-order charge transfer D_0 = -D_1 = -(Delta_P + Delta_N) Vref / 4 reads +248.8 and -170.0 uV. mc-1
        reads D_0 = 254.5 and -159.4 uV, D_1 = -251.7 and +165.3 uV, the rest being about the nominal stage's D_0
        of +9.6 uV and D_1 of -3.5 uV (mc-probe, 60 ns holds)
+     - 2026-12-21
+   * - ci-8
+     - ``.ci/run`` on a clean clone of main at commit c9b9038, beside ../shared, 8 cores, empty HOME: 772 tests
+       passed, SIGNOFF OPEN with the figures of so-13, 1525.9 s wall, 83.3 CPU-min (4825.8 s user, 171.4 s sys)
      - 2026-12-21

@@ -488,6 +488,10 @@ samples of so-13, 57 s a sample on average and 65.6 s at most. The full form too
 stage costs about as much as a 40 ns period, 18 to 27 s, because its cost is in the clock edges, so no form that
 reads a held twin and its nominal twin fits 18 s.
 
+The whole of `.ci/run` (run ci-8, 8 cores) took 1525.9 s wall and 83.3 CPU-min, of which pytest took 353 s on one
+core. On 2 cores that is about 6 min of pytest and 39 min for the rest, inside the 60 minutes of CI and over the
+plan's 40 CPU-min for a stage's signoff run.
+
 One 40 ns period of the extracted stage takes 18 to 26 s, against about 10 s on the schematic: the parallel
 MOS instances are merged (989 into 259), and the 1,576 wiring capacitors remain. settle and settle_offset are over
 their budget, settle by a factor of 1.3 to 2.4.
