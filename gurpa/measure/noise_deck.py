@@ -4,7 +4,8 @@ from __future__ import annotations
 
 from gurpa.circuits.network import STAGE
 from gurpa.measure.settle_deck import Levels, supplies
-from gurpa.measure.settle_probe import C_FREQ_HZ, EDGE_S, G_OFF, NOISE_BAND_HZ, R_DC_FEEDBACK_OHM, R_DC_OHM
+from gurpa.measure.settle_probe import (C_FREQ_HZ, EDGE_S, G_OFF, NOISE_BAND_HZ, R_DC_FEEDBACK_OHM, R_DC_OHM,
+                                        WRDATA_CONTROL)
 
 CELL = STAGE
 POINTS_PER_DECADE = 50
@@ -213,11 +214,7 @@ def sampling_deck(title: str, header: str, lv: Levels, clock, c_top: tuple[float
         f"CTP topp 0 {c_top[0]:.9g}",
         f"CTN topn 0 {c_top[1]:.9g}",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
+        *WRDATA_CONTROL,
         f"tran 10p {count * period:.12g} 0 {period / 100:.6g}",
         f"let {SAMPLING_VECTORS[1]} = v(topp)-v(vcmi)",
         f"let {SAMPLING_VECTORS[2]} = v(topn)-v(vcmi)",

@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass, replace
 
 from gurpa.circuits.network import STAGE, STAGE_PORTS
-from gurpa.measure.settle_probe import EDGE_S, Clock, next_stage, next_stage_hold
+from gurpa.measure.settle_probe import EDGE_S, WRDATA_CONTROL, Clock, next_stage, next_stage_hold
 
 CELL, PORTS = STAGE, STAGE_PORTS
 WAVE_VECTORS = ("time", "clock_phi2", "clock_next_phi1e", "vout")
@@ -187,11 +187,7 @@ def deck(title: str, header: str, netlist: str, ports: tuple[str, ...], levels: 
         f"VPN predn 0 {period_wave(clock, periods, lambda c: lv.vcmo - c.predecessor_v / 2, -GAP_LEAD_S)}",
         *next_stage_hold(),
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
+        *WRDATA_CONTROL,
         f"tran 10p {count * clock.period:.12g} 0 {nm.max_step:g}",
         f"let {WAVE_VECTORS[1]} = v(phi2)",
         f"let {WAVE_VECTORS[2]} = v(kn1e)",

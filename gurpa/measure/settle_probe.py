@@ -40,6 +40,8 @@ R_DC_FEEDBACK_OHM = 1e12
 CONVERSIONS = {"p098_d1": (0.98, 1), "p002_d1": (0.02, 1), "p005_d0": (0.05, 0)}
 PREDECESSORS = ("zero", "opposite")
 R_TOP_CASES = ("short", "bound")
+# the head of a transient's control block whose vectors go out by wrdata
+WRDATA_CONTROL = (".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12")
 
 
 class ProbeError(RuntimeError):
@@ -210,11 +212,7 @@ def tran_deck(design, spec, corner, net, r_top_own: float, r_top_case: str, conv
         "* predecessor held on the next stage until its phi2 ends",
         *next_stage_hold(),
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
+        *WRDATA_CONTROL,
         f"tran 10p {stop:.6g} 0 {HELD_MAX_STEP_S if held else MAX_STEP_S:g}",
         "let vout = v(outp)-v(outn)",
         "let vsamp = v(nbp)-v(ntp)-v(nbn)+v(ntn)",
