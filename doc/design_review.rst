@@ -687,7 +687,7 @@ caught, one survivor). Each mend has a test that fails on the mutation named.
      - antenna-1: cfcs_caparray and cfcs_opamp, 0 violations of 31 rules; tests/test_antenna.py (a gate on Metal1
        at ratio 600 fails, at 198 passes).
 
-The whole stage (C1-C5)
+The whole stage (C1-C6)
 -----------------------
 
 Found while drawing cfcs_network and cfcs_stage1 and running the settle benches on the extracted stage.
@@ -744,6 +744,12 @@ Found while drawing cfcs_network and cfcs_stage1 and running the settle benches 
      - The parallel devices of the netlist are merged before the run (989 into 259), and CI runs the short
        forms (five periods for settle); the long forms run under ``make characterise``.
      - so-12: settle 89.7 to 127.7 s per corner against 60 s, settle_offset 144.4 to 208.6 s against 120 s.
+   * - C6
+     - The documents gave the bootstrapped switch half the sampling path and the next stage's load as s_fb at
+       half width: both miss settle.
+     - high
+     - Both now stated (doc/sizing-stage1.md, doc/stage1.md).
+     - None in CI: the benches use ideal inputs and bare conductances.
 
 Runs
 ----

@@ -99,7 +99,7 @@ than that of the conversion at -0.02 Vref with the same residue, and the gate wi
 | switch | joins | target at every corner | kind |
 |---|---|---|---|
 | s_in (PHI1) | a bottom plate to VSP or VSN, whose channel spans VCM_IN +- Vref/2 | R_on C1 <= 1 ns at the corner's cap factor | tg |
-| s_top (PHI1E) | the summing node to VCMI while the stage samples | R_on (C1 + C2) <= 1 ns: the 18 ns window holds 18 such time constants, half of the sampling path's (the other half belongs to the bootstrapped switch) | tg, its PMOS half the NMOS width |
+| s_top (PHI1E) | the summing node to VCMI while the stage samples | R_on (C1 + C2) <= 1 ns: s_in and the bootstrapped switch lie in series with it on the sampling path, and each bottom plate also carries its off PHI2 switches (s_fb, s_refp and s_refn, 462 um of width); the rule counts none of them | tg, its PMOS half the NMOS width |
 | s_fb (PHI2) | the feedback capacitor's bottom plate to the output, whose channel swings VCMO +- 1.1 Vref / 2 (the comparator-error residue) | R_on C1 <= 0.1 / (2 pi fc), fc the predicted crossover at that corner and C1 at its cap factor: a tenth of the loop's time constant | tg |
 | s_refp (PHI2) | the other capacitor's bottom plate to VREFP = VCM_IN + Vref/2 | the same as s_fb | pmos |
 | s_refn (PHI2) | the other capacitor's bottom plate to VREFN = VCM_IN - Vref/2 | the same as s_fb | nmos |

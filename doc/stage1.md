@@ -11,7 +11,7 @@ doc/opamp-stage1.md and the array in doc/caparray.md. Runs are named in doc/desi
 
 | port | function |
 |---|---|
-| VSP, VSN | sampled input, driven by the bootstrapped switch in PHI1 |
+| VSP, VSN | sampled input, driven by the bootstrapped switch in PHI1. The settle, settle_offset and mc figures are taken with VSP and VSN driven by ideal sources. The bootstrapped switch's share of the sampling path is not set yet: with a source resistance R of R (C1 + C2) = 1 ns the settle conversions fail at tt, tt_hot and ss_hot |
 | VOUTP, VOUTN | residue |
 | VREFP, VREFN | references, 2.0 V and 1.0 V |
 | VCMI | top-plate reset level, 1.4 V, the opamp's input common mode |
@@ -144,13 +144,16 @@ VDD with 100 ps edges, while noise holds the stage in PHI1 or PHI2.
 
 ### The next stage's load
 
-Each output drives C_next = 0.5 (C1 + C2) behind the next stage's bottom-plate switch, with the top-plate
-parasitic of the settle probe on the far plate and the next stage's PHI1E gate from there to VCMI. The switches
-are conductances that follow their clock over the edge, with the values of `gurpa.sizing.network.drawn_network`
-at the corner: r_bot is this stage's s_fb scaled by 1 / next_scale, and r_top the PHI1E gate at its sizing bound.
-During the next stage's PHI2 (this stage's PHI1) its bottom plates are held through 1 mohm at VCMO +/- p/2 and its
-top plates at VCMI, p being the predecessor: 0 V or the opposite of the coming residue. The load keeps that charge
-until it reconnects at PHI2.
+Each output drives C_next = 0.5 (C1 + C2) behind the next stage's bottom-plate switch, with the top-plate parasitic
+of the settle probe on the far plate and the next stage's PHI1E gate from there to VCMI. The switches are
+conductances that follow their clock over the edge, with the values of `gurpa.sizing.network.drawn_network` at the
+corner: r_bot is this stage's s_fb scaled by 1 / next_scale, and r_top the PHI1E gate at its sizing bound. During
+the next stage's PHI2 (this stage's PHI1) its bottom plates are held through 1 mohm at VCMO +/- p/2 and its top
+plates at VCMI, p being the predecessor: 0 V or the opposite of the coming residue. The load keeps that charge
+until it reconnects at PHI2. The stage is meant to drive the next stage as `specs/stage1.toml` scales it (this
+stage at next_scale, 0.5), whose plates each take the output through s_in at half width; the bench's conductances
+are stronger than that switch and carry no capacitance, and a drawn switch of s_fb's conductance at half width is
+too heavy for the stage: it fails the settle row at ss_hot.
 
 ### settle
 
