@@ -11,7 +11,7 @@ doc/opamp-stage1.md and the array in doc/caparray.md. Runs are named in doc/desi
 
 | port | function |
 |---|---|
-| VSP, VSN | sampled input, driven by the bootstrapped switch in PHI1. The settle, settle_offset and mc figures are taken with VSP and VSN driven by ideal sources. The bootstrapped switch's share of the sampling path is not set yet: with a source resistance R of R (C1 + C2) = 1 ns the settle conversions fail at tt, tt_hot and ss_hot |
+| VSP, VSN | sampled input, driven by the bootstrapped switch in PHI1. The settle, settle_offset and mc figures are taken with VSP and VSN driven by ideal sources. The bootstrapped switch's share of the sampling path is not set yet: with a source resistance R such that R (C1 + C2) = 1 ns the settle conversions fail at tt, tt_hot and ss_hot |
 | VOUTP, VOUTN | residue |
 | VREFP, VREFN | references, 2.0 V and 1.0 V |
 | VCMI | top-plate reset level, 1.4 V, the opamp's input common mode |
